@@ -1,0 +1,16 @@
+kind = "analog"
+kit = "sky130"
+
+[[corner]]
+name = "tt"
+process = "tt"
+vdd = 3.3
+temp = 27
+
+[[corner]]
+name = "tt"
+process = "ss"
+vdd = 3.3
+temp = -40
+res = "high"
+cap = "high"

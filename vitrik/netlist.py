@@ -1,0 +1,375 @@
+import argparse
+import json
+import math
+import os
+import re
+import shutil
+import subprocess
+import sys
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+import jinja2
+
+KIT_TYPES = {
+    "nfet_g5v0d10v5": "nmos",
+    "pfet_g5v0d10v5": "pmos",
+    "nfet_01v8": "nmos",
+    "pfet_01v8": "pmos",
+}
+TERMINALS = ("d", "g", "s", "b")
+DIRECTIONS = ("in", "out", "inout")
+MODEL_PREFIX = "sky130_fd_pr__"
+KIT = "sky130A"
+TEMPLATES = Path(__file__).resolve().parents[1] / "templates"
+
+# a hung xschem fails the run rather than stalling the build
+XSCHEM_TIMEOUT_S = 300
+
+NAME = re.compile(r"[A-Za-z_][A-Za-z0-9_]*\Z")
+PARAMETER = re.compile(r"""(\w+)=('[^']*'|"[^"]*"|\S+)""")
+
+
+class NetlistError(Exception):
+    pass
+
+
+def check_cell(cell):
+    if not isinstance(cell, dict):
+        raise NetlistError(f"a cell description must be a mapping, not {type(cell).__name__}")
+    name = cell.get("name")
+    if not isinstance(name, str) or not NAME.match(name):
+        raise NetlistError(f"cell name {name!r} is missing or not a plain identifier")
+
+    def fail(message):
+        raise NetlistError(f"cell {name}: {message}")
+
+    ports = cell.get("ports")
+    if not isinstance(ports, list) or not ports:
+        fail("has no list of ports")
+    for port in ports:
+        if not isinstance(port, str) or not NAME.match(port):
+            fail(f"port {port!r} is not a plain identifier")
+    if len({port.lower() for port in ports}) != len(ports):
+        fail("has a port listed twice (ngspice ignores case)")
+
+    directions = cell.get("directions", {})
+    if not isinstance(directions, dict):
+        fail("directions must map ports to in, out or inout")
+    for port, direction in directions.items():
+        if port not in ports:
+            fail(f"direction given for {port!r}, which is no port")
+        if direction not in DIRECTIONS:
+            fail(f"port {port} has direction {direction!r}, not one of {', '.join(DIRECTIONS)}")
+
+    devices = cell.get("devices")
+    if not isinstance(devices, list) or not devices:
+        fail("has no list of devices")
+    checked = []
+    for index, device in enumerate(devices):
+        if not isinstance(device, dict):
+            fail(f"device {index} is not a mapping")
+        label = device.get("name")
+        if not isinstance(label, str) or not NAME.match(label):
+            fail(f"device {index} has a missing or garbled name {label!r}")
+        kind = KIT_TYPES.get(device.get("type"))
+        if kind is None:
+            fail(f"device {label} has unknown type {device.get('type')!r} "
+                 f"(known: {', '.join(KIT_TYPES)})")
+        for size in ("w", "l"):
+            value = device.get(size)
+            if isinstance(value, bool) or not isinstance(value, (int, float)) \
+                    or not math.isfinite(value) or value <= 0:
+                fail(f"device {label} has {size} = {value!r}, not a positive number of um")
+        fingers = device.get("nf")
+        if isinstance(fingers, bool) or not isinstance(fingers, int) or fingers < 1:
+            fail(f"device {label} has nf = {fingers!r}, not a positive integer")
+        for terminal in TERMINALS:
+            if terminal not in device:
+                fail(f"device {label} has no terminal {terminal!r}")
+            net = device[terminal]
+            if not isinstance(net, str) or not NAME.match(net):
+                fail(f"device {label} terminal {terminal} is on {net!r}, not a plain net name")
+        checked.append({**device, "kind": kind})
+    if len({device["name"].lower() for device in checked}) != len(checked):
+        fail("has two devices of the same name (ngspice ignores case)")
+
+    nets = set(ports) | {device[terminal] for device in checked for terminal in TERMINALS}
+    if len({net.lower() for net in nets}) != len(nets):
+        fail("has nets whose names differ only in case, which ngspice would join")
+
+    return {
+        "name": name,
+        "ports": list(ports),
+        "directions": dict(directions),
+        "nets": sorted(nets),
+        "devices": checked,
+    }
+
+
+def number(value):
+    return format(float(value), ".12g")
+
+
+def write_schematic(cell, out_dir):
+    cell = check_cell(cell)
+    environment = jinja2.Environment(
+        loader=jinja2.FileSystemLoader(TEMPLATES),
+        undefined=jinja2.StrictUndefined,
+        keep_trailing_newline=True,
+    )
+    devices = [{**device, "w": number(device["w"]), "l": number(device["l"])}
+               for device in cell["devices"]]
+    columns = math.ceil(math.sqrt(len(devices)))
+    text = environment.get_template("xschem/cell.sch.j2").render(
+        cell={**cell, "devices": devices}, columns=columns)
+    out_dir = Path(out_dir)
+    out_dir.mkdir(parents=True, exist_ok=True)
+    path = out_dir / f"{cell['name']}.sch"
+    path.write_text(text)
+    return path
+
+
+def kit_xschemrc():
+    root = os.environ.get("PDK_ROOT")
+    if not root:
+        raise NetlistError("PDK_ROOT is not set, so the kit's xschemrc cannot be found")
+    rcfile = Path(root) / KIT / "libs.tech" / "xschem" / "xschemrc"
+    if not rcfile.is_file():
+        raise NetlistError(f"the kit's xschemrc is missing at $PDK_ROOT/{KIT}/libs.tech/xschem/xschemrc")
+    return rcfile
+
+
+def run_xschem(xschem, rcfile, schematic, run_dir):
+    name = schematic.stem
+    run_dir = run_dir.resolve()
+    if run_dir.exists():
+        shutil.rmtree(run_dir)
+
+    # xschem keeps its state in HOME/.xschem and some batch runs exit 1 without one,
+    # so every run gets a fresh HOME of its own
+    (run_dir / ".xschem").mkdir(parents=True)
+    environment = {**os.environ, "HOME": str(run_dir), "PDK": KIT}
+
+    # memory undo avoids the failures seen with many runs in the same second, and an
+    # empty bespice port keeps parallel runs from competing for the same socket
+    settings = "set undo_type memory; set top_is_subckt 1; set bespice_listen_port {}"
+    command = [xschem, "-n", "-s", "-q", "-x", "-r",
+               "--rcfile", str(rcfile), "--tcl", settings,
+               "-o", str(run_dir), "-N", f"{name}.spice", str(schematic.resolve())]
+    try:
+        result = subprocess.run(command, cwd=run_dir, env=environment, stdin=subprocess.DEVNULL,
+                                capture_output=True, text=True, timeout=XSCHEM_TIMEOUT_S)
+    except subprocess.TimeoutExpired:
+        raise NetlistError(f"cell {name}: xschem did not finish within {XSCHEM_TIMEOUT_S} s")
+    log = result.stdout + result.stderr
+    (run_dir / "xschem.log").write_text(log)
+    if result.returncode != 0:
+        raise NetlistError(f"cell {name}: xschem exited with {result.returncode}\n{tail(log)}")
+    missing = re.findall(r"Symbol not found: (\S+)", log)
+    if missing:
+        raise NetlistError(f"cell {name}: xschem found no symbol {', '.join(sorted(set(missing)))}")
+    path = run_dir / f"{name}.spice"
+    if not path.is_file() or path.stat().st_size == 0:
+        raise NetlistError(f"cell {name}: xschem exited 0 but wrote no netlist\n{tail(log)}")
+    return path.read_text()
+
+
+def tail(log, lines=12):
+    return "\n".join(log.strip().splitlines()[-lines:])
+
+
+def logical_lines(text):
+    lines = []
+    for raw in text.splitlines():
+        if raw.startswith("+"):
+            if not lines:
+                raise NetlistError("netlist starts with a continuation line")
+            lines[-1] += " " + raw[1:].strip()
+        else:
+            lines.append(raw.strip())
+    return lines
+
+
+def read_subckt(text, name):
+    def fail(message):
+        raise NetlistError(f"cell {name}: {message}")
+
+    header = None
+    body = []
+    ended = False
+    for line in logical_lines(text):
+        if not line or line.startswith("*"):
+            if "IS MISSING" in line:
+                fail(f"xschem left out a device: {line}")
+            if header is not None and not ended and line.startswith("*."):
+                body.append(line)
+            continue
+        word = line.split()[0].lower()
+        if word == ".subckt":
+            if header is not None:
+                fail("netlist holds more than one .subckt")
+            header = line
+        elif word == ".ends":
+            if header is None or ended:
+                fail("netlist has a stray .ends")
+            ended = True
+        elif word == ".end":
+            continue
+        elif header is not None and not ended:
+            body.append(line)
+        else:
+            fail(f"netlist line outside the subcircuit: {line}")
+    if header is None:
+        fail("netlist holds no .subckt")
+    if not ended:
+        fail("netlist has no .ends, so it is cut off")
+    return header, body
+
+
+def check_netlist(cell, text):
+    cell = check_cell(cell)
+    name = cell["name"]
+
+    def fail(message):
+        raise NetlistError(f"cell {name}: {message}")
+
+    header, body = read_subckt(text, name)
+    words = header.split()
+    if words[1] != name:
+        fail(f"netlist defines .subckt {words[1]}, not {name}")
+    if words[2:] != cell["ports"]:
+        fail(f"subcircuit ports are {' '.join(words[2:])}, "
+             f"not {' '.join(cell['ports'])} as described")
+
+    found = {}
+    for line in body:
+        if line.startswith("*"):
+            continue
+        words = line.split()
+        if not words[0].upper().startswith("X") or len(words) < 6:
+            fail(f"unexpected netlist line: {line}")
+        if words[0] in found:
+            fail(f"device {words[0]} appears twice")
+        found[words[0]] = line
+    if len(found) != len(cell["devices"]):
+        fail(f"netlist has {len(found)} devices, the description {len(cell['devices'])}")
+
+    for device in cell["devices"]:
+        label = "X" + device["name"]
+        line = found.get(label)
+        if line is None:
+            fail(f"device {device['name']} is missing from the netlist")
+        words = line.split()
+        nets = words[1:5]
+        expected = [device[terminal] for terminal in TERMINALS]
+        if nets != expected:
+            fail(f"device {device['name']} is on {' '.join(nets)}, not {' '.join(expected)}")
+        model = MODEL_PREFIX + device["type"]
+        if words[5] != model:
+            fail(f"device {device['name']} has model {words[5]}, not {model}")
+        rest = " ".join(words[6:])
+        parameters = {key.lower(): value for key, value in PARAMETER.findall(rest)}
+        if PARAMETER.sub("", rest).strip():
+            fail(f"device {device['name']} has an unparsed parameter in: {rest}")
+        for key, value in (("w", device["w"]), ("l", device["l"])):
+            written = parameters.get(key)
+            try:
+                matches = written is not None and math.isclose(float(written), value, rel_tol=1e-9)
+            except ValueError:
+                matches = False
+            if not matches:
+                fail(f"device {device['name']} has {key.upper()}={written}, not {number(value)}")
+        for key in ("nf", "m", "mult"):
+            if parameters.get(key, "1") != "1":
+                fail(f"device {device['name']} has {key}={parameters[key]}, not 1")
+    return header, body
+
+
+def netlist_one(xschem, rcfile, cell, sch_dir, out_dir):
+    name = cell["name"]
+    schematic = sch_dir / f"{name}.sch"
+    if not schematic.is_file():
+        raise NetlistError(f"cell {name}: schematic {schematic.name} is missing from {sch_dir}")
+    text = run_xschem(xschem, rcfile, schematic, sch_dir / "run" / name)
+    header, body = check_netlist(cell, text)
+    path = out_dir / f"{name}.spice"
+    lines = [f"* generated by vitrik.netlist with xschem from {schematic.name}", header, *body, ".ends"]
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+def netlist(cells, sch_dir, out_dir, jobs=None):
+    cells = [check_cell(cell) for cell in cells]
+    names = [cell["name"] for cell in cells]
+    if not cells:
+        raise NetlistError("no cells to netlist")
+    if len(set(names)) != len(names):
+        raise NetlistError(f"cell listed twice among {', '.join(names)}")
+    xschem = shutil.which("xschem")
+    if xschem is None:
+        raise NetlistError("xschem is not on PATH, and it is needed to netlist the schematics")
+    rcfile = kit_xschemrc()
+
+    sch_dir = Path(sch_dir)
+    out_dir = Path(out_dir)
+    out_dir.mkdir(parents=True, exist_ok=True)
+    for cell in cells:
+        (out_dir / f"{cell['name']}.spice").unlink(missing_ok=True)
+
+    limit = os.cpu_count() or 1
+    workers = max(1, min(jobs or limit, limit, len(cells)))
+    with ThreadPoolExecutor(max_workers=workers) as pool:
+        futures = {cell["name"]: pool.submit(netlist_one, xschem, rcfile, cell, sch_dir, out_dir)
+                   for cell in cells}
+    paths = {}
+    errors = []
+    for name, future in futures.items():
+        try:
+            paths[name] = future.result()
+        except NetlistError as error:
+            errors.append(str(error))
+    if errors:
+        raise NetlistError("\n".join(errors))
+    return paths
+
+
+def load_cells(path):
+    path = Path(path)
+    try:
+        data = json.loads(path.read_text())
+    except (OSError, json.JSONDecodeError) as error:
+        raise NetlistError(f"cannot read cell description {path}: {error}")
+    if isinstance(data, dict) and "cells" in data:
+        data = data["cells"]
+    cells = data if isinstance(data, list) else [data]
+    if not cells:
+        raise NetlistError(f"{path} holds no cells")
+    return cells
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(
+        prog="python3 -m vitrik.netlist",
+        description="Write the xschem schematics of cells and netlist them with the kit's xschemrc.")
+    parser.add_argument("descriptions", nargs="+", type=Path,
+                        help="JSON files, each with one cell, a list of cells or a 'cells' list")
+    parser.add_argument("--out", type=Path, default=Path("build"), help="build folder")
+    parser.add_argument("--jobs", type=int, default=None, help="xschem runs at once")
+    arguments = parser.parse_args(argv)
+    try:
+        cells = [cell for path in arguments.descriptions for cell in load_cells(path)]
+        sch_dir = arguments.out / "xschem"
+        for cell in cells:
+            write_schematic(cell, sch_dir)
+        paths = netlist(cells, sch_dir, arguments.out / "netlist", jobs=arguments.jobs)
+    except NetlistError as error:
+        print(f"vitrik.netlist: {error}", file=sys.stderr)
+        return 1
+    for name, path in paths.items():
+        print(f"{name}: {path}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
