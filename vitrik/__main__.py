@@ -1,0 +1,5 @@
+import sys
+
+from vitrik.cli import main
+
+sys.exit(main())

@@ -1,0 +1,123 @@
+import math
+
+GRID = 0.005
+
+
+def snap_up(value):
+    return round(math.ceil(round(value / GRID, 6)) * GRID, 3)
+
+
+def fingers(width, most):
+    count = max(1, math.ceil(round(width / most, 6)))
+    return count, snap_up(width / count) * count
+
+
+def device(name, kind, width, length, d, g, s, b, most_finger=None):
+    nf = 1
+    if most_finger and width > most_finger:
+        nf, width = fingers(width, most_finger)
+    return {"name": name, "type": kind, "w": round(width, 3), "l": length, "nf": nf,
+            "d": d, "g": g, "s": s, "b": b}
+
+
+def inverter(prefix, kind, source, wn, wp, length, a, y, vss="vss"):
+    n, p = ("nfet_01v8", "pfet_01v8") if kind == "thin" else ("nfet_g5v0d10v5", "pfet_g5v0d10v5")
+    return [
+        device(f"MN{prefix}", n, wn, length, y, a, vss, vss),
+        device(f"MP{prefix}", p, wp, length, y, a, source, source),
+    ]
+
+
+def transmission_gate(prefix, kind, wn, wp, length, a, y, gate, gate_bar, source, most_finger):
+    n, p = ("nfet_01v8", "pfet_01v8") if kind == "thin" else ("nfet_g5v0d10v5", "pfet_g5v0d10v5")
+    return [
+        device(f"MN{prefix}", n, wn, length, y, gate, a, "vss", most_finger),
+        device(f"MP{prefix}", p, wp, length, y, gate_bar, a, source, most_finger),
+    ]
+
+
+def nand(prefix, wn, wp, length, a, b, y, source="vddl", third=None):
+    inputs = [a, b] + ([third] if third else [])
+    stack = [y] + [f"{y}_stack{index}" for index in range(1, len(inputs))] + ["vss"]
+    devices = []
+    for index, gate in enumerate(inputs):
+        letter = "ABC"[index]
+        devices.append(device(f"MN{prefix}{letter}", "nfet_01v8", wn * len(inputs) / 2, length,
+                              stack[index], gate, stack[index + 1], "vss"))
+        devices.append(device(f"MP{prefix}{letter}", "pfet_01v8", wp, length, y, gate, source, source))
+    return devices
+
+
+def chopper(name, switch):
+    wn, wp, length, most = switch["wn"], switch["wp"], switch["l"], switch["finger"]
+    pairs = [("1", "inp", "outp", "phi1", "phi1b"), ("2", "inn", "outn", "phi1", "phi1b"),
+             ("3", "inp", "outn", "phi2", "phi2b"), ("4", "inn", "outp", "phi2", "phi2b")]
+    devices = []
+    for prefix, a, y, gate, gate_bar in pairs:
+        devices += transmission_gate(prefix, "thick", wn, wp, length, a, y, gate, gate_bar, "vdd", most)
+    return {"name": name,
+            "ports": ["vdd", "vss", "inp", "inn", "outp", "outn", "phi1", "phi1b", "phi2", "phi2b"],
+            "devices": devices}
+
+
+def levelshift(shifter):
+    length, logic = shifter["l"], shifter["logic_l"]
+    wn, wp, most = shifter["wn"], shifter["wp"], shifter["finger"]
+    devices = inverter("I", "thin", "vddl", 0.42, 0.84, logic, "in", "inb")
+    devices += [
+        device("MN1", "nfet_g5v0d10v5", wn, length, "a", "in", "vss", "vss", most),
+        device("MN2", "nfet_g5v0d10v5", wn, length, "b", "inb", "vss", "vss", most),
+        device("MP1", "pfet_g5v0d10v5", wp, length, "a", "b", "vdd", "vdd"),
+        device("MP2", "pfet_g5v0d10v5", wp, length, "b", "a", "vdd", "vdd"),
+    ]
+    buffer = shifter["buffer"]
+    devices += inverter("A", "thick", "vdd", buffer["wn1"], buffer["wp1"], length, "b", "outb")
+    devices += inverter("B", "thick", "vdd", buffer["wn2"], buffer["wp2"], length, "outb", "out")
+    return {"name": "levelshift", "ports": ["vdd", "vddl", "vss", "in", "out", "outb"],
+            "devices": devices}
+
+
+def delay_stage(prefix, delay, a, y):
+    length, cap_w, cap_l = delay["l"], delay["cap_w"], delay["cap_l"]
+    stage = inverter(prefix, "thin", "vddl", delay["wn"], delay["wp"], length, a, y)
+    stage.append(device(f"MC{prefix}", "nfet_01v8", cap_w, cap_l, "vss", y, "vss", "vss"))
+    return stage
+
+
+def clkgen(logic, delay):
+    length, wn, wp = logic["l"], logic["wn"], logic["wp"]
+    devices = []
+
+    # clock buffer
+    devices += inverter("1", "thin", "vddl", wn, wp, length, "clk", "clock_bar")
+    devices += inverter("2", "thin", "vddl", wn, wp, length, "clock_bar", "clock")
+
+    # divide by two, edge-triggered six-gate flip-flop with its data from select2
+    devices += nand("3", wn, wp, length, "store4", "store2", "store1")
+    devices += nand("4", wn, wp, length, "store1", "clock", "store2")
+    devices += nand("5", wn, wp, length, "store2", "clock", "store3", third="store4")
+    devices += nand("6", wn, wp, length, "store3", "select2", "store4")
+    devices += nand("7", wn, wp, length, "store2", "select2", "select1")
+    devices += nand("8", wn, wp, length, "select1", "store3", "select2")
+
+    # non-overlap latch
+    devices += nand("1", wn, wp, length, "select1", "delayed2", "phase1_bar")
+    devices += nand("2", wn, wp, length, "select2", "delayed1", "phase2_bar")
+    devices += delay_stage("D1A", delay, "phase1_bar", "chain1")
+    devices += delay_stage("D1B", delay, "chain1", "delayed1")
+    devices += delay_stage("D2A", delay, "phase2_bar", "chain2")
+    devices += delay_stage("D2B", delay, "chain2", "delayed2")
+
+    # phase drivers
+    devices += inverter("9", "thin", "vddl", 2 * wn, 2 * wp, length, "phase1_bar", "phase1")
+    devices += inverter("10", "thin", "vddl", 2 * wn, 2 * wp, length, "phase2_bar", "phase2")
+    return {"name": "clkgen", "ports": ["vddl", "vss", "clk", "phase1", "phase2"], "devices": devices}
+
+
+def spice_subckt(cell):
+    lines = [f".subckt {cell['name']} {' '.join(cell['ports'])}"]
+    for item in cell["devices"]:
+        lines.append(f"X{item['name']} {item['d']} {item['g']} {item['s']} {item['b']} "
+                     f"sky130_fd_pr__{item['type']} w={item['w']} l={item['l']}")
+    lines.append(f".ends {cell['name']}")
+    return "\n".join(lines)

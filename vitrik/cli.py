@@ -1,0 +1,93 @@
+import argparse
+import json
+import sys
+from pathlib import Path
+
+import jinja2
+
+from vitrik import corners, ngspice, spec as specification
+from vitrik.size import clock
+
+TEMPLATES = Path(__file__).resolve().parents[1] / "templates"
+CHOPPER_PERIODS = 4
+
+
+def sized_path(build, point):
+    return Path(build) / "sized" / f"{point}.json"
+
+
+def command_size(arguments):
+    spec = specification.load(arguments.spec)
+    figures = clock.size(spec, arguments.build)
+    result = {"generator": "vitrik size", "point": spec.point, "clock_driver": figures}
+    path = sized_path(arguments.build, spec.point)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text(json.dumps(result, indent=1) + "\n")
+    shifter = figures["shifter"]
+    print(f"level shifter: pull-down {shifter['wn']} um over load {shifter['wp']} um, "
+          f"least ratio {shifter['worst_ratio']:.2f} at {shifter['worst_corner']}")
+    for key in ("switch_in", "switch_out"):
+        switch = figures[key]
+        print(f"{key}: nmos {switch['wn']} um, pmos {switch['wp']} um, "
+              f"{switch['worst_resistance']:.0f} Ohm at {switch['worst_corner']}")
+    print(f"delay capacitor width {figures['delay']['cap_w']} um, gaps at tt {figures['delay']['gap_ns_at_tt']}")
+    print(path)
+
+
+def command_cells(arguments):
+    spec = specification.load(arguments.spec)
+    sized = json.loads(sized_path(arguments.build, spec.point).read_text())
+    path = Path(arguments.build) / "cells" / f"{spec.point}.json"
+    path.parent.mkdir(parents=True, exist_ok=True)
+    described = clock.describe(sized["clock_driver"])
+    path.write_text(json.dumps({"generator": "vitrik cells", "cells": described}, indent=1) + "\n")
+    print(path)
+
+
+def command_benches(arguments):
+    spec = specification.load(arguments.spec)
+    environment = jinja2.Environment(loader=jinja2.FileSystemLoader(TEMPLATES / "benches"),
+                                     undefined=jinja2.StrictUndefined, keep_trailing_newline=True)
+    clock_period = 1 / spec.value("operating.clock_frequency")
+    chopper_period = 2 * clock_period
+    values = {
+        "clock_period": clock_period,
+        "common_mode": spec.value("operating.input_common_mode"),
+        "source_resistance": spec.value("operating.source_resistance"),
+        "load_capacitance": spec.value("operating.load_capacitance"),
+        "step": 50e-9,
+        "stop": chopper_period * (CHOPPER_PERIODS + 0.25),
+        "edges": CHOPPER_PERIODS,
+    }
+    out = Path(arguments.build) / "benches"
+    out.mkdir(parents=True, exist_ok=True)
+    text = environment.get_template("clock.spice.j2").render(values)
+    (out / "clock.spice").write_text(text)
+    print(out / "clock.spice")
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="vitrik")
+    parser.add_argument("--build", default="build")
+    commands = parser.add_subparsers(dest="command", required=True)
+    size = commands.add_parser("size", help="size the clock driver and the switches")
+    size.add_argument("spec")
+    size.set_defaults(run=command_size)
+    described = commands.add_parser("cells", help="describe the cells of a sized point")
+    described.add_argument("spec")
+    described.set_defaults(run=command_cells)
+    benches = commands.add_parser("benches", help="write the benches of a point")
+    benches.add_argument("spec")
+    benches.set_defaults(run=command_benches)
+    arguments = parser.parse_args(argv)
+    try:
+        arguments.run(arguments)
+    except (specification.SpecError, corners.CornerError, ngspice.SimulationError,
+            OSError, json.JSONDecodeError, KeyError) as error:
+        print(f"vitrik: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
