@@ -7,7 +7,7 @@ from pathlib import Path
 # signoff runs this script by its path, so the package is taken from the project root
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
-from vitrik.gap import GapError, measure, read_wrdata  # noqa: E402
+from vitrik.gap import GapError, duty_error, measure, read_wrdata  # noqa: E402
 
 DATA = "clock_gates.txt"
 
@@ -39,6 +39,7 @@ def main(argv=None):
     parser.add_argument("--vdd", type=float, help="switch-gate supply in volts, default $SIGNOFF_VDD")
     parser.add_argument("--settle", type=int, default=0, help="leading hand-overs left out")
     parser.add_argument("--handovers", type=int, help="least count of hand-overs after settling")
+    parser.add_argument("--duty", action="store_true", help="also print the duty error of the two phases")
     arguments = parser.parse_args(argv)
 
     try:
@@ -46,6 +47,7 @@ def main(argv=None):
         columns = read_wrdata(data_file(arguments.file))
         time = columns.pop("time")
         result = measure(time, columns, vdd, arguments.settle, arguments.handovers)
+        duty = duty_error(result) if arguments.duty else None
     except GapError as error:
         print(f"clock_gap: {error}", file=sys.stderr)
         return 1
@@ -56,6 +58,8 @@ def main(argv=None):
     print(f"gap_handovers = {len(result.handovers)}")
     if result.least is not None and not result.short:
         print(f"gap_at_us = {result.least.start * 1e6:.4f}")
+    if duty is not None:
+        print(f"duty_error_pct = {duty:.5f}")
     return 0
 
 

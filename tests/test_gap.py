@@ -482,3 +482,46 @@ def test_ngspice_against_hand_crossings(tmp_path):
     assert abs(values["gap_ns"] - min(HAND_GAPS)) < 0.01
     assert values["gap_handovers"] == 4
     assert values["gap_at_us"] == pytest.approx(1.5005, abs=1e-4)
+
+
+# duty error of the two phases
+
+def shifted(parity, nanoseconds, count=8):
+    moved = {key: value + nanoseconds for key, value in NOMINAL.items()}
+    return {index: moved for index in range(count) if index % 2 == parity}
+
+
+def test_equal_phases_have_no_duty_error():
+    assert gap.duty_error(measure()) == pytest.approx(0.0, abs=1e-9)
+
+
+@pytest.mark.parametrize("parity", [0, 1])
+@pytest.mark.parametrize("nanoseconds, expected", [(49.5, 0.099), (50.0, 0.1), (50.5, 0.101)])
+def test_duty_error_either_phase_longer(parity, nanoseconds, expected):
+    # moving every hand-over of one kind by t lengthens one phase by t and shortens the other by t
+    error = gap.duty_error(measure(shifted(parity, nanoseconds)))
+    assert error == pytest.approx(expected, abs=1e-6)
+
+
+def test_duty_error_needs_every_edge():
+    with pytest.raises(gap.GapError, match="every edge"):
+        gap.duty_error(measure(stalled=("phi2",)))
+
+
+def test_duty_error_needs_whole_periods():
+    with pytest.raises(gap.GapError, match="at least 5"):
+        gap.duty_error(measure(count=4))
+
+
+def test_post_script_prints_the_duty_error(tmp_path):
+    time, signals = clock(shifted(1, 50.0))
+    result = run(write(tmp_path / "clock_gates.txt", time, signals), "--vdd", VDD, "--duty")
+    assert result.returncode == 0, result.stderr
+    assert figures(result.stdout)["duty_error_pct"] == pytest.approx(0.1, abs=1e-5)
+
+
+def test_post_script_duty_fails_on_a_stalled_phase(tmp_path):
+    time, signals = clock(stalled=("phi2",))
+    result = run(write(tmp_path / "clock_gates.txt", time, signals), "--vdd", VDD, "--duty")
+    assert result.returncode != 0
+    assert "duty_error_pct" not in result.stdout

@@ -10,6 +10,8 @@ from vitrik.size import clock
 
 TEMPLATES = Path(__file__).resolve().parents[1] / "templates"
 CHOPPER_PERIODS = 4
+# clk at 30 % duty shows that the divider keeps the phases even
+BENCH_DUTY = {"clock": 0.5, "clock_uneven": 0.3}
 
 
 def sized_path(build, point):
@@ -61,9 +63,10 @@ def command_benches(arguments):
     }
     out = Path(arguments.build) / "benches"
     out.mkdir(parents=True, exist_ok=True)
-    text = environment.get_template("clock.spice.j2").render(values)
-    (out / "clock.spice").write_text(text)
-    print(out / "clock.spice")
+    for name, duty in BENCH_DUTY.items():
+        text = environment.get_template("clock.spice.j2").render(values, name=name, duty=duty)
+        (out / f"{name}.spice").write_text(text)
+        print(out / f"{name}.spice")
 
 
 def main(argv=None):

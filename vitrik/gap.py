@@ -208,6 +208,27 @@ def measure(time, signals, vdd, settle=0, expected=None):
     return GapResult(handovers, settle, expected, silent)
 
 
+def duty_error(result):
+    handovers = result.handovers
+    if result.short or any(handover.missing for handover in handovers):
+        raise GapError("the duty error needs every edge of every hand-over")
+    if len(handovers) < 5:
+        raise GapError(f"the duty error needs at least 5 hand-overs, got {len(handovers)}")
+
+    conducting = {1: [], 2: []}
+    for entering, leaving in zip(handovers, handovers[1:]):
+        if leaving.source != entering.target:
+            raise GapError(f"hand-over {leaving.number} leaves phase {leaving.source}, "
+                           f"which hand-over {entering.number} did not enter")
+        conducting[entering.target].append(leaving.off_time - entering.on_time)
+
+    # whole periods only, so a record that ends inside one phase does not tilt the mean
+    count = min(len(conducting[1]), len(conducting[2]))
+    period = np.mean([later.on_time - earlier.on_time for earlier, later in zip(handovers, handovers[2:])])
+    difference = np.mean(conducting[1][:count]) - np.mean(conducting[2][:count])
+    return abs(difference) / (2 * period) * 100
+
+
 def column_name(header):
     name = header.lower()
     if name.startswith("v(") and name.endswith(")"):

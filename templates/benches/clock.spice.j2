@@ -1,10 +1,10 @@
-* clock: non-overlap of the chopper phases at the switch gates
+* {{ name }}: non-overlap of the chopper phases at the switch gates, clk duty cycle {{ duty }}
 * trtol=1 because, with the default, large steps across a clock edge can leave the divider in the wrong state
 .option trtol=1
 
 vdd vdd 0 {vdd}
 vddl vddl 0 {vddl}
-vclk clk 0 pulse(0 {vddl} {{ clock_period / 4 }} 1n 1n {{ clock_period / 2 - 1e-9 }} {{ clock_period }})
+vclk clk 0 pulse(0 {vddl} {{ clock_period / 4 }} 1n 1n {{ clock_period * duty - 1e-9 }} {{ clock_period }})
 
 xclkgen vddl 0 clk phase1 phase2 clkgen
 * the divider can rest between its two states at the operating point, so start it in one
