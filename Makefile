@@ -10,7 +10,9 @@ export OMP_NUM_THREADS := 1
 
 all: size cells netlists benches devices layout views
 
-size:
+size: $(SIZED)
+
+$(SIZED): $(SPEC) signoff/chopamp.limits.toml $(wildcard vitrik/*.py vitrik/size/*.py)
 	$(PYTHON) -m vitrik --build $(BUILD) size $(SPEC)
 
 cells:

@@ -1,0 +1,246 @@
+import argparse
+import json
+import os
+import shutil
+import subprocess
+import sys
+from collections import defaultdict
+from dataclasses import dataclass
+from pathlib import Path
+
+import klayout.db as db
+
+GRID = 0.005
+WIDTH_MIN = 0.42
+LENGTH_MIN = {"nfet_g5v0d10v5": 0.5, "pfet_g5v0d10v5": 0.5, "nfet_01v8": 0.15, "pfet_01v8": 0.15}
+TERMINALS = ("d", "g", "s", "b")
+ROW_SPLIT = 8
+DONE = "vitrik: devices written"
+
+# Generator options shared by every variant. One gate contact row faces away from the routing
+# channel (the generator still alternates rows for thin devices under 0.26 um with several
+# fingers), and the guard ring gets metal 1 on its right side only, which the body riser uses.
+# The ring's top and left sides stay on li1, so source, drain and gate wiring can cross them.
+OPTIONS = {"m": 1, "guard": 1, "topc": 0, "botc": 1, "full_metal": 1, "doverlap": 1, "poverlap": 0,
+           "diffcov": 100, "polycov": 100, "rlcov": 100, "tbcov": 100, "viasrc": 100, "viadrn": 100,
+           "viagate": 100, "viagr": 100, "viagl": 0, "viagt": 0, "viagb": 0}
+
+
+class DescriptionError(ValueError):
+    pass
+
+
+@dataclass(frozen=True, order=True)
+class Variant:
+    type: str
+    finger: float
+    length: float
+    fingers: int
+
+    @property
+    def name(self):
+        return f"{self.type}_w{number(self.finger)}_l{number(self.length)}_nf{self.fingers}"
+
+    @property
+    def nmos(self):
+        return self.type.startswith("nfet")
+
+
+def number(value):
+    return f"{value:g}".replace(".", "p")
+
+
+def snap(value):
+    return round(round(value / GRID) * GRID, 3)
+
+
+def variant(device):
+    return Variant(device["type"], snap(device["w"] / device["nf"]), snap(device["l"]), int(device["nf"]))
+
+
+def check_cell(cell):
+    for key in ("name", "ports", "devices"):
+        if key not in cell:
+            raise DescriptionError(f"cell description lacks '{key}'")
+    name = cell["name"]
+    if "vss" not in cell["ports"]:
+        raise DescriptionError(f"{name}: vss must be a port, because the substrate ring is tied to it")
+    if not cell["devices"]:
+        raise DescriptionError(f"{name}: no devices")
+    seen = set()
+    for device in cell["devices"]:
+        label = f"{name}/{device.get('name', '?')}"
+        missing = [key for key in ("name", "type", "w", "l", "nf", *TERMINALS) if key not in device]
+        if missing:
+            raise DescriptionError(f"{label}: missing {', '.join(missing)}")
+        if device["name"] in seen:
+            raise DescriptionError(f"{label}: device name used twice")
+        seen.add(device["name"])
+        if device["type"] not in LENGTH_MIN:
+            raise DescriptionError(f"{label}: unknown device type {device['type']!r}; known are {', '.join(LENGTH_MIN)}")
+        if int(device["nf"]) != device["nf"] or device["nf"] < 1:
+            raise DescriptionError(f"{label}: nf must be a positive whole number")
+        if device["l"] < LENGTH_MIN[device["type"]] - 1e-9:
+            raise DescriptionError(f"{label}: l {device['l']} is under {LENGTH_MIN[device['type']]}")
+        finger = device["w"] / device["nf"]
+        if finger < WIDTH_MIN - 1e-9:
+            raise DescriptionError(f"{label}: finger width {finger:g} is under {WIDTH_MIN}")
+        if abs(snap(finger) * device["nf"] - device["w"]) > 0.005 * device["w"]:
+            raise DescriptionError(f"{label}: w {device['w']} over {device['nf']} fingers is off the {GRID} um grid by more than 0.5 %")
+        if device["type"].startswith("nfet") and device["b"] != "vss":
+            raise DescriptionError(f"{label}: an nfet body must be vss, the substrate")
+        if any(not isinstance(device[key], str) or not device[key] for key in TERMINALS):
+            raise DescriptionError(f"{label}: every terminal needs a net name")
+    return cell
+
+
+def read_cells(paths):
+    cells = []
+    for path in paths:
+        data = json.loads(Path(path).read_text())
+        if isinstance(data, dict) and "cells" in data:
+            data = data["cells"]
+        cells += data if isinstance(data, list) else [data]
+    names = [cell.get("name") for cell in cells]
+    if len(set(names)) != len(names):
+        raise DescriptionError(f"cell names repeat: {names}")
+    return [check_cell(cell) for cell in cells]
+
+
+def dummy(device, label):
+    body = device["b"]
+    return {"name": label, "type": device["type"], "w": variant(device).finger, "l": device["l"], "nf": 1,
+            "d": body, "g": body, "s": body, "b": body, "dummy": True}
+
+
+def facing(upper, lower):
+    """The upper row sorted by where its signal nets sit in the lower row, so that their risers meet the channel in step."""
+    bodies = {device["b"] for device in upper + lower}
+    where = defaultdict(list)
+    for place, device in enumerate(lower):
+        for key in TERMINALS:
+            where[device[key]].append(place / max(len(lower) - 1, 1))
+
+    def centre(item):
+        place, device = item
+        found = [spot for key in TERMINALS if device[key] not in bodies for spot in where[device[key]]]
+        return sum(found) / len(found) if found else place / max(len(upper) - 1, 1)
+
+    return [device for _, device in sorted(enumerate(upper), key=centre)]
+
+
+def rows(cell):
+    """Rows from the bottom up, each with a shorted dummy at both ends. The nfets take the bottom row."""
+    devices = [dict(device, dummy=False) for device in check_cell(cell)["devices"]]
+    nmos = [device for device in devices if device["type"].startswith("nfet")]
+    pmos = [device for device in devices if device["type"].startswith("pfet")]
+    if nmos and pmos:
+        groups = [nmos, facing(pmos, nmos)]
+    elif len(devices) > ROW_SPLIT:
+        half = (len(devices) + 1) // 2
+        groups = [devices[:half], devices[half:]]
+    else:
+        groups = [devices]
+    return [[dummy(group[0], f"DUMMY{index}L"), *group, dummy(group[-1], f"DUMMY{index}R")]
+            for index, group in enumerate(groups)]
+
+
+def variants(cells):
+    found = {variant(device) for cell in cells for row in rows(cell) for device in row}
+    return sorted(found)
+
+
+def tcl_dict(values):
+    return " ".join(f"{key} {value}" for key, value in values.items())
+
+
+def script(chosen, gds_folder, run_folder):
+    lines = [
+        "drc off",
+        "proc vitrik_device {name type parameters target} {",
+        "    load $name -silent",
+        "    box values 0 0 0 0",
+        "    set merged [dict merge [sky130::sky130_fd_pr__${type}_defaults] $parameters]",
+        "    sky130::sky130_fd_pr__${type}_draw $merged",
+        "    gds write $target",
+        "}",
+        "if {[catch {",
+    ]
+    for one in chosen:
+        parameters = {"w": one.finger, "l": one.length, "nf": one.fingers, **OPTIONS}
+        target = os.path.relpath(gds_folder / f"{one.name}.gds", run_folder)
+        lines.append(f"    vitrik_device {one.name} {one.type} {{{tcl_dict(parameters)}}} {target}")
+    lines += [
+        "} problem]} {",
+        '    puts "vitrik: device generation failed: $problem"',
+        "} else {",
+        f'    puts "{DONE}"',
+        "}",
+        "quit -noprompt",
+        "",
+    ]
+    return "\n".join(lines)
+
+
+def magic_rc():
+    root = os.environ.get("PDK_ROOT")
+    if not root:
+        raise RuntimeError("PDK_ROOT is not set")
+    path = Path(root) / "sky130A" / "libs.tech" / "magic" / "sky130A.magicrc"
+    if not path.is_file():
+        raise RuntimeError(f"no Magic start file at {path}")
+    return path
+
+
+def check_gds(path, name):
+    if not path.is_file() or path.stat().st_size == 0:
+        raise RuntimeError(f"Magic wrote no GDS for {name} ({path})")
+    layout = db.Layout()
+    layout.read(str(path))
+    if not layout.has_cell(name) or layout.cell(name).bbox().empty():
+        raise RuntimeError(f"{path} holds no drawn cell {name}")
+
+
+def build(cells, out):
+    out = Path(out)
+    chosen = variants(cells)
+    folder, gds_folder = out / "devices", out / "gds" / "devices"
+    run_folder = folder / "run"
+    shutil.rmtree(run_folder, ignore_errors=True)
+    run_folder.mkdir(parents=True)
+    gds_folder.mkdir(parents=True, exist_ok=True)
+    for one in chosen:
+        (gds_folder / f"{one.name}.gds").unlink(missing_ok=True)
+    tcl = folder / "devices.tcl"
+    tcl.write_text(script(chosen, gds_folder, run_folder))
+    command = ["magic", "-dnull", "-noconsole", "-rcfile", str(magic_rc()), os.path.relpath(tcl, run_folder)]
+    try:
+        result = subprocess.run(command, cwd=run_folder, stdin=subprocess.DEVNULL, capture_output=True, text=True)
+    except OSError as error:
+        raise RuntimeError(f"cannot run Magic: {error}") from None
+    log = run_folder / "magic.log"
+    log.write_text(result.stdout + result.stderr)
+    if result.returncode != 0 or DONE not in result.stdout:
+        failed = [line for line in result.stdout.splitlines() if "device generation failed" in line]
+        raise RuntimeError(f"Magic did not finish the device script ({failed[0] if failed else 'no message'}); see {log}")
+    for one in chosen:
+        check_gds(gds_folder / f"{one.name}.gds", one.name)
+    return {one.name: gds_folder / f"{one.name}.gds" for one in chosen}
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m vitrik.layout.devices", description="draw every device variant of the cells with Magic")
+    parser.add_argument("cells", nargs="+", help="cell description JSON files")
+    parser.add_argument("--out", default="build", help="build folder")
+    args = parser.parse_args(argv)
+    try:
+        written = build(read_cells(args.cells), args.out)
+    except (DescriptionError, RuntimeError) as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 1
+    print(f"{len(written)} device variants in {Path(args.out) / 'gds' / 'devices'}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

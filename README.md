@@ -1,0 +1,47 @@
+# Vitrik
+
+Vitrik sizes a chopper-stabilised preamplifier and its chopper clock driver from a specification file and carries them to layout on SKY130. The preamplifier side runs from 3.3 V on the thick-oxide devices nfet_g5v0d10v5 and pfet_g5v0d10v5 with res_xhigh_po resistors. The clock side runs from 1.8 V on nfet_01v8 and pfet_01v8 logic, and level shifters drive the 3.3 V transmission gates. The first specification point is `specs/sensor_3v3.yaml`, a sensor front end with 34 dB of gain and at most 2 uVrms of chopped input-referred noise from 100 Hz to 1 kHz.
+
+The clock driver and both modulators are built: `clkgen`, `levelshift`, `chopper_in` and `chopper_out`. The preamplifier, its noise benches and the top cell `chopamp` are not built yet, and every row of the specification that waits for them stands in `signoff/pending`.
+
+## Set-up
+
+The flow needs ngspice, Magic, netgen, xschem and KLayout on PATH, the SKY130 kit under `$PDK_ROOT/sky130A`, and the sign-off command `signoff` (see below). Python 3.11 with the packages below is enough for the rest.
+
+Main job, from the specification to a sign-off run:
+
+    python3 -m pip install numpy PyYAML Jinja2 klayout pytest && make all && signoff run signoff/chopamp.toml
+
+Tests:
+
+    python3 -m pip install numpy PyYAML Jinja2 klayout pytest && make size test
+
+`bash .ci/run` does both from a clean clone, installs what is missing and prints the wall and CPU time of each step.
+
+## Sign-off
+
+The project signs off with `signoff`, a tool that the project needs and does not contain: `signoff run signoff/chopamp.toml` runs DRC, LVS, extraction and the LEF check of every cell, every bench of the specification on the extracted netlists at the nine corners, and the planted faults. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`, which holds every row, cell, view and fault of the plan that is not met or not built yet.
+
+`signoff/chopamp.limits.toml` is a locked copy of the specification's limits and is never edited here.
+
+## Flow
+
+| target | what it does | output under `build/` |
+| --- | --- | --- |
+| `make size` | sizes the level shifter, the switches and the non-overlap delay from per-corner ngspice runs | `sized/POINT.json` |
+| `make cells` | describes the cells from the sizes | `cells/POINT.json` |
+| `make netlists` | xschem schematics from jinja2 templates, netlisted in batch with the kit's xschemrc | `xschem/*.sch`, `netlist/*.spice` |
+| `make benches` | the benches of the point | `benches/*.spice` |
+| `make devices` | every device variant drawn by Magic's generators from a Tcl script | `gds/devices/*.gds` |
+| `make layout` | each cell placed and wired with klayout.db | `gds/CELL.gds` |
+| `make views` | LEF abstracts of the cells | `lef/CELL.lef` |
+| `make test` | the project's own tests | |
+
+Every ngspice run has a run folder of its own and one thread (`OMP_NUM_THREADS=1`).
+
+## Documents
+
+| document | contents |
+| --- | --- |
+| `doc/clock_driver.md` | the clock driver and modulators, their sizes and signed-off figures |
+| `doc/design_review.rst` | the findings of the reviews of the plan, with fix and cover |
