@@ -1,6 +1,8 @@
 import re
 from pathlib import Path
 
+import numpy as np
+
 from vitrik import cells, corners, gap, ngspice
 
 LOAD_WIDTH = 0.42
@@ -14,46 +16,52 @@ PRINTED = re.compile(r"^(\w+)\s*=\s*([-+0-9.eE]+)\s*$")
 
 SWITCH_LIMITS = {"switch_in": "input_switch_resistance", "switch_out": "output_switch_resistance"}
 FIRST_GUESS = {"pulldown": 2.0, "load": LOAD_WIDTH, "switch_in": 8.0, "switch_out": 1.0}
+PULLDOWN_WIDTHS = (1.0, 1.5, 2.0, 2.5, 3.0, 4.0, 5.0, 6.0)
+SWITCH_WIDTHS = (0.42, 0.6, 0.8, 1.0, 1.5, 2.0, 3.0, 4.0, 6.0, 8.0, 10.0, 14.0, 20.0)
+ROUNDS = 6
 
 
-def unit_deck(corner, spec, widths):
+def label(width):
+    return f"{width:g}".replace(".", "p")
+
+
+def unit_deck(corner, spec):
     vdd, vddl = corner.vdd, corner.params["vddl"]
     common = spec.value("operating.input_common_mode")
     shifter_l = round(spec.value("clock_driver.shifter_length") * 1e6, 3)
     switch_l = round(spec.value("clock_driver.switch_length") * 1e6, 3)
-    switches = []
-    for name in ("switch_in", "switch_out"):
-        wp = widths[name]
-        switches.append(f"""vsense_{name} b b_{name} 0
-x{name}_n b_{name} vdd a 0 sky130_fd_pr__nfet_g5v0d10v5 w={cells.snap_up(2 * wp)} l={switch_l}
-x{name}_p b_{name} 0 a vdd sky130_fd_pr__pfet_g5v0d10v5 w={wp} l={switch_l}""")
+    lines, prints = [], ["let load = abs(i(vload)) / " + str(LOAD_WIDTH), "print load"]
+    for width in PULLDOWN_WIDTHS:
+        name = label(width)
+        lines += [f"vpulldown_{name} vdd pulldown_{name} 0",
+                  f"xpulldown_{name} pulldown_{name} vddl 0 0 sky130_fd_pr__nfet_g5v0d10v5 w={width} l={shifter_l}"]
+        prints += [f"let pulldown_{name} = abs(i(vpulldown_{name})) / {width}", f"print pulldown_{name}"]
+    for width in SWITCH_WIDTHS:
+        name = label(width)
+        lines += [f"vsense_{name} b b_{name} 0",
+                  f"xswitch_{name}_n b_{name} vdd a 0 sky130_fd_pr__nfet_g5v0d10v5 w={cells.snap_up(2 * width)} l={switch_l}",
+                  f"xswitch_{name}_p b_{name} 0 a vdd sky130_fd_pr__pfet_g5v0d10v5 w={width} l={switch_l}"]
+        prints += [f"let conductance_{name} = abs(i(vsense_{name})) / {STEP_VOLTS} / {width}",
+                   f"print conductance_{name}"]
+    body = "\n".join(lines)
+    control = "\n".join(prints)
     return f"""* shifter currents and switch conductance at {corner.name}
 {ngspice.corner_header(corner)}
 vdd vdd 0 {vdd}
 vddl vddl 0 {vddl}
 vmid mid 0 {vdd / 2}
-
-* pull-down on at vddl from a full drain, load fully on at half the supply
-vpulldown vdd pulldown 0
-xpulldown pulldown vddl 0 0 sky130_fd_pr__nfet_g5v0d10v5 w={widths["pulldown"]} l={shifter_l}
-vload load mid 0
-xload load 0 vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w={widths["load"]} l={shifter_l}
-
-* transmission gates with nmos twice the pmos width
 va a 0 {common}
 vb b 0 {common + STEP_VOLTS}
-{chr(10).join(switches)}
+
+* pull-downs on at vddl from a full drain, load fully on at half the supply
+* transmission gates with nmos twice the pmos width, 10 mV across
+vload load mid 0
+xload load 0 vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w={LOAD_WIDTH} l={shifter_l}
+{body}
 
 .control
 op
-let pulldown = abs(i(vpulldown)) / {widths["pulldown"]}
-let load = abs(i(vload)) / {widths["load"]}
-let conductance_in = abs(i(vsense_switch_in)) / {STEP_VOLTS} / {widths["switch_in"]}
-let conductance_out = abs(i(vsense_switch_out)) / {STEP_VOLTS} / {widths["switch_out"]}
-print pulldown
-print load
-print conductance_in
-print conductance_out
+{control}
 quit
 .endc
 .end
@@ -69,18 +77,39 @@ def printed(folder):
     return values
 
 
-def unit_figures(spec, corner_list, widths, folder):
-    runs = [ngspice.Run(corner.name, unit_deck(corner, spec, widths), Path(folder) / corner.name)
+def unit_tables(spec, corner_list, folder):
+    runs = [ngspice.Run(corner.name, unit_deck(corner, spec), Path(folder) / corner.name)
             for corner in corner_list]
     folders = ngspice.simulate_all(runs)
-    figures = {}
+    tables = {}
     for corner in corner_list:
         values = printed(folders[corner.name])
-        missing = {"pulldown", "load", "conductance_in", "conductance_out"} - values.keys()
+        wanted = ["load"] + [f"pulldown_{label(width)}" for width in PULLDOWN_WIDTHS]
+        wanted += [f"conductance_{label(width)}" for width in SWITCH_WIDTHS]
+        missing = [name for name in wanted if name not in values]
         if missing:
-            raise ngspice.SimulationError(f"{corner.name}: no {', '.join(sorted(missing))} in the log")
-        figures[corner.name] = values
-    return figures
+            raise ngspice.SimulationError(f"{corner.name}: no {', '.join(missing)} in the log")
+        tables[corner.name] = {
+            "load": values["load"],
+            "pulldown": [values[f"pulldown_{label(width)}"] for width in PULLDOWN_WIDTHS],
+            "conductance": [values[f"conductance_{label(width)}"] for width in SWITCH_WIDTHS],
+        }
+    return tables
+
+
+def interpolate(widths, values, width, what):
+    if not widths[0] <= width <= widths[-1]:
+        raise ngspice.SimulationError(f"{what} width {width} um lies outside the simulated {widths[0]} to {widths[-1]} um")
+    return float(np.interp(width, widths, values))
+
+
+def at_widths(tables, widths):
+    return {name: {
+        "pulldown": interpolate(PULLDOWN_WIDTHS, table["pulldown"], widths["pulldown"], "pull-down"),
+        "load": table["load"],
+        "conductance_in": interpolate(SWITCH_WIDTHS, table["conductance"], widths["switch_in"], "input switch"),
+        "conductance_out": interpolate(SWITCH_WIDTHS, table["conductance"], widths["switch_out"], "output switch"),
+    } for name, table in tables.items()}
 
 
 def size_shifter(spec, figures, names):
@@ -116,17 +145,21 @@ def size_switch(spec, figures, names, key):
 
 def size_devices(spec, corner_list, build):
     names = [corner.name for corner in corner_list]
-    widths = dict(FIRST_GUESS)
+    tables = unit_tables(spec, corner_list, Path(build) / "size" / "units")
 
-    # second pass at the first pass's widths, since the per-width figures move with the width bin
-    for attempt in ("first", "second"):
-        figures = unit_figures(spec, corner_list, widths, Path(build) / "size" / attempt)
+    # the per-width figures move with the width bin, so size again at the widths just found
+    widths = dict(FIRST_GUESS)
+    for _ in range(ROUNDS):
+        figures = at_widths(tables, widths)
         shifter = size_shifter(spec, figures, names)
         switch_in = size_switch(spec, figures, names, "switch_in")
         switch_out = size_switch(spec, figures, names, "switch_out")
-        widths = {"pulldown": shifter["wn"], "load": shifter["wp"],
-                  "switch_in": switch_in["wp"], "switch_out": switch_out["wp"]}
-    return figures, shifter, switch_in, switch_out
+        found = {"pulldown": shifter["wn"], "load": shifter["wp"],
+                 "switch_in": switch_in["wp"], "switch_out": switch_out["wp"]}
+        if found == widths:
+            return figures, shifter, switch_in, switch_out
+        widths = found
+    raise ngspice.SimulationError(f"switch and shifter widths did not settle in {ROUNDS} rounds: {widths}")
 
 
 def size_buffers(shifter, switch_in, switch_out):
