@@ -317,7 +317,7 @@ def netlist(cells, sch_dir, out_dir, jobs=None):
     for cell in cells:
         (out_dir / f"{cell['name']}.spice").unlink(missing_ok=True)
 
-    limit = os.cpu_count() or 1
+    limit = len(os.sched_getaffinity(0)) or 1
     workers = max(1, min(jobs or limit, limit, len(cells)))
     with ThreadPoolExecutor(max_workers=workers) as pool:
         futures = {cell["name"]: pool.submit(netlist_one, xschem, rcfile, cell, sch_dir, out_dir)

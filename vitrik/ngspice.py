@@ -98,8 +98,12 @@ def simulate(run, timeout=1800):
     return folder
 
 
+def cores():
+    return len(os.sched_getaffinity(0)) or 1
+
+
 def simulate_all(runs, jobs=None):
-    jobs = jobs or os.cpu_count() or 1
+    jobs = jobs or cores()
     with ThreadPoolExecutor(max_workers=min(jobs, len(runs) or 1)) as pool:
         folders = list(pool.map(simulate, runs))
     return dict(zip((run.name for run in runs), folders))

@@ -8,7 +8,10 @@ from vitrik import cells, corners, gap, ngspice
 LOAD_WIDTH = 0.42
 MOST_FINGER = 5.0
 STEP_VOLTS = 0.01
-CAPACITOR_WIDTHS = (1.0, 1.5, 2.0, 2.5, 3.0, 3.5, 4.0, 5.0)
+CAPACITOR_BRACKET = (2.0, 5.0)
+CAPACITOR_STEP = 0.25
+LEAST_WIDTH = 0.42
+HANDOVERS = 2
 LOGIC = {"wn": 0.42, "wp": 0.84}
 DELAY = {"l": 2.0, "wn": 0.42, "wp": 0.84, "cap_l": 2.0}
 PRINTED = re.compile(r"^(\w+)\s*=\s*([-+0-9.eE]+)\s*$")
@@ -178,8 +181,7 @@ def block(logic, delay, shifter, switch_in, switch_out):
 
 def driver_deck(spec, corner, described, handovers):
     clock_period = 1 / spec.value("operating.clock_frequency")
-    chopper_period = 2 * clock_period
-    stop = chopper_period * (handovers / 2 + 0.25)
+    stop = clock_period * (handovers - 0.5)
     vddl = corner.params["vddl"]
     common = spec.value("operating.input_common_mode")
     subckts = "\n\n".join(cells.spice_subckt(cell) for cell in described)
@@ -192,6 +194,7 @@ vdd vdd 0 {corner.vdd}
 vddl vddl 0 {vddl}
 vclk clk 0 pulse(0 {vddl} {clock_period / 4} 1n 1n {clock_period / 2 - 1e-9} {clock_period})
 xclkgen vddl 0 clk phase1 phase2 clkgen
+.nodeset v(xclkgen.select1)=0 v(xclkgen.select2)={vddl}
 xshift1 vdd vddl 0 phase1 phi1 phi1b levelshift
 xshift2 vdd vddl 0 phase2 phi2 phi2b levelshift
 vcommon common 0 {common}
@@ -211,28 +214,39 @@ quit
 """
 
 
-def size_delay(spec, corner, shifter, switch_in, switch_out, build):
-    length = round(spec.value("clock_driver.logic_length") * 1e6, 3)
-    logic = dict(LOGIC, l=length)
-    runs, described = [], {}
-    for width in CAPACITOR_WIDTHS:
-        delay = dict(DELAY, cap_w=width)
-        described[width] = block(logic, delay, shifter, switch_in, switch_out)
-        name = f"cap_{width:g}"
-        runs.append(ngspice.Run(name, driver_deck(spec, corner, described[width], 4),
-                                Path(build) / "size" / "delay" / name))
+def delay_gaps(spec, corner, widths, switches, folder):
+    shifter, switch_in, switch_out = switches
+    logic = dict(LOGIC, l=round(spec.value("clock_driver.logic_length") * 1e6, 3))
+    runs = []
+    for width in widths:
+        described = block(logic, dict(DELAY, cap_w=width), shifter, switch_in, switch_out)
+        name = f"cap_{label(width)}"
+        runs.append(ngspice.Run(name, driver_deck(spec, corner, described, HANDOVERS), Path(folder) / name))
     folders = ngspice.simulate_all(runs)
     gaps = {}
-    for width, run in zip(CAPACITOR_WIDTHS, runs):
+    for width, run in zip(widths, runs):
         columns = gap.read_wrdata(Path(folders[run.name]) / "clock_gates.txt")
-        result = gap.measure(columns.pop("time"), columns, corner.vdd, expected=4)
+        result = gap.measure(columns.pop("time"), columns, corner.vdd, expected=HANDOVERS)
         missing = result.missing_lines()
         if missing:
             raise ngspice.SimulationError(f"{run.name}: at {corner.name} {'; '.join(missing)}")
         gaps[width] = round(float(result.gap) * 1e9, 3)
+    return logic, gaps
+
+
+def size_delay(spec, corner, switches, build):
+    # the gap grows almost linearly with the capacitor width, so two runs bracket it and a third checks
+    low, high = CAPACITOR_BRACKET
+    logic, gaps = delay_gaps(spec, corner, CAPACITOR_BRACKET, switches, Path(build) / "size" / "delay")
+    slope = (gaps[high] - gaps[low]) / (high - low)
+    if slope <= 0:
+        raise ngspice.SimulationError(f"the gap at {corner.name} does not grow with the delay capacitor: {gaps}")
     target = spec.value("clock_driver.gap_target") * 1e9
-    width = min(CAPACITOR_WIDTHS, key=lambda item: (abs(gaps[item] - target), item))
-    return logic, dict(DELAY, cap_w=width), {f"{item:g}": gaps[item] for item in CAPACITOR_WIDTHS}
+    width = round((low + (target - gaps[low]) / slope) / CAPACITOR_STEP) * CAPACITOR_STEP
+    width = min(max(width, LEAST_WIDTH), 2 * high)
+    _, checked = delay_gaps(spec, corner, (width,), switches, Path(build) / "size" / "delay")
+    gaps.update(checked)
+    return logic, dict(DELAY, cap_w=width), {f"{item:g}": gaps[item] for item in sorted(gaps)}
 
 
 def size(spec, build="build"):
@@ -240,7 +254,7 @@ def size(spec, build="build"):
     figures, shifter, switch_in, switch_out = size_devices(spec, corner_list, build)
     size_buffers(shifter, switch_in, switch_out)
     typical = next(corner for corner in corner_list if corner.name == "tt")
-    logic, delay, gaps = size_delay(spec, typical, shifter, switch_in, switch_out, build)
+    logic, delay, gaps = size_delay(spec, typical, (shifter, switch_in, switch_out), build)
     return {
         "shifter": shifter, "switch_in": switch_in, "switch_out": switch_out,
         "logic": logic, "delay": dict(delay, gap_ns_at_tt=gaps),
