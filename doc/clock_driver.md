@@ -1,0 +1,97 @@
+# Clock driver and modulators
+
+The chopper clock driver turns the 1.8 V input `clk` into two non-overlapping phases at 3.3 V, each with its complement, and drives the transmission gates of the input modulator `chopper_in` and the output demodulator `chopper_out`. `clkgen` divides `clk` by two with an edge-triggered six-gate flip-flop, so the phases take their timing from the rising edges of `clk` alone and its duty cycle never reaches the modulators. `clk` therefore runs at 40 kHz for the 20 kHz chopper frequency of the first specification point, at any duty cycle. A NAND latch with a delay chain in each feedback path makes the two phases. Each delay chain is two long-channel inverters (L = 2 um) loaded by nfet_01v8 capacitors, and the sizer sets the capacitor width for a gap of about 10 ns at tt on the schematic.
+
+Each `levelshift` has a thin-oxide input inverter, pull-downs nfet_g5v0d10v5 driven from 1.8 V, a cross-coupled pair of pfet_g5v0d10v5 loads, and two 3.3 V inverters in series on the node that follows the input. The first inverter gives the complement for the PMOS gates, and the second gives the phase for the NMOS gates, so both switch gates turn on after the slow rising edge of the shifter and turn off after its fast falling edge. Each modulator is four transmission gates. Phase 1 passes `inp` to `outp` and `inn` to `outn`, and phase 2 crosses them. Every NMOS switch is twice the width of its PMOS.
+
+## Ports
+
+| cell | port | direction | domain | function |
+| --- | --- | --- | --- | --- |
+| `clkgen` | `vddl`, `vss` | supply | 1.8 V | |
+| | `clk` | input | 1.8 V | 40 kHz, any duty cycle |
+| | `phase1`, `phase2` | output | 1.8 V | non-overlapping phases, active high |
+| `levelshift` | `vdd`, `vddl`, `vss` | supply | 3.3 V and 1.8 V | |
+| | `in` | input | 1.8 V | phase from `clkgen` |
+| | `out`, `outb` | output | 3.3 V | phase for the NMOS gates and complement for the PMOS gates |
+| `chopper_in`, `chopper_out` | `vdd`, `vss` | supply | 3.3 V | PMOS wells and NMOS bodies |
+| | `inp`, `inn` | input | 3.3 V | |
+| | `outp`, `outn` | output | 3.3 V | |
+| | `phi1`, `phi1b`, `phi2`, `phi2b` | input | 3.3 V | switch gates |
+
+## Sizing
+
+`make size` runs one ngspice deck per corner, nine in parallel with one thread each and one model load each. Every deck holds pull-downs and transmission gates at a range of widths. The pull-down current is taken at VGS = `vddl` with its drain at `vdd`, where a flip starts. The load current is taken with the load fully on and half the supply across it. Both are divided by the width. The switch conductance is taken with 10 mV across the gate at the 1.65 V common mode. The sizer reads these figures at the widths that it is about to choose, because the current per width changes between the kit's width bins, and repeats until the widths settle. Each constraint is held at its worst corner by the one pick of `vitrik.corners`.
+
+| device | W (um) | L (um) | held to |
+| --- | --- | --- | --- |
+| shifter load MP1, MP2 | 0.42 | 0.5 | kit minimum |
+| shifter pull-down MN1, MN2 | 2.095 | 0.5 | current ratio of at least 3 at the worst corner |
+| shifter buffer MNA, MPA / MNB, MPB | 2.055, 4.11 / 2.735, 5.47 | 0.5 | a twelfth of the gate width driven |
+| `chopper_in` switch, NMOS / PMOS | 14.54 / 7.27 | 0.5 | 600 Ohm at the worst corner |
+| `chopper_out` switch, NMOS / PMOS | 1.87 / 0.935 | 0.5 | 5 kOhm at the worst corner |
+| delay capacitor | 3.75 | 2 | 9.86 ns at tt on the schematic |
+| logic | 0.42 / 0.84 | 0.15 | |
+
+Per corner, from `build/sized/sensor_3v3.json` of the run named below. The worst corner of each figure is in bold.
+
+| corner | shifter current ratio per width | shifter current ratio, sized | `chopper_in` switch (Ohm) | `chopper_out` switch (Ohm) |
+| --- | --- | --- | --- | --- |
+| tt | 0.813 | 4.06 | 413 | 3368 |
+| ss_cold | 0.789 | 3.94 | 408 | 3423 |
+| ss_hot | 0.831 | 4.14 | 593 | **4996** |
+| ff_cold | 0.774 | 3.86 | 289 | 2290 |
+| ff_hot | 0.811 | 4.05 | 456 | 3617 |
+| sf_cold | 0.996 | 4.97 | 288 | 2305 |
+| sf_hot | 1.028 | 5.13 | 456 | 3680 |
+| fs_cold | **0.603** | **3.01** | 421 | 3522 |
+| fs_hot | 0.647 | 3.23 | **600** | 4977 |
+
+The worst shifter corner is fs_cold and the best is sf_hot, because the kit's section named sf has the faster NMOS. The best corner depends on the bias point: with half the supply across both devices, sf_cold leads sf_hot by under 1 %.
+
+## Signed-off figures
+
+`signoff run signoff/chopamp.toml` on the extracted layouts. The gap is the least non-overlap at the switch gates over every hand-over of four chopper periods, measured at half of `vdd` on both gates of both phases (row `clock_gap`, at least 2 ns). The duty error is the difference of the two phases' conduction times over twice the chopper period, with `clk` at 30 % duty cycle (the project's own row `duty`, at most 0.1 %).
+
+| corner | gap, extracted (ns) | duty error, extracted (%) |
+| --- | --- | --- |
+| tt | 13.80 | 0.00062 |
+| ss_cold | 14.37 | 0.00082 |
+| ss_hot | 18.83 | 0.00086 |
+| ff_cold | **10.61** | 0.00050 |
+| ff_hot | 14.08 | 0.00051 |
+| sf_cold | 12.11 | 0.00054 |
+| sf_hot | 15.72 | 0.00056 |
+| fs_cold | 12.37 | 0.00073 |
+| fs_hot | 16.51 | 0.00072 |
+
+The gap after extraction is about 4 ns longer than on the schematic (9.86 ns at tt in the sizer's run), because the wiring of the delay chains adds to the capacitors. The sizer works from the schematic, so the extracted gap is not held to 10 ns.
+
+| cell | area (um2) | devices | DRC, LVS, PEX, LEF |
+| --- | --- | --- | --- |
+| `clkgen` | 3988.3 | 54 | pass |
+| `levelshift` | 923.16 | 10 | pass |
+| `chopper_in` | 976.96 | 8 | pass |
+| `chopper_out` | 704.37 | 8 | pass |
+
+Mismatch is not simulated for these rows, and antenna rules are not run by the sign-off.
+
+## Faults
+
+| fault | patch | result |
+| --- | --- | --- |
+| `weak_shifter_pulldown` | pull-downs at the load width and twice the length, about half the load's drive | gap 0 at tt and at every cold corner (the shifters never flip), 269 to 1303 ns at the hot corners, so `clock_gap` fails |
+| `swapped_worst_corner` | the corner pick takes the best corner | `tests/test_size_clock.py` fails with "level shifter held at sf_hot, expected fs_cold" |
+
+## CI time
+
+`taskset -c 0,1 bash .ci/run` on a clean clone with an empty HOME, 4 min 3 s in all.
+
+| step | wall (s) | CPU (s) |
+| --- | --- | --- |
+| python packages | 1.3 | 1.2 |
+| `make all` | 58.5 | 105.5 |
+| `signoff run signoff/chopamp.toml` | 174.2 | 267.3 |
+| `make size test` | 9.2 | 12.9 |
+
+Every figure on this page comes from that run, at commit e4f4b23.
