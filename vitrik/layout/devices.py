@@ -228,18 +228,24 @@ def build(cells, out):
     return {one.name: gds_folder / f"{one.name}.gds" for one in chosen}
 
 
-def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python3 -m vitrik.layout.devices", description="draw every device variant of the cells with Magic")
+def command(argv, prog, description, build_step, failures):
+    parser = argparse.ArgumentParser(prog=prog, description=description)
     parser.add_argument("cells", nargs="+", help="cell description JSON files")
     parser.add_argument("--out", default="build", help="build folder")
     args = parser.parse_args(argv)
     try:
-        written = build(read_cells(args.cells), args.out)
-    except (DescriptionError, RuntimeError) as error:
+        written = build_step(read_cells(args.cells), args.out)
+    except (DescriptionError, OSError, json.JSONDecodeError, *failures) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
-    print(f"{len(written)} device variants in {Path(args.out) / 'gds' / 'devices'}")
+    for name, path in written.items():
+        print(f"{name}: {path}")
     return 0
+
+
+def main(argv=None):
+    return command(argv, "python3 -m vitrik.layout.devices", "draw every device variant of the cells with Magic",
+                   build, (RuntimeError,))
 
 
 if __name__ == "__main__":

@@ -1,4 +1,3 @@
-import argparse
 import re
 import sys
 from pathlib import Path
@@ -114,18 +113,7 @@ def build(cells, out):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python3 -m vitrik.layout.lef", description="write the LEF abstract of each cell")
-    parser.add_argument("cells", nargs="+", help="cell description JSON files")
-    parser.add_argument("--out", default="build", help="build folder")
-    args = parser.parse_args(argv)
-    try:
-        written = build(devices.read_cells(args.cells), args.out)
-    except (devices.DescriptionError, AbstractError) as error:
-        print(f"error: {error}", file=sys.stderr)
-        return 1
-    for name, path in written.items():
-        print(f"{name}: {path}")
-    return 0
+    return devices.command(argv, "python3 -m vitrik.layout.lef", "write the LEF abstract of each cell", build, (AbstractError,))
 
 
 if __name__ == "__main__":
