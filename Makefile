@@ -3,12 +3,26 @@ SPEC := specs/$(POINT).yaml
 BUILD := build
 SIZED := $(BUILD)/sized/$(POINT).json
 CELLS := $(BUILD)/cells/$(POINT).json
+TABLES := $(BUILD)/tables/tt.npz
+MODELS := $(BUILD)/models/fit_report.txt
 PYTHON ?= python3
 export OMP_NUM_THREADS := 1
 
-.PHONY: all size cells netlists benches devices layout views signoff test clean
+.PHONY: all tables models size cells netlists benches devices layout views signoff test clean
 
-all: size cells netlists benches devices layout views
+all: tables models size cells netlists benches devices layout views
+
+tables: $(TABLES)
+
+# one deck and one model load per corner, every corner written together
+$(TABLES): signoff/chopamp.limits.toml vitrik/tables.py vitrik/ngspice.py vitrik/corners.py
+	$(PYTHON) -m vitrik.tables signoff/chopamp.limits.toml --out $(BUILD)/tables
+
+models: $(MODELS)
+
+$(MODELS): $(TABLES) vitrik/ekv.py vitrik/tables.py vitrik/corners.py vitrik/flicker.py vitrik/noise.py
+	$(PYTHON) -m vitrik.ekv signoff/chopamp.limits.toml --tables $(BUILD)/tables --out $(BUILD)/models --plots $(BUILD)/plots
+	$(PYTHON) -m vitrik.flicker signoff/chopamp.limits.toml --out $(BUILD)
 
 size: $(SIZED)
 

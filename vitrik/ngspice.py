@@ -84,6 +84,8 @@ def simulate(run, timeout=1800):
         shutil.rmtree(folder)
     folder.mkdir(parents=True)
     (folder / "deck.spice").write_text(run.deck)
+    # this ngspice starts a second OpenMP thread for bsim4 whatever OMP_NUM_THREADS says
+    (folder / ".spiceinit").write_text("set num_threads=1\n")
     environment = dict(os.environ, OMP_NUM_THREADS="1")
     try:
         result = subprocess.run(
