@@ -1,6 +1,5 @@
 import json
 import math
-import shutil
 from pathlib import Path
 
 import numpy as np
@@ -204,6 +203,6 @@ def test_load_and_interpolate(tmp_path):
 def test_missing_or_garbled_fit_fails(tmp_path):
     with pytest.raises(FitError, match="no fit for corner tt"):
         ekv.load(tmp_path, ["tt"])
-    shutil.copy(CASES / "garbled.npz", tmp_path / "tt.json")
+    (tmp_path / "tt.json").write_text("not a zip archive\n")
     with pytest.raises(FitError, match="garbled fit"):
         ekv.load(tmp_path, ["tt"])

@@ -97,13 +97,13 @@ def test_raw_read_back(tmp_path):
 @pytest.mark.parametrize(
     "case, words",
     [
-        ("missing.raw", "raw file is missing"),
-        ("empty.raw", "no plots"),
-        ("truncated.raw", "truncated, 8 of 48 bytes"),
-        ("no_binary.raw", "no binary section"),
-        ("garbled_variable.raw", "unparsed variable line"),
-        ("complex.raw", "flags 'complex'"),
-        ("short_variables.raw", "2 variables listed, header says 3"),
+        ("missing_raw.txt", "raw file is missing"),
+        ("empty_raw.txt", "no plots"),
+        ("truncated_raw.txt", "truncated, 8 of 48 bytes"),
+        ("no_binary_raw.txt", "no binary section"),
+        ("garbled_variable_raw.txt", "unparsed variable line"),
+        ("complex_raw.txt", "flags 'complex'"),
+        ("short_variables_raw.txt", "2 variables listed, header says 3"),
     ],
 )
 def test_garbled_raw_fails(case, words):
@@ -123,10 +123,10 @@ def test_trailing_bytes_fail(tmp_path):
 @pytest.mark.parametrize(
     "case, words",
     [
-        ("two_loads.log", "loaded 2 times, expected once"),
-        ("one_sweep.log", "1 sweeps in the log, expected 2"),
-        ("error.log", "unknown subckt"),
-        ("missing.log", "empty or missing ngspice log"),
+        ("two_loads_log.txt", "loaded 2 times, expected once"),
+        ("one_sweep_log.txt", "1 sweeps in the log, expected 2"),
+        ("error_log.txt", "unknown subckt"),
+        ("missing_log.txt", "empty or missing ngspice log"),
     ],
 )
 def test_bad_log_fails(case, words):
@@ -135,7 +135,7 @@ def test_bad_log_fails(case, words):
 
 
 def test_good_log_passes():
-    assert tables.check_log(CASES / "two_sweeps.log", TINY_GRID) == 1
+    assert tables.check_log(CASES / "two_sweeps_log.txt", TINY_GRID) == 1
 
 
 # sweeps
@@ -210,7 +210,7 @@ def test_table_set_missing_corner_fails(tmp_path):
 
 
 def test_garbled_table_fails(tmp_path):
-    shutil.copy(CASES / "garbled.npz", tmp_path / "tt.npz")
+    (tmp_path / "tt.npz").write_text("not a zip archive\n")
     with pytest.raises(TableError, match="garbled table"):
         tables.load(tmp_path, ["tt"])
 
