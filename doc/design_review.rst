@@ -59,7 +59,13 @@ the pending list.
        gamma(IC), while the prediction uses the thermal factor extracted from
        ``.noise`` at each table point, and both are printed (*Vitrik
        architecture*, Preamplifier).
-     - Work to come, with the noise model and the ``noise_static`` bench.
+     - The kit's thermal factor is extracted from ``.noise`` of single
+       transistors at every corner and printed beside gamma(IC) in
+       ``build/noise/noise_report.txt``. At tt and L = 8 um it reads 0.32 to
+       0.60 for pfet_g5v0d10v5 against 0.51 to 0.64, and 1.04 to 1.49 for
+       nfet_g5v0d10v5 against 0.52 to 0.66, so the finding holds. One thermal
+       factor is held to a hand calculation in ``tests/test_flicker.py``. The
+       RS/2 weights wait for the noise model and the ``noise_static`` bench.
    * - O3, L2
      - In the kit's combined models the section sf has the faster NMOS
        (nfet_g5v0d10v5 gives 1.20 mA at sf and 0.88 mA at fs for the same
@@ -132,9 +138,13 @@ the pending list.
        their predicted on-resistance and the level shifter to its predicted
        current ratio, and the ``devices`` bench reads ``$SIGNOFF_NETLIST``
        (*Vitrik architecture*, Device characterisation).
-     - Work to come, with the ``devices`` bench, which comes with the device
-       tables. The clock driver has no device in saturation, so none of its
-       devices falls under this row.
+     - The ``devices`` bench holds only devices in saturation, with the gate
+       at least 0.1 V from the source, and ``tests/test_devices_bench.py``
+       holds those bounds. It runs on ``levelshift`` until the preamplifier
+       exists, finds no device of the clock driver in saturation and fails
+       plainly at every corner, so ``gmid_prediction`` stays pending. The
+       switch and shifter figures of their own are the sizer's on-resistance
+       and current ratio, held in ``tests/test_size_clock.py``.
    * - B6, L3
      - A stalled level shifter leaves no edges, so the gap measurement fails
        and voids the run, and sign-off counts a crash as no catch. A weaker

@@ -2,7 +2,7 @@
 
 Vitrik sizes a chopper-stabilised preamplifier and its chopper clock driver from a specification file and carries them to layout on SKY130. The preamplifier side runs from 3.3 V on the thick-oxide devices nfet_g5v0d10v5 and pfet_g5v0d10v5 with res_xhigh_po resistors. The clock side runs from 1.8 V on nfet_01v8 and pfet_01v8 logic, and level shifters drive the 3.3 V transmission gates. The first specification point is `specs/sensor_3v3.yaml`, a sensor front end with 34 dB of gain and at most 2 uVrms of chopped input-referred noise from 100 Hz to 1 kHz.
 
-The clock driver and both modulators are built: `clkgen`, `levelshift`, `chopper_in` and `chopper_out`. The preamplifier, its noise benches and the top cell `chopamp` are not built yet, and every row of the specification that waits for them stands in `signoff/pending`.
+The clock driver and both modulators are built (`clkgen`, `levelshift`, `chopper_in` and `chopper_out`), and so are the device tables, the all-region fit and the noise extraction that the preamplifier will be sized from. The preamplifier, its noise benches and the top cell `chopamp` are not built yet, and every row of the specification that waits for them stands in `signoff/pending`.
 
 ## Set-up
 
@@ -16,7 +16,7 @@ Tests:
 
     python3 -m pip install numpy PyYAML Jinja2 klayout matplotlib pytest && make size test
 
-`bash .ci/run` does both from a clean clone, installs what is missing and prints the wall and CPU time of each step. Run as `taskset -c 0,1 bash .ci/run` on a clean clone at commit e4f4b23 with an empty HOME, it took 4 min 3 s on two cores and ended with SIGNOFF OPEN and 181 tests passed (step times in `doc/clock_driver.md`).
+`bash .ci/run` does both from a clean clone, installs what is missing and prints the wall and CPU time of each step. Run as `taskset -c 0,1 bash .ci/run` on a clean clone at commit a9dfbed with an empty HOME, it took 5 min 22 s on two cores (`make all` 106 s, `signoff run` 181 s, tests 33 s) and ended with SIGNOFF OPEN and 305 tests passed with 1 expected failure.
 
 ## Sign-off
 
@@ -28,6 +28,8 @@ The project signs off with `signoff`, a tool that the project needs and does not
 
 | target | what it does | output under `build/` |
 | --- | --- | --- |
+| `make tables` | DC tables of the four device types at every length and corner, one model load per corner | `tables/CORNER.npz` |
+| `make models` | all-region fit of gm/ID, the kit's thermal factor and flicker coefficients from `.noise` | `models/CORNER.json`, `noise/CORNER.json`, reports, `plots/` |
 | `make size` | sizes the level shifter, the switches and the non-overlap delay from per-corner ngspice runs | `sized/POINT.json` |
 | `make cells` | describes the cells from the sizes | `cells/POINT.json` |
 | `make netlists` | xschem schematics from jinja2 templates, netlisted in batch with the kit's xschemrc | `xschem/*.sch`, `netlist/*.spice` |
@@ -37,11 +39,12 @@ The project signs off with `signoff`, a tool that the project needs and does not
 | `make views` | LEF abstracts of the cells | `lef/CELL.lef` |
 | `make test` | the project's own tests | |
 
-Every ngspice run has a run folder of its own and one thread (`OMP_NUM_THREADS=1`).
+Every ngspice run has a run folder of its own and one thread (`OMP_NUM_THREADS=1`, and `set num_threads=1` in its `.spiceinit`, because this ngspice starts a second thread for bsim4 otherwise).
 
 ## Documents
 
 | document | contents |
 | --- | --- |
 | `doc/clock_driver.md` | the clock driver and modulators, their sizes and signed-off figures |
+| `doc/device_models.md` | device tables, the all-region fit, thermal and flicker noise, and their misses |
 | `doc/design_review.rst` | the findings of the reviews of the plan, with fix and cover |
