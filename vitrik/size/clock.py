@@ -15,8 +15,6 @@ HANDOVERS = 2
 LOGIC = {"wn": 0.42, "wp": 0.84}
 DELAY = {"l": 2.0, "wn": 0.42, "wp": 0.84, "cap_l": 2.0}
 PRINTED = re.compile(r"^(\w+)\s*=\s*([-+0-9.eE]+)\s*$")
-
-
 SWITCH_LIMITS = {"switch_in": "input_switch_resistance", "switch_out": "output_switch_resistance"}
 FIRST_GUESS = {"pulldown": 2.0, "load": LOAD_WIDTH, "switch_in": 8.0, "switch_out": 1.0}
 PULLDOWN_WIDTHS = (1.0, 1.5, 2.0, 2.5, 3.0, 4.0, 5.0, 6.0)
@@ -253,7 +251,9 @@ def size(spec, build="build"):
     corner_list = corners.load(spec.limits)
     figures, shifter, switch_in, switch_out = size_devices(spec, corner_list, build)
     size_buffers(shifter, switch_in, switch_out)
-    typical = next(corner for corner in corner_list if corner.name == "tt")
+    typical = next((corner for corner in corner_list if corner.name == "tt"), None)
+    if typical is None:
+        raise corners.CornerError(f"{spec.limits}: no corner tt to size the non-overlap delay at")
     logic, delay, gaps = size_delay(spec, typical, (shifter, switch_in, switch_out), build)
     return {
         "shifter": shifter, "switch_in": switch_in, "switch_out": switch_out,
