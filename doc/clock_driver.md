@@ -76,6 +76,8 @@ The gap after extraction is about 4 ns longer than on the schematic (9.86 ns at 
 
 Mismatch is not simulated for these rows, and antenna rules are not run by the sign-off.
 
+The clock benches set `.option trtol=1`, because with the default, large time steps across a clock edge left the divider in the wrong state. They also set `.nodeset` on the divider's outputs, because its operating point can rest between its two states (at ff_cold that gave a runt first edge). The LEF pins of the cells are all INOUT.
+
 ## Faults
 
 | fault | patch | result |
