@@ -9,7 +9,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from vitrik import ekv  # noqa: E402
+from vitrik import ekv, ngspice  # noqa: E402
 
 KINDS = ("nfet_g5v0d10v5", "pfet_g5v0d10v5", "nfet_01v8", "pfet_01v8")
 QUANTITIES = ("id", "gm", "vds", "vgs", "vdsat", "vth")
@@ -140,11 +140,11 @@ def main(argv=None):
         (folder / "devices.spice").write_text(deck(header, netlist, arguments.fixture, devices, vdd, vddl))
         result = subprocess.run(["ngspice", "-b", "-o", "devices.log", "devices.spice"], cwd=folder,
                                 env=dict(os.environ, OMP_NUM_THREADS="1"), capture_output=True, text=True)
-        log = (folder / "devices.log").read_text(errors="replace") if (folder / "devices.log").is_file() else ""
-        if result.returncode != 0 or not log or re.search(r"^\s*error", log, re.IGNORECASE | re.MULTILINE):
+        if result.returncode != 0:
             raise BenchError(f"the operating point of {arguments.cell} failed, see {folder / 'devices.log'}")
+        log = ngspice.check_log(folder / "devices.log")
         held = errors(devices, operating_points(log, devices), corner, arguments.models)
-    except (BenchError, ekv.FitError, OSError) as error:
+    except (BenchError, ngspice.SimulationError, ekv.FitError, OSError) as error:
         print(f"devices: {error}", file=sys.stderr)
         return 1
 
