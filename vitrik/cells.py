@@ -114,10 +114,92 @@ def clkgen(logic, delay):
     return {"name": "clkgen", "ports": ["vddl", "vss", "clk", "phase1", "phase2"], "devices": devices}
 
 
+TERMINALS = {"res_xhigh_po_1p41": ("p", "m", "b"), "cap_mim_m3_1": ("c0", "c1")}
+MOS_TERMINALS = ("d", "g", "s", "b")
+
+
+def terminals(item):
+    return TERMINALS.get(item["type"], MOS_TERMINALS)
+
+
 def spice_subckt(cell):
     lines = [f".subckt {cell['name']} {' '.join(cell['ports'])}"]
     for item in cell["devices"]:
-        lines.append(f"X{item['name']} {item['d']} {item['g']} {item['s']} {item['b']} "
-                     f"sky130_fd_pr__{item['type']} w={item['w']} l={item['l']}")
+        nets = " ".join(item[terminal] for terminal in terminals(item))
+        # the fixed-width resistor takes its length alone
+        sizes = f"l={item['l']}" if item["type"].startswith("res_") else f"w={item['w']} l={item['l']}"
+        lines.append(f"X{item['name']} {nets} sky130_fd_pr__{item['type']} {sizes}")
     lines.append(f".ends {cell['name']}")
     return "\n".join(lines)
+
+
+def resistor(name, unit, a, y, body="vss"):
+    return {"name": name, "type": unit["type"], "w": unit["w"], "l": unit["l"], "nf": 1,
+            "p": a, "m": y, "b": body}
+
+
+def capacitor(name, plate, top, bottom):
+    return {"name": name, "type": plate["type"], "w": plate["w"], "l": plate["l"], "nf": 1,
+            "c0": top, "c1": bottom}
+
+
+def units(prefix, count, kind, unit, d, g, s, b):
+    return [device(f"{prefix}{index}", kind, unit["w"], unit["l"], d, g, s, b) for index in range(1, count + 1)]
+
+
+def stack(prefix, count, kind, unit, top, g, bottom, b):
+    nodes = [top] + [f"{prefix.lower()}_{index}" for index in range(1, count)] + [bottom]
+    return [device(f"{prefix}{index + 1}", kind, unit["w"], unit["l"], nodes[index], g, nodes[index + 1], b)
+            for index in range(count)]
+
+
+def preamp(sized):
+    n, p = "nfet_g5v0d10v5", "pfet_g5v0d10v5"
+    sink, source = sized["sink_unit"], sized["source_unit"]
+    cmfb, resistor_unit = sized["cmfb"], sized["resistor"]
+    devices = []
+
+    # reference: ibias into a stack of sink units, one unit then carries the stack count times ibias
+    devices += stack("MREF", sized["reference_stack"], n, sink, "ibias", "ibias", "vss", "vss")
+    devices += stack("MLEG", sized["reference_stack"], n, sink, "vbp", "ibias", "vss", "vss")
+    devices += units("MDIODE", sized["diode_units"], p, source, "vbp", "vbp", "vdd", "vdd")
+
+    # cascode bias: source units stronger than the gated replica stack, so the stack sets the current
+    devices += units("MRSRC", sized["replica_source_units"], p, source, "vbc", "vbp", "vdd", "vdd")
+    devices.append(device("MKREP", n, sized["cascode"]["w"], sized["cascode"]["l"], "vbc", "vbc", "yrep", "vss"))
+    devices += stack("MBREP", sized["replica_stack"], n, sink, "yrep", "ibias", "vss", "vss")
+
+    # both halves of the folded follower
+    for half, gate, x, y, z, out in (("P", "inp", "xp", "yp", "zp", "outp"), ("N", "inn", "xn", "yn", "zn", "outn")):
+        devices.append(device(f"M1{half}", p, sized["input"]["w"], sized["input"]["l"], y, gate, x, x))
+        devices.append(device(f"MB{half}", n, sink["w"], sink["l"], y, "ibias", "vss", "vss"))
+        devices.append(device(f"MK{half}", n, sized["cascode"]["w"], sized["cascode"]["l"], z, "vbc", y, "vss"))
+        devices.append(device(f"MP{half}", p, source["w"], source["l"], z, "vbp", "vdd", "vdd"))
+        devices.append(device(f"M5{half}", p, sized["shunt"]["w"], sized["shunt"]["l"], x, z, "vdd", "vdd"))
+        devices.append(device(f"M7{half}", p, sized["output"]["w"], sized["output"]["l"], out, z, "vdd", "vdd"))
+        devices += stack(f"MCF{half}", sized["sink_fixed_stack"], n, sink, out, "ibias", "vss", "vss")
+        devices += units(f"MCS{half}", cmfb["steer_units"], n, cmfb["load"], out, "cmfb", "vss", "vss")
+        devices.append(capacitor(f"CZ{half}", sized["compensation"], z, "vdd"))
+
+    # degeneration and load from one unit segment
+    devices += [resistor(f"RS{index}", resistor_unit, "xp", "xn") for index in range(1, sized["rs_parallel"] + 1)]
+    for half, out, end in (("P", "outp", "cm"), ("N", "outn", "cm")):
+        count = sized["rl_half_series"]
+        nodes = [out] + [f"rl{half.lower()}_{index}" for index in range(1, count)] + [end]
+        devices += [resistor(f"RL{half}{index + 1}", resistor_unit, nodes[index], nodes[index + 1]) for index in range(count)]
+
+    # common-mode reference, four pmos diodes in wells tied to their sources
+    taps = ["vdd", "vref_2", "vref", "vref_4", "vss"]
+    for index in range(4):
+        devices.append(device(f"MDIV{index + 1}", p, sized["divider"]["w"], sized["divider"]["l"],
+                              taps[index + 1], taps[index + 1], taps[index], taps[index]))
+
+    # common-mode feedback pair, its output steers part of each output sink
+    devices += units("MTAIL", cmfb["tail_units"], p, source, "tail", "vbp", "vdd", "vdd")
+    devices.append(device("MSENSE", p, cmfb["pair"]["w"], cmfb["pair"]["l"], "dump", "cm", "tail", "tail"))
+    devices.append(device("MREFIN", p, cmfb["pair"]["w"], cmfb["pair"]["l"], "cmfb", "vref", "tail", "tail"))
+    devices += units("MDUMP", cmfb["load_units"], n, cmfb["load"], "dump", "dump", "vss", "vss")
+    devices += units("MLOAD", cmfb["load_units"], n, cmfb["load"], "cmfb", "cmfb", "vss", "vss")
+    return {"name": "preamp", "ports": ["vdd", "vss", "inp", "inn", "outp", "outn", "ibias"],
+            "directions": {"inp": "in", "inn": "in", "outp": "out", "outn": "out", "ibias": "in"},
+            "devices": devices}

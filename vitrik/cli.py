@@ -5,8 +5,8 @@ from pathlib import Path
 
 import jinja2
 
-from vitrik import corners, ngspice, spec as specification
-from vitrik.size import clock
+from vitrik import cells, corners, ngspice, spec as specification
+from vitrik.size import clock, preamp
 
 TEMPLATES = Path(__file__).resolve().parents[1] / "templates"
 CHOPPER_PERIODS = 4
@@ -21,7 +21,8 @@ def sized_path(build, point):
 def command_size(arguments):
     spec = specification.load(arguments.spec)
     figures = clock.size(spec, arguments.build)
-    result = {"generator": "vitrik size", "point": spec.point, "clock_driver": figures}
+    amplifier = preamp.size(spec, arguments.build)
+    result = {"generator": "vitrik size", "point": spec.point, "clock_driver": figures, "preamp": amplifier}
     path = sized_path(arguments.build, spec.point)
     path.parent.mkdir(parents=True, exist_ok=True)
     path.write_text(json.dumps(result, indent=1) + "\n")
@@ -33,7 +34,13 @@ def command_size(arguments):
         print(f"{key}: nmos {switch['wn']} um, pmos {switch['wp']} um, "
               f"{switch['worst_resistance']:.0f} Ohm at {switch['worst_corner']}")
     print(f"delay capacitor width {figures['delay']['cap_w']} um, gaps at tt {figures['delay']['gap_ns_at_tt']}")
+    print(preamp.summary(amplifier))
     print(path)
+    if not amplifier["met"]:
+        print(f"vitrik: no point met the preamplifier targets {', '.join(amplifier['failed'])}; "
+              f"the best point found is recorded", file=sys.stderr)
+        return 1
+    return 0
 
 
 def command_cells(arguments):
@@ -41,7 +48,7 @@ def command_cells(arguments):
     sized = json.loads(sized_path(arguments.build, spec.point).read_text())
     path = Path(arguments.build) / "cells" / f"{spec.point}.json"
     path.parent.mkdir(parents=True, exist_ok=True)
-    described = clock.describe(sized["clock_driver"])
+    described = clock.describe(sized["clock_driver"]) + [cells.preamp(sized["preamp"]["cell"])]
     path.write_text(json.dumps({"generator": "vitrik cells", "cells": described}, indent=1) + "\n")
     print(path)
 
@@ -73,7 +80,7 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog="vitrik")
     parser.add_argument("--build", default="build")
     commands = parser.add_subparsers(dest="command", required=True)
-    size = commands.add_parser("size", help="size the clock driver and the switches")
+    size = commands.add_parser("size", help="size the clock driver, the switches and the preamplifier")
     size.add_argument("spec")
     size.set_defaults(run=command_size)
     described = commands.add_parser("cells", help="describe the cells of a sized point")
@@ -84,12 +91,11 @@ def main(argv=None):
     benches.set_defaults(run=command_benches)
     arguments = parser.parse_args(argv)
     try:
-        arguments.run(arguments)
-    except (specification.SpecError, corners.CornerError, ngspice.SimulationError,
+        return arguments.run(arguments) or 0
+    except (specification.SpecError, corners.CornerError, ngspice.SimulationError, preamp.SizingError,
             OSError, json.JSONDecodeError, KeyError) as error:
         print(f"vitrik: {error}", file=sys.stderr)
         return 1
-    return 0
 
 
 if __name__ == "__main__":

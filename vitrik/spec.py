@@ -31,6 +31,12 @@ SCHEMA = {
         "noise": "Vrms",
         "noise_band_low": "Hz",
         "noise_band_high": "Hz",
+        "gain_window": "dB",
+        "headroom": "V",
+        "noise_target": "Vrms",
+        "nef_target": None,
+        "current_target": "A",
+        "settle_target": "s",
     },
     "clock_driver": {
         "shifter_ratio": None,
@@ -41,6 +47,7 @@ SCHEMA = {
         "output_switch_resistance": "Ohm",
         "switch_length": "m",
         "logic_length": "m",
+        "current_budget": "A",
     },
 }
 

@@ -9,11 +9,11 @@ import numpy as np
 
 from vitrik import corners, ngspice
 
-QUANTITIES = ("id", "gm", "gds", "gmbs", "cgg", "vth")
+QUANTITIES = ("id", "gm", "gds", "gmbs", "cgg", "vth", "vdsat")
 PREFIX = "sky130_fd_pr__"
 GATE_STEP = 0.02
 DRAIN_VOLTAGES = (0.05, 0.1, 0.2, 0.3, 0.5, 0.8, 1.2, 1.65, 2.4, 3.3)
-BODY_VOLTAGES = (0.0, 0.25, 0.5, 1.0, 1.65)
+BODY_VOLTAGES = (0.0, 0.25, 0.5, 1.0, 1.65, 2.4)
 RAW = "sweeps.raw"
 TOLERANCE = 1e-6
 

@@ -20,6 +20,12 @@ preamp:
   noise: 2 uVrms
   noise_band_low: 100 Hz
   noise_band_high: 1 kHz
+  gain_window: 0.3 dB
+  headroom: 100 mV
+  noise_target: 1.29 uVrms
+  nef_target: 4.0
+  current_target: 25 uA
+  settle_target: 4 us
 
 clock_driver:
   # least pull-down to load current ratio, at the worst corner
@@ -33,3 +39,4 @@ clock_driver:
   output_switch_resistance: 5 kOhm
   switch_length: 0.5 um
   logic_length: 0.15 um
+  current_budget: 1.3 uA
