@@ -3,6 +3,7 @@ SPEC := specs/$(POINT).yaml
 BUILD := build
 SIZED := $(BUILD)/sized/$(POINT).json
 CELLS := $(BUILD)/cells/$(POINT).json
+DRAWN := $(BUILD)/cells/$(POINT).layout.json
 TABLES := $(BUILD)/tables/tt.npz
 MODELS := $(BUILD)/models/fit_report.txt
 PYTHON ?= python3
@@ -39,13 +40,13 @@ benches:
 	$(PYTHON) -m vitrik --build $(BUILD) benches $(SPEC)
 
 devices:
-	$(PYTHON) -m vitrik.layout.devices $(CELLS) --out $(BUILD)
+	$(PYTHON) -m vitrik.layout.devices $(DRAWN) --out $(BUILD)
 
 layout:
-	$(PYTHON) -m vitrik.layout.cell $(CELLS) --out $(BUILD)
+	$(PYTHON) -m vitrik.layout.cell $(DRAWN) --out $(BUILD)
 
 views:
-	$(PYTHON) -m vitrik.layout.lef $(CELLS) --out $(BUILD)
+	$(PYTHON) -m vitrik.layout.lef $(DRAWN) --out $(BUILD)
 
 signoff:
 	signoff run signoff/chopamp.toml

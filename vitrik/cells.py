@@ -188,11 +188,10 @@ def preamp(sized):
         nodes = [out] + [f"rl{half.lower()}_{index}" for index in range(1, count)] + [end]
         devices += [resistor(f"RL{half}{index + 1}", resistor_unit, nodes[index], nodes[index + 1]) for index in range(count)]
 
-    # common-mode reference, four pmos diodes in wells tied to their sources
-    taps = ["vdd", "vref_2", "vref", "vref_4", "vss"]
-    for index in range(4):
-        devices.append(device(f"MDIV{index + 1}", p, sized["divider"]["w"], sized["divider"]["l"],
-                              taps[index + 1], taps[index + 1], taps[index], taps[index]))
+    # common-mode reference, two pmos diodes in wells tied to their sources
+    divider = sized["divider"]
+    devices.append(device("MDIV1", p, divider["w"], divider["l"], "vref", "vref", "vdd", "vdd"))
+    devices.append(device("MDIV2", p, divider["w"], divider["l"], "vss", "vss", "vref", "vref"))
 
     # common-mode feedback pair, its output steers part of each output sink
     devices += units("MTAIL", cmfb["tail_units"], p, source, "tail", "vbp", "vdd", "vdd")

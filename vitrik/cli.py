@@ -46,11 +46,14 @@ def command_size(arguments):
 def command_cells(arguments):
     spec = specification.load(arguments.spec)
     sized = json.loads(sized_path(arguments.build, spec.point).read_text())
-    path = Path(arguments.build) / "cells" / f"{spec.point}.json"
-    path.parent.mkdir(parents=True, exist_ok=True)
-    described = clock.describe(sized["clock_driver"]) + [cells.preamp(sized["preamp"]["cell"])]
-    path.write_text(json.dumps({"generator": "vitrik cells", "cells": described}, indent=1) + "\n")
-    print(path)
+    folder = Path(arguments.build) / "cells"
+    folder.mkdir(parents=True, exist_ok=True)
+    drawn = clock.describe(sized["clock_driver"])
+    # the preamplifier is netlisted and simulated, and has no layout generator yet
+    described = drawn + [cells.preamp(sized["preamp"]["cell"])]
+    for path, chosen in ((folder / f"{spec.point}.json", described), (folder / f"{spec.point}.layout.json", drawn)):
+        path.write_text(json.dumps({"generator": "vitrik cells", "cells": chosen}, indent=1) + "\n")
+        print(path)
 
 
 def command_benches(arguments):

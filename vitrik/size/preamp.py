@@ -51,7 +51,8 @@ STARTING_POINT = {
     "output_ratio": 0.5,
     "rs": 3640.0,
     "rs_parallel": 2,
-    "divider": {"w": 3.0, "l": 20.0},
+    # the narrowest device, so the divider stays under 0.5 uA; it is symmetric, so its width bin does not move vref
+    "divider": {"w": 0.42, "l": 20.0},
     "cmfb": {"pair": {"w": 20.0, "l": 2.0}, "tail_units": 4, "load": {"w": 3.0, "l": 4.0}, "load_units": 3,
              "steer_units": 3},
 }
@@ -478,7 +479,7 @@ def evaluate(design, spec, corner, device_tables, coefficients, fixed_current):
 
     # supply current: block, bias, cmfb, divider and the clock driver's budget
     tail = tables_.at_gate(P, source["w"], source["l"], vbp, 0.6).id * design.cmfb["tail_units"]
-    divider = tables_.at_gate(P, design.divider["w"], design.divider["l"], vdd / 4, vdd / 4).id
+    divider = tables_.at_gate(P, design.divider["w"], design.divider["l"], vdd / 2, vdd / 2).id
     block = ibias + leg + replica + tail + divider + 2 * sink_device.id + 2 * m7.id
     total = block + fixed_current
     ut = noise.BOLTZMANN * noise.kelvin(corner.temp) / 1.602176634e-19
