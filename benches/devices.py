@@ -11,10 +11,7 @@ sys.path.insert(0, str(ROOT))
 
 from vitrik import ekv, ngspice  # noqa: E402
 
-KINDS = ("nfet_g5v0d10v5", "pfet_g5v0d10v5", "nfet_01v8", "pfet_01v8")
 QUANTITIES = ("id", "gm", "vds", "vgs", "vdsat", "vth")
-DEVICE = re.compile(r"^(x\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+sky130_fd_pr__(\w+)\s+(.*)$", re.IGNORECASE)
-PARAMETER = re.compile(r"(\w+)\s*=\s*([-+0-9.eE]+)")
 PRINTED = re.compile(r"^@m\.xdut\.(x\w+)\.m\w+\[(\w+)\]\s*=\s*([-+0-9.eE]+)\s*$", re.IGNORECASE)
 SATURATION_MARGIN = 0.05
 # below its threshold by more than this, a device counts as off rather than biased
@@ -28,29 +25,20 @@ class BenchError(RuntimeError):
 
 
 def read_devices(netlist, cell):
-    lines = Path(netlist).read_text().splitlines()
-    inside, devices = False, []
-    for line in lines:
-        words = line.split()
-        if words[:2] == [".subckt", cell]:
-            inside = True
+    try:
+        _, instances = ngspice.kit_instances(netlist, cell)
+    except ngspice.SimulationError as error:
+        raise BenchError(str(error)) from None
+    devices = []
+    for item in instances:
+        # passives carry no gm/ID, so only their lines are checked
+        if item["group"] != "mos":
             continue
-        if inside and words[:1] == [".ends"]:
-            break
-        if inside and words and words[0][0] in "xX":
-            match = DEVICE.match(line.strip())
-            if not match:
-                raise BenchError(f"{netlist}: unparsed device line: {line.strip()}")
-            name, drain, gate, source, body, kind, rest = match.groups()
-            if kind not in KINDS:
-                raise BenchError(f"{netlist}: device {name} has kind {kind}, not one of {', '.join(KINDS)}")
-            sizes = {key.lower(): float(value) for key, value in PARAMETER.findall(rest)}
-            if "w" not in sizes or "l" not in sizes:
-                raise BenchError(f"{netlist}: device {name} has no w or l")
-            devices.append({"name": name.lower(), "d": drain, "g": gate, "s": source, "b": body,
-                            "type": kind, "w": sizes["w"] * sizes.get("nf", 1), "l": sizes["l"]})
-    if not inside:
-        raise BenchError(f"{netlist}: no subcircuit {cell}")
+        if "w" not in item["sizes"] or "l" not in item["sizes"]:
+            raise BenchError(f"{netlist}: device {item['name']} has no w or l")
+        drain, gate, source, body = item["nodes"]
+        devices.append({"name": item["name"], "d": drain, "g": gate, "s": source, "b": body, "type": item["kind"],
+                        "w": item["sizes"]["w"] * item["sizes"].get("nf", 1), "l": item["sizes"]["l"]})
     if not devices:
         raise BenchError(f"{netlist}: subcircuit {cell} holds no device")
     return devices

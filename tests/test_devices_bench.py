@@ -40,6 +40,18 @@ def test_bad_netlist_fails(case, message):
         module.read_devices(CASES / case, "levelshift")
 
 
+def test_passives_are_read_and_skipped():
+    devices = bench().read_devices(CASES / "with_passives.spice", "half")
+    assert [(device["name"], device["type"], device["w"], device["l"]) for device in devices] == \
+        [("x1", "nfet_g5v0d10v5", 3.0, 20.0), ("x4", "pfet_g5v0d10v5", 4.0, 4.0)]
+
+
+def test_short_resistor_line_fails():
+    module = bench()
+    with pytest.raises(module.BenchError, match="unparsed device line"):
+        module.read_devices(CASES / "short_resistor.spice", "half")
+
+
 def test_missing_cell_fails():
     module = bench()
     with pytest.raises(module.BenchError, match="no subcircuit chopper_in"):

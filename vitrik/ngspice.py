@@ -39,9 +39,69 @@ def model_library():
     return path
 
 
+def process_section(library, process):
+    lines, inside = [], False
+    for line in Path(library).read_text().splitlines():
+        words = line.split()
+        if words[:2] == [".lib", process]:
+            inside = True
+            continue
+        if inside and words[:1] == [".endl"]:
+            return lines
+        if inside and words and not words[0].startswith("*"):
+            lines.append(line.strip())
+    raise SimulationError(f"{library}: no process section {process}" if not inside
+                          else f"{library}: process section {process} has no .endl")
+
+
+def passive_files(res, cap):
+    if res == cap == "nominal":
+        return {}
+    if "nominal" in (res, cap):
+        raise SimulationError(f"res {res} with cap {cap}: the kit pairs low or high resistors only with "
+                              f"low or high capacitors")
+    return {
+        "continuous/parameters_res_nom.spice": f"continuous/parameters_res_{res}.spice",
+        "continuous/parameters_cap_nom.spice": f"continuous/parameters_cap_{cap}.spice",
+        "rescap/res_typical__cap_typical.spice": f"rescap/res_{res}__cap_{cap}.spice",
+        "rescap/res_typical__cap_typical__lin.spice": f"rescap/res_{res}__cap_{cap}__lin.spice",
+    }
+
+
+# the process sections hold nominal passives, so a res and cap corner writes its section out with the
+# kit's low or high files in place of the nominal ones
+def model_cards(library, corner):
+    library = Path(library)
+    swaps = passive_files(corner.res, corner.cap)
+    section = process_section(library, corner.process)
+    if not swaps:
+        return [f".lib {library} {corner.process}"]
+    cards, swapped = [], set()
+    for line in section:
+        words = line.split()
+        if words[0].lower() == ".param":
+            cards.append(line)
+            continue
+        if words[0].lower() != ".include" or len(words) != 2:
+            raise SimulationError(f"{library}: process section {corner.process}: unexpected card {line!r}")
+        name = words[1].strip("\"'")
+        if name in swaps:
+            swapped.add(name)
+            name = swaps[name]
+        path = library.parent / name
+        if not path.is_file():
+            raise SimulationError(f"{library}: process section {corner.process}: {path} is missing")
+        cards.append(f".include {path}")
+    missing = sorted(set(swaps) - swapped)
+    if missing:
+        raise SimulationError(f"{library}: process section {corner.process} does not include "
+                              f"{', '.join(missing)}, so res {corner.res} and cap {corner.cap} cannot be applied")
+    return cards
+
+
 def corner_header(corner):
     return "\n".join([
-        f".lib {model_library()} {corner.process}",
+        *model_cards(model_library(), corner),
         f".temp {corner.temp}",
         f".option temp={corner.temp} seed=1",
     ])
@@ -115,3 +175,72 @@ def finite(value, what):
     if not math.isfinite(value):
         raise SimulationError(f"{what} is not a number")
     return value
+
+
+# kit instances of one subcircuit
+
+KIT_PREFIX = "sky130_fd_pr__"
+MOS_KINDS = ("nfet_g5v0d10v5", "pfet_g5v0d10v5", "nfet_01v8", "pfet_01v8")
+RESISTOR_KIND = re.compile(r"^res_xhigh_po(_\d+p\d+)?$")
+CAPACITOR_KINDS = ("cap_mim_m3_1", "cap_mim_m3_2")
+
+
+def kit_class(kind):
+    if kind in MOS_KINDS:
+        return "mos", 4
+    if RESISTOR_KIND.match(kind):
+        return "resistor", 3
+    if kind in CAPACITOR_KINDS:
+        return "capacitor", 2
+    return None, 0
+
+
+def subckt_lines(netlist, cell):
+    lines, ports, inside = [], None, False
+    for line in Path(netlist).read_text().splitlines():
+        stripped = line.strip()
+        if not stripped or stripped.startswith("*"):
+            continue
+        if stripped.startswith("+") and inside and lines:
+            lines[-1] += " " + stripped[1:].strip()
+            continue
+        words = stripped.lower().split()
+        if words[0] == ".subckt" and len(words) > 1 and words[1] == cell.lower():
+            inside, ports = True, words[2:]
+            continue
+        if inside and words[0] == ".ends":
+            return ports, lines
+        if inside:
+            lines.append(stripped)
+    if ports is None:
+        raise SimulationError(f"{netlist}: no subcircuit {cell}")
+    raise SimulationError(f"{netlist}: subcircuit {cell} has no .ends")
+
+
+# every subcircuit instance must be a kit device, so a hierarchy that would hide devices fails
+def kit_instances(netlist, cell):
+    ports, lines = subckt_lines(netlist, cell)
+    instances = []
+    for line in lines:
+        words = re.sub(r"\s*=\s*", "=", line).split()
+        if words[0][0] not in "xX":
+            continue
+        model = next((index for index, word in enumerate(words) if word.lower().startswith(KIT_PREFIX)), None)
+        if model is None:
+            raise SimulationError(f"{netlist}: {words[0]} is no kit device, so {cell} is not flat: {line}")
+        kind = words[model][len(KIT_PREFIX):].lower()
+        group, terminals = kit_class(kind)
+        if group is None:
+            raise SimulationError(f"{netlist}: device {words[0]} has kind {kind}, which no bench here holds")
+        if model - 1 != terminals:
+            raise SimulationError(f"{netlist}: unparsed device line: {line}")
+        sizes = {}
+        for word in words[model + 1:]:
+            key, _, value = word.partition("=")
+            try:
+                sizes[key.lower()] = finite(float(value), f"{netlist}: device {words[0]}: {key}")
+            except ValueError:
+                raise SimulationError(f"{netlist}: device {words[0]}: unparsed parameter {word!r}") from None
+        instances.append({"name": words[0].lower(), "group": group, "kind": kind,
+                          "nodes": [node.lower() for node in words[1:model]], "sizes": sizes})
+    return ports, instances
