@@ -3,7 +3,8 @@ from pathlib import Path
 
 import pytest
 
-from vitrik.netlist import NetlistError, main, netlist, write_schematic
+from vitrik.cells import preamp
+from vitrik.netlist import NetlistError, check_netlist, main, netlist, write_schematic
 
 CASES = Path(__file__).parent / "cases"
 EXAMPLE = CASES / "cells" / "levelshift_example.json"
@@ -79,3 +80,73 @@ def test_without_xschem_fails(tmp_path, monkeypatch):
     monkeypatch.setenv("PATH", str(tmp_path / "empty"))
     with pytest.raises(NetlistError, match="xschem is not on PATH"):
         netlist([cell], tmp_path / "xschem", tmp_path / "netlist")
+
+
+PASSIVES = CASES / "netlist" / "passives.json"
+PREAMP = CASES / "cells" / "preamp_sized.json"
+
+
+@pytest.fixture(scope="module")
+def passives_text(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("passives")
+    cell = load(PASSIVES)
+    write_schematic(cell, folder / "xschem")
+    return netlist([cell], folder / "xschem", folder / "netlist")["passives"].read_text()
+
+
+def test_passives_keep_the_kit_order(passives_text):
+    lines = passives_text.splitlines()
+    assert "XR1 a mid vss sky130_fd_pr__res_xhigh_po_1p41 L=4.9 mult=1 m=1" in lines
+    assert "XR2 mid b vss sky130_fd_pr__res_xhigh_po_1p41 L=9.8 mult=1 m=1" in lines
+    assert "XC1 mid vdd sky130_fd_pr__cap_mim_m3_1 W=10 L=12 MF=1 m=1" in lines
+
+
+@pytest.mark.parametrize("old, new, message", [
+    ("XR1 a mid vss", "XR1 mid a vss", "R1 is on mid a vss, not a mid vss"),
+    ("L=4.9 mult=1 m=1", "L=4.9 mult=1 m=2", "R1 has m=2, not 1"),
+    ("L=9.8 mult=1", "W=2 L=9.8 mult=1", "R2 has W=2, but res_xhigh_po_1p41 takes L alone"),
+    ("MF=1 m=1", "MF=2 m=1", "C1 has mf=2, not 1"),
+    ("XR2 mid b", "XR2 net1 b", "net mid is split, one part is the unnamed net net1"),
+    ("XR1 a mid", "XR1 net1 net2", "port a reaches its devices only as the unnamed net net1"),
+    ("XR1 a mid vss", "XR1 a net1 net1", "the unnamed net net1 joins mid and vss"),
+])
+def test_changed_passive_line_fails(passives_text, old, new, message):
+    assert old in passives_text
+    with pytest.raises(NetlistError, match=message):
+        check_netlist(load(PASSIVES), passives_text.replace(old, new, 1))
+
+
+@pytest.mark.parametrize("change, message", [
+    ({"type": "res_bogus"}, "R1 has unknown type 'res_bogus'"),
+    ({"p": None}, "R1 has no terminal 'p'"),
+    ({"w": 1.42}, "R1 has w = 1.42, but res_xhigh_po_1p41 is 1.41 um wide"),
+    ({"nf": 2}, "R1 has nf = 2, but a resistor has no fingers"),
+])
+def test_garbled_resistor_is_named(tmp_path, change, message):
+    cell = load(PASSIVES)
+    resistor = cell["devices"][0]
+    resistor.update({key: value for key, value in change.items() if value is not None})
+    for key in [key for key, value in change.items() if value is None]:
+        del resistor[key]
+    with pytest.raises(NetlistError, match=message):
+        write_schematic(cell, tmp_path)
+
+
+def test_preamp_netlists(tmp_path):
+    cell = preamp(load(PREAMP))
+    write_schematic(cell, tmp_path / "xschem")
+    text = netlist([cell], tmp_path / "xschem", tmp_path / "netlist")["preamp"].read_text()
+    lines = text.splitlines()
+    assert lines[1] == ".subckt preamp vdd vss inp inn outp outn ibias"
+    assert sum(line.startswith("X") for line in lines) == len(cell["devices"])
+    assert "XRLP1 outp rlp_1 vss sky130_fd_pr__res_xhigh_po_1p41 L=4.9 mult=1 m=1" in lines
+    assert "XCZN zn vdd sky130_fd_pr__cap_mim_m3_1 W=38.58 L=38.58 MF=1 m=1" in lines
+
+
+def test_preamp_is_drawn_with_wires(tmp_path):
+    cell = preamp(load(PREAMP))
+    lines = write_schematic(cell, tmp_path).read_text().splitlines()
+    wires = [line for line in lines if line.startswith("N ")]
+    labels = [line for line in lines if "devices/lab_pin.sym" in line or "devices/lab_wire.sym" in line]
+    assert len(wires) > len(cell["devices"])
+    assert len(labels) < len(cell["devices"])

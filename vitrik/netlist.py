@@ -11,23 +11,33 @@ from pathlib import Path
 
 import jinja2
 
+from vitrik.cells import terminals
+
 KIT_TYPES = {
     "nfet_g5v0d10v5": "nmos",
     "pfet_g5v0d10v5": "pmos",
     "nfet_01v8": "nmos",
     "pfet_01v8": "pmos",
+    "res_xhigh_po_1p41": "resistor",
+    "cap_mim_m3_1": "capacitor",
 }
-TERMINALS = ("d", "g", "s", "b")
+SIZES = {"nmos": ("w", "l"), "pmos": ("w", "l"), "resistor": ("l",), "capacitor": ("w", "l")}
+FIXED_WIDTH = {"res_xhigh_po_1p41": 1.41}
 DIRECTIONS = ("in", "out", "inout")
 MODEL_PREFIX = "sky130_fd_pr__"
 KIT = "sky130A"
 TEMPLATES = Path(__file__).resolve().parents[1] / "templates"
+DRAWN = {"preamp": "xschem/preamp.sch.j2"}
 
 # a hung xschem fails the run rather than stalling the build
 XSCHEM_TIMEOUT_S = 300
 
 NAME = re.compile(r"[A-Za-z_][A-Za-z0-9_]*\Z")
 PARAMETER = re.compile(r"""(\w+)=('[^']*'|"[^"]*"|\S+)""")
+UNIT = re.compile(r"(.*\D)(\d+)\Z")
+
+# xschem names every net that no label or pin names netN
+AUTOMATIC_NET = re.compile(r"net\d+\Z", re.IGNORECASE)
 
 
 class NetlistError(Exception):
@@ -76,27 +86,38 @@ def check_cell(cell):
         if kind is None:
             fail(f"device {label} has unknown type {device.get('type')!r} "
                  f"(known: {', '.join(KIT_TYPES)})")
-        for size in ("w", "l"):
+        for size in SIZES[kind]:
             value = device.get(size)
-            if isinstance(value, bool) or not isinstance(value, (int, float)) \
-                    or not math.isfinite(value) or value <= 0:
+            if not positive(value):
                 fail(f"device {label} has {size} = {value!r}, not a positive number of um")
+        fixed = FIXED_WIDTH.get(device["type"])
+        if fixed is not None and "w" in device and not (
+                positive(device["w"]) and math.isclose(device["w"], fixed, rel_tol=1e-9)):
+            fail(f"device {label} has w = {device['w']!r}, but {device['type']} is {fixed} um wide")
         fingers = device.get("nf")
-        if isinstance(fingers, bool) or not isinstance(fingers, int) or fingers < 1:
-            fail(f"device {label} has nf = {fingers!r}, not a positive integer")
-        for terminal in TERMINALS:
+        if kind in ("nmos", "pmos"):
+            if isinstance(fingers, bool) or not isinstance(fingers, int) or fingers < 1:
+                fail(f"device {label} has nf = {fingers!r}, not a positive integer")
+        elif fingers not in (None, 1) or isinstance(fingers, bool):
+            fail(f"device {label} has nf = {fingers!r}, but a {kind} has no fingers")
+        order = terminals(device)
+        for terminal in order:
             if terminal not in device:
-                fail(f"device {label} has no terminal {terminal!r}")
+                fail(f"device {label} has no terminal {terminal!r} (a {device['type']} has "
+                     f"{', '.join(order)})")
             net = device[terminal]
             if not isinstance(net, str) or not NAME.match(net):
                 fail(f"device {label} terminal {terminal} is on {net!r}, not a plain net name")
-        checked.append({**device, "kind": kind})
+        checked.append({**device, "kind": kind, "terminals": order})
     if len({device["name"].lower() for device in checked}) != len(checked):
         fail("has two devices of the same name (ngspice ignores case)")
 
-    nets = set(ports) | {device[terminal] for device in checked for terminal in TERMINALS}
+    nets = set(ports) | {device[terminal] for device in checked for terminal in device["terminals"]}
     if len({net.lower() for net in nets}) != len(nets):
         fail("has nets whose names differ only in case, which ngspice would join")
+    for net in sorted(nets):
+        if AUTOMATIC_NET.match(net):
+            fail(f"net {net} has the form xschem gives to unnamed nets")
 
     return {
         "name": name,
@@ -107,8 +128,22 @@ def check_cell(cell):
     }
 
 
+def positive(value):
+    return not isinstance(value, bool) and isinstance(value, (int, float)) \
+        and math.isfinite(value) and value > 0
+
+
 def number(value):
     return format(float(value), ".12g")
+
+
+def unit_counts(devices):
+    counts = {}
+    for device in devices:
+        match = UNIT.match(device["name"])
+        if match:
+            counts[match[1]] = max(counts.get(match[1], 0), int(match[2]))
+    return counts
 
 
 def write_schematic(cell, out_dir):
@@ -118,11 +153,17 @@ def write_schematic(cell, out_dir):
         undefined=jinja2.StrictUndefined,
         keep_trailing_newline=True,
     )
-    devices = [{**device, "w": number(device["w"]), "l": number(device["l"])}
+    devices = [{**device, **{size: number(device[size]) for size in ("w", "l") if size in device}}
                for device in cell["devices"]]
     columns = math.ceil(math.sqrt(len(devices)))
-    text = environment.get_template("xschem/cell.sch.j2").render(
-        cell={**cell, "devices": devices}, columns=columns)
+    template = DRAWN.get(cell["name"], "xschem/cell.sch.j2")
+    try:
+        text = environment.get_template(template).render(
+            cell={**cell, "devices": devices}, columns=columns,
+            device={device["name"]: device for device in devices}, count=unit_counts(devices))
+    except jinja2.UndefinedError as error:
+        raise NetlistError(f"cell {cell['name']}: the drawing {template} does not fit "
+                           f"the description ({error.message})")
     out_dir = Path(out_dir)
     out_dir.mkdir(parents=True, exist_ok=True)
     path = out_dir / f"{cell['name']}.sch"
@@ -247,7 +288,7 @@ def check_netlist(cell, text):
         if line.startswith("*"):
             continue
         words = line.split()
-        if not words[0].upper().startswith("X") or len(words) < 6:
+        if not words[0].upper().startswith("X") or len(words) < 4:
             fail(f"unexpected netlist line: {line}")
         if words[0] in found:
             fail(f"device {words[0]} appears twice")
@@ -255,34 +296,64 @@ def check_netlist(cell, text):
     if len(found) != len(cell["devices"]):
         fail(f"netlist has {len(found)} devices, the description {len(cell['devices'])}")
 
+    # unnamed nets map one to one onto described nets, whose names are written
+    unnamed = {}
+    named = set()
+    written = {}
     for device in cell["devices"]:
         label = "X" + device["name"]
         line = found.get(label)
         if line is None:
             fail(f"device {device['name']} is missing from the netlist")
-        words = line.split()
-        nets = words[1:5]
-        expected = [device[terminal] for terminal in TERMINALS]
-        if nets != expected:
-            fail(f"device {device['name']} is on {' '.join(nets)}, not {' '.join(expected)}")
+        order = device["terminals"]
+        words = line.split(None, len(order) + 2)
+        if len(words) < len(order) + 2:
+            fail(f"device {device['name']} has too few nets and no model in: {line}")
+        nets = words[1:1 + len(order)]
+        expected = [device[terminal] for terminal in order]
+        for net, wanted in zip(nets, expected):
+            if AUTOMATIC_NET.match(net):
+                if unnamed.setdefault(net, wanted) != wanted:
+                    fail(f"the unnamed net {net} joins {unnamed[net]} and {wanted}")
+            elif net != wanted:
+                fail(f"device {device['name']} is on {' '.join(nets)}, not {' '.join(expected)}")
+            else:
+                named.add(net)
         model = MODEL_PREFIX + device["type"]
-        if words[5] != model:
-            fail(f"device {device['name']} has model {words[5]}, not {model}")
-        rest = " ".join(words[6:])
+        if words[1 + len(order)] != model:
+            fail(f"device {device['name']} has model {words[1 + len(order)]}, not {model}")
+
+        rest = words[2 + len(order)] if len(words) > 2 + len(order) else ""
         parameters = {key.lower(): value for key, value in PARAMETER.findall(rest)}
         if PARAMETER.sub("", rest).strip():
             fail(f"device {device['name']} has an unparsed parameter in: {rest}")
-        for key, value in (("w", device["w"]), ("l", device["l"])):
-            written = parameters.get(key)
+        sizes = SIZES[device["kind"]]
+        for key in sizes:
+            value = parameters.get(key)
             try:
-                matches = written is not None and math.isclose(float(written), value, rel_tol=1e-9)
+                matches = value is not None and math.isclose(float(value), float(device[key]),
+                                                             rel_tol=1e-9)
             except ValueError:
                 matches = False
             if not matches:
-                fail(f"device {device['name']} has {key.upper()}={written}, not {number(value)}")
-        for key in ("nf", "m", "mult"):
+                fail(f"device {device['name']} has {key.upper()}={value}, not {number(device[key])}")
+        for key in ("w", "l"):
+            if key not in sizes and key in parameters:
+                fail(f"device {device['name']} has {key.upper()}={parameters[key]}, "
+                     f"but {device['type']} takes {' and '.join(size.upper() for size in sizes)} alone")
+        for key in ("nf", "m", "mult", "mf"):
             if parameters.get(key, "1") != "1":
                 fail(f"device {device['name']} has {key}={parameters[key]}, not 1")
+        written[label] = " ".join([label, *expected, model, rest]).rstrip()
+
+    owner = {}
+    for net, wanted in sorted(unnamed.items()):
+        if wanted in cell["ports"]:
+            fail(f"port {wanted} reaches its devices only as the unnamed net {net}")
+        if wanted in named or wanted in owner:
+            fail(f"net {wanted} is split, one part is the unnamed net {net}")
+        owner[wanted] = net
+    body = [line if line.startswith("*") else written[line.split()[0]] for line in body]
     return header, body
 
 
