@@ -107,3 +107,24 @@ def test_suffixed_size_fails(tmp_path):
     netlist.write_text(".subckt cell a b\nX1 a b b sky130_fd_pr__res_xhigh_po_1p41 l=4.9u\n.ends\n")
     with pytest.raises(ngspice.SimulationError, match="unparsed parameter"):
         ngspice.kit_instances(netlist, "cell")
+
+
+XSCHEM_LINE = ("XM1 d g s b sky130_fd_pr__nfet_g5v0d10v5 l=20 w=3 nf=1 ad='int((nf+1)/2) * W/nf * 0.29' "
+               "as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)' "
+               "ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1")
+
+
+def test_xschem_junction_expressions_are_read(tmp_path):
+    netlist = tmp_path / "cell.spice"
+    netlist.write_text(f".subckt cell d g s b\n{XSCHEM_LINE}\n.ends\n")
+    _, instances = ngspice.kit_instances(netlist, "cell")
+    assert instances[0]["sizes"]["w"] == 3.0 and instances[0]["sizes"]["l"] == 20.0
+    assert "ad" not in instances[0]["sizes"]
+
+
+@pytest.mark.parametrize("garbled", ["w='3'", "ad=big", "w=3 'loose'"])
+def test_garbled_parameter_fails(tmp_path, garbled):
+    netlist = tmp_path / "cell.spice"
+    netlist.write_text(f".subckt cell d g s b\nXM1 d g s b sky130_fd_pr__nfet_g5v0d10v5 l=20 {garbled}\n.ends\n")
+    with pytest.raises(ngspice.SimulationError, match="unparsed"):
+        ngspice.kit_instances(netlist, "cell")

@@ -218,11 +218,16 @@ def subckt_lines(netlist, cell):
 
 
 # every subcircuit instance must be a kit device, so a hierarchy that would hide devices fails
+PARAMETER = re.compile(r"""(\w+)=('[^']*'|"[^"]*"|\S+)""")
+GEOMETRY = ("ad", "as", "pd", "ps", "nrd", "nrs")
+
+
 def kit_instances(netlist, cell):
     ports, lines = subckt_lines(netlist, cell)
     instances = []
     for line in lines:
-        words = re.sub(r"\s*=\s*", "=", line).split()
+        line = re.sub(r"\s*=\s*", "=", line)
+        words = line.split()
         if words[0][0] not in "xX":
             continue
         model = next((index for index, word in enumerate(words) if word.lower().startswith(KIT_PREFIX)), None)
@@ -235,12 +240,18 @@ def kit_instances(netlist, cell):
         if model - 1 != terminals:
             raise SimulationError(f"{netlist}: unparsed device line: {line}")
         sizes = {}
-        for word in words[model + 1:]:
-            key, _, value = word.partition("=")
+        rest = line.split(words[model], 1)[1]
+        if PARAMETER.sub("", rest).strip():
+            raise SimulationError(f"{netlist}: device {words[0]}: unparsed parameters in {rest.strip()!r}")
+        for key, value in PARAMETER.findall(rest):
+            key = key.lower()
+            # xschem's kit symbols add junction geometry as quoted expressions of w and nf
+            if key in GEOMETRY and value[:1] in "'\"":
+                continue
             try:
-                sizes[key.lower()] = finite(float(value), f"{netlist}: device {words[0]}: {key}")
+                sizes[key] = finite(float(value), f"{netlist}: device {words[0]}: {key}")
             except ValueError:
-                raise SimulationError(f"{netlist}: device {words[0]}: unparsed parameter {word!r}") from None
+                raise SimulationError(f"{netlist}: device {words[0]}: unparsed parameter {key}={value}") from None
         instances.append({"name": words[0].lower(), "group": group, "kind": kind,
                           "nodes": [node.lower() for node in words[1:model]], "sizes": sizes})
     return ports, instances

@@ -2,7 +2,7 @@
 
 Vitrik sizes a chopper-stabilised preamplifier and its chopper clock driver from a specification file and carries them to layout on SKY130. The preamplifier side runs from 3.3 V on the thick-oxide devices nfet_g5v0d10v5 and pfet_g5v0d10v5 with res_xhigh_po resistors. The clock side runs from 1.8 V on nfet_01v8 and pfet_01v8 logic, and level shifters drive the 3.3 V transmission gates. The first specification point is `specs/sensor_3v3.yaml`, a sensor front end with 34 dB of gain and at most 2 uVrms of chopped input-referred noise from 100 Hz to 1 kHz.
 
-The clock driver and both modulators are built (`clkgen`, `levelshift`, `chopper_in` and `chopper_out`), and so are the device tables, the all-region fit and the noise extraction that the preamplifier will be sized from. The preamplifier, its noise benches and the top cell `chopamp` are not built yet, and every row of the specification that waits for them stands in `signoff/pending`.
+The clock driver and both modulators are built (`clkgen`, `levelshift`, `chopper_in` and `chopper_out`), and so are the device tables, the all-region fit and the noise extraction. The preamplifier `preamp`, a folded flipped voltage follower, is sized from them and drawn as an xschem schematic; it has no layout yet and is held at schematic level by the `devices` bench and the `.noise` half of `noise_static`. Its chopped and step benches, its layout and the top cell `chopamp` are not built yet, and every row of the specification that waits for them stands in `signoff/pending`.
 
 ## Set-up
 
@@ -30,13 +30,13 @@ The project signs off with `signoff`, a tool that the project needs and does not
 | --- | --- | --- |
 | `make tables` | DC tables of the four device types at every length and corner, one model load per corner | `tables/CORNER.npz` |
 | `make models` | all-region fit of gm/ID, the kit's thermal factor and flicker coefficients from `.noise` | `models/CORNER.json`, `noise/CORNER.json`, reports, `plots/` |
-| `make size` | sizes the level shifter, the switches and the non-overlap delay from per-corner ngspice runs | `sized/POINT.json` |
-| `make cells` | describes the cells from the sizes | `cells/POINT.json` |
+| `make size` | sizes the level shifter, the switches and the non-overlap delay from per-corner ngspice runs, then the preamplifier from the tables, the fit and the noise extraction | `sized/POINT.json` |
+| `make cells` | describes the cells from the sizes: every cell, and the cells that have a layout generator | `cells/POINT.json`, `cells/POINT.layout.json` |
 | `make netlists` | xschem schematics from jinja2 templates, netlisted in batch with the kit's xschemrc | `xschem/*.sch`, `netlist/*.spice` |
 | `make benches` | the benches of the point | `benches/*.spice` |
-| `make devices` | every device variant drawn by Magic's generators from a Tcl script | `gds/devices/*.gds` |
-| `make layout` | each cell placed and wired with klayout.db | `gds/CELL.gds` |
-| `make views` | LEF abstracts of the cells | `lef/CELL.lef` |
+| `make devices` | every device variant of the drawn cells by Magic's generators from a Tcl script | `gds/devices/*.gds` |
+| `make layout` | each drawn cell placed and wired with klayout.db | `gds/CELL.gds` |
+| `make views` | LEF abstracts of the drawn cells | `lef/CELL.lef` |
 | `make test` | the project's own tests | |
 
 Every ngspice run has a run folder of its own and one thread (`OMP_NUM_THREADS=1`, and `set num_threads=1` in its `.spiceinit`, because this ngspice starts a second thread for bsim4 otherwise).
@@ -46,5 +46,6 @@ Every ngspice run has a run folder of its own and one thread (`OMP_NUM_THREADS=1
 | document | contents |
 | --- | --- |
 | `doc/clock_driver.md` | the clock driver and modulators, their sizes and signed-off figures |
+| `doc/preamp.md` | the preamplifier, its bias and common-mode feedback, the sizer, its sizes, predictions and schematic-level figures |
 | `doc/device_models.md` | device tables, the all-region fit, thermal and flicker noise, and their misses |
 | `doc/design_review.rst` | the findings of the reviews of the plan, with fix and cover |

@@ -4,7 +4,7 @@ Vitrik sizes from its own knowledge of the kit's devices: DC tables of every dev
 
 ## Tables
 
-`make tables` writes one ngspice deck per corner, nine in parallel, each with a single `.lib` of the kit's combined library and one ngspice process, so the models load once per corner (`grep -c '^Circuit:' build/tables/runs/*/run.log` gives 1 for each). Every device type and length stands side by side and one gate source is swept from 0 to 3.3 V in 20 mV steps, while `alter` steps VSB (0, 0.25, 0.5, 1, 1.65 V) and VDS (0.05 to 3.3 V, ten values) in the same run. Thin devices take their gate, drain and body through sources scaled to 1.8 V. The tables hold id, gm, gds, gmbs, cgg and vth per point in `build/tables/CORNER.npz`.
+`make tables` writes one ngspice deck per corner, nine in parallel, each with a single `.lib` of the kit's combined library and one ngspice process, so the models load once per corner (`grep -c '^Circuit:' build/tables/runs/*/run.log` gives 1 for each). Every device type and length stands side by side and one gate source is swept from 0 to 3.3 V in 20 mV steps, while `alter` steps VSB (0, 0.25, 0.5, 1, 1.65, 2.4 V) and VDS (0.05 to 3.3 V, ten values) in the same run. Thin devices take their gate, drain and body through sources scaled to 1.8 V. The tables hold id, gm, gds, gmbs, cgg, vth and vdsat per point in `build/tables/CORNER.npz`. The preamplifier's cascode sits with its source near 1.7 V, hence the body voltage of 2.4 V, and its headroom is judged against the kit's own VDSAT.
 
 | device | W (um) | L (um) |
 | --- | --- | --- |
@@ -154,7 +154,7 @@ The `devices` bench of the specification runs `.op` of the extracted netlist of 
 | hazard | handling |
 | --- | --- |
 | this ngspice starts a second OpenMP thread for bsim4 whatever OMP_NUM_THREADS says, and two runs sharing two cores then slow down many times | every run folder of `vitrik.ngspice` gets a `.spiceinit` with `set num_threads=1`, the table decks set it with `pre_set`, and the sign-off configuration passes it in `[spice] init` |
-| the process sections of the kit's combined library include nominal resistors and capacitors | the tables and fits hold transistors only, and the resistor corners of the specification are not applied in Vitrik's own runs |
+| the process sections of the kit's combined library include nominal resistors and capacitors | `vitrik.ngspice.corner_header` writes out the process section and puts the res and cap corner of the specification in place of the nominal files, so every own run takes its corner's passives |
 
 ## Runs
 
