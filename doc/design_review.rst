@@ -5,11 +5,13 @@ The first table lists the findings of *Design review of the architecture*, the
 review of *Vitrik architecture*, with the fix for each and the test or run that
 covers it. The second table lists the cases of a second review of the plan. The
 figures in a failing case are the reviewer's own unless the cover column names a
-project run. So far the clock driver (``chopper_in``, ``chopper_out``,
-``clkgen``, ``levelshift``), its sizer and the clock benches are built. The
-preamplifier, its sizer, the noise benches, the device tables and the top cell
-are not built yet, so their covers are work to come and their rows remain in
-the pending list.
+project run. The clock driver (``chopper_in``, ``chopper_out``, ``clkgen``,
+``levelshift``) with its sizer and benches, the device tables and fits, and the
+preamplifier with its sizer and schematic are built; the preamplifier is held
+at schematic level by the ``devices`` bench and the ``.noise`` half of
+``noise_static``. Its layout, the chopped benches and the top cell are not
+built yet, so their covers are work to come and their rows remain in the
+pending list.
 
 .. list-table::
    :header-rows: 1
@@ -31,8 +33,13 @@ the pending list.
        spread over the nine corners, a loop gain above 50 and at least 0.4 V
        across M1 at fs_hot (*Vitrik architecture*, Preamplifier). Case 3 of
        the second review applies.
-     - Work to come, with the preamplifier sizing and the tone bench at all
-       nine corners. The rows ``gain`` and ``gain_prediction`` are pending.
+     - The follower is now folded (second review, C3), so the loop term
+       becomes Rx = 1/(gm5*gm1*Zz), a few ohms against 1.8 kOhm for RS/2.
+       The sizer predicts the gain with Meff at the drain voltages of M5 and
+       M7 from the device tables (Meff/M of 1.012 to 1.028) and holds it
+       within 0.3 dB of 34 dB at every corner (33.97 to 34.08 dB). The
+       ``tone`` bench and a test against an AC run come with the next issue;
+       the rows ``gain`` and ``gain_prediction`` are pending.
    * - O2, B4
      - The noise budget counted only the white floor, but the flicker corner
        of the follower sink MB lies near 20 kHz. Folding over the odd
@@ -45,8 +52,12 @@ the pending list.
        area of MB, M5 and M7 are sizing variables, and the budget holds the
        review's figures (*Vitrik architecture*, Budgets of the first
        specification point).
-     - Work to come, with the preamplifier sizing (folded chopped noise) and
-       the ``chop`` bench.
+     - The sizer predicts the chopped density as the white floor plus the
+       flicker folded over the odd harmonics with weights 8/(pi*k)^2, and
+       ``tests/test_size_preamp.py`` holds the sum for a pure 1/f density to
+       7*zeta(3)/(pi^2*fchop) times its coefficient. The sizer holds 1.29
+       uVrms at the worst corner and predicts 0.471 to 0.726 uVrms. The
+       ``chop`` bench comes with the top cell.
    * - B3
      - The noise expression weighted M5, M7 and MC by RS and MB by RS + 1/gm1,
        whereas a current in one half reaches the differential output at half
@@ -65,7 +76,14 @@ the pending list.
        0.60 for pfet_g5v0d10v5 against 0.51 to 0.64, and 1.04 to 1.49 for
        nfet_g5v0d10v5 against 0.52 to 0.66, so the finding holds. One thermal
        factor is held to a hand calculation in ``tests/test_flicker.py``. The
-       RS/2 weights wait for the noise model and the ``noise_static`` bench.
+       sizer's expression takes the RS/2 weights and gamma_kit.
+       ``tests/test_size_preamp.py`` holds it against ``.noise`` of the
+       starting point at tt (a 4kT/R element across every resistor) within
+       1 dB; it read 0.56, 0.46, 0.09 and -0.04 dB at 100 Hz, 1 kHz, 20 kHz
+       and the white floor, and -1.82 dB at 20 kHz with MB left out. The
+       ``noise_static`` bench holds the sized point at every corner
+       (*Preamplifier*, Schematic-level figures). A test that injects a
+       current at each device of a linear netlist was not written.
    * - O3, L2
      - In the kit's combined models the section sf has the faster NMOS
        (nfet_g5v0d10v5 gives 1.20 mA at sf and 0.88 mA at fs for the same
@@ -107,7 +125,12 @@ the pending list.
      - Each input device sits in its own n-well tied to its source, and the
        sizer holds at least 50 mV on both headroom bounds at every corner
        (*Vitrik architecture*, Preamplifier).
-     - Work to come, with the preamplifier and its sizing.
+     - Each input device of ``preamp`` has its body on its own source X. The
+       sizer holds at least 100 mV of VDS - VDSAT on every signal-path device
+       at every corner and predicts at least 118 mV (MK at sf_cold), and
+       ``tests/test_size_preamp.py`` holds that target just past 100 mV in
+       both directions. The ``devices`` bench runs ``.op`` of the schematic at
+       every corner.
    * - B1
      - CI could not finish within 60 minutes on 2 cores, because sign-off
        alone took about 200 core-minutes and the plan had costed it for 8
@@ -178,8 +201,8 @@ the pending list.
 Second review
 -------------
 
-The cases of the second review were found by reading *Vitrik architecture*.
-The reviewer simulated none of them.
+The cases of the second review (C1 to C5) were found by reading *Vitrik
+architecture*. The reviewer simulated none of them.
 
 .. list-table::
    :header-rows: 1
@@ -191,64 +214,186 @@ The reviewer simulated none of them.
      - Fix
      - Cover
      - Status
-   * - 1
+   * - C1
      - The sizer may choose a 50 kHz chopper clock, although the block
        operates at 20 kHz. A block that meets 2 uVrms at 50 kHz can miss it
        at 20 kHz.
-     - not graded
+     - major
      - The specification fixes ``chopper_frequency`` at 20 kHz and
-       ``clock_frequency`` at 40 kHz. The clock driver and its benches take
-       both from there, and the preamplifier sizer will take the chopper
-       frequency from the specification without searching it.
-     - The rule is recorded in the pending row ``vitrik:flow:preamp_sizing``.
-     - Not built yet.
-   * - 2
+       ``clock_frequency`` at 40 kHz. The clock driver, its benches and the
+       preamplifier sizer take both from there, and the sizer's search has
+       no chopper frequency among its variables.
+     - ``tests/test_size_preamp.py::test_prediction_follows_the_chopper_frequency``
+       sizes from a copy of the specification at 40 kHz and finds the folded
+       flicker part 2^0.885 times lower at every corner, the ratio that the
+       extracted flicker exponents give.
+     - Fixed.
+   * - C2
      - The trnoise check cannot see white noise, which dominates the chopped
        figure. Unchopped noise from 100 Hz to 1 kHz is 98 % flicker, and NT
        20 us against the 2 us of the ``chop`` bench rescales white amplitudes
        by sqrt(10).
-     - not graded
+     - major
      - The ``noise_static`` bench also compares transient noise with
        ``.noise`` from 10 kHz to 60 kHz, using the sources of the ``chop``
        bench at NT 2 us, and prints the worse of the two bands as
        ``trnoise_err_db``.
-     - The rule is recorded in the pending row
-       ``chopamp:spec:trnoise_check``.
-     - Not built yet.
-   * - 3
-     - The follower cannot meet its loop-gain floor and the headroom bounds
-       together. At fs_hot the loop gain gm1*ro1*gm5*RS/2 is about 1.4
+     - Work to come with the trnoise sources (the issue after next). The
+       ``.noise`` half of ``noise_static`` is built; the rule stays in the
+       pending row ``chopamp:spec:trnoise_check``.
+     - Open and listed.
+   * - C3
+     - The plain follower cannot meet its loop-gain floor and the headroom
+       bounds together. At fs_hot the loop gain gm1*ro1*gm5*RS/2 is about 1.4
        against a floor of 50, and neither a cascode on the drain of M1 nor a
        larger \|VGS5\| fits in the 65 mV of headroom at sf_cold.
-     - not graded
-     - The suggested remedy folds the drain current of M1 through an NMOS
-       cascode to the gate of M5 with a PMOS current source, and derives the
-       loop-gain floor from the gain window. It is to be judged when the
-       preamplifier is sized.
-     - The case is recorded in the pending row ``vitrik:cell:preamp``.
-     - Open and listed. The preamplifier is not built yet.
-   * - 4
+     - critical
+     - The preamplifier is a folded flipped voltage follower: the drain of M1
+       folds through the cascode MK to Z, where MP sources the fold current,
+       and Z drives M5. M1 keeps 0.6 to 1.2 V across it.
+     - The sizer predicts 33.97 to 34.08 dB and at least 118 mV of
+       VDS - VDSAT at the nine corners, and the ``devices`` bench holds every
+       device of the schematic in saturation against the fit (*Preamplifier*,
+       Predicted figures and Schematic-level figures). The gain on the chopped
+       ``tone`` bench follows in the next issue.
+     - Fixed at schematic level; the chopped gain is to come.
+   * - C4
      - The offset budget needs a clock duty error under 0.1 %, which the port
        table never states. A clk at 51 % duty cycle with 3 mV of preamplifier
        offset leaves 60 uV.
-     - not graded
+     - major
      - The ``clkgen`` cell divides clk by two with an edge-triggered six-gate
        flip-flop. The phases take their timing from the rising edges of clk
        only, so clk runs at 40 kHz with any duty cycle.
      - The project's row ``duty`` (figure ``clock_uneven.duty_error_pct``, at
        most 0.1 %) runs the ``clock`` bench with clk at 30 % duty cycle at all
-       nine corners and reads at most 5e-5 % at schematic level. The offset
-       bench, when built, also runs with an uneven clk.
+       nine corners and reads at most 0.00086 % extracted. The offset bench,
+       when built, also runs with an uneven clk.
      - Fixed.
-   * - 5
+   * - C5
      - Nothing reduces the chopping ripple, which is about 75 times its limit.
        A 3 mV offset gives 3.8 mV of fundamental at the input, and RL with the
        2 pF loads filters none of it.
-     - not graded
-     - A ripple filter or an offset-cancelling loop must enter the top cell
-       of this point and be budgeted for noise, current and area before the
-       top layout starts.
+     - major
+     - The top cell keeps a 15000 um2 slot, 2 uA and a noise share for the
+       Gm-C ripple filter after ``chopper_out``. The sizer holds the block
+       with the clock driver at 25 uA, inside the 30 uA row with that reserve.
      - The ripple row is a stretch row of this point, and its pending row
        holds up a release. The case is recorded in the pending row
        ``vitrik:cell:gmc_ripple_filter``.
      - Open and listed.
+
+Review of the folded follower
+-----------------------------
+
+The findings P1 to P5 come from a reviewer's schematic-level runs of the
+changed plan, R1 from the lead's transient runs of the second study's point,
+and S1 from a third reviewer's runs. The failing cases are theirs. The covers
+name the project's own runs or tests, or the issue that will hold them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 27 29
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Cover
+   * - P1
+     - A differential step cannot see the loop that the n-well of M1 loads.
+       In common mode X sees about 1/gm1, so 60 fF at X leaves the
+       common-mode loop 47 to 50 degrees of phase margin and 1 pF 25 to 27
+       degrees, while a differential step shows no overshoot.
+     - major
+     - The ``step`` bench applies a common-mode step too and reads overshoot
+       at X, and the compensation at Z is sized on the common-mode loop.
+     - The sizer sizes CZ for a crossover gm5/CZ at a quarter of the pole
+       gm1/CX, with 400 fF of n-well and wiring at X. Transient runs of the
+       sized schematic outside CI (1 mV common-mode step, 400 fF at each X)
+       gave 5.7 to 8.1 % overshoot at X over the nine corners (*Preamplifier*,
+       Transient checks outside CI). The ``step``
+       bench comes with the next issue and holds it after extraction with
+       the issue after.
+   * - P2
+     - Settling read at the outputs is set by RL and the 2 pF loads. 0.1 %
+       takes 2.11 to 2.31 us at the hot corners, so a 2 us row fails on a
+       sound design.
+     - major
+     - The settling row is 0.1 % within 5 us at the outputs, and overshoot is
+       read at X.
+     - The sizer predicts the 0.1 % settling of a differential step (the loop
+       at Z behind the output pole) and holds it at 4 us; it predicts 2.51 to
+       3.78 us. The same outside-CI runs gave 2.48 to 3.90 us. The ``step``
+       bench comes with the next issue.
+   * - P3
+     - The sign-off netlist is flat, so the chopped bench can neither run
+       ``.noise`` on a ``preamp`` subcircuit nor cut a gate net for a source,
+       and ``.noise`` of the top with the input modulator on reads low
+       through the kit's negative NMOS switch noise.
+     - major
+     - The preamplifier's noise is one trnoise current across RS between the
+       labelled X nodes, fitted to ``.noise`` with an AC current source
+       across RS, every NMOS switch held off.
+     - Work to come: the trnoise half of ``noise_static`` with the layout
+       (the issue after next) and ``chop`` with the top cell.
+   * - P4
+     - The noise spread, its margin rule and the CI budget disagreed: a 20 ms
+       record spreads 1.0 to 1.2 dB, and a sizer with a small margin fails a
+       hot corner in about 21 % of CI runs at 1.8 uVrms.
+     - major
+     - The CI form of ``chop`` stays at 20 ms, and the sizer holds the
+       predicted chopped noise 3.5 times that spread below the limit, 1.29
+       uVrms at the worst corner.
+     - ``noise_target: 1.29 uVrms`` in the specification file, held at the
+       worst corner by the sizer; the prediction is 0.726 uVrms at ss_hot.
+       The spread itself is measured when ``chop`` exists.
+   * - P5
+     - Resistor noise was counted twice, once in the fitted lumped sources and
+       again per resistor, which the 2 dB check cannot see.
+     - major
+     - Transients take resistor noise only through the lumped source;
+       per-resistor elements stay in ``.noise`` runs and the single-resistor
+       hand test.
+     - The ``.noise`` half of ``noise_static`` adds one 4kT/R element across
+       every kit resistor, sized from a probe of its geometry at the corner
+       (``tests/test_noise_static.py`` holds the count and one unit against
+       4kT*R within 0.5 dB). The transient half comes with the trnoise
+       sources.
+   * - R1
+     - The second study's point was judged on gain, noise and headroom only.
+       Its common-mode follower loop oscillates: 660 mV peak to peak at X
+       after a 1 mV common-mode step at tt with 60 fF at X, because the wide
+       M1 loads X while 1/gm1 is only 8 kOhm.
+     - critical
+     - Each Z carries a compensation capacitor to ``vdd``, sized on the
+       common-mode loop; ``step`` runs at schematic level as soon as the
+       preamplifier exists.
+     - The cell has a MIM capacitor from each Z to ``vdd``, 2.0 pF from the
+       sizer's rule (held at ff_hot). A first sizing without the 400 fF
+       allowance at X chose 1.5 pF, and the same transient runs showed a
+       sustained oscillation at ff_hot and fs_hot, so the allowance stays
+       until the extracted well replaces it. The ``step`` bench comes with
+       the next issue.
+   * - S1
+     - The common-mode feedback as first planned, a 10/2 PMOS pair on a 2 uA
+       tail with diode loads driving long MC gates, rings by 14 to 25 % on
+       the 2 pF loads, and a diode-connected MB replica for ``vbc`` asks for
+       more than ``vdd``.
+     - major
+     - The feedback is compensated explicitly, with its crossover at or below
+       half of the pole at the MC gates, ``step`` adds an output common-mode
+       current step, and ``vbc`` comes from a gated replica.
+     - The pair steers only a third of each output sink (three short units),
+       the rest being a fixed stack from the MB line, so the steered gates
+       form a small node. The sizer holds the crossover at most half the
+       pole at those gates and predicts at most 0.087 of it. ``vbc`` comes
+       from MK's replica on a stack gated from the MB line, and the sizer
+       and the ``devices`` bench find MB saturated. A 100 nA step into both
+       outputs of the sized schematic, run outside CI at the nine corners,
+       settled to 0.1 % in 1.56 to 2.03 us without overshoot at ``cm``. A
+       first sizing with a 2 uA tail and a stack count that left the pair at
+       the edge of its range held the output common mode 0.15 to 0.37 V high
+       at schematic level, so the sizer now also holds the steered current
+       within a quarter of the tail of the pair's balance. The ``step`` bench
+       of the next issue takes over the check.
