@@ -13,7 +13,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from vitrik import ngspice, noise  # noqa: E402
+from vitrik import corners, ngspice, noise  # noqa: E402
 
 CELL = "preamp"
 TOP_NETS = {"vdd": "vdd", "vss": "0", "inp": "inp", "inn": "inn", "outp": "outp", "outn": "outn", "ibias": "ibias"}
@@ -182,15 +182,11 @@ def compare(checks, frequencies, densities):
     return rows
 
 
-# ties stay with the earlier check
 def worst(rows):
     if not rows:
         raise BenchError("no noise check to judge")
-    chosen = rows[0]
-    for row in rows[1:]:
-        if row[3] > chosen[3]:
-            chosen = row
-    return chosen
+    pick = corners.worst({row[0]: row[3] for row in rows}, "largest")
+    return next(row for row in rows if row[0] == pick.corner)
 
 
 def spice_init(folder):

@@ -33,6 +33,8 @@ COMPENSATION_STEP = 0.5e-12
 CMFB_SPAN = 0.5
 # the steered part at most a quarter of the tail away from the pair's balance, for range under mismatch
 CMFB_IMBALANCE = 0.25
+# source units above the replica stack, twice its current so that they sit in triode
+REPLICA_SOURCE_UNITS = 2
 
 
 class SizingError(RuntimeError):
@@ -375,9 +377,9 @@ def bias(design, corner, tables_, ibias):
     # replica: the gated stack sets the current, its pmos source sits in triode and sets vbc
     replica_stack = replica_count(design)
     replica = stack_current(tables_, N, sink, replica_stack, vbn)
-    if replica >= 2 * fold:
+    if replica >= REPLICA_SOURCE_UNITS * fold:
         raise SizingError(f"at {corner.name} the replica stack carries {replica * 1e6:.3g} uA, more than its source gives")
-    vbc = vdd - tables_.drain_voltage(P, source["w"], source["l"], vbp, replica / 2)
+    vbc = vdd - tables_.drain_voltage(P, source["w"], source["l"], vbp, replica / REPLICA_SOURCE_UNITS)
 
     tables_.cache[key] = (vbn, leg, fold, vbp, replica, replica_stack, vbc)
     return tables_.cache[key]
@@ -672,7 +674,7 @@ def cell_sizes(design, spec, capacitance):
         "source_unit": design.source_unit,
         "reference_stack": design.reference_stack,
         "diode_units": design.diode_units,
-        "replica_source_units": 2,
+        "replica_source_units": REPLICA_SOURCE_UNITS,
         "replica_stack": replica_count(design),
         "input": design.input,
         "cascode": design.cascode,
@@ -734,8 +736,8 @@ def summary(sized):
     lines = [f"preamplifier: {'every target met' if sized['met'] else 'targets missed: ' + ', '.join(sized['failed'])}, "
              f"{sized['points_tried']} points tried"]
     for figure, held in sized["worst"].items():
-        lines.append(f"  {figure:16} {held['value']:.4g} at {held['corner']} (target {held['sense'][:-3]} than {held['target']:g})"
-                     .replace("larg than", "at most").replace("small than", "at least"))
+        bound = "at most" if held["sense"] == "largest" else "at least"
+        lines.append(f"  {figure:16} {held['value']:.4g} at {held['corner']} (target {bound} {held['target']:g})")
     cell = sized["cell"]
     lines.append(f"  Ib+If {cell['reference_stack']} x ibias, M1 {cell['input']['w']:g}/{cell['input']['l']:g}, "
                  f"M5 {cell['shunt']['w']:g}/{cell['shunt']['l']:g}, M7 {cell['output']['w']:g}/{cell['output']['l']:g}, "
