@@ -16,7 +16,7 @@ Tests:
 
     python3 -m pip install numpy PyYAML Jinja2 klayout matplotlib pytest && make size test
 
-`bash .ci/run` does both from a clean clone, installs what is missing and prints the wall and CPU time of each step. Run as `taskset -c 0,1 bash .ci/run` on a clean clone at commit a9dfbed with an empty HOME, it took 5 min 22 s on two cores (`make all` 106 s, `signoff run` 181 s, tests 33 s) and ended with SIGNOFF OPEN and 305 tests passed with 1 expected failure.
+`bash .ci/run` does both from a clean clone, installs what is missing and prints the wall and CPU time of each step. Run as `taskset -c 0,1 bash .ci/run` on a clean clone at commit 32440ef with an empty HOME and the shared folder beside it, it took 5 min 41 s on two cores (`make all` 85 s, `signoff run` 189 s, tests 66 s) and ended with SIGNOFF OPEN and 369 tests passed with 1 expected failure.
 
 ## Sign-off
 

@@ -140,7 +140,7 @@ The output common mode sits at 1.648 to 1.664 V at the nine corners (`.op` of th
 
 ## Runs
 
-The sizes and predictions come from `make size` at commit 5681065; the schematic-level figures from `signoff run signoff/chopamp.toml` at the same commit, which ended SIGNOFF OPEN with the rows above met on the schematic and every other row pending. The transient checks were run by hand on the same sized point and are not part of CI. `tests/test_size_preamp.py` holds the noise expression against `.noise` of the plan's starting point at tt within 1 dB (0.56, 0.46, 0.09 and -0.04 dB at the four checks), and the folded sum and the chopper-frequency rule as described in *Design review*.
+The sizes and predictions come from `make size` at commit 5681065, and the schematic-level figures from `signoff run signoff/chopamp.toml` at the same commit, which ended SIGNOFF OPEN with the rows above met on the schematic and every other row pending. The CI run of commit 32440ef made the same sized point and ended the same way. The transient checks were run by hand on the same sized point and are not part of CI. `tests/test_size_preamp.py` holds the noise expression against `.noise` of the plan's starting point at tt within 1 dB (0.56, 0.46, 0.09 and -0.04 dB at the four checks), and the folded sum and the chopper-frequency rule as described in *Design review*.
 
 ## Misses and limits
 
