@@ -277,15 +277,6 @@ class NoiseCoefficients:
     def cox(self, device):
         return float(self.devices[device]["cox"])
 
-    def current_density(self, device, width, length, op, frequency, thermal=True, flicker_part=True, area_factor=1):
-        density = op.id * length / width
-        gamma = self.value(device, "gamma", length, density)
-        coefficient = self.value(device, "k", length, density)
-        area = width * length * area_factor * 1e-12
-        white = 4 * noise.BOLTZMANN * noise.kelvin(self.temp) * gamma * op.gm if thermal else 0.0
-        pink = coefficient * op.gm**2 / (self.cox(device) * area * frequency**self.exponent(device)) if flicker_part else 0.0
-        return white + pink, gamma
-
 
 # the design at one corner
 
