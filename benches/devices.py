@@ -37,8 +37,9 @@ def read_devices(netlist, cell):
         if "w" not in item["sizes"] or "l" not in item["sizes"]:
             raise BenchError(f"{netlist}: device {item['name']} has no w or l")
         drain, gate, source, body = item["nodes"]
+        # the kit's models take w as the width of all nf fingers together
         devices.append({"name": item["name"], "d": drain, "g": gate, "s": source, "b": body, "type": item["kind"],
-                        "w": item["sizes"]["w"] * item["sizes"].get("nf", 1), "l": item["sizes"]["l"]})
+                        "w": item["sizes"]["w"], "l": item["sizes"]["l"]})
     if not devices:
         raise BenchError(f"{netlist}: subcircuit {cell} holds no device")
     return devices

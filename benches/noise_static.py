@@ -1,5 +1,4 @@
 import argparse
-import json
 import math
 import os
 import re
@@ -13,7 +12,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from vitrik import corners, ngspice, noise  # noqa: E402
+from vitrik import benches, corners, ngspice, noise  # noqa: E402
 
 CELL = "preamp"
 TOP_NETS = {"vdd": "vdd", "vss": "0", "inp": "inp", "inn": "inn", "outp": "outp", "outn": "outn", "ibias": "ibias"}
@@ -148,15 +147,9 @@ def density_at(frequencies, densities, frequency):
 
 def predictions(path, corner):
     try:
-        document = json.loads(Path(path).read_text())
-    except OSError as error:
-        raise BenchError(f"{path}: cannot read: {error.strerror or error}") from None
-    except json.JSONDecodeError as error:
-        raise BenchError(f"{path}: garbled JSON: {error}") from None
-    try:
-        checks = document["preamp"]["prediction"][corner]["noise_checks"]
-    except (KeyError, TypeError):
-        raise BenchError(f"{path}: no preamp prediction of noise_checks at corner {corner}") from None
+        checks = benches.prediction(path, corner, "noise_checks")
+    except benches.PredictionError as error:
+        raise BenchError(str(error)) from None
     found = {}
     for check in checks if isinstance(checks, list) else []:
         try:

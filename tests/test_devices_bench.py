@@ -41,9 +41,10 @@ def test_bad_netlist_fails(case, message):
 
 
 def test_passives_are_read_and_skipped():
+    # w of a fingered device is the width of its fingers together, as the kit's models take it
     devices = bench().read_devices(CASES / "with_passives.spice", "half")
     assert [(device["name"], device["type"], device["w"], device["l"]) for device in devices] == \
-        [("x1", "nfet_g5v0d10v5", 3.0, 20.0), ("x4", "pfet_g5v0d10v5", 4.0, 4.0)]
+        [("x1", "nfet_g5v0d10v5", 3.0, 20.0), ("x4", "pfet_g5v0d10v5", 2.0, 4.0)]
 
 
 def test_short_resistor_line_fails():

@@ -132,15 +132,34 @@ def test_garbled_resistor_is_named(tmp_path, change, message):
         write_schematic(cell, tmp_path)
 
 
-def test_preamp_netlists(tmp_path):
+@pytest.fixture(scope="module")
+def preamp_text(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("preamp")
     cell = preamp(load(PREAMP))
-    write_schematic(cell, tmp_path / "xschem")
-    text = netlist([cell], tmp_path / "xschem", tmp_path / "netlist")["preamp"].read_text()
-    lines = text.splitlines()
+    write_schematic(cell, folder / "xschem")
+    return netlist([cell], folder / "xschem", folder / "netlist")["preamp"].read_text()
+
+
+def test_preamp_netlists(preamp_text):
+    cell = preamp(load(PREAMP))
+    lines = preamp_text.splitlines()
     assert lines[1] == ".subckt preamp vdd vss inp inn outp outn ibias"
     assert sum(line.startswith("X") for line in lines) == len(cell["devices"])
     assert "XRLP1 outp rlp_1 vss sky130_fd_pr__res_xhigh_po_1p41 L=4.9 mult=1 m=1" in lines
     assert "XCZN zn vdd sky130_fd_pr__cap_mim_m3_1 W=38.58 L=38.58 MF=1 m=1" in lines
+    assert any(line.startswith("XM1P yp inp xp xp ") and " W=600 nf=24 " in line for line in lines)
+
+
+# the input device is described in 24 fingers of 25 um
+@pytest.mark.parametrize("fingers, message", [("nf=1 ", None), ("nf=3 ", "M1P has nf=3, not 1 or 24")])
+def test_preamp_fingers(preamp_text, fingers, message):
+    line = next(line for line in preamp_text.splitlines() if line.startswith("XM1P "))
+    changed = preamp_text.replace(line, line.replace("nf=24 ", fingers, 1))
+    if message is None:
+        check_netlist(preamp(load(PREAMP)), changed)
+    else:
+        with pytest.raises(NetlistError, match=message):
+            check_netlist(preamp(load(PREAMP)), changed)
 
 
 def test_preamp_is_drawn_with_wires(tmp_path):

@@ -136,19 +136,11 @@ def test_prediction_follows_the_chopper_frequency(tmp_path, monkeypatch):
 
 # the noise expression against .noise of the starting point
 
-def noise_deck(cell, corner, probe_length, probe_resistance=None):
-    subckt = cells.spice_subckt(cell)
-    resistors = [item for item in cell["devices"] if item["type"].startswith("res_")]
-    elements = ""
-    def node(net):
-        return net if net in cell["ports"] else f"x1.{net}"
-
-    if probe_resistance:
-        elements = "\n".join(noise.noise_only(f"r{index}", node(item["p"]), node(item["m"]), probe_resistance)
-                             for index, item in enumerate(resistors))
-    return f"""* starting point against the noise expression
+def driven_deck(title, cell, corner, extra, control):
+    # the preamplifier driven differentially from vdiff, both outputs loaded with 2 pF
+    return f"""* {title}
 {ngspice.corner_header(corner)}
-{subckt}
+{cells.spice_subckt(cell)}
 vdd vdd 0 {corner.vdd}
 ib vdd ibias 1u
 vcommon common 0 1.65
@@ -157,21 +149,35 @@ vtie inn common 0
 x1 vdd 0 inp inn outp outn ibias preamp
 cload_p outp 0 2p
 cload_n outn 0 2p
-xprobe probe 0 0 sky130_fd_pr__res_xhigh_po_1p41 l={probe_length}
-vprobe probe 0 1
-{elements}
+{extra}
 .control
-op
+{control}
+.endc
+.end
+"""
+
+
+def noise_deck(cell, corner, probe_length, probe_resistance=None):
+    resistors = [item for item in cell["devices"] if item["type"].startswith("res_")]
+    elements = ""
+    def node(net):
+        return net if net in cell["ports"] else f"x1.{net}"
+
+    if probe_resistance:
+        elements = "\n".join(noise.noise_only(f"r{index}", node(item["p"]), node(item["m"]), probe_resistance)
+                             for index, item in enumerate(resistors))
+    extra = f"""xprobe probe 0 0 sky130_fd_pr__res_xhigh_po_1p41 l={probe_length}
+vprobe probe 0 1
+{elements}"""
+    control = """op
 echo probe $&i(vprobe)
 noise v(outp,outn) vdiff dec 10 10 1meg
 setplot noise1
 set wr_singlescale
 set wr_vecnames
 wrdata density.txt inoise_spectrum
-quit
-.endc
-.end
-"""
+quit"""
+    return driven_deck("starting point against the noise expression", cell, corner, extra, control)
 
 
 def test_noise_expression_against_dot_noise(tmp_path):
@@ -182,7 +188,7 @@ def test_noise_expression_against_dot_noise(tmp_path):
     design = preamp.Design(**preamp.STARTING_POINT)
     judged = preamp.judge(design, SPEC, ["tt"], models(), SPEC.value("clock_driver.current_budget"))
     assert not judged.reason, judged.reason
-    cell = cells.preamp(preamp.cell_sizes(design, SPEC, judged.corners["tt"]["compensation"]))
+    cell = cells.preamp(preamp.cell_sizes(judged.design, SPEC, judged.corners["tt"]["compensation"]))
     length = preamp.unit_length(design.rs * design.rs_parallel)
 
     # the kit's resistor body is noiseless, so a first run measures it and a second adds 4kT/R
@@ -206,3 +212,61 @@ def test_noise_expression_against_dot_noise(tmp_path):
     without = near_chopper["density"] - near_chopper["parts"]["MB"]
     value = float(np.exp(np.interp(math.log(20e3), np.log(simulated["frequency"]), np.log(simulated["inoise_spectrum"]))))
     assert 10 * math.log10(without / value) < -1.0
+
+
+# chopped gain
+
+def loop_result(gain_db=34.0):
+    return {"gain_db": gain_db, "gm": {"input": 100e-6, "shunt": 60e-6}, "rs": 3640.0, "gates_at_z": 0.5e-12}
+
+
+def test_chopped_gain_matches_hand_figure():
+    # tau = 2.5 pF * (100 uS + 549.5 uS) / (60 uS * 100 uS) = 270.6 ns, and 1 - 2 tau / 25 us = 0.97835
+    assert preamp.loop_time_constant(loop_result(), 2e-12) == pytest.approx(270.6e-9, rel=1e-3)
+    assert preamp.chopped_gain(loop_result(), 2e-12, 20e3) == pytest.approx(34.0 - 0.1901, abs=2e-4)
+
+
+def test_chopped_gain_falls_with_the_chopper_frequency():
+    slow, fast = (1 - 10 ** ((preamp.chopped_gain(loop_result(), 2e-12, chopper) - 34.0) / 20)
+                  for chopper in (20e3, 40e3))
+    assert fast == pytest.approx(2 * slow, rel=1e-6)
+
+
+def test_loop_slower_than_half_a_period_fails():
+    with pytest.raises(preamp.SizingError, match="half period"):
+        preamp.chopped_gain(loop_result(), 200e-12, 20e3)
+
+
+def counted(chopped_db, series=13, unit=14.56e3):
+    return {"chopped_gain_db": chopped_db, "rl_series": series, "rl": 2 * series * unit, "output_resistance": 1e12}
+
+
+@pytest.mark.parametrize("order", [("low", "high"), ("high", "low")])
+def test_load_count_centred_on_the_worse_corner_in_either_order(order):
+    # one unit less takes 20 log(12/13) = -0.695 dB: 34.0 and 34.6 stay at 13 (worst 0.6 dB against 0.7 dB)
+    gains = {"low": 34.0, "high": 34.6}
+    assert preamp.centred_series({name: counted(gains[name]) for name in order}, 34.0) == 13
+    gains = {"low": 34.3, "high": 34.9}
+    assert preamp.centred_series({name: counted(gains[name]) for name in order}, 34.0) == 12
+
+
+# the gain expression against an ac run of the sized point (design review O1)
+
+def gain_deck(cell, corner):
+    control = """ac lin 1 100 100
+let gain = db(v(outp) - v(outn))
+echo gain $&gain"""
+    return driven_deck("gain of the sized preamplifier at 100 Hz", cell, corner, "", control)
+
+
+@pytest.mark.parametrize("name", ["tt", "fs_hot", "ss_cold"])
+def test_gain_expression_against_ac(tmp_path, name):
+    sized_file = BUILD / "sized" / "sensor_3v3.json"
+    if not sized_file.is_file() or shutil.which("ngspice") is None or not os.environ.get("PDK_ROOT"):
+        pytest.fail("build/sized/sensor_3v3.json, ngspice and PDK_ROOT are needed: run make size first")
+    sized = json.loads(sized_file.read_text())["preamp"]
+    corner = next(corner for corner in CORNERS if corner.name == name)
+    folder = ngspice.simulate(ngspice.Run("gain", gain_deck(cells.preamp(sized["cell"]), corner), tmp_path / name))
+    simulated = next(float(line.split()[1]) for line in (folder / "run.log").read_text().splitlines()
+                     if line.startswith("gain "))
+    assert abs(simulated - sized["prediction"][name]["gain_db"]) < 0.3, simulated

@@ -153,6 +153,10 @@ def stack(prefix, count, kind, unit, top, g, bottom, b):
             for index in range(count)]
 
 
+# the widest finger of the preamplifier's devices, so the schematic carries the junctions of the drawn fingers
+PREAMP_FINGER = 25.0
+
+
 def preamp(sized):
     n, p = "nfet_g5v0d10v5", "pfet_g5v0d10v5"
     sink, source = sized["sink_unit"], sized["source_unit"]
@@ -171,12 +175,12 @@ def preamp(sized):
 
     # both halves of the folded follower
     for half, gate, x, y, z, out in (("P", "inp", "xp", "yp", "zp", "outp"), ("N", "inn", "xn", "yn", "zn", "outn")):
-        devices.append(device(f"M1{half}", p, sized["input"]["w"], sized["input"]["l"], y, gate, x, x))
+        devices.append(device(f"M1{half}", p, sized["input"]["w"], sized["input"]["l"], y, gate, x, x, PREAMP_FINGER))
         devices.append(device(f"MB{half}", n, sink["w"], sink["l"], y, "ibias", "vss", "vss"))
         devices.append(device(f"MK{half}", n, sized["cascode"]["w"], sized["cascode"]["l"], z, "vbc", y, "vss"))
         devices.append(device(f"MP{half}", p, source["w"], source["l"], z, "vbp", "vdd", "vdd"))
-        devices.append(device(f"M5{half}", p, sized["shunt"]["w"], sized["shunt"]["l"], x, z, "vdd", "vdd"))
-        devices.append(device(f"M7{half}", p, sized["output"]["w"], sized["output"]["l"], out, z, "vdd", "vdd"))
+        devices.append(device(f"M5{half}", p, sized["shunt"]["w"], sized["shunt"]["l"], x, z, "vdd", "vdd", PREAMP_FINGER))
+        devices.append(device(f"M7{half}", p, sized["output"]["w"], sized["output"]["l"], out, z, "vdd", "vdd", PREAMP_FINGER))
         devices += stack(f"MCF{half}", sized["sink_fixed_stack"], n, sink, out, "ibias", "vss", "vss")
         devices += units(f"MCS{half}", cmfb["steer_units"], n, cmfb["load"], out, "cmfb", "vss", "vss")
         devices.append(capacitor(f"CZ{half}", sized["compensation"], z, "vdd"))

@@ -3,15 +3,8 @@ import json
 import sys
 from pathlib import Path
 
-import jinja2
-
-from vitrik import cells, corners, ngspice, spec as specification
+from vitrik import benches, cells, corners, ngspice, spec as specification
 from vitrik.size import clock, preamp
-
-TEMPLATES = Path(__file__).resolve().parents[1] / "templates"
-CHOPPER_PERIODS = 4
-# clk at 30 % duty shows that the divider keeps the phases even
-BENCH_DUTY = {"clock": 0.5, "clock_uneven": 0.3}
 
 
 def sized_path(build, point):
@@ -58,25 +51,8 @@ def command_cells(arguments):
 
 def command_benches(arguments):
     spec = specification.load(arguments.spec)
-    environment = jinja2.Environment(loader=jinja2.FileSystemLoader(TEMPLATES / "benches"),
-                                     undefined=jinja2.StrictUndefined, keep_trailing_newline=True)
-    clock_period = 1 / spec.value("operating.clock_frequency")
-    chopper_period = 2 * clock_period
-    values = {
-        "clock_period": clock_period,
-        "common_mode": spec.value("operating.input_common_mode"),
-        "source_resistance": spec.value("operating.source_resistance"),
-        "load_capacitance": spec.value("operating.load_capacitance"),
-        "step": 50e-9,
-        "stop": chopper_period * (CHOPPER_PERIODS + 0.25),
-        "edges": CHOPPER_PERIODS,
-    }
-    out = Path(arguments.build) / "benches"
-    out.mkdir(parents=True, exist_ok=True)
-    for name, duty in BENCH_DUTY.items():
-        text = environment.get_template("clock.spice.j2").render(values, name=name, duty=duty)
-        (out / f"{name}.spice").write_text(text)
-        print(out / f"{name}.spice")
+    for path in benches.write(spec, Path(arguments.build) / "benches"):
+        print(path)
 
 
 def main(argv=None):
@@ -89,9 +65,9 @@ def main(argv=None):
     described = commands.add_parser("cells", help="describe the cells of a sized point")
     described.add_argument("spec")
     described.set_defaults(run=command_cells)
-    benches = commands.add_parser("benches", help="write the benches of a point")
-    benches.add_argument("spec")
-    benches.set_defaults(run=command_benches)
+    decks = commands.add_parser("benches", help="write the benches of a point")
+    decks.add_argument("spec")
+    decks.set_defaults(run=command_benches)
     arguments = parser.parse_args(argv)
     try:
         return arguments.run(arguments) or 0

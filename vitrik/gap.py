@@ -1,8 +1,8 @@
-import math
 from dataclasses import dataclass, field
-from pathlib import Path
 
 import numpy as np
+
+from vitrik import waveform
 
 SIGNALS = ("phi1", "phi1b", "phi2", "phi2b")
 
@@ -229,44 +229,8 @@ def duty_error(result):
     return abs(difference) / (2 * period) * 100
 
 
-def column_name(header):
-    name = header.lower()
-    if name.startswith("v(") and name.endswith(")"):
-        name = name[2:-1]
-    return name
-
-
 def read_wrdata(path):
     try:
-        text = Path(path).read_text()
-    except OSError as error:
-        raise GapError(f"cannot read {path}: {error.strerror}")
-
-    lines = [(number, line.split()) for number, line in enumerate(text.splitlines(), 1)]
-    lines = [(number, fields) for number, fields in lines if fields]
-    if not lines:
-        raise GapError(f"{path} is empty")
-
-    _, header = lines[0]
-    names = [column_name(field) for field in header]
-    for name in ("time",) + SIGNALS:
-        if names.count(name) != 1:
-            state = "missing" if name not in names else "repeated"
-            raise GapError(f"{path}: column {name} is {state} in the header {' '.join(header)}")
-
-    rows = []
-    for number, fields in lines[1:]:
-        if len(fields) != len(names):
-            raise GapError(f"{path} line {number}: {len(fields)} values where the header has {len(names)}")
-        try:
-            row = [float(field) for field in fields]
-        except ValueError:
-            raise GapError(f"{path} line {number}: not a number in {' '.join(fields)}")
-        if not all(math.isfinite(value) for value in row):
-            raise GapError(f"{path} line {number}: value that is not finite")
-        rows.append(row)
-    if len(rows) < 2:
-        raise GapError(f"{path} holds {len(rows)} data lines, at least 2 are needed")
-
-    data = np.array(rows)
-    return {name: data[:, names.index(name)] for name in ("time",) + SIGNALS}
+        return waveform.read_wrdata(path, SIGNALS)
+    except waveform.WaveformError as error:
+        raise GapError(str(error)) from None

@@ -341,9 +341,13 @@ def check_netlist(cell, text):
             if key not in sizes and key in parameters:
                 fail(f"device {device['name']} has {key.upper()}={parameters[key]}, "
                      f"but {device['type']} takes {' and '.join(size.upper() for size in sizes)} alone")
-        for key in ("nf", "m", "mult", "mf"):
+        for key in ("m", "mult", "mf"):
             if parameters.get(key, "1") != "1":
                 fail(f"device {device['name']} has {key}={parameters[key]}, not 1")
+        # a schematic gives either the total width in one finger or the described fingers
+        fingers = str(device.get("nf", 1))
+        if parameters.get("nf", "1") not in ("1", fingers):
+            fail(f"device {device['name']} has nf={parameters['nf']}, not 1 or {fingers}")
         written[label] = " ".join([label, *expected, model, rest]).rstrip()
 
     owner = {}

@@ -29,7 +29,7 @@ L={{ item.l }}
 {%- if three %}
 body={{ rail }}
 {%- endif %}
-nf=1
+nf={{ item.nf }}
 mult=1
 model={{ item.type }}
 spiceprefix=X

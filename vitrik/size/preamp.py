@@ -52,7 +52,11 @@ STARTING_POINT = {
     "shunt": {"w": 50.0, "l": 4.0},
     "output_ratio": 0.5,
     "rs": 3640.0,
-    "rs_parallel": 2,
+    # four units in parallel, so RL takes about 2x13 units of 9.8 um: long enough that the heads take under
+    # 2 % of a unit, and few enough that the chopped benches stay within their time
+    "rs_parallel": 4,
+    # counted from the target gain, then centred on the chopped gain by judge
+    "rl_series": None,
     # the narrowest device, so the divider stays under 0.5 uA; it is symmetric, so its width bin does not move vref
     "divider": {"w": 0.42, "l": 20.0},
     "cmfb": {"pair": {"w": 20.0, "l": 2.0}, "tail_units": 4, "load": {"w": 3.0, "l": 4.0}, "load_units": 3,
@@ -306,6 +310,7 @@ class Design:
     output_ratio: float
     rs: float
     rs_parallel: int
+    rl_series: int | None
     divider: dict
     cmfb: dict
 
@@ -343,6 +348,8 @@ def fixed_stack(design, ibias):
 
 def load_series(design, gain):
     # gain = 2 * M * n * p for RS of p units in parallel and RL of 2n units in series
+    if design.rl_series is not None:
+        return design.rl_series
     series = round(gain / (2 * design.output_ratio * design.rs_parallel))
     return max(series, 1)
 
@@ -507,12 +514,13 @@ def evaluate(design, spec, corner, device_tables, coefficients, fixed_current):
     checks.append(check("white floor", WHITE_HARMONIC * chopper))
     return {
         "gain_db": 20 * math.log10(gain),
-        "gain_error_db": abs(20 * math.log10(gain / target_gain)),
         "effective_ratio": effective,
         "rx": rx,
         "gm": {"input": m1.gm, "shunt": m5.gm, "output": m7.gm, "sink": sink_device.gm, "source": mp.gm},
         "rs": rs,
         "rl": rl,
+        "rl_series": series,
+        "output_resistance": output_resistance,
         "white_density": white,
         "chopped_density": chopped,
         "chopped_rms": rms,
@@ -570,10 +578,15 @@ def targets(spec):
     }
 
 
-def settling(result, capacitance, accuracy=1e-3):
-    # the differential loop, X loaded by RS/2, as one pole at Z behind the output pole
+def loop_time_constant(result, capacitance):
+    # the differential follower loop, X loaded by RS/2, as one pole at Z
     gm = result["gm"]
-    loop = (capacitance + result["gates_at_z"]) * (gm["input"] + 2 / result["rs"]) / (gm["shunt"] * gm["input"])
+    return (capacitance + result["gates_at_z"]) * (gm["input"] + 2 / result["rs"]) / (gm["shunt"] * gm["input"])
+
+
+def settling(result, capacitance, accuracy=1e-3):
+    # the loop pole behind the output pole
+    loop = loop_time_constant(result, capacitance)
     output = result["output_time_constant"]
     slow, fast = max(loop, output), min(loop, output)
     if slow - fast < 1e-3 * slow:
@@ -581,7 +594,43 @@ def settling(result, capacitance, accuracy=1e-3):
     return slow * math.log(slow / (slow - fast) / accuracy)
 
 
+def chopped_gain(result, capacitance, chopper):
+    # the load capacitors sit after the demodulator and keep their charge, so each half period only the
+    # output current swings from -A to +A behind the loop pole, and the demodulated mean loses its area
+    half = 1 / (2 * chopper)
+    tau = loop_time_constant(result, capacitance)
+    kept = 1 - 2 * tau / half * (1 - math.exp(-half / tau))
+    if kept <= 0:
+        raise SizingError(f"the follower loop ({tau * 1e6:.3g} us) does not settle within a chopper half period")
+    return result["gain_db"] + 20 * math.log10(kept)
+
+
+def resized_gain(result, series):
+    # RL in parallel with both output resistances, for another count of units
+    unit = result["rl"] / (2 * result["rl_series"])
+    ro = 2 * result["output_resistance"]
+    load = lambda count: 2 * count * unit * ro / (2 * count * unit + ro)
+    return result["chopped_gain_db"] + 20 * math.log10(load(series) / load(result["rl_series"]))
+
+
+def centred_series(results, target_db):
+    counted = next(iter(results.values()))["rl_series"]
+    choices = range(max(counted - 2, 1), counted + 3)
+    errors = {count: max(abs(resized_gain(result, count) - target_db) for result in results.values())
+              for count in choices}
+    return min(choices, key=lambda count: (errors[count], count))
+
+
 def judge(design, spec, names, models, fixed_current):
+    judged = judge_counted(design, spec, names, models, fixed_current)
+    if design.rl_series is not None or judged.reason:
+        return judged
+    # RL comes in whole units, so the count is set once the chopped gain of every corner is known
+    count = centred_series(judged.corners, spec.value("preamp.gain"))
+    return judge_counted(Design(**{**design.__dict__, "rl_series": count}), spec, names, models, fixed_current)
+
+
+def judge_counted(design, spec, names, models, fixed_current):
     results = {}
     try:
         for name in names:
@@ -589,9 +638,16 @@ def judge(design, spec, names, models, fixed_current):
     except SizingError as error:
         return Judged(design, {}, {}, [], math.inf, str(error))
     capacitance, _ = compensation(results)
-    for result in results.values():
-        result["compensation"] = capacitance
-        result["settle_time"] = settling(result, capacitance)
+    chopper = spec.value("operating.chopper_frequency")
+    try:
+        for result in results.values():
+            result["compensation"] = capacitance
+            result["settle_time"] = settling(result, capacitance)
+            result["loop_time_constant"] = loop_time_constant(result, capacitance)
+            result["chopped_gain_db"] = chopped_gain(result, capacitance, chopper)
+            result["gain_error_db"] = abs(result["chopped_gain_db"] - spec.value("preamp.gain"))
+    except SizingError as error:
+        return Judged(design, {}, {}, [], math.inf, str(error))
     worst, failed, violation = assess(results, spec, names)
     return Judged(design, results, worst, failed, violation)
 

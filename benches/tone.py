@@ -1,0 +1,81 @@
+import argparse
+import math
+import os
+import sys
+from pathlib import Path
+
+# signoff runs this script by its path, so the package is taken from the project root
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+
+from vitrik import benches, waveform  # noqa: E402
+
+DATA = "tone.txt"
+SIGNALS = ("source_p", "source_n", "output_p", "output_n")
+# a demodulated output that lags by more than this is inverted or broken, not slow
+LARGEST_PHASE = 45.0
+
+
+class BenchError(RuntimeError):
+    pass
+
+
+def prediction(path, corner):
+    try:
+        value = benches.prediction(path, corner, "chopped_gain_db")
+    except benches.PredictionError as error:
+        raise BenchError(str(error)) from None
+    if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+        raise BenchError(f"{path}: corner {corner}: chopped_gain_db is {value!r}, not a finite number")
+    return float(value)
+
+
+def measure(path):
+    columns = waveform.read_wrdata(path, SIGNALS)
+    time = columns["time"]
+    source = columns["source_p"] - columns["source_n"]
+    output = columns["output_p"] - columns["output_n"]
+    period = 1 / benches.TONE_FREQUENCY
+    readings = {}
+    for amplitude, start in benches.tone_windows().items():
+        reading = waveform.tone(time, source, output, start, period, amplitude / 2)
+        if abs(reading.phase) > LARGEST_PHASE:
+            raise BenchError(f"the output at {amplitude * 1e3:g} mVpp is {reading.phase:.1f} degrees from the "
+                             f"source, more than {LARGEST_PHASE:g}")
+        readings[amplitude] = reading
+    return readings
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="Chopped gain and distortion of one period of each tone.")
+    parser.add_argument("file", nargs="?", help=f"wrdata output, default $SIGNOFF_DIR/{DATA}")
+    parser.add_argument("--sized", default=str(ROOT / "build" / "sized" / "sensor_3v3.json"))
+    parser.add_argument("--corner", help="corner of the prediction, default $SIGNOFF_CORNER")
+    arguments = parser.parse_args(argv)
+    corner = arguments.corner or os.environ.get("SIGNOFF_CORNER")
+    folder = os.environ.get("SIGNOFF_DIR")
+    if corner is None or (arguments.file is None and folder is None):
+        print("tone: give a file and --corner, or set SIGNOFF_DIR and SIGNOFF_CORNER", file=sys.stderr)
+        return 1
+    path = Path(arguments.file) if arguments.file else Path(folder) / DATA
+
+    try:
+        predicted = prediction(arguments.sized, corner)
+        readings = measure(path)
+    except (BenchError, waveform.WaveformError) as error:
+        print(f"tone: {error}", file=sys.stderr)
+        return 1
+
+    small, large = (readings[amplitude] for amplitude in benches.TONE_AMPLITUDES)
+    gain = 20 * math.log10(small.gain)
+    print(f"predicted chopped gain at {corner}: {predicted:.4f} dB")
+    print(f"gain_db = {gain:.4f}")
+    print(f"gain_pred_err_db = {abs(gain - predicted):.4f}")
+    print(f"gain_large_db = {20 * math.log10(large.gain):.4f}")
+    print(f"thd_pct = {100 * large.thd:.5f}")
+    print(f"thd_small_pct = {100 * small.thd:.5f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

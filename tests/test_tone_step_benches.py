@@ -1,0 +1,186 @@
+import importlib.util
+import json
+import math
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from vitrik import benches
+
+from second_order import damping, hand_settle, response
+
+ROOT = Path(__file__).resolve().parents[1]
+
+
+def script(name):
+    spec = importlib.util.spec_from_file_location(f"{name}_bench", ROOT / "benches" / f"{name}.py")
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+TONE = script("tone")
+STEP = script("step")
+
+
+def write(path, time, columns):
+    lines = [" time            " + "".join(f"v({name})".ljust(16) for name in columns)]
+    for row in zip(time, *columns.values()):
+        lines.append(" " + " ".join(f"{value:.10e}" for value in row))
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+def run(module, capsys, *arguments):
+    code = module.main([str(argument) for argument in arguments])
+    captured = capsys.readouterr()
+    figures = {}
+    for line in captured.out.splitlines():
+        if " = " in line:
+            name, value = line.split(" = ")
+            figures[name] = float(value.split()[0])
+    return code, figures, captured.err
+
+
+# tone record: 34 dB at 1 mVpp and 33.8 dB at 4 mVpp, 3 degrees of lag, 0.3 % 2nd and 0.4 % 3rd at 4 mVpp
+
+def tone_record(path, sign=1.0, lag=3.0):
+    small, large = benches.TONE_AMPLITUDES
+    windows = benches.tone_windows()
+    first, last = windows[small], windows[large]
+    period = 1 / benches.TONE_FREQUENCY
+    time = np.linspace(0, last + period, 8251)
+    phase = 2 * math.pi * benches.TONE_FREQUENCY * (time - first)
+    lagged = phase - math.radians(lag)
+    on, added = time >= first, time > last
+
+    compressed = large * 10 ** (-0.2 / 20)
+    source = on * small / 2 * np.sin(phase) + added * (large - small) / 2 * np.sin(phase)
+    output = on * small / 2 * np.sin(lagged) + added * (compressed - small) / 2 * np.sin(lagged)
+    output += added * compressed / 2 * (0.003 * np.sin(2 * lagged) + 0.004 * np.sin(3 * lagged))
+    output *= sign * 10 ** (34.0 / 20)
+    return write(path, time, {"source_p": 1.65 + source / 2, "source_n": 1.65 - source / 2,
+                              "output_p": 1.5 + output / 2, "output_n": 1.5 - output / 2})
+
+
+def sized(path, corners):
+    document = {"preamp": {"prediction": {corner: {"chopped_gain_db": gain} for corner, gain in corners.items()}}}
+    path.write_text(json.dumps(document))
+    return path
+
+
+@pytest.mark.parametrize("predicted", [33.4, 34.6])
+def test_tone_figures(tmp_path, capsys, predicted):
+    record = tone_record(tmp_path / "tone.txt")
+    code, figures, error = run(TONE, capsys, record, "--corner", "tt", "--sized",
+                               sized(tmp_path / "sized.json", {"tt": predicted, "ss_hot": 30.0}))
+    assert code == 0, error
+    assert figures["gain_db"] == pytest.approx(34.0, abs=0.005)
+    assert figures["gain_large_db"] == pytest.approx(33.8, abs=0.005)
+    assert figures["gain_pred_err_db"] == pytest.approx(0.6, abs=0.005)
+    assert figures["thd_pct"] == pytest.approx(0.5, rel=0.01)
+    assert figures["thd_small_pct"] < 0.005
+
+
+@pytest.mark.parametrize("sign, lag", [(-1.0, 3.0), (-1.0, -3.0), (1.0, 60.0), (1.0, -60.0)])
+def test_tone_phase(tmp_path, capsys, sign, lag):
+    record = tone_record(tmp_path / "tone.txt", sign, lag)
+    prediction = sized(tmp_path / "sized.json", {"tt": 34.0})
+    code, _, error = run(TONE, capsys, record, "--corner", "tt", "--sized", prediction)
+    assert code == 1
+    assert "degrees" in error
+
+
+@pytest.mark.parametrize("damage, message", [("word", "not a number"), ("truncated", "values where")])
+def test_tone_garbled(tmp_path, capsys, damage, message):
+    record = tone_record(tmp_path / "tone.txt")
+    lines = record.read_text().splitlines()
+    if damage == "word":
+        fields = lines[4000].split()
+        lines[4000] = " ".join(fields[:2] + ["overflow"] + fields[3:])
+    else:
+        lines[-1] = lines[-1].rsplit(" ", 2)[0]
+    record.write_text("\n".join(lines) + "\n")
+    prediction = sized(tmp_path / "sized.json", {"tt": 34.0})
+    code, _, error = run(TONE, capsys, record, "--corner", "tt", "--sized", prediction)
+    assert code == 1
+    assert message in error
+
+
+@pytest.mark.parametrize("prediction", ["other corner", "no file", "not a number", "number as text", "true"])
+def test_tone_missing_prediction(tmp_path, capsys, prediction):
+    record = tone_record(tmp_path / "tone.txt")
+    path = tmp_path / "sized.json"
+    written = {"not a number": "high", "number as text": "34.0", "true": True}
+    if prediction == "other corner":
+        sized(path, {"ss_hot": 34.0})
+    elif prediction in written:
+        sized(path, {"tt": written[prediction]})
+    code, _, error = run(TONE, capsys, record, "--corner", "tt", "--sized", path)
+    assert code == 1
+    assert "sized.json" in error
+
+
+# step record: second-order responses at the three step times
+
+def stepped(time, name, overshoot, settle):
+    zeta = damping(overshoot)
+    return response(hand_settle(zeta) / settle * (time - benches.STEP_TIMES[name]), zeta)
+
+
+def step_record(path, overshoot, settle):
+    time = np.linspace(0, benches.STEP_TIMES["output"] + benches.STEP_WINDOW, 6501)
+    difference = 1e-3 * stepped(time, "differential", overshoot["differential"], 1e-6)
+    common = 1.2 + 1e-3 * stepped(time, "common", overshoot["common"], 1e-6)
+    output = 50e-3 * stepped(time, "differential", 0.01, settle["differential"])
+    # the current into both outputs pulls the midpoint down
+    middle = 1.6 - 5e-3 * stepped(time, "output", overshoot["output"], settle["output"])
+    return write(path, time, {"xpreamp.xp": common + difference / 2, "xpreamp.xn": common - difference / 2,
+                              "xpreamp.cm": middle, "output_p": 1.6 + output / 2, "output_n": 1.6 - output / 2})
+
+
+SETTLE = {"differential": 3e-6, "output": 2e-6}
+
+
+@pytest.mark.parametrize("overshoot, worst", [
+    ({"differential": 0.01, "common": 0.08, "output": 0.05}, "common"),
+    ({"differential": 0.01, "common": 0.05, "output": 0.08}, "output"),
+    ({"differential": 0.08, "common": 0.02, "output": 0.05}, "differential"),
+])
+def test_step_worst_overshoot(tmp_path, capsys, overshoot, worst):
+    code, figures, error = run(STEP, capsys, step_record(tmp_path / "step.txt", overshoot, SETTLE))
+    assert code == 0, error
+    for name, value in overshoot.items():
+        assert figures[f"overshoot_{name}_pct"] == pytest.approx(100 * value, abs=0.1)
+    assert figures["overshoot_pct"] == pytest.approx(100 * overshoot[worst], abs=0.1)
+
+
+@pytest.mark.parametrize("settle, worst", [
+    ({"differential": 4e-6, "output": 2e-6}, "differential"),
+    ({"differential": 2e-6, "output": 4e-6}, "output"),
+])
+def test_step_worst_settle(tmp_path, capsys, settle, worst):
+    overshoot = {"differential": 0.01, "common": 0.05, "output": 0.03}
+    code, figures, error = run(STEP, capsys, step_record(tmp_path / "step.txt", overshoot, settle))
+    assert code == 0, error
+    assert figures["settle_us"] == pytest.approx(1e6 * settle[worst], rel=0.01)
+
+
+@pytest.mark.parametrize("damage, message", [
+    ("word", "not a number"), ("truncated", "values where"), ("column", "missing"),
+])
+def test_step_garbled(tmp_path, capsys, damage, message):
+    record = step_record(tmp_path / "step.txt", {"differential": 0.01, "common": 0.05, "output": 0.03}, SETTLE)
+    lines = record.read_text().splitlines()
+    if damage == "word":
+        fields = lines[3000].split()
+        lines[3000] = " ".join(fields[:4] + ["ringing"] + fields[5:])
+    elif damage == "truncated":
+        lines[-1] = lines[-1].rsplit(" ", 1)[0]
+    else:
+        lines[0] = lines[0].replace("v(xpreamp.cm)", "v(xpreamp.cmfb)")
+    record.write_text("\n".join(lines) + "\n")
+    code, _, error = run(STEP, capsys, record)
+    assert code == 1
+    assert message in error

@@ -1,0 +1,90 @@
+import json
+from pathlib import Path
+
+import jinja2
+
+from vitrik.size import preamp
+
+TEMPLATES = Path(__file__).resolve().parents[1] / "templates" / "benches"
+CHOPPER_PERIODS = 4
+# clk at 30 % duty shows that the divider keeps the phases even
+CLOCK_DUTY = {"clock": 0.5, "clock_uneven": 0.3}
+
+TONE_FREQUENCY = 250.0
+TONE_AMPLITUDES = (1e-3, 4e-3)
+# bias, clock and output settle within tens of microseconds, so five chopper periods pass before the first read
+TONE_SETTLE = 250e-6
+
+# a differential step, an input common-mode step and a current into both outputs, each with 20 us to settle
+STEP_TIMES = {"differential": 5e-6, "common": 25e-6, "output": 45e-6}
+STEP_WINDOW = 20e-6
+STEP_VOLTAGE = 1e-3
+STEP_CURRENT = 100e-9
+STEP_RISE = 1e-9
+
+
+class PredictionError(ValueError):
+    pass
+
+
+def prediction(path, corner, key):
+    # one figure of the sizer's preamplifier prediction at a corner
+    try:
+        document = json.loads(Path(path).read_text())
+    except OSError as error:
+        raise PredictionError(f"{path}: cannot read: {error.strerror or error}") from None
+    except json.JSONDecodeError as error:
+        raise PredictionError(f"{path}: garbled JSON: {error}") from None
+    try:
+        return document["preamp"]["prediction"][corner][key]
+    except (KeyError, TypeError):
+        raise PredictionError(f"{path}: no preamp prediction of {key} at corner {corner}") from None
+
+
+def tone_windows():
+    period = 1 / TONE_FREQUENCY
+    return {amplitude: TONE_SETTLE + index * period for index, amplitude in enumerate(TONE_AMPLITUDES)}
+
+
+def values(spec):
+    return {
+        "clock_period": 1 / spec.value("operating.clock_frequency"),
+        "common_mode": spec.value("operating.input_common_mode"),
+        "source_resistance": spec.value("operating.source_resistance"),
+        "load_capacitance": spec.value("operating.load_capacitance"),
+        "reference_current": spec.value("operating.reference_current"),
+        "well_capacitance": preamp.WELL_ALLOWANCE,
+    }
+
+
+def render(spec):
+    environment = jinja2.Environment(loader=jinja2.FileSystemLoader(TEMPLATES),
+                                     undefined=jinja2.StrictUndefined, keep_trailing_newline=True)
+    common = values(spec)
+    chopper_period = 2 * common["clock_period"]
+    decks = {}
+    for name, duty in CLOCK_DUTY.items():
+        decks[name] = environment.get_template("clock.spice.j2").render(
+            common, name=name, duty=duty, step=50e-9, stop=chopper_period * (CHOPPER_PERIODS + 0.25),
+            edges=CHOPPER_PERIODS)
+    period = 1 / TONE_FREQUENCY
+    windows = tone_windows()
+    decks["tone"] = environment.get_template("tone.spice.j2").render(
+        common, frequency=TONE_FREQUENCY, small=TONE_AMPLITUDES[0], large=TONE_AMPLITUDES[1],
+        small_start=windows[TONE_AMPLITUDES[0]], large_start=windows[TONE_AMPLITUDES[1]], step=1e-6,
+        stop=windows[TONE_AMPLITUDES[1]] + period)
+    decks["step"] = environment.get_template("step.spice.j2").render(
+        common, times=STEP_TIMES, voltage=STEP_VOLTAGE, current=STEP_CURRENT, rise=STEP_RISE, step=10e-9,
+        stop=max(STEP_TIMES.values()) + STEP_WINDOW)
+    return decks
+
+
+def write(spec, folder):
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    paths = []
+    for name, text in render(spec).items():
+        path = folder / f"{name}.spice"
+        path.write_text(text)
+        paths.append(path)
+    return paths

@@ -1,0 +1,154 @@
+import math
+from dataclasses import dataclass
+from pathlib import Path
+
+import numpy as np
+
+
+class WaveformError(ValueError):
+    pass
+
+
+def column_name(header):
+    name = header.lower()
+    if name.startswith("v(") and name.endswith(")"):
+        name = name[2:-1]
+    return name
+
+
+def read_wrdata(path, signals):
+    try:
+        text = Path(path).read_text()
+    except OSError as error:
+        raise WaveformError(f"cannot read {path}: {error.strerror}")
+
+    lines = [(number, line.split()) for number, line in enumerate(text.splitlines(), 1)]
+    lines = [(number, fields) for number, fields in lines if fields]
+    if not lines:
+        raise WaveformError(f"{path} is empty")
+
+    _, header = lines[0]
+    names = [column_name(field) for field in header]
+    for name in ("time",) + tuple(signals):
+        if names.count(name) != 1:
+            state = "missing" if name not in names else "repeated"
+            raise WaveformError(f"{path}: column {name} is {state} in the header {' '.join(header)}")
+
+    rows = []
+    for number, fields in lines[1:]:
+        if len(fields) != len(names):
+            raise WaveformError(f"{path} line {number}: {len(fields)} values where the header has {len(names)}")
+        try:
+            row = [float(field) for field in fields]
+        except ValueError:
+            raise WaveformError(f"{path} line {number}: not a number in {' '.join(fields)}")
+        if not all(math.isfinite(value) for value in row):
+            raise WaveformError(f"{path} line {number}: value that is not finite")
+        rows.append(row)
+    if len(rows) < 2:
+        raise WaveformError(f"{path} holds {len(rows)} data lines, at least 2 are needed")
+
+    data = np.array(rows)
+    return {name: data[:, names.index(name)] for name in ("time",) + tuple(signals)}
+
+
+def window(time, value, start, stop):
+    # the samples inside [start, stop], with both ends interpolated
+    time, value = np.asarray(time, dtype=float), np.asarray(value, dtype=float)
+    # wrdata prints eleven digits, so two time points a femtosecond apart can share a stamp
+    if np.any(np.diff(time) < 0):
+        raise WaveformError("time does not increase monotonically")
+    # the simulator's last time point can fall a rounding error short of the stop time
+    slack = 1e-9 * (time[-1] - time[0])
+    if start < time[0] - slack or stop > time[-1] + slack or stop <= start:
+        raise WaveformError(f"window {start:.6g} to {stop:.6g} s lies outside the record "
+                            f"{time[0]:.6g} to {time[-1]:.6g} s")
+    start, stop = max(start, time[0]), min(stop, time[-1])
+    inside = (time > start) & (time < stop)
+    ends = np.interp([start, stop], time, value)
+    return (np.concatenate(([start], time[inside], [stop])),
+            np.concatenate(([ends[0]], value[inside], [ends[1]])))
+
+
+# fourier series over one whole period
+
+def harmonics(time, value, start, period, count):
+    # complex amplitudes of harmonics 0 to count, by the trapezoid rule on the simulator's own time points
+    time, value = window(time, value, start, start + period)
+    phase = 2 * math.pi * (time - start) / period
+    result = []
+    for order in range(count + 1):
+        integrand = value * np.exp(-1j * order * phase)
+        coefficient = np.sum((integrand[1:] + integrand[:-1]) * np.diff(time)) / 2 / period
+        result.append(coefficient if order == 0 else 2 * coefficient)
+    return np.array(result)
+
+
+@dataclass
+class Tone:
+    gain: float
+    phase: float
+    thd: float
+
+
+def tone(time, source, output, start, period, amplitude, count=10):
+    # gain and distortion of one whole period, with the source's own fundamental as the reference
+    driven = harmonics(time, source, start, period, count)
+    if abs(abs(driven[1]) - amplitude) > 0.01 * amplitude:
+        raise WaveformError(f"the source holds {abs(driven[1]):.4g} V at the fundamental where {amplitude:.4g} V "
+                            f"is expected, so the window is not one whole period of the tone")
+    # a pure sine leaks into no other bin only over a whole period
+    leaked = math.sqrt(float(np.sum(np.abs(driven[2:]) ** 2) + abs(driven[0]) ** 2))
+    if leaked > 0.01 * amplitude:
+        raise WaveformError(f"the source leaks {leaked / amplitude:.2%} of its amplitude out of the fundamental, "
+                            f"so the window is not one whole period of the tone")
+    driven = driven[1]
+    answer = harmonics(time, output, start, period, count)
+    if abs(answer[1]) == 0:
+        raise WaveformError("the output holds nothing at the fundamental")
+    gain = abs(answer[1]) / abs(driven)
+    phase = math.degrees(np.angle(answer[1] / driven))
+    thd = math.sqrt(float(np.sum(np.abs(answer[2:]) ** 2))) / abs(answer[1])
+    return Tone(gain, phase, thd)
+
+
+# step response
+
+@dataclass
+class Step:
+    change: float
+    overshoot: float
+    settle: float
+    settled: bool
+
+
+def step(time, value, start, stop, accuracy=1e-3, tail=0.1):
+    # overshoot past the final value, and the time after start at which the value last leaves the band
+    time, value = window(time, value, time[0], stop)
+    before = time < start
+    if not before.any():
+        raise WaveformError(f"no sample before the step at {start:.6g} s")
+    initial = value[before][-1]
+    span = stop - start
+    final = float(np.mean(value[time >= stop - tail * span]))
+    change = final - initial
+    if change == 0:
+        raise WaveformError(f"the step at {start:.6g} s moves nothing")
+    after = time >= start
+    relative = (value[after] - initial) / change
+    overshoot = max(float(np.max(relative)) - 1, 0.0)
+    offset = np.abs(value[after] - final)
+    band = accuracy * abs(change)
+    # a tail that still moves by more than the band drags its own mean along, so it is not settled
+    if np.ptp(value[time >= stop - tail * span]) > band:
+        return Step(change, overshoot, span, False)
+    outside = np.nonzero(offset > band)[0]
+    if outside.size == 0:
+        return Step(change, overshoot, 0.0, True)
+    last = outside[-1]
+    if last == offset.size - 1:
+        return Step(change, overshoot, span, False)
+    # where the last excursion re-enters the band, between its last sample and the next
+    times = time[after]
+    share = (offset[last] - band) / (offset[last] - offset[last + 1])
+    return Step(change, overshoot, float(times[last] + share * (times[last + 1] - times[last]) - start), True)
