@@ -12,8 +12,8 @@ from vitrik import benches, waveform  # noqa: E402
 
 DATA = "tone.txt"
 SIGNALS = ("source_p", "source_n", "output_p", "output_n")
-# a demodulated output that lags by more than this is inverted or broken, not slow
-LARGEST_PHASE = 45.0
+# an output without an in-phase part above this reads as this, so the gain row fails instead of the run
+LEAST_GAIN_DB = -60.0
 
 
 class BenchError(RuntimeError):
@@ -36,14 +36,18 @@ def measure(path):
     source = columns["source_p"] - columns["source_n"]
     output = columns["output_p"] - columns["output_n"]
     period = 1 / benches.TONE_FREQUENCY
-    readings = {}
-    for amplitude, start in benches.tone_windows().items():
-        reading = waveform.tone(time, source, output, start, period, amplitude / 2)
-        if abs(reading.phase) > LARGEST_PHASE:
-            raise BenchError(f"the output at {amplitude * 1e3:g} mVpp is {reading.phase:.1f} degrees from the "
-                             f"source, more than {LARGEST_PHASE:g}")
-        readings[amplitude] = reading
-    return readings
+    return {amplitude: waveform.tone(time, source, output, start, period, amplitude / 2)
+            for amplitude, start in benches.tone_windows().items()}
+
+
+def in_phase_db(reading, amplitude):
+    # the part of the output in phase with the source, so an inverted or unrelated output cannot pass
+    part = reading.gain * math.cos(math.radians(reading.phase))
+    if part < 10 ** (LEAST_GAIN_DB / 20):
+        print(f"no in-phase output above {LEAST_GAIN_DB:g} dB at {amplitude * 1e3:g} mVpp "
+              f"({reading.phase:.1f} degrees from the source), so {LEAST_GAIN_DB:g} dB is printed")
+        return LEAST_GAIN_DB
+    return 20 * math.log10(part)
 
 
 def main(argv=None):
@@ -67,11 +71,12 @@ def main(argv=None):
         return 1
 
     small, large = (readings[amplitude] for amplitude in benches.TONE_AMPLITUDES)
-    gain = 20 * math.log10(small.gain)
+    gain = in_phase_db(small, benches.TONE_AMPLITUDES[0])
     print(f"predicted chopped gain at {corner}: {predicted:.4f} dB")
     print(f"gain_db = {gain:.4f}")
     print(f"gain_pred_err_db = {abs(gain - predicted):.4f}")
-    print(f"gain_large_db = {20 * math.log10(large.gain):.4f}")
+    print(f"phase_deg = {small.phase:.3f}")
+    print(f"gain_large_db = {in_phase_db(large, benches.TONE_AMPLITUDES[1]):.4f}")
     print(f"thd_pct = {100 * large.thd:.5f}")
     print(f"thd_small_pct = {100 * small.thd:.5f}")
     return 0

@@ -76,20 +76,26 @@ def test_tone_figures(tmp_path, capsys, predicted):
     code, figures, error = run(TONE, capsys, record, "--corner", "tt", "--sized",
                                sized(tmp_path / "sized.json", {"tt": predicted, "ss_hot": 30.0}))
     assert code == 0, error
-    assert figures["gain_db"] == pytest.approx(34.0, abs=0.005)
-    assert figures["gain_large_db"] == pytest.approx(33.8, abs=0.005)
-    assert figures["gain_pred_err_db"] == pytest.approx(0.6, abs=0.005)
+    # the gain is the part in phase with the source, 3 degrees of lag take 0.012 dB
+    in_phase = 20 * math.log10(math.cos(math.radians(3.0)))
+    assert figures["gain_db"] == pytest.approx(34.0 + in_phase, abs=0.005)
+    assert figures["gain_large_db"] == pytest.approx(33.8 + in_phase, abs=0.005)
+    assert figures["gain_pred_err_db"] == pytest.approx(abs(34.0 + in_phase - predicted), abs=0.005)
+    assert figures["phase_deg"] == pytest.approx(-3.0, abs=0.05)
     assert figures["thd_pct"] == pytest.approx(0.5, rel=0.01)
     assert figures["thd_small_pct"] < 0.005
 
 
-@pytest.mark.parametrize("sign, lag", [(-1.0, 3.0), (-1.0, -3.0), (1.0, 60.0), (1.0, -60.0)])
-def test_tone_phase(tmp_path, capsys, sign, lag):
+@pytest.mark.parametrize("sign, lag, gain", [(-1.0, 3.0, -60.0), (-1.0, -3.0, -60.0), (1.0, 60.0, 27.979),
+                                             (1.0, -60.0, 27.979)])
+def test_tone_phase(tmp_path, capsys, sign, lag, gain):
+    # an inverted output has no in-phase part and prints the floor, so the gain row fails instead of the run
     record = tone_record(tmp_path / "tone.txt", sign, lag)
     prediction = sized(tmp_path / "sized.json", {"tt": 34.0})
-    code, _, error = run(TONE, capsys, record, "--corner", "tt", "--sized", prediction)
-    assert code == 1
-    assert "degrees" in error
+    code, figures, error = run(TONE, capsys, record, "--corner", "tt", "--sized", prediction)
+    assert code == 0, error
+    assert figures["gain_db"] == pytest.approx(gain, abs=0.005)
+    assert figures["gain_db"] < 33.0
 
 
 @pytest.mark.parametrize("damage, message", [("word", "not a number"), ("truncated", "values where")])
@@ -141,6 +147,24 @@ def step_record(path, overshoot, settle):
 
 
 SETTLE = {"differential": 3e-6, "output": 2e-6}
+
+
+def test_common_mode_read_on_both_halves(tmp_path, capsys):
+    # xp rings by 12 % and xn by 4 % after the common-mode step, so their mean rings by 8 %
+    record = step_record(tmp_path / "step.txt", {"differential": 0.01, "common": 0.08, "output": 0.03}, SETTLE)
+    lines = record.read_text().splitlines()
+    time = np.array([float(line.split()[0]) for line in lines[1:]])
+    skew = 1e-3 * (stepped(time, "common", 0.12, 1e-6) - stepped(time, "common", 0.04, 1e-6)) / 2
+    rows = []
+    for line, extra in zip(lines[1:], skew):
+        fields = [float(field) for field in line.split()]
+        fields[1] += extra
+        fields[2] -= extra
+        rows.append(" " + " ".join(f"{value:.10e}" for value in fields))
+    record.write_text("\n".join([lines[0]] + rows) + "\n")
+    code, figures, error = run(STEP, capsys, record)
+    assert code == 0, error
+    assert figures["overshoot_common_pct"] == pytest.approx(8.0, abs=0.1)
 
 
 @pytest.mark.parametrize("overshoot, worst", [
