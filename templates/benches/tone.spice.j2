@@ -1,7 +1,7 @@
 * tone: chopped preamplifier, 250 Hz at {{ small * 1e3 }} mVpp then {{ large * 1e3 }} mVpp, one whole period each after settling
-* trtol=1 as in the clock benches: at the default the demodulated output broke up after 6 ms at sf_cold with
-* the extracted clock cells, and the harmonics of the 4 mVpp tone read up to 0.2 % from the time step alone
-.option trtol=1
+* trtol=2: at the default of 7 the demodulated output broke up after 6 ms at sf_cold with the extracted clock
+* cells, and the harmonics of the 4 mVpp tone read up to 0.2 % from the time step alone; 1 costs a third more
+.option trtol=2
 
 vdd vdd 0 {vdd}
 vddl vddl 0 {vddl}
