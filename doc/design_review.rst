@@ -8,10 +8,10 @@ figures in a failing case are the reviewer's own unless the cover column names a
 project run. The clock driver (``chopper_in``, ``chopper_out``, ``clkgen``,
 ``levelshift``) with its sizer and benches, the device tables and fits, and the
 preamplifier with its sizer and schematic are built; the preamplifier is held
-at schematic level by the ``devices`` bench and the ``.noise`` half of
-``noise_static``. Its layout, the chopped benches and the top cell are not
-built yet, so their covers are work to come and their rows remain in the
-pending list.
+at schematic level by the ``devices``, ``tone`` and ``step`` benches and the
+``.noise`` half of ``noise_static``. Its layout, the chopped noise, offset and
+rejection benches and the top cell are not built yet, so their covers are work
+to come and their rows remain in the pending list.
 
 .. list-table::
    :header-rows: 1
@@ -36,10 +36,15 @@ pending list.
      - The follower is now folded (second review, C3), so the loop term
        becomes Rx = 1/(gm5*gm1*Zz), a few ohms against 1.8 kOhm for RS/2.
        The sizer predicts the gain with Meff at the drain voltages of M5 and
-       M7 from the device tables (Meff/M of 1.012 to 1.028) and holds it
-       within 0.3 dB of 34 dB at every corner (33.97 to 34.08 dB). The
-       ``tone`` bench and a test against an AC run come with the next issue;
-       the rows ``gain`` and ``gain_prediction`` are pending.
+       M7 from the device tables (Meff/M of 1.012 to 1.028), and the chopped
+       gain with the settling of the follower loop in each half period, and
+       holds the chopped gain within 0.3 dB of 34 dB at every corner.
+       ``tests/test_size_preamp.py`` holds the static expression to an AC
+       run of the sized schematic within 0.3 dB at tt, fs_hot and ss_cold
+       (-0.02, -0.06 and 0.00 dB). The chopped ``tone`` bench meets
+       ``gain`` and ``gain_prediction`` on the schematic at every corner
+       (*Preamplifier*, Chopped gain and distortion); both rows wait for
+       the layout.
    * - O2, B4
      - The noise budget counted only the white floor, but the flicker corner
        of the follower sink MB lies near 20 kHz. Folding over the odd
@@ -251,12 +256,13 @@ architecture*. The reviewer simulated none of them.
      - The preamplifier is a folded flipped voltage follower: the drain of M1
        folds through the cascode MK to Z, where MP sources the fold current,
        and Z drives M5. M1 keeps 0.6 to 1.2 V across it.
-     - The sizer predicts 33.97 to 34.08 dB and at least 118 mV of
-       VDS - VDSAT at the nine corners, and the ``devices`` bench holds every
-       device of the schematic in saturation against the fit (*Preamplifier*,
-       Predicted figures and Schematic-level figures). The gain on the chopped
-       ``tone`` bench follows in the next issue.
-     - Fixed at schematic level; the chopped gain is to come.
+     - The sizer predicts 34.30 to 34.42 dB static, 33.99 to 34.29 dB
+       chopped, and at least 118 mV of VDS - VDSAT at the nine corners, and
+       the ``devices`` bench holds every device of the schematic in
+       saturation against the fit (*Preamplifier*, Predicted figures and
+       Schematic-level figures). The chopped ``tone``
+       bench gives 33.86 to 34.22 dB at the nine corners on the schematic.
+     - Fixed at schematic level.
    * - C4
      - The offset budget needs a clock duty error under 0.1 %, which the port
        table never states. A clk at 51 % duty cycle with 3 mV of preamplifier
@@ -309,12 +315,12 @@ name the project's own runs or tests, or the issue that will hold them.
      - The ``step`` bench applies a common-mode step too and reads overshoot
        at X, and the compensation at Z is sized on the common-mode loop.
      - The sizer sizes CZ for a crossover gm5/CZ at a quarter of the pole
-       gm1/CX, with 400 fF of n-well and wiring at X. Transient runs of the
-       sized schematic outside CI (1 mV common-mode step, 400 fF at each X)
-       gave 5.7 to 8.1 % overshoot at X over the nine corners (*Preamplifier*,
-       Transient checks outside CI). The ``step``
-       bench comes with the next issue and holds it after extraction with
-       the issue after.
+       gm1/CX, with 400 fF of n-well and wiring at X. The ``step`` bench
+       applies a 1 mV common-mode step and reads X at the nine corners: 7.2
+       to 9.6 % on the schematic (ff_hot), against no overshoot for the
+       differential step (*Preamplifier*, Step response). The margin is
+       thin and the rule misses a pole of the common-mode loop; the bench
+       holds it after extraction with the next issue.
    * - P2
      - Settling read at the outputs is set by RL and the 2 pF loads. 0.1 %
        takes 2.11 to 2.31 us at the hot corners, so a 2 us row fails on a
@@ -323,9 +329,9 @@ name the project's own runs or tests, or the issue that will hold them.
      - The settling row is 0.1 % within 5 us at the outputs, and overshoot is
        read at X.
      - The sizer predicts the 0.1 % settling of a differential step (the loop
-       at Z behind the output pole) and holds it at 4 us; it predicts 2.51 to
-       3.78 us. The same outside-CI runs gave 2.48 to 3.90 us. The ``step``
-       bench comes with the next issue.
+       at Z behind the output pole) and holds it at 4 us; it predicts 2.58 to
+       3.88 us. The ``step`` bench reads 2.55 to 3.98 us at the outputs on
+       the schematic (ss_hot), row ``settle``.
    * - P3
      - The sign-off netlist is flat, so the chopped bench can neither run
        ``.noise`` on a ``preamp`` subcircuit nor cut a gate net for a source,
@@ -371,10 +377,10 @@ name the project's own runs or tests, or the issue that will hold them.
        preamplifier exists.
      - The cell has a MIM capacitor from each Z to ``vdd``, 2.0 pF from the
        sizer's rule (held at ff_hot). A first sizing without the 400 fF
-       allowance at X chose 1.5 pF, and the same transient runs showed a
+       allowance at X chose 1.5 pF, and transient runs outside CI showed a
        sustained oscillation at ff_hot and fs_hot, so the allowance stays
-       until the extracted well replaces it. The ``step`` bench comes with
-       the next issue.
+       until the extracted well replaces it. The ``step`` bench runs at
+       schematic level and reads at most 9.6 % at X.
    * - S1
      - The common-mode feedback as first planned, a 10/2 PMOS pair on a 2 uA
        tail with diode loads driving long MC gates, rings by 14 to 25 % on
@@ -389,11 +395,10 @@ name the project's own runs or tests, or the issue that will hold them.
        form a small node. The sizer holds the crossover at most half the
        pole at those gates and predicts at most 0.087 of it. ``vbc`` comes
        from MK's replica on a stack gated from the MB line, and the sizer
-       and the ``devices`` bench find MB saturated. A 100 nA step into both
-       outputs of the sized schematic, run outside CI at the nine corners,
-       settled to 0.1 % in 1.56 to 2.03 us without overshoot at ``cm``. A
+       and the ``devices`` bench find MB saturated. The ``step`` bench steps
+       100 nA into both outputs and reads ``cm``: no overshoot at any corner
+       and 0.1 % settling in 1.53 to 1.99 us on the schematic. A
        first sizing with a 2 uA tail and a stack count that left the pair at
        the edge of its range held the output common mode 0.15 to 0.37 V high
        at schematic level, so the sizer now also holds the steered current
-       within a quarter of the tail of the pair's balance. The ``step`` bench
-       of the next issue takes over the check.
+       within a quarter of the tail of the pair's balance.

@@ -2,7 +2,7 @@
 
 Vitrik sizes a chopper-stabilised preamplifier and its chopper clock driver from a specification file and carries them to layout on SKY130. The preamplifier side runs from 3.3 V on the thick-oxide devices nfet_g5v0d10v5 and pfet_g5v0d10v5 with res_xhigh_po resistors. The clock side runs from 1.8 V on nfet_01v8 and pfet_01v8 logic, and level shifters drive the 3.3 V transmission gates. The first specification point is `specs/sensor_3v3.yaml`, a sensor front end with 34 dB of gain and at most 2 uVrms of chopped input-referred noise from 100 Hz to 1 kHz.
 
-The clock driver and both modulators are built (`clkgen`, `levelshift`, `chopper_in` and `chopper_out`), and so are the device tables, the all-region fit and the noise extraction. The preamplifier `preamp`, a folded flipped voltage follower, is sized from them and drawn as an xschem schematic; it has no layout yet and is held at schematic level by the `devices` bench and the `.noise` half of `noise_static`. Its chopped and step benches, its layout and the top cell `chopamp` are not built yet, and every row of the specification that waits for them stands in `signoff/pending`.
+The clock driver and both modulators are built (`clkgen`, `levelshift`, `chopper_in` and `chopper_out`), and so are the device tables, the all-region fit and the noise extraction. The preamplifier `preamp`, a folded flipped voltage follower, is sized from them and drawn as an xschem schematic. It has no layout yet and is held at schematic level by the `devices` bench, the `.noise` half of `noise_static`, the `step` bench, and the chopped `tone` bench, which runs it between the modulators clocked by the clock driver. Its layout, the chopped noise, offset and rejection benches and the top cell `chopamp` are not built yet, and every row of the specification that waits for them stands in `signoff/pending`.
 
 ## Set-up
 
@@ -46,6 +46,6 @@ Every ngspice run has a run folder of its own and one thread (`OMP_NUM_THREADS=1
 | document | contents |
 | --- | --- |
 | `doc/clock_driver.md` | the clock driver and modulators, their sizes and signed-off figures |
-| `doc/preamp.md` | the preamplifier, its bias and common-mode feedback, the sizer, its sizes, predictions and schematic-level figures |
+| `doc/preamp.md` | the preamplifier, its bias and common-mode feedback, the sizer, its sizes, predictions, schematic-level, chopped and step figures, and its fault |
 | `doc/device_models.md` | device tables, the all-region fit, thermal and flicker noise, and their misses |
 | `doc/design_review.rst` | the findings of the reviews of the plan, with fix and cover |

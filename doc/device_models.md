@@ -155,6 +155,8 @@ The `devices` bench of the specification runs `.op` of the extracted netlist of 
 | --- | --- |
 | this ngspice starts a second OpenMP thread for bsim4 whatever OMP_NUM_THREADS says, and two runs sharing two cores then slow down many times | every run folder of `vitrik.ngspice` gets a `.spiceinit` with `set num_threads=1`, the table decks set it with `pre_set`, and the sign-off configuration passes it in `[spice] init` |
 | the process sections of the kit's combined library include nominal resistors and capacitors | `vitrik.ngspice.corner_header` writes out the process section and puts the res and cap corner of the specification in place of the nominal files, so every own run takes its corner's passives |
+| the kit's models take w of a fingered MOSFET as the width of all nf fingers together | the `devices` bench reads w as the total width since commit 5e55c5f; before it multiplied w by nf, and a run with M5 of 50/4 drawn in two fingers read M5 at half its current density and 17.8 % off the fit at sf_cold |
+| the fault copy with RS halved left the supply rails at a clock edge at sf_hot in the chopped `tone` run (the midpoint of RL at -465 V, deterministic for that netlist, and gone in hand runs with a time step of 0.5 us or with Gear integration), which is a false Newton solution, not the circuit | the `tone` bench reads the in-phase gain, so such a run fails the gain row rather than voiding it; the sound design's nine runs stay within the supply after start-up |
 
 ## Runs
 

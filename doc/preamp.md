@@ -1,12 +1,12 @@
 # Preamplifier
 
-`preamp` is a PMOS folded flipped-voltage-follower transconductor with source degeneration, after the source-degenerated flipped voltage follower of *Fully-Integrated Low-Noise CMOS Chopper Amplifiers for Portable Sensor Systems*, section 2.3.1, with the drain of the input device folded through a cascode. It runs from 3.3 V on nfet_g5v0d10v5 and pfet_g5v0d10v5 with res_xhigh_po resistors and MIM capacitors, and it is sized by `make size` from `specs/sensor_3v3.yaml`. The cell has no layout yet and is held at schematic level.
+`preamp` is a PMOS folded flipped-voltage-follower transconductor with source degeneration, after the source-degenerated flipped voltage follower of *Fully-Integrated Low-Noise CMOS Chopper Amplifiers for Portable Sensor Systems*, section 2.3.1, with the drain of the input device folded through a cascode. It runs from 3.3 V on nfet_g5v0d10v5 and pfet_g5v0d10v5 with res_xhigh_po resistors and MIM capacitors, and it is sized by `make size` from `specs/sensor_3v3.yaml`. The cell has no layout yet and is held at schematic level, alone and chopped between the modulators.
 
 Each half has an input device M1 in its own n-well tied to its source X. Its drain Y carries the sink MB, which draws Ib + If. The cascode MK takes If from Y up to Z, where the source MP delivers If from `vdd`. Z drives the gate of the shunt device M5 from `vdd` to X, which carries Ib and the signal current that RS passes between the two X nodes. M7 shares the gate of M5 at M = 0.5 of its width and delivers M times the signal current into the output, where the sinks MC take it back. RL lies between the outputs in two halves, and its midpoint `cm` senses the output common mode. The gain is
 
     A = Meff * (RL || 2*rout) / (RS + 2*Rx),   Rx = 1/(gm5 * gm1 * Zz)
 
-with Meff = gm7/gm5 at the drain voltages of M5 and M7, and Zz the resistance at Z. RS and RL are built from one res_xhigh_po unit of W = 1.41 um, two units in parallel for RS and 25 in series for each half of RL, so M*RL/RS is a count of units (50, or 33.98 dB). A MIM capacitor from each Z to `vdd` compensates the follower loop.
+with Meff = gm7/gm5 at the drain voltages of M5 and M7, and Zz the resistance at Z. RS and RL are built from one res_xhigh_po unit of W = 1.41 um and L = 9.826 um, four units in parallel for RS and 13 in series for each half of RL, so M*RL/RS is a count of units (52, or 34.32 dB). The count is chosen for the chopped gain, which loses 0.1 to 0.3 dB to the settling of the follower loop in every chopper half period. A MIM capacitor from each Z to `vdd` compensates the follower loop.
 
 ## Ports
 
@@ -37,13 +37,16 @@ Each output sink is a stack of three sink units from the MB line (about 1.7 uA) 
 - NEF with the whole block's current, the clock driver's 1.3 uA included, and kT and UT at the corner;
 - VDS - VDSAT of M1, MB, MK, MP, M5, M7 and both parts of MC;
 - the compensation at Z, sized on the common-mode follower loop so that its crossover gm5/CZ lies at a quarter of the pole gm1/CX at X, with CX the gate capacitance of M1 and 400 fF of n-well and wiring, less the gate capacitance of M5 and M7 at Z;
-- the 0.1 % settling of a differential step, the loop at Z (X loaded by RS/2) behind the output pole of RL/2 and the load.
+- the 0.1 % settling of a differential step, the loop at Z (X loaded by RS/2) behind the output pole of RL/2 and the load;
+- the chopped gain. The load capacitors sit after the demodulator and keep their charge at each chopper edge, so only the output current reverses, behind the differential follower loop with time constant tau = (CZ + Cgates)(gm1 + 2/RS)/(gm5*gm1). The demodulated mean of each half period T/2 then keeps 1 - 2*tau/(T/2)*(1 - exp(-T/(2*tau))) of the static gain.
+
+RL comes in whole units. The sizer counts them from the target first, then takes the count, two either side of it, whose worst-corner chopped gain lies closest to 34 dB, and judges the point again with that count. The gain target applies to the chopped gain. M1, M5 and M7 are described in fingers of at most 25 um (16, 2 and 1), and the schematic carries the fingers, so its drain and source junctions are those of a fingered device.
 
 The chopper frequency is taken from the specification and never searched. The search starts from the plan's starting point, runs through every combination of the reference stack (Ib + If), RS, the input device and the common-mode tail, and then varies the sink and source units, the input device, M5, M and RS one at a time until no change helps. It keeps the smallest worst-corner current among the points that meet every target at its worst corner, picked by `vitrik.corners.worst`. Where no point meets them, `make size` names the failed targets and records the best point it found.
 
 | target (specification file) | value | held at the worst corner of |
 | --- | --- | --- |
-| gain within the window of 34 dB | 0.3 dB | largest error |
+| chopped gain within the window of 34 dB | 0.3 dB | largest error |
 | VDS - VDSAT of every signal-path device | at least 100 mV | smallest margin |
 | chopped noise, 100 Hz to 1 kHz | at most 1.29 uVrms | largest |
 | NEF | at most 4.0 | largest |
@@ -58,11 +61,11 @@ From `build/sized/sensor_3v3.json` of the run named under Runs.
 
 | device | role | type | W/L (um) | current at tt |
 | --- | --- | --- | --- | --- |
-| M1P, M1N | input, own n-well tied to X | pfet_g5v0d10v5 | 400/1 | 4.92 uA |
+| M1P, M1N | input, own n-well tied to X, 16 fingers | pfet_g5v0d10v5 | 400/1 | 4.92 uA |
 | MBP, MBN | sink at Y, one sink unit | nfet_g5v0d10v5 | 3/20 | 5.42 uA |
 | MKP, MKN | cascode from Y to Z | nfet_g5v0d10v5 | 3/20 | 0.50 uA |
 | MPP, MPN | source at Z, one source unit | pfet_g5v0d10v5 | 3/20 | 0.50 uA |
-| M5P, M5N | shunt from `vdd` to X | pfet_g5v0d10v5 | 50/4 | 4.92 uA |
+| M5P, M5N | shunt from `vdd` to X, 2 fingers | pfet_g5v0d10v5 | 50/4 | 4.92 uA |
 | M7P, M7N | output, M = 0.5 | pfet_g5v0d10v5 | 25/4 | 2.54 uA |
 | MCFP, MCFN | output sink, stack of three sink units | nfet_g5v0d10v5 | 3/20 each | 1.70 uA |
 | MCSP, MCSN | steered output sink, three units | nfet_g5v0d10v5 | 3/4 each | 0.84 uA |
@@ -72,79 +75,135 @@ From `build/sized/sensor_3v3.json` of the run named under Runs.
 | MTAIL, MSENSE, MREFIN | feedback tail (two units) and pair | pfet_g5v0d10v5 | 3/20, 20/2 | 0.99 uA |
 | MDUMP, MLOAD | pair loads, two diode units each | nfet_g5v0d10v5 | 3/4 each | |
 | MDIV1, MDIV2 | common-mode reference divider | pfet_g5v0d10v5 | 0.42/20 | 0.14 uA |
-| RS1, RS2 | degeneration, two units in parallel | res_xhigh_po_1p41 | 1.41/4.897 | 3.63 kOhm |
-| RLP, RLN | load, 25 units in series each | res_xhigh_po_1p41 | 1.41/4.897 | 2 x 181 kOhm |
+| RS1 to RS4 | degeneration, four units in parallel | res_xhigh_po_1p41 | 1.41/9.826 | 3.64 kOhm |
+| RLP, RLN | load, 13 units in series each | res_xhigh_po_1p41 | 1.41/9.826 | 2 x 189 kOhm |
 | CZP, CZN | compensation from Z to `vdd` | cap_mim_m3_1 | 31.47/31.47 | 2.0 pF |
 
 ## Predicted figures
 
 The sizer's predictions per corner, the worst corner of each target in bold.
 
-| corner | gain (dB) | chopped noise (uVrms) | NEF | current with the clock driver (uA) | least VDS - VDSAT (mV) | settling (us) |
-| --- | --- | --- | --- | --- | --- | --- |
-| tt | 34.03 | 0.577 | 3.37 | 20.69 | 269 (MK) | 3.01 |
-| ss_cold | 34.06 | 0.513 | **3.88** | 20.85 | 209 (MK) | 3.11 |
-| ss_hot | 33.98 | **0.726** | 3.18 | 20.50 | 287 (MK) | 3.78 |
-| ff_cold | 34.07 | 0.471 | 3.55 | 20.81 | 262 (MK) | 2.51 |
-| ff_hot | 33.99 | 0.694 | 3.04 | 20.50 | 339 (MK) | **3.78** |
-| sf_cold | **34.08** | 0.492 | 3.72 | **20.87** | **118 (MK)** | 2.79 |
-| sf_hot | 34.00 | 0.710 | 3.11 | 20.51 | 195 (MK) | 3.74 |
-| fs_cold | 34.05 | 0.490 | 3.69 | 20.79 | 353 (MK) | 2.78 |
-| fs_hot | 33.97 | 0.709 | 3.11 | 20.49 | 430 (MK) | 3.73 |
+| corner | gain, static (dB) | gain, chopped (dB) | chopped noise (uVrms) | NEF | current with the clock driver (uA) | least VDS - VDSAT (mV) | settling (us) |
+| --- | --- | --- | --- | --- | --- | --- | --- |
+| tt | 34.37 | 34.18 | 0.577 | 3.38 | 20.83 | 269 (MK) | 3.09 |
+| ss_cold | 34.39 | 34.27 | 0.514 | **3.89** | 20.96 | 209 (MK) | 3.23 |
+| ss_hot | 34.31 | 34.05 | **0.726** | 3.20 | 20.64 | 287 (MK) | 3.82 |
+| ff_cold | 34.41 | 34.26 | 0.471 | 3.57 | 20.95 | 262 (MK) | 2.58 |
+| ff_hot | 34.32 | 33.99 | 0.694 | 3.05 | 20.66 | 339 (MK) | 3.82 |
+| sf_cold | 34.42 | **34.29** | 0.492 | 3.72 | **20.96** | **118 (MK)** | 2.89 |
+| sf_hot | 34.33 | 34.04 | 0.710 | 3.12 | 20.64 | 195 (MK) | 3.88 |
+| fs_cold | 34.38 | 34.25 | 0.489 | 3.70 | 20.95 | 353 (MK) | 2.88 |
+| fs_hot | 34.30 | 34.01 | 0.709 | 3.12 | 20.66 | 430 (MK) | **3.88** |
 
-Shares of the chopped density (%), the operating point and the effective mirror ratio:
+Operating point, effective mirror ratio, time constant of the differential loop and shares of the chopped density (%):
 
-| corner | X (V) | Y (V) | Z (V) | `vbc` (V) | Meff/M | Rx (Ohm) | input pair | RS | MB | MP | M5 | M7 | MC | RL |
-| --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
-| tt | 2.563 | 1.640 | 2.153 | 3.183 | 1.020 | 2 | 38 | 16 | 36 | 2 | 1 | 2 | 4 | 1 |
-| ss_cold | 2.752 | 1.611 | 2.015 | 3.202 | 1.027 | 2 | 31 | 18 | 35 | 1 | 2 | 4 | 8 | 1 |
-| ss_hot | 2.399 | 1.646 | 2.250 | 3.157 | 1.015 | 3 | 41 | 16 | 34 | 2 | 1 | 2 | 3 | 1 |
-| ff_cold | 2.661 | 1.643 | 2.099 | 3.204 | 1.024 | 2 | 36 | 16 | 37 | 1 | 1 | 2 | 5 | 1 |
-| ff_hot | 2.307 | 1.683 | 2.335 | 3.160 | 1.013 | 3 | 45 | 13 | 36 | 2 | 1 | 1 | 2 | 1 |
-| sf_cold | 2.795 | 1.659 | 1.974 | 3.202 | 1.028 | 3 | 33 | 17 | 36 | 1 | 1 | 3 | 7 | 1 |
-| sf_hot | 2.442 | 1.700 | 2.209 | 3.157 | 1.016 | 4 | 43 | 14 | 35 | 2 | 1 | 2 | 2 | 1 |
-| fs_cold | 2.617 | 1.596 | 2.140 | 3.204 | 1.023 | 1 | 33 | 18 | 36 | 1 | 2 | 3 | 7 | 1 |
-| fs_hot | 2.264 | 1.631 | 2.376 | 3.160 | 1.012 | 3 | 43 | 14 | 35 | 2 | 1 | 2 | 2 | 1 |
+| corner | X (V) | Y (V) | Z (V) | `vbc` (V) | Meff/M | Rx (Ohm) | loop time constant (ns) | input pair | RS | MB | MP | M5 | M7 | MC | RL |
+| --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
+| tt | 2.563 | 1.640 | 2.153 | 3.183 | 1.020 | 2 | 270 | 38 | 16 | 36 | 2 | 1 | 2 | 4 | 1 |
+| ss_cold | 2.752 | 1.611 | 2.015 | 3.202 | 1.027 | 2 | 174 | 31 | 18 | 35 | 1 | 2 | 4 | 8 | 1 |
+| ss_hot | 2.399 | 1.646 | 2.250 | 3.157 | 1.015 | 3 | 368 | 41 | 16 | 34 | 2 | 1 | 2 | 3 | 1 |
+| ff_cold | 2.661 | 1.643 | 2.099 | 3.204 | 1.024 | 2 | 216 | 36 | 16 | 37 | 1 | 1 | 2 | 5 | 1 |
+| ff_hot | 2.307 | 1.683 | 2.335 | 3.160 | 1.013 | 3 | 475 | 45 | 13 | 36 | 2 | 1 | 1 | 2 | 0 |
+| sf_cold | 2.795 | 1.659 | 1.974 | 3.202 | 1.028 | 3 | 193 | 33 | 17 | 36 | 1 | 1 | 3 | 7 | 1 |
+| sf_hot | 2.442 | 1.700 | 2.209 | 3.157 | 1.016 | 4 | 416 | 43 | 14 | 35 | 2 | 1 | 2 | 2 | 1 |
+| fs_cold | 2.617 | 1.596 | 2.140 | 3.204 | 1.023 | 1 | 189 | 33 | 18 | 36 | 1 | 2 | 3 | 7 | 1 |
+| fs_hot | 2.264 | 1.631 | 2.376 | 3.160 | 1.012 | 3 | 411 | 43 | 14 | 35 | 2 | 1 | 2 | 2 | 1 |
 
 The least margin is that of MK at the cold corners, where Z sits lowest because M5 needs its largest gate voltage. MB and the input pair share most of the chopped noise, MB through 1/gm1 of about 10 kOhm.
 
 ## Schematic-level figures
 
-`signoff run signoff/chopamp.toml` holds the schematic netlist of `preamp` (xschem, `build/netlist/preamp.spice`) at the nine corners with two command benches. `devices` runs `.op` in `benches/fixtures/preamp.spice` and holds gm/ID of every device biased in saturation with IC from 0.01 to 10 against the all-region fit at its own current and size (row `gmid_prediction`, at most 10 %). MB and the output stacks run above IC = 10 and the lower devices of each stack are in triode, so the row does not hold them. `noise_static` runs `.noise` with a 4kT/R element across every kit resistor, sized from a probe of its geometry at the corner, and compares the input-referred density with the sizer's prediction at 100 Hz, 1 kHz, 20 kHz and the white floor at 100 kHz (row `noise_prediction`, at most 2 dB). Both rows are met at every corner on the schematic. The densities are simulated / predicted in nV/rtHz, the worst corner of each row in bold.
+`signoff run signoff/chopamp.toml` holds the schematic netlist of `preamp` (xschem, `build/netlist/preamp.spice`) at the nine corners with four benches. The figures below come from the run named under Runs, each worst corner in bold.
+
+`devices` runs `.op` in `benches/fixtures/preamp.spice` and holds gm/ID of every device biased in saturation with IC from 0.01 to 10 against the all-region fit at its own current and size (row `gmid_prediction`, at most 10 %). MB and the output stacks run above IC = 10 and the lower devices of each stack are in triode, so the row does not hold them. `noise_static` runs `.noise` with a 4kT/R element across every kit resistor, sized from a probe of its geometry at the corner, and compares the input-referred density with the sizer's prediction at 100 Hz, 1 kHz, 20 kHz and the white floor at 100 kHz (row `noise_prediction`, at most 2 dB). The densities are simulated / predicted in nV/rtHz.
 
 | corner | gm/ID error, worst device (%) | density error, worst check (dB) | 100 Hz | 1 kHz | 20 kHz | white floor (100 kHz) |
 | --- | --- | --- | --- | --- | --- | --- |
-| tt | 7.59 (MREF1) | 0.51 | 104.3 / 110.6 | 40.8 / 42.8 | 19.5 / 19.6 | 17.5 / 17.4 |
-| ss_cold | **8.96 (MREF1)** | **0.67** | 100.4 / 108.4 | 38.6 / 41.2 | 17.2 / 17.5 | 15.1 / 15.1 |
-| ss_hot | 8.71 (M7P) | 0.57 | 115.9 / 123.9 | 46.5 / 49.0 | 24.4 / 24.6 | 22.5 / 22.4 |
-| ff_cold | 7.94 (MREF1) | 0.54 | 94.6 / 100.7 | 36.3 / 38.3 | 16.0 / 16.1 | 14.0 / 13.8 |
-| ff_hot | 8.42 (M7P) | 0.52 | 113.3 / 120.3 | 45.3 / 47.4 | 23.4 / 23.5 | 21.6 / 21.4 |
-| sf_cold | 8.27 (MREF1) | 0.57 | 97.8 / 104.5 | 37.5 / 39.7 | 16.7 / 16.8 | 14.6 / 14.4 |
-| sf_hot | 8.52 (M7P) | 0.52 | 115.1 / 122.2 | 46.0 / 48.2 | 24.0 / 24.1 | 22.1 / 21.9 |
-| fs_cold | 8.62 (MREF1) | 0.57 | 97.1 / 103.7 | 37.3 / 39.4 | 16.6 / 16.7 | 14.6 / 14.4 |
-| fs_hot | 8.60 (M7P) | 0.56 | 114.0 / 121.7 | 45.7 / 48.1 | 23.9 / 24.0 | 22.0 / 21.8 |
+| tt | 7.59 (MREF1) | 0.51 | 104.3 / 110.6 | 40.7 / 42.8 | 19.5 / 19.6 | 17.5 / 17.4 |
+| ss_cold | **8.96 (MREF1)** | **0.67** | 100.4 / 108.4 | 38.6 / 41.3 | 17.2 / 17.5 | 15.1 / 15.1 |
+| ss_hot | 8.70 (M7P) | 0.57 | 116.0 / 123.9 | 46.5 / 49.0 | 24.4 / 24.6 | 22.5 / 22.4 |
+| ff_cold | 7.94 (MREF1) | 0.54 | 94.6 / 100.7 | 36.3 / 38.2 | 16.0 / 16.1 | 14.0 / 13.8 |
+| ff_hot | 8.41 (M7P) | 0.52 | 113.3 / 120.3 | 45.2 / 47.4 | 23.4 / 23.5 | 21.5 / 21.3 |
+| sf_cold | 8.27 (MREF1) | 0.58 | 97.8 / 104.5 | 37.5 / 39.7 | 16.6 / 16.8 | 14.6 / 14.4 |
+| sf_hot | 8.51 (M7P) | 0.52 | 115.1 / 122.2 | 46.0 / 48.2 | 23.9 / 24.1 | 22.0 / 21.9 |
+| fs_cold | 8.62 (MREF1) | 0.58 | 97.0 / 103.7 | 37.2 / 39.4 | 16.6 / 16.7 | 14.5 / 14.4 |
+| fs_hot | 8.59 (M7P) | 0.56 | 114.0 / 121.7 | 45.7 / 48.1 | 23.9 / 24.0 | 22.0 / 21.8 |
 
 The prediction reads high at low frequency at every corner, by 0.4 to 0.7 dB at 100 Hz and 1 kHz, where flicker dominates. The largest gm/ID errors are the tops of the reference stacks (3 um wide, against the 6 um of the tables) and M7 in moderate inversion.
 
-## Transient checks outside CI
+### Chopped gain and distortion
 
-The step rows of the plan (`overshoot`, `settle`) come with the `step` bench of the next issue. Before it, the sized schematic was run at the nine corners with plain transient decks outside CI (ideal sources, 2 pF loads, 400 fF added at each X for the n-well, a 10 ns step and 25 us of record), to check the compensation rule and the common-mode feedback:
+`tone` (`build/benches/tone.spice`, read by `benches/tone.py`) places `preamp` between `chopper_in` and `chopper_out`, clocked by `clkgen` and two `levelshift` from a 40 kHz `clk`, with the 1 kOhm source resistors, 1 uA into `ibias` and 2 pF on each output. The clock cells are the extracted ones and `preamp` is the schematic with 400 fF from each X to ground for the n-well. The differential tone of 250 Hz runs at 1 mVpp from 0.25 ms and a second source adds 3 mVpp in phase from 4.25 ms, so the record holds one whole period at each amplitude. The script takes the Fourier series of the differential source and output over each period by the trapezoid rule on the simulator's own time points. The gain is the part of the output in phase with the source at the fundamental, over the source. An output with no in-phase part above -60 dB reads -60 dB, so that an inverted or broken chopper fails the gain row instead of voiding the run, and the phase is printed beside it. The source must hold its nominal amplitude within 1 % and leak under 1 % into other harmonics, which fails a window that is not one whole period. THD takes harmonics 2 to 10 of the 4 mVpp period. `gain_pred_err_db` is the absolute difference to the sizer's chopped gain at the corner.
 
-| step | read at | overshoot | 0.1 % settling |
-| --- | --- | --- | --- |
-| 1 mV differential at the inputs | outputs | 0.0 % at every corner | 2.48 to 3.90 us (ss_hot) |
-| 1 mV common mode at the inputs | mean of the X nodes | 5.7 to 8.1 % (ff_hot) | |
-| 100 nA into both outputs | `cm` | 0.0 % at every corner | 1.56 to 2.03 us |
+| corner | predicted static (dB) | predicted chopped (dB) | chopped gain (dB) | error (dB) | gain at 4 mVpp (dB) | THD at 4 mVpp (%) |
+| --- | --- | --- | --- | --- | --- | --- |
+| tt | 34.37 | 34.18 | 34.08 | 0.09 | 34.08 | 0.006 |
+| ss_cold | 34.39 | 34.27 | 34.20 | 0.07 | 34.20 | 0.007 |
+| ss_hot | 34.31 | 34.05 | 33.90 | **0.16** | 33.89 | 0.010 |
+| ff_cold | 34.41 | 34.26 | 34.20 | 0.06 | 34.20 | 0.003 |
+| ff_hot | 34.32 | 33.99 | 33.86 | 0.13 | 33.86 | 0.010 |
+| sf_cold | 34.42 | 34.29 | **34.22** | 0.06 | 34.22 | **0.049** |
+| sf_hot | 34.33 | 34.04 | 33.90 | 0.14 | 33.90 | 0.009 |
+| fs_cold | 34.38 | 34.25 | 34.17 | 0.08 | 34.17 | 0.007 |
+| fs_hot | 34.30 | 34.01 | **33.86** | 0.15 | 33.86 | 0.010 |
 
-The output common mode sits at 1.648 to 1.664 V at the nine corners (`.op` of the same decks). A first sizing that took only the gate capacitance of M1 at X chose 1.5 pF at Z and oscillated in common mode at ff_hot and fs_hot with the 400 fF added, which is why the sizer keeps 400 fF at X until the layout gives the well's own figure.
+The chopped gain lies 0.19 to 0.39 dB below the static gain of the AC runs of the test at ss_cold, tt and fs_hot, and the sizer's chopped prediction reads 0.06 to 0.16 dB high, most at the hot corners, where it takes about 0.1 dB less loss than the bench shows. The distortion is far below the 1 % stretch row at both amplitudes, and at these levels its reading follows the time step as much as the circuit. At sf_cold the 4 mVpp period read 0.006 % with trtol = 1, 0.049 % with trtol = 2 and 0.12 % with trtol = 3, and at the default of 7 the demodulated output broke up after 6 ms (hand runs of the same deck outside CI, except trtol = 2, which is the bench's). The gain reads the same within 0.01 dB from trtol = 1 to 3. The bench runs with `.option trtol=2`, which takes about 170 s of one core a corner against about 240 s with trtol = 1, because the tone bench and its run in the fault copy are the largest part of CI.
+
+### Step response
+
+`step` (`build/benches/step.spice`, read by `benches/step.py`) runs `preamp` unchopped with the same sources, loads and 400 fF at each X. A differential step of 1 mV at 5 us is read at X (xp - xn) for overshoot and at the outputs (outp - outn) for settling. An input common-mode step of 1 mV at 25 us is read at X ((xp + xn)/2) for overshoot. A current step of 100 nA into both outputs at 45 us is read at `cm`, the midpoint of RL, for overshoot and settling. Each step edge takes 1 ns and each reading a 20 us window. Overshoot is the peak past the final value, the mean of the window's last 2 us, over the step's own size. Settling is the time after the step at which the reading re-enters a band of 0.1 % of the step for the last time. A window whose last 2 us still move by more than the band counts as not settled and reads its whole 20 us. `overshoot_pct` is the worst of the three overshoots (row `overshoot`, at most 10 %) and `settle_us` the slower of the two settlings (row `settle`, at most 5 us).
+
+| corner | differential step at X (%) | common-mode step at X (%) | output step at `cm` (%) | differential settling (us) | output common-mode settling (us) |
+| --- | --- | --- | --- | --- | --- |
+| tt | 0.00 | 8.22 | 0.00 | 3.11 | 1.69 |
+| ss_cold | 0.00 | 7.15 | 0.00 | 3.28 | 1.53 |
+| ss_hot | 0.00 | 8.78 | 0.00 | **3.98** | 1.89 |
+| ff_cold | 0.00 | 7.83 | 0.00 | 2.55 | 1.59 |
+| ff_hot | 0.00 | **9.63** | 0.00 | 3.75 | 1.99 |
+| sf_cold | 0.00 | 7.32 | 0.00 | 2.92 | 1.58 |
+| sf_hot | 0.00 | 9.05 | 0.00 | 3.80 | 1.93 |
+| fs_cold | 0.00 | 7.51 | 0.00 | 2.90 | 1.56 |
+| fs_hot | 0.00 | 9.05 | 0.00 | 3.80 | 1.95 |
+
+The differential loop and the common-mode feedback show no overshoot at any corner. The input common-mode step sets the overshoot row at every corner, and its margin is thin at the hot corners. The reading is sensitive to the capacitance at X, which the 400 fF allowance stands in for until the extracted well replaces it: hand runs of the same deck with the netlist edited (sized point as below, ff_hot) gave the following.
+
+| change at ff_hot | common-mode overshoot (%) | differential settling (us) |
+| --- | --- | --- |
+| none | 9.6 | 3.75 |
+| M1 in one finger of 400 um | 12.4 | 3.66 |
+| 100 fF more at each X | 12.4 | 3.77 |
+| 100 fF more at each Z | 9.3 | 3.92 |
+| CZ of 2.5 pF, M1 in 24 fingers | 8.5 | 4.42 at the slowest corner |
+| CZ of 3.0 pF, M1 in one finger | 9.5 | 5.01 |
+| one unit of 14.6 kOhm in series with each CZ, M1 in 24 fingers | 9.9 | 3.88 |
+| MK of 10/2 um, M1 in one finger | 13.6 | 3.77 |
+| 200 fF at each Y | 146 (oscillates) | |
+
+A larger CZ trades the overshoot against settling and chopped gain, and a zero at Z or a shorter cascode does not help. The sizer's rule puts the crossover at a quarter of the pole at X, which with two poles alone would leave under 2 % of overshoot, so the common-mode loop holds a further pole that the rule does not see.
+
+### Fault
+
+`halved_degeneration` (`tests/faults/halved_degeneration.patch`) makes the sizer hand the cells twice its count of RS units, so the schematic has RS halved while RL keeps its units. `signoff run` builds the copy with `make size cells netlists` and runs `tone` on it. The gain rises by 5.6 to 5.9 dB at eight corners and the row `gain` fails at every corner, so the fault is caught:
+
+| corner | tt | ss_cold | ss_hot | ff_cold | ff_hot | sf_cold | sf_hot | fs_cold | fs_hot |
+| --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
+| gain, sound design (dB) | 34.08 | 34.20 | 33.90 | 34.20 | 33.86 | 34.22 | 33.90 | 34.17 | 33.86 |
+| gain, RS halved (dB) | 39.90 | 40.09 | 39.59 | 40.07 | 39.51 | 40.10 | 11.59 | 40.06 | 39.53 |
+| phase, RS halved (degrees) | -0.1 | -0.1 | -0.1 | -0.1 | -0.1 | -0.1 | 61.0 | -0.1 | -0.1 |
+
+At sf_hot the copy's chopped run leaves the supply rails at a clock edge after 0.58 ms (the midpoint of RL at -465 V), a false Newton solution of that netlist which hand runs with a time step of 0.5 us or with Gear integration do not show. The bench reads its output as 11.6 dB in phase, 61 degrees from the source, and the row fails there too. The sound design's runs stay within the supply after start-up at every corner.
 
 ## Runs
 
-The sizes and predictions come from `make size` at commit 5681065, and the schematic-level figures from `signoff run signoff/chopamp.toml` at the same commit, which ended SIGNOFF OPEN with the rows above met on the schematic and every other row pending. The CI run of commit 32440ef made the same sized point and ended the same way. The transient checks were run by hand on the same sized point and are not part of CI. `tests/test_size_preamp.py` holds the noise expression against `.noise` of the plan's starting point at tt within 1 dB (0.56, 0.46, 0.09 and -0.04 dB at the four checks), and the folded sum and the chopper-frequency rule as described in *Design review*.
+The sizes and predictions come from `make size` at commit c3b1949. The schematic-level, chopped and step figures and the fault's result come from `signoff run signoff/chopamp.toml` at the same commit on eight cores, which ended SIGNOFF OPEN with the rows above met on the schematic, every other row pending and the three faults caught. The compensation variants in the step table and the trtol comparisons are hand runs of the bench decks with the netlist or options edited as stated, on the same sized point and outside CI.
+
+`tests/test_size_preamp.py` holds the static gain expression to an AC run of the sized schematic at 100 Hz within 0.3 dB at tt, fs_hot and ss_cold (design review, O1), the loss of the chopped gain to a hand figure, the count of RL units to the worse corner in either order, and the noise expression against `.noise` of the plan's starting point at tt within 1 dB. `tests/test_waveform.py` and `tests/test_tone_step_benches.py` hold the tone reading to a sine fitted by least squares on the same samples, and the step readings to second-order responses of known overshoot and settling, with cases just past each row's limit and garbled records.
 
 ## Misses and limits
 
 - The sizer's gm and VDSAT come from tables at W = 6 um; every device of the cell is drawn at 3 um or wider, where the kit's current per width is within 6 % of the table's, except the divider (0.42 um), whose current the sizer reads 25 % low.
 - The flicker coefficients of MB (about 36 uA per square) are extrapolated beyond the extraction's 10 uA per square along the last decade's slope.
-- The compensation at Z assumes 400 fF of n-well and wiring at each X until the layout exists.
-- The chopped noise, the chopped gain and the step rows are predictions or hand runs until the `tone`, `step` and `chop` benches exist; `gain`, `gain_prediction`, `noise`, `supply_current` and `trnoise_check` stay pending.
+- The compensation at Z assumes 400 fF of n-well and wiring at each X until the layout exists, and its rule holds only the pole at X. The common-mode overshoot reaches 9.6 % of the 10 % row at ff_hot on the schematic.
+- The prediction of the chopped gain reads up to 0.16 dB high at the hot corners.
+- THD at these levels is within the time-step error of the transient.
+- The chopped noise is a prediction until the `chop` bench exists; `noise`, `supply_current` and `trnoise_check` stay pending, and `gain`, `gain_prediction`, `overshoot` and `settle` wait for the layout.
