@@ -16,7 +16,7 @@ Tests:
 
     python3 -m pip install numpy PyYAML Jinja2 klayout matplotlib pytest && make size test
 
-`bash .ci/run` does both from a clean clone, installs what is missing and prints the wall and CPU time of each step. Run as `taskset -c 0,1 bash .ci/run` on a clean clone at commit 32440ef with an empty HOME and the shared folder beside it, it took 5 min 41 s on two cores (`make all` 85 s, `signoff run` 189 s, tests 66 s) and ended with SIGNOFF OPEN and 369 tests passed with 1 expected failure.
+`bash .ci/run` does both from a clean clone, installs what is missing and prints the wall and CPU time of each step. Run as `taskset -c 0,1 bash .ci/run` on a clean clone at commit 3f0badc with an empty HOME and the shared folder beside it, it took 69 min 29 s on two cores (`make all` 133 s, `signoff run` 3896 s, tests 138 s) and ended with SIGNOFF OPEN and 436 tests passed with 1 expected failure. That is over the 60 minutes that CI may take on two cores. The chopped `tone` bench takes about 250 s a corner, and `signoff run` runs it at the nine corners and again in the copy of the `halved_degeneration` fault (1300 s for the specification and 2595 s for the faults).
 
 ## Sign-off
 

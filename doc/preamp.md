@@ -147,7 +147,7 @@ The prediction reads high at low frequency at every corner, by 0.4 to 0.7 dB at 
 | fs_cold | 34.38 | 34.25 | 34.17 | 0.08 | 34.17 | 0.007 |
 | fs_hot | 34.30 | 34.01 | **33.86** | 0.15 | 33.86 | 0.010 |
 
-The chopped gain lies 0.19 to 0.39 dB below the static gain of the AC runs of the test at ss_cold, tt and fs_hot, and the sizer's chopped prediction reads 0.06 to 0.16 dB high, most at the hot corners, where it takes about 0.1 dB less loss than the bench shows. The distortion is far below the 1 % stretch row at both amplitudes, and at these levels its reading follows the time step as much as the circuit. At sf_cold the 4 mVpp period read 0.006 % with trtol = 1, 0.049 % with trtol = 2 and 0.12 % with trtol = 3, and at the default of 7 the demodulated output broke up after 6 ms (hand runs of the same deck outside CI, except trtol = 2, which is the bench's). The gain reads the same within 0.01 dB from trtol = 1 to 3. The bench runs with `.option trtol=2`, which takes about 170 s of one core a corner against about 240 s with trtol = 1, because the tone bench and its run in the fault copy are the largest part of CI.
+The chopped gain lies 0.19 to 0.39 dB below the static gain of the AC runs of the test at ss_cold, tt and fs_hot, and the sizer's chopped prediction reads 0.06 to 0.16 dB high, most at the hot corners, where it takes about 0.1 dB less loss than the bench shows. The distortion is far below the 1 % stretch row at both amplitudes, and at these levels its reading follows the time step as much as the circuit. At sf_cold the 4 mVpp period read 0.006 % with trtol = 1, 0.049 % with trtol = 2 and 0.12 % with trtol = 3, and at the default of 7 the demodulated output broke up after 6 ms (hand runs of the same deck outside CI, except trtol = 2, which is the bench's). The gain reads the same within 0.01 dB from trtol = 1 to 3. The bench runs with `.option trtol=2`, which took 182 s against 224 s with trtol = 1 in hand runs at sf_cold, because the tone bench and its rerun in the fault copy are the largest part of CI. In the CI run named under Runs a tone run took 248 s on average, two at a time on two cores, and the eighteen of them took most of the 65 minutes of `signoff run`.
 
 ### Step response
 
@@ -195,7 +195,7 @@ At sf_hot the copy's chopped run leaves the supply rails at a clock edge after 0
 
 ## Runs
 
-The sizes and predictions come from `make size` at commit c3b1949. The schematic-level, chopped and step figures and the fault's result come from `signoff run signoff/chopamp.toml` at the same commit on eight cores, which ended SIGNOFF OPEN with the rows above met on the schematic, every other row pending and the three faults caught. The compensation variants in the step table and the trtol comparisons are hand runs of the bench decks with the netlist or options edited as stated, on the same sized point and outside CI.
+The sizes and predictions come from `make size` at commit c3b1949. The schematic-level, chopped and step figures and the fault's result come from `signoff run signoff/chopamp.toml` at the same commit on eight cores, which ended SIGNOFF OPEN with the rows above met on the schematic, every other row pending and the three faults caught. `taskset -c 0,1 bash .ci/run` on a clean clone of commit 3f0badc (the same code) ended the same way. The compensation variants in the step table and the trtol comparisons are hand runs of the bench decks with the netlist or options edited as stated, on the same sized point and outside CI.
 
 `tests/test_size_preamp.py` holds the static gain expression to an AC run of the sized schematic at 100 Hz within 0.3 dB at tt, fs_hot and ss_cold (design review, O1), the loss of the chopped gain to a hand figure, the count of RL units to the worse corner in either order, and the noise expression against `.noise` of the plan's starting point at tt within 1 dB. `tests/test_waveform.py` and `tests/test_tone_step_benches.py` hold the tone reading to a sine fitted by least squares on the same samples, and the step readings to second-order responses of known overshoot and settling, with cases just past each row's limit and garbled records.
 
