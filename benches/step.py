@@ -25,15 +25,16 @@ def readings(columns):
         start = times[name]
         return waveform.step(time, value, start, start + benches.STEP_WINDOW)
 
+    output = read(output_common, "output")
     return {
         "overshoot": {
             "differential": read(x_difference, "differential"),
             "common": read(x_common, "common"),
-            "output": read(output_common, "output"),
+            "output": output,
         },
         "settle": {
             "differential": read(output_difference, "differential"),
-            "output": read(output_common, "output"),
+            "output": output,
         },
     }
 
