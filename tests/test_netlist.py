@@ -146,7 +146,7 @@ def test_preamp_netlists(preamp_text):
     assert lines[1] == ".subckt preamp vdd vss inp inn outp outn ibias"
     assert sum(line.startswith("X") for line in lines) == len(cell["devices"])
     assert "XRLP1 outp rlp_1 vss sky130_fd_pr__res_xhigh_po_1p41 L=4.9 mult=1 m=1" in lines
-    assert "XCZN zn vdd sky130_fd_pr__cap_mim_m3_1 W=38.58 L=38.58 MF=1 m=1" in lines
+    assert "XCZN1 zn vdd sky130_fd_pr__cap_mim_m3_1 W=38.58 L=38.58 MF=1 m=1" in lines
     assert any(line.startswith("XM1P yp inp xp xp ") and " W=600 nf=24 " in line for line in lines)
 
 

@@ -53,7 +53,6 @@ def values(spec):
         "source_resistance": spec.value("operating.source_resistance"),
         "load_capacitance": spec.value("operating.load_capacitance"),
         "reference_current": spec.value("operating.reference_current"),
-        "well_capacitance": preamp.WELL_ALLOWANCE,
     }
 
 

@@ -183,7 +183,8 @@ def preamp(sized):
         devices.append(device(f"M7{half}", p, sized["output"]["w"], sized["output"]["l"], out, z, "vdd", "vdd", PREAMP_FINGER))
         devices += stack(f"MCF{half}", sized["sink_fixed_stack"], n, sink, out, "ibias", "vss", "vss")
         devices += units(f"MCS{half}", cmfb["steer_units"], n, cmfb["load"], out, "cmfb", "vss", "vss")
-        devices.append(capacitor(f"CZ{half}", sized["compensation"], z, "vdd"))
+        devices += [capacitor(f"CZ{half}{index}", sized["compensation"], z, "vdd")
+                    for index in range(1, sized["compensation"].get("units", 1) + 1)]
 
     # degeneration and load from one unit segment
     devices += [resistor(f"RS{index}", resistor_unit, "xp", "xn") for index in range(1, sized["rs_parallel"] + 1)]

@@ -12,9 +12,6 @@ rsource_p source_p input_p {{ source_resistance }}
 rsource_n source_n input_n {{ source_resistance }}
 
 xpreamp vdd 0 input_p input_n output_p output_n ibias preamp
-* n-well of each input device on its source X, until the extracted netlist carries it
-cwell_p xpreamp.xp 0 {{ well_capacitance }}
-cwell_n xpreamp.xn 0 {{ well_capacitance }}
 
 * loads and the output common-mode step
 cload_p output_p 0 {{ load_capacitance }}

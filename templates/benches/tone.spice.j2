@@ -27,9 +27,6 @@ rsource_n source_n input_n {{ source_resistance }}
 * modulator, preamplifier and demodulator
 xchopper_in vdd 0 input_p input_n gate_p gate_n phi1 phi1b phi2 phi2b chopper_in
 xpreamp vdd 0 gate_p gate_n amplified_p amplified_n ibias preamp
-* n-well of each input device on its source X, until the extracted netlist carries it
-cwell_p xpreamp.xp 0 {{ well_capacitance }}
-cwell_n xpreamp.xn 0 {{ well_capacitance }}
 xchopper_out vdd 0 amplified_p amplified_n output_p output_n phi1 phi1b phi2 phi2b chopper_out
 cload_p output_p 0 {{ load_capacitance }}
 cload_n output_n 0 {{ load_capacitance }}

@@ -103,7 +103,7 @@ T {{ "{" }}{{ text }}{{ "}" }} {{ x }} -110 0 0 0.5 0.5 {}
 {%- set x_in = bias_end + 160 %}
 {%- set x_fold = x_in + 260 %}
 {%- set x_cap = x_fold + 240 %}
-{%- set x_out = x_cap + 200 %}
+{%- set x_out = x_cap + 200 + 60 * ([count.CZP, count.CZN] | max - 1) %}
 {%- set x_load = x_out + 200 * cs_units + 260 %}
 {%- set ns = namespace(columns=[]) %}
 {%- for column in range(rl_columns) %}
@@ -159,9 +159,12 @@ T {{ "{" }}{{ text }}{{ "}" }} {{ x }} -110 0 0 0.5 0.5 {}
 {{- fet(side, "MK" ~ h, x_fold, 200, 0) }}
 {{- label(side, x_fold - 20, 200, device["MK" ~ h].g) }}
 {{- wire(side, x_fold + 20, 230, x_fold + 20, 250) }}
-{{- capacitor(side, "CZ" ~ h, x_cap, 100) }}
-{{- wire(side, x_cap, 70, x_cap, 0) }}
-{{- wire(side, x_cap, 130, x_cap, 150) }}
+{%- for unit in range(1, count["CZ" ~ h] + 1) %}
+{%- set x_unit = x_cap + 60 * (unit - 1) %}
+{{- capacitor(side, "CZ" ~ h ~ unit, x_unit, 100) }}
+{{- wire(side, x_unit, 70, x_unit, 0) }}
+{{- wire(side, x_unit, 130, x_unit, 150) }}
+{%- endfor %}
 {{- path(side, [(x_fold + 20, 150), (x_cap, 150), (x_out - 40, 150), (x_out - 40, 100), (x_out - 20, 100)]) }}
 {{- name_wire(side, x_fold + 140, 150, device["MK" ~ h].d) }}
 

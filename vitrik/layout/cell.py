@@ -36,6 +36,7 @@ RING_GAP = 1500
 RING_WIDTH = 410
 CONTACT = 170
 CONTACT_PITCH = 500
+SPARSE_PITCH = 10000
 IMPLANT = 130
 
 
@@ -256,6 +257,21 @@ def track_order(rows, above, ports):
     return order
 
 
+def row_shift(row, footprints, places, lower, above):
+    """The least shift of a whole upper row over the lower row's places that leaves the tracks an order."""
+    for attempt in range(SHIFT_MAX):
+        shift = attempt * SHIFT
+        trial = {net: set(nets) for net, nets in above.items()}
+        for device, place in zip(row, places):
+            for high, spot in columns(device, footprints[devices.variant(device).name]):
+                for low, other in lower:
+                    if low != high and abs(other - spot - place - shift) < COLUMN_GAP:
+                        trial.setdefault(low, set()).add(high)
+        if not has_loop(trial):
+            return shift
+    raise LayoutError("no shift of the upper row leaves the channel's tracks an order")
+
+
 def has_loop(above):
     state = {}
 
@@ -278,26 +294,37 @@ def gap(one, other):
     return WELL_GAP
 
 
-def substrate_ring(top, index, inner, sheet):
-    """A p-tap ring with li1 and metal 1 around everything, on vss. Returns the outline of the cell."""
+def substrate_ring(top, index, inner, sheet, ties=None):
+    """A p-tap ring with li1 around everything, on vss. Returns the outline of the cell.
+
+    Without ties the ring carries metal 1 all round. With ties, metal 1 sits only on those spots and the
+    contacts to the tap are sparse, because a ring of dense contacts under metal 1 makes Magic's
+    resistance extraction write tens of thousands of resistors on vss."""
     outer = inner.enlarged(RING_WIDTH, RING_WIDTH)
     ring = db.Region(outer) - db.Region(inner)
     top.shapes(index["tap"]).insert(ring)
     top.shapes(index["li"]).insert(ring)
     outline = outer.enlarged(IMPLANT, IMPLANT)
     top.shapes(index["psdm"]).insert(db.Region(outline) - db.Region(inner.enlarged(-IMPLANT, -IMPLANT)))
-    for side in (box(outer.left, outer.bottom, outer.right, inner.bottom), box(outer.left, inner.top, outer.right, outer.top),
-                 box(outer.left, inner.bottom, inner.left, inner.top), box(inner.right, inner.bottom, outer.right, inner.top)):
-        sheet.add("met1", "vss", side)
+    if ties is None:
+        for side in (box(outer.left, outer.bottom, outer.right, inner.bottom), box(outer.left, inner.top, outer.right, outer.top),
+                     box(outer.left, inner.bottom, inner.left, inner.top), box(inner.right, inner.bottom, outer.right, inner.top)):
+            sheet.add("met1", "vss", side)
+    pitch = CONTACT_PITCH if ties is None else SPARSE_PITCH
     middle = RING_WIDTH // 2
     spots = []
     for y in (inner.bottom - middle, inner.top + middle):
-        spots += [(x, y) for x in range(outer.left + middle + 50, outer.right - middle - 50, CONTACT_PITCH)]
+        spots += [(x, y) for x in range(outer.left + middle + 50, outer.right - middle - 50, pitch)]
     for x in (inner.left - middle, inner.right + middle):
-        spots += [(x, y) for y in range(inner.bottom + middle + 200, inner.top - middle - 200, CONTACT_PITCH)]
+        spots += [(x, y) for y in range(inner.bottom + middle + 200, inner.top - middle - 200, pitch)]
     for x, y in spots:
         top.shapes(index["licon"]).insert(square(x, y, CONTACT))
+        if ties is None:
+            top.shapes(index["mcon"]).insert(square(x, y, CONTACT))
+    for x, y in ties or ():
+        top.shapes(index["licon"]).insert(square(x, y, CONTACT))
         top.shapes(index["mcon"]).insert(square(x, y, CONTACT))
+        sheet.add("met1", "vss", square(x, y, 400))
     return outline
 
 
@@ -316,6 +343,10 @@ def read_devices(rows, layout, gds_folder):
         one = devices.variant(device)
         if one.name in cells:
             continue
+        if layout.has_cell(one.name):
+            cells[one.name] = layout.cell(one.name)
+            footprints[one.name] = read_footprint(Path(gds_folder) / f"{one.name}.gds", one.name, one.fingers)
+            continue
         path = Path(gds_folder) / f"{one.name}.gds"
         if not path.is_file() or path.stat().st_size == 0:
             raise LayoutError(f"device GDS {path} is missing; run the device step first")
@@ -327,12 +358,13 @@ def read_devices(rows, layout, gds_folder):
     return cells, footprints
 
 
-def build_cell(cell, gds_folder, out_path=None):
+def build_cell(cell, gds_folder, out_path=None, layout=None, pins=True, sparse_ring=False):
     name, ports = cell["name"], cell["ports"]
     rows = devices.rows(cell)
     count = len(usage(rows).keys() | set(ports))
-    layout = db.Layout()
-    layout.dbu = 0.001
+    if layout is None:
+        layout = db.Layout()
+        layout.dbu = 0.001
     top = layout.create_cell(name)
     index = {key: layout.layer(*value) for key, value in LAYERS.items()}
     cells, footprints = read_devices(rows, layout, gds_folder)
@@ -342,9 +374,14 @@ def build_cell(cell, gds_folder, out_path=None):
     # An upper device moves right until the risers of both rows still allow an order of the tracks,
     # since a lower riser must end below any upper riser that it meets in the channel.
     slots, above, lower = [], defaultdict(set), []
+    # An aligned cell repeats the lower row's places in the upper row, moved by half a stripe pitch so that
+    # no riser meets another; the two rows then keep one centroid for devices placed crosswise.
+    aligned, places = cell.get("aligned", False), []
+    if aligned and [devices.variant(device) for device in rows[0]] != [devices.variant(device) for device in rows[-1]]:
+        raise LayoutError(f"{name}: aligned rows must hold the same devices in the same order")
     for level, row in enumerate(rows):
         previous = None
-        for device in row:
+        for position, device in enumerate(row):
             one = devices.variant(device)
             footprint = footprints[one.name]
             metal_left = footprint.ring.left - STRAP_GAP - RISER
@@ -355,8 +392,11 @@ def build_cell(cell, gds_folder, out_path=None):
                 kind, outline, right = previous
                 start = max(outline.right + gap(kind, one) - footprint.bbox.left, right + CLEARANCE - metal_left)
             risers_x = columns(device, footprint)
-            for attempt in range(SHIFT_MAX):
-                x = start + attempt * SHIFT
+            if aligned and level:
+                attempts = [places[position] + row_shift(row, footprints, places, lower, above)]
+            else:
+                attempts = [start + attempt * SHIFT for attempt in range(SHIFT_MAX)]
+            for x in attempts:
                 edges = [(low, high) for high, spot in risers_x for low, other in lower
                          if low != high and abs(other - spot - x) < COLUMN_GAP]
                 trial = {net: set(nets) for net, nets in above.items()}
@@ -366,6 +406,8 @@ def build_cell(cell, gds_folder, out_path=None):
                     break
             else:
                 raise LayoutError(f"{name}: no room found for {device['name']}")
+            if level == 0:
+                places.append(x)
             for low, high in edges:
                 above[low].add(high)
             if level == 0:
@@ -395,7 +437,9 @@ def build_cell(cell, gds_folder, out_path=None):
         for net in sheet.nets(layer):
             content += sheet.region(layer, net).bbox()
     inner = content.enlarged(RING_GAP, RING_GAP)
-    outline = substrate_ring(top, index, inner, sheet)
+    sides = (inner.left - RING_WIDTH // 2, inner.right + RING_WIDTH // 2)
+    ties = [(x, tracks["vss"]) for x in sides] if sparse_ring else None
+    outline = substrate_ring(top, index, inner, sheet, ties)
 
     # metal 3 tracks, ports from edge to edge
     for net in nets:
@@ -408,10 +452,10 @@ def build_cell(cell, gds_folder, out_path=None):
                 x0, x1 = (x0 + x1 - TRACK_MIN) // 2, (x0 + x1 + TRACK_MIN) // 2
         track = box(x0, y - TRACK_WIDTH // 2, x1, y + TRACK_WIDTH // 2)
         sheet.add("met3", net, track)
-        if net in ports:
+        if net in ports and pins:
             top.shapes(index["met3.pin"]).insert(track)
             top.shapes(index["met3.pin"]).insert(db.Text(net, db.Trans(x0 + TRACK_WIDTH, y)))
-    for x in (inner.left - RING_WIDTH // 2, inner.right + RING_WIDTH // 2):
+    for x in sides:
         y = tracks["vss"]
         for layer in ("met1", "met2"):
             sheet.add(layer, "vss", box(x - RISER // 2, y - 200, x + RISER // 2, y + 200))
@@ -441,12 +485,17 @@ def build_cell(cell, gds_folder, out_path=None):
 
 
 def build(cells, out):
+    from . import preamp
+
     out = Path(out)
     written = {}
     for cell in cells:
         path = out / "gds" / f"{cell['name']}.gds"
         path.unlink(missing_ok=True)
-        build_cell(cell, out / "gds" / "devices", path)
+        if preamp.passives(cell):
+            preamp.build_preamp(cell, out / "gds" / "devices", path)
+        else:
+            build_cell(cell, out / "gds" / "devices", path)
         written[cell["name"]] = path
     return written
 

@@ -14,6 +14,7 @@ GRID = 0.005
 WIDTH_MIN = 0.42
 LENGTH_MIN = {"nfet_g5v0d10v5": 0.5, "pfet_g5v0d10v5": 0.5, "nfet_01v8": 0.15, "pfet_01v8": 0.15}
 TERMINALS = ("d", "g", "s", "b")
+PASSIVES = {"res_xhigh_po_1p41": ("p", "m", "b"), "cap_mim_m3_1": ("c0", "c1")}
 ROW_SPLIT = 8
 DONE = "vitrik: devices written"
 
@@ -36,10 +37,12 @@ class Variant:
     finger: float
     length: float
     fingers: int
+    coverage: int = 100
 
     @property
     def name(self):
-        return f"{self.type}_w{number(self.finger)}_l{number(self.length)}_nf{self.fingers}"
+        ring = "" if self.coverage == 100 else f"_ring{self.coverage}"
+        return f"{self.type}_w{number(self.finger)}_l{number(self.length)}_nf{self.fingers}{ring}"
 
     @property
     def nmos(self):
@@ -55,7 +58,8 @@ def snap(value):
 
 
 def variant(device):
-    return Variant(device["type"], snap(device["w"] / device["nf"]), snap(device["l"]), int(device["nf"]))
+    return Variant(device["type"], snap(device["w"] / device["nf"]), snap(device["l"]), int(device["nf"]),
+                   int(device.get("ring", 100)))
 
 
 def check_cell(cell):
@@ -70,12 +74,18 @@ def check_cell(cell):
     seen = set()
     for device in cell["devices"]:
         label = f"{name}/{device.get('name', '?')}"
+        if device.get("type") in PASSIVES:
+            check_passive(device, label)
         missing = [key for key in ("name", "type", "w", "l", "nf", *TERMINALS) if key not in device]
+        if device.get("type") in PASSIVES:
+            missing = []
         if missing:
             raise DescriptionError(f"{label}: missing {', '.join(missing)}")
         if device["name"] in seen:
             raise DescriptionError(f"{label}: device name used twice")
         seen.add(device["name"])
+        if device["type"] in PASSIVES:
+            continue
         if device["type"] not in LENGTH_MIN:
             raise DescriptionError(f"{label}: unknown device type {device['type']!r}; known are {', '.join(LENGTH_MIN)}")
         if int(device["nf"]) != device["nf"] or device["nf"] < 1:
@@ -94,6 +104,16 @@ def check_cell(cell):
     return cell
 
 
+def check_passive(device, label):
+    missing = [key for key in ("w", "l", *PASSIVES[device["type"]]) if key not in device]
+    if missing:
+        raise DescriptionError(f"{label}: missing {', '.join(missing)}")
+    if not (device["w"] > 0 and device["l"] > 0):
+        raise DescriptionError(f"{label}: w and l must be positive")
+    if any(not isinstance(device[key], str) or not device[key] for key in PASSIVES[device["type"]]):
+        raise DescriptionError(f"{label}: every terminal needs a net name")
+
+
 def read_cells(paths):
     cells = []
     for path in paths:
@@ -110,7 +130,7 @@ def read_cells(paths):
 def dummy(device, label):
     body = device["b"]
     return {"name": label, "type": device["type"], "w": variant(device).finger, "l": device["l"], "nf": 1,
-            "d": body, "g": body, "s": body, "b": body, "dummy": True}
+            "d": body, "g": body, "s": body, "b": body, "dummy": True, "ring": device.get("ring", 100)}
 
 
 def facing(upper, lower):
@@ -129,9 +149,30 @@ def facing(upper, lower):
     return [device for _, device in sorted(enumerate(upper), key=centre)]
 
 
+def given_rows(cell):
+    """Rows named in the description, each {"devices": [names], "dummies": bool}, from the bottom up."""
+    by_name = {device["name"]: dict(device, dummy=False) for device in cell["devices"]}
+    placed = [name for row in cell["rows"] for name in row["devices"]]
+    if sorted(placed) != sorted(by_name):
+        raise DescriptionError(f"{cell['name']}: the rows do not hold every device exactly once")
+    if not 1 <= len(cell["rows"]) <= 2:
+        raise DescriptionError(f"{cell['name']}: one or two rows around the channel, not {len(cell['rows'])}")
+    found = []
+    for index, row in enumerate(cell["rows"]):
+        group = [by_name[name] for name in row["devices"]]
+        if not group:
+            raise DescriptionError(f"{cell['name']}: row {index} is empty")
+        if row.get("dummies", True):
+            group = [dummy(group[0], f"DUMMY{index}L"), *group, dummy(group[-1], f"DUMMY{index}R")]
+        found.append(group)
+    return found
+
+
 def rows(cell):
     """Rows from the bottom up, each with a shorted dummy at both ends. The nfets take the bottom row."""
-    devices = [dict(device, dummy=False) for device in check_cell(cell)["devices"]]
+    if "rows" in check_cell(cell):
+        return given_rows(cell)
+    devices = [dict(device, dummy=False) for device in cell["devices"]]
     nmos = [device for device in devices if device["type"].startswith("nfet")]
     pmos = [device for device in devices if device["type"].startswith("pfet")]
     if nmos and pmos:
@@ -154,7 +195,8 @@ def tcl_dict(values):
     return " ".join(f"{key} {value}" for key, value in values.items())
 
 
-def script(chosen, gds_folder, run_folder):
+def script(items, gds_folder, run_folder):
+    """Magic Tcl that draws each (name, generator, parameters) item and writes its GDS."""
     lines = [
         "drc off",
         "proc vitrik_device {name type parameters target} {",
@@ -166,10 +208,9 @@ def script(chosen, gds_folder, run_folder):
         "}",
         "if {[catch {",
     ]
-    for one in chosen:
-        parameters = {"w": one.finger, "l": one.length, "nf": one.fingers, **OPTIONS}
-        target = os.path.relpath(gds_folder / f"{one.name}.gds", run_folder)
-        lines.append(f"    vitrik_device {one.name} {one.type} {{{tcl_dict(parameters)}}} {target}")
+    for name, kind, parameters in items:
+        target = os.path.relpath(gds_folder / f"{name}.gds", run_folder)
+        lines.append(f"    vitrik_device {name} {kind} {{{tcl_dict(parameters)}}} {target}")
     lines += [
         "} problem]} {",
         '    puts "vitrik: device generation failed: $problem"',
@@ -180,6 +221,11 @@ def script(chosen, gds_folder, run_folder):
         "",
     ]
     return "\n".join(lines)
+
+
+def transistor_items(chosen):
+    return [(one.name, one.type, {"w": one.finger, "l": one.length, "nf": one.fingers, **OPTIONS,
+                                  "rlcov": one.coverage, "tbcov": one.coverage}) for one in chosen]
 
 
 def magic_rc():
@@ -202,17 +248,19 @@ def check_gds(path, name):
 
 
 def build(cells, out):
+    from . import preamp
+
     out = Path(out)
-    chosen = variants(cells)
+    items = transistor_items(variants(preamp.placed_cells(cells))) + preamp.passive_items(cells)
     folder, gds_folder = out / "devices", out / "gds" / "devices"
     run_folder = folder / "run"
     shutil.rmtree(run_folder, ignore_errors=True)
     run_folder.mkdir(parents=True)
     gds_folder.mkdir(parents=True, exist_ok=True)
-    for one in chosen:
-        (gds_folder / f"{one.name}.gds").unlink(missing_ok=True)
+    for name, _, _ in items:
+        (gds_folder / f"{name}.gds").unlink(missing_ok=True)
     tcl = folder / "devices.tcl"
-    tcl.write_text(script(chosen, gds_folder, run_folder))
+    tcl.write_text(script(items, gds_folder, run_folder))
     command = ["magic", "-dnull", "-noconsole", "-rcfile", str(magic_rc()), os.path.relpath(tcl, run_folder)]
     try:
         result = subprocess.run(command, cwd=run_folder, stdin=subprocess.DEVNULL, capture_output=True, text=True)
@@ -223,9 +271,9 @@ def build(cells, out):
     if result.returncode != 0 or DONE not in result.stdout:
         failed = [line for line in result.stdout.splitlines() if "device generation failed" in line]
         raise RuntimeError(f"Magic did not finish the device script ({failed[0] if failed else 'no message'}); see {log}")
-    for one in chosen:
-        check_gds(gds_folder / f"{one.name}.gds", one.name)
-    return {one.name: gds_folder / f"{one.name}.gds" for one in chosen}
+    for name, _, _ in items:
+        check_gds(gds_folder / f"{name}.gds", name)
+    return {name: gds_folder / f"{name}.gds" for name, _, _ in items}
 
 
 def command(argv, prog, description, build_step, failures):

@@ -22,8 +22,15 @@ HEAD = 188.2
 MIM = {"type": "cap_mim_m3_1"}
 MIM_DENSITY = 2e-15
 MIM_GROWTH = 0.15
-# n-well and wiring at each X until the layout gives them, as the plan's step runs took it
+# Magic's generator draws a MIM unit of at most 30 um on a side
+MIM_SIDE_MOST = 30.0
+# n-well and wiring at each X, as the plan's step runs took it; the extracted layout holds less
 WELL_ALLOWANCE = 400e-15
+# Magic's n-well area capacitance, and the generator's well around a thick pfet (um)
+WELL_DENSITY = 120e-18
+WELL_SIDE = 1.0
+WELL_END = 1.31
+DIFFUSION_STRIPE = 0.29
 CHECK_FREQUENCIES = (("100 Hz", 100.0), ("1 kHz", 1e3), ("20 kHz", 20e3))
 WHITE_HARMONIC = 5
 # crossover of the common-mode follower loop at a quarter of the pole at X
@@ -296,6 +303,23 @@ def unit_length(value):
 
 def mim_side(capacitance):
     return round(math.sqrt(capacitance / MIM_DENSITY) - MIM_GROWTH, 2)
+
+
+def mim_units(capacitance):
+    """The fewest equal MIM units, each within the generator's largest side, that make up a capacitance."""
+    count = 1
+    while mim_side(capacitance / count) > MIM_SIDE_MOST:
+        count += 1
+    side = mim_side(capacitance / count)
+    return {**MIM, "w": side, "l": side, "units": count}
+
+
+def well_capacitance(input_device, finger):
+    """Hand estimate of the n-well capacitance at one X, whose input device is drawn as two quarters in wells of their own."""
+    quarter = round(input_device["w"] / finger) // 2
+    width = quarter * input_device["l"] + (quarter + 1) * DIFFUSION_STRIPE + 2 * WELL_SIDE
+    height = finger + 2 * WELL_END
+    return 2 * WELL_DENSITY * width * height
 
 
 @dataclass
@@ -729,7 +753,7 @@ def cell_sizes(design, spec, capacitance):
         "output": design.output,
         "sink_fixed_stack": fixed_stack(design, ibias),
         "cmfb": design.cmfb,
-        "compensation": {**MIM, "w": mim_side(capacitance), "l": mim_side(capacitance)},
+        "compensation": mim_units(capacitance),
         "resistor": {**RESISTOR, "l": unit_length(design.rs * design.rs_parallel)},
         "rs_parallel": design.rs_parallel,
         "rl_half_series": load_series(design, gain),

@@ -1,0 +1,182 @@
+import json
+from pathlib import Path
+
+import klayout.db as db
+import pytest
+
+from vitrik import cells
+from vitrik.layout import cell, devices, lef, preamp
+from vitrik.size import preamp as sizer
+
+CASES = Path(__file__).parent / "cases"
+SIZED = CASES / "cells" / "preamp_sized.json"
+
+
+def described(**changes):
+    sized = json.loads(SIZED.read_text())
+    sized["compensation"] = sizer.mim_units(2e-12)
+    sized.update(changes)
+    return cells.preamp(sized)
+
+
+@pytest.fixture(scope="module")
+def built(tmp_path_factory):
+    out = tmp_path_factory.mktemp("preamp_layout")
+    description = described()
+    devices.build([description], out)
+    cell.build([description], out)
+    lef.build([description], out)
+    return out, description
+
+
+def read(out):
+    layout = db.Layout()
+    layout.read(str(out / "gds" / "preamp.gds"))
+    return layout, layout.cell("preamp")
+
+
+def test_mim_units():
+    units = sizer.mim_units(2e-12)
+    assert units["units"] == 2 and units["w"] == units["l"] == 22.21
+    assert sizer.mim_units(0.5e-12)["units"] == 1
+    # one unit of 30 um holds about 1.81 pF, so a little more needs two
+    one = sizer.mim_side(1.81e-12)
+    assert one <= sizer.MIM_SIDE_MOST and sizer.mim_units(1.81e-12)["units"] == 1
+    assert sizer.mim_side(1.83e-12) > sizer.MIM_SIDE_MOST and sizer.mim_units(1.83e-12)["units"] == 2
+
+
+def test_plan_places_every_transistor_once():
+    description = described()
+    chosen = preamp.plan(description)
+    placed = [name for block in chosen.blocks for row in block["rows"] for name in row["devices"]]
+    assert len(placed) == len(set(placed))
+    transistors = [device for device in description["devices"] if device["type"] not in devices.PASSIVES]
+    expected = {device["name"] for device in transistors if not device["name"].startswith("M1")}
+    expected |= {f"{name}_{index}" for name in ("M1P", "M1N") for index in (1, 2)}
+    assert set(placed) == expected
+    for block in chosen.blocks:
+        assert "vss" in block["ports"]
+        devices.check_cell(block)
+
+
+def test_quad_is_common_centroid():
+    chosen = preamp.plan(described())
+    quad = next(block for block in chosen.blocks if block["name"] == "preamp_quad")
+    assert [row["devices"] for row in quad["rows"]] == [["M1P_1", "M1N_1"], ["M1N_2", "M1P_2"]]
+    halves = {device["name"]: device for device in quad["devices"]}
+    source = next(device for device in described()["devices"] if device["name"] == "M1P")
+    assert halves["M1P_1"]["w"] + halves["M1P_2"]["w"] == source["w"]
+    assert halves["M1P_1"]["nf"] + halves["M1P_2"]["nf"] == source["nf"]
+    assert halves["M1P_1"]["b"] == halves["M1P_1"]["s"] == "xp"
+
+
+def test_odd_input_fingers_fail():
+    description = described()
+    for device in description["devices"]:
+        if device["name"] == "M1P":
+            device["nf"], device["w"] = 15, 375.0
+    with pytest.raises(devices.DescriptionError, match="even finger count"):
+        preamp.plan(description)
+
+
+def test_resistor_array_strings():
+    segments = preamp.resistor_array(described())
+    assert segments[0]["heads"] == segments[-1]["heads"] == ("vss", "vss")
+    names = [segment["name"] for segment in segments[1:-1]]
+    degeneration = [name for name in names if name.startswith("RS")]
+    # the degeneration units sit in the middle, between the two load halves
+    first = names.index(degeneration[0])
+    assert names[first:first + len(degeneration)] == degeneration
+    assert all(name.startswith("RLP") for name in names[:first])
+    assert all(name.startswith("RLN") for name in names[first + len(degeneration):])
+    for segment in segments:
+        if segment["name"].startswith("RS"):
+            assert segment["heads"] == ("xn", "xp")
+    # neighbours in a string share exactly one head, bottom and top in turn
+    for one, other in zip(segments[1:first + 1], segments[2:first + 1]):
+        shared = [side for side in (0, 1) if one["heads"][side] == other["heads"][side]]
+        assert len(shared) == 1
+    nets = {net for segment in segments[1:first + 1] for net in segment["heads"]}
+    assert {"outp", "cm"} <= nets
+
+
+def test_broken_string_fails():
+    description = described()
+    for device in description["devices"]:
+        if device["name"] == "RLP3":
+            device["p"] = "stray"
+    with pytest.raises(devices.DescriptionError, match="series string"):
+        preamp.resistor_array(description)
+
+
+def test_mixed_units_fail():
+    description = described()
+    for device in description["devices"]:
+        if device["name"] == "RS1":
+            device["l"] = 2 * device["l"]
+    with pytest.raises(devices.DescriptionError, match="one unit segment"):
+        preamp.resistor_array(description)
+
+
+def test_ports_on_metal_edge_to_edge(built):
+    out, description = built
+    layout, top = read(out)
+    pins = layout.layer(70, 16)
+    texts = {text.string: text for text in db.Texts(top.shapes(pins)).each()}
+    assert set(texts) == set(description["ports"])
+    width = top.bbox().width()
+    for text in texts.values():
+        shapes = db.Region(top.shapes(pins)).interacting(db.Region(db.Box(text.position(), text.position()).enlarged(1, 1)))
+        assert shapes.count() == 1
+        assert shapes.bbox().left == 0 and shapes.bbox().right == width
+    assert top.bbox().p1 == db.Point(0, 0)
+
+
+def test_each_quarter_in_its_own_well(built):
+    out, _ = built
+    layout, top = read(out)
+    quad = layout.cell("preamp_quad")
+    wells = db.Region(quad.begin_shapes_rec(layout.layer(64, 20))).merged()
+    quarters = [instance for instance in quad.each_inst() if "_nf1_" not in instance.cell.name]
+    assert len(quarters) == 4
+    for instance in quarters:
+        assert wells.interacting(db.Region(instance.bbox())).count() == 1
+    assert wells.count() == 4 + 4
+    # the quarters of one device sit on a diagonal, so both devices share one centroid
+    centres = sorted((instance.bbox().center().y, instance.bbox().center().x, instance.cell.name) for instance in quarters)
+    assert centres[0][1] < centres[1][1] and centres[2][1] < centres[3][1]
+    assert (centres[0][1] + centres[3][1]) == (centres[1][1] + centres[2][1])
+    # the upper row moves as a whole
+    assert centres[2][1] - centres[0][1] == centres[3][1] - centres[1][1]
+
+
+def test_substrate_ring_ties_only(built):
+    out, _ = built
+    layout, top = read(out)
+    metal = db.Region(top.shapes(layout.layer(68, 20)))
+    ring = db.Region(top.shapes(layout.layer(65, 44)))
+    # metal 1 meets the outer tap ring only at the two ties of vss
+    assert metal.interacting(ring).count() == 2
+    contacts = db.Region(top.shapes(layout.layer(67, 44)))
+    assert contacts.count() == 2
+
+
+def test_abstract(built):
+    out, description = built
+    text = (out / "lef" / "preamp.lef").read_text()
+    assert [line.split()[1] for line in text.splitlines() if line.strip().startswith("PIN ")] == description["ports"]
+    assert "LAYER met4 ;" in text
+
+
+def test_well_estimate_against_the_drawn_wells(built):
+    out, description = built
+    layout, _ = read(out)
+    quad = layout.cell("preamp_quad")
+    source = next(device for device in description["devices"] if device["name"] == "M1P")
+    drawn = 0
+    for instance in quad.each_inst():
+        if "_nf1_" not in instance.cell.name:
+            wells = db.Region(instance.cell.begin_shapes_rec(layout.layer(64, 20))).merged()
+            drawn += wells.area() * 1e-6 / 2
+    estimate = sizer.well_capacitance(source, cells.PREAMP_FINGER)
+    assert estimate == pytest.approx(sizer.WELL_DENSITY * drawn, rel=0.01)

@@ -77,7 +77,35 @@ From `build/sized/sensor_3v3.json` of the run named under Runs.
 | MDIV1, MDIV2 | common-mode reference divider | pfet_g5v0d10v5 | 0.42/20 | 0.14 uA |
 | RS1 to RS4 | degeneration, four units in parallel | res_xhigh_po_1p41 | 1.41/9.826 | 3.64 kOhm |
 | RLP, RLN | load, 13 units in series each | res_xhigh_po_1p41 | 1.41/9.826 | 2 x 189 kOhm |
-| CZP, CZN | compensation from Z to `vdd` | cap_mim_m3_1 | 31.47/31.47 | 2.0 pF |
+| CZP1, CZP2, CZN1, CZN2 | compensation from Z to `vdd`, two units a side | cap_mim_m3_1 | 22.21/22.21 each | 2.0 pF a side |
+
+## Layout
+
+`make devices` draws every transistor variant, the resistor segment and the MIM unit with Magic's own generators from a Tcl script, and `make layout` places and wires them with klayout.db (`vitrik/layout/preamp.py`, which builds each block with the row placer of the clock cells). Each block holds one or two rows of devices facing a routing channel, with the generator's guard ring around every transistor and a p-tap ring around the block. Every port track of a block runs on metal 3 to the block's right edge, where a bus of metal 4 columns, one per net, joins the blocks of its column. A strip of metal 3 tracks above both columns joins the two buses and carries the seven ports, labelled on metal 3 from edge to edge. A p-tap ring on `vss` surrounds the cell. The inner nets of the buses carry labels on metal 4 and the inner nodes of RL labels on metal 1.
+
+| block | column | rows, from the bottom | size (um) |
+| --- | --- | --- | --- |
+| `preamp_sinks` | left | MCFP1 MBP MBN MCFN1; MCFP3 MCFP2 MCFN2 MCFN3 | 142.4 x 24.2 |
+| `preamp_sources` | left | MPP MDIODE1 MDIODE2 MPN; MDIV1 MRSRC1 MTAIL1 MTAIL2 MRSRC2 MDIV2 | 149.9 x 23.3 |
+| `preamp_bias1`, `preamp_bias2` | left | MK, MKREP and the MREF, MLEG and MBREP stacks, six to a row | 142.4 x 29.8, 142.4 x 26.6 |
+| `preamp_resistors` | left | one row of 32 segments | 102.3 x 24.9 |
+| `preamp_quad` | right | M1P M1N; M1N M1P (quarters) | 58.1 x 66.5 |
+| `preamp_output` | right | MCSP1-3 MLOAD1 MDUMP1-2 MLOAD2 MCSN3-1; M5P M7P MSENSE MREFIN M7N M5N | 89.0 x 49.0 |
+| `preamp_capacitors` | right | CZP1 CZN1 CZN2 CZP2 | 105.9 x 26.0 |
+
+The cell is 292.3 x 162.9 um (47,600 um2), of which the blocks take 28,500 um2 and the two buses, the strip and the rings the rest. The 41 sink and source units of 3/20 um take 13,000 um2 of it, since each is 22.3 x 5.3 um inside its guard ring.
+
+Each input device is split into two quarters of 8 fingers. The quarters lie crosswise in two rows (M1P, M1N below and M1N, M1P above), and the upper row repeats the lower row's places moved as a whole by the least step that leaves the channel's tracks an order (15.25 um), so the two devices share one centroid. Each quarter sits in its own n-well, 12.61 x 27.62 um, tied to its source X through the generator's n-tap ring, and both quarters of a device join at X in the channel. Every row of a matched array ends in a shorted dummy of its end device's finger and length on the row's body net: the input quad, M5 and M7 with the common-mode pair, MB with the first unit of each fixed output sink and the rest of those stacks, MP with the bias diodes, and the steered sinks. The stacks of the reference and the replica have no dummies.
+
+RS and RL are one row of unit segments (1.41 x 9.826 um, no guard ring of their own) between two dummy segments whose heads are tied to `vss`: the 13 units of RLP, the four units of RS in the middle, then the 13 units of RLN. Neighbours in a string share one head through a jumper of metal 1, at the bottom and the top in turn, and the RS units join all their top heads on `xp` and all their bottom heads on `xn`, so RS and RL keep their ratio along the row. The compensation capacitor of each side is two MIM units of 22.21 um, since Magic's generator draws no unit over 30 um, and the four units lie in one row in the order CZP1, CZN1, CZN2, CZP2. Each top plate rises on metal 4 past the plate and drops to its net's metal 3 track, which keeps 1.34 um from every plate (capm.11).
+
+The guard rings and block rings are thin in contacts: the generator places tap contacts along a fifth of each side of a device's ring, and the block and cell rings have a contact every 10 um with metal 1 only at their two ties to `vss`. With contacts all round, Magic's resistance extraction wrote 46,472 resistors on `vss`, a mesh of the substrate between the tap contacts. With the thin rings it still writes 4,504 of them out of 5,611.
+
+### Extraction
+
+`preamp` is extracted with capacitance only (`parasitics = "c"`), while the specification asks for R and C. The resistance extraction of this layout holds 5,611 resistors, 4,504 of them the substrate mesh on `vss` with values from 3 kOhm to 1e14 Ohm, and the step bench at tt took 119 s on it against 12 s with capacitance only, with the same readings: 9.2229 against 9.2209 % of common-mode overshoot and 3.3486 against 3.3624 us of settling (hand runs of `signoff sim signoff/chopamp.toml step --corner tt` at this layout's first floorplan, with the 400 fF allowance still at X). KLU (`.option klu`) brought the resistive run to 40 s. The chopped `tone` bench, which takes minutes a corner with capacitance only, would not fit CI ten times slower, so the preamplifier is kept at "c" and the comparison stands as the evidence that its wiring resistance does not move the figures.
+
+The extracted capacitance from X to `vss` is 115.8 fF at `xp` and 150.9 fF at `xn`, and 296 and 304 fF from X to every other net. The n-well of the two quarters at each X, estimated by hand from the generator's well (the quarter's diffusion, 8 fingers of 1 um with nine stripes of 0.29 um, plus 1.0 um at each side and 1.31 um at each end, at Magic's 120 aF/um2), is 83.6 fF (`vitrik.size.preamp.well_capacitance`, held to the drawn wells by `tests/test_preamp_layout.py`). The rest is wiring. The sizer's compensation rule keeps its allowance of 400 fF of n-well and wiring at X, above what the extraction holds.
 
 ## Predicted figures
 
