@@ -4,6 +4,7 @@ import os
 import re
 import subprocess
 import sys
+from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
@@ -12,7 +13,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from vitrik import benches, corners, ngspice, noise  # noqa: E402
+from vitrik import benches, corners, ngspice, noise, trnoise, waveform  # noqa: E402
 
 CELL = "preamp"
 TOP_NETS = {"vdd": "vdd", "vss": "0", "inp": "inp", "inn": "inn", "outp": "outp", "outn": "outn", "ibias": "ibias"}
@@ -21,6 +22,16 @@ LEAST_POINTS = 10
 LABELS = ("100 Hz", "1 kHz", "20 kHz", "white floor")
 ENVIRONMENT = ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_CORNER", "SIGNOFF_VDD")
 PRINTED = re.compile(r"^(r_probe_\d+|@rnoise_\w+\[resistance\])\s*=\s*(\S+)\s*$", re.IGNORECASE)
+
+# the trnoise current sits across RS, between the two X nodes
+X_NODES = ("xp", "xn")
+FIT_BAND = (50.0, 1e5)
+LOW_STEP = 20e-6
+LEAST_LOW_RECORD = 0.2
+LOW_RECORD = 0.2
+HIGH_RECORD = 0.01
+# the follower and both common-mode loops settle within tens of microseconds
+SETTLE_STEPS = 50
 
 
 class BenchError(RuntimeError):
@@ -34,7 +45,8 @@ def resistors(netlist, cell=CELL):
         raise BenchError(str(error)) from None
     if sorted(ports) != sorted(TOP_NETS):
         raise BenchError(f"{netlist}: {cell} has ports {' '.join(ports)}, expected {' '.join(TOP_NETS)}")
-    found = [item for item in instances if item["group"] == "resistor"]
+    # a dummy segment with both ends on one net carries no current, so its noise reaches nothing
+    found = [item for item in instances if item["group"] == "resistor" and item["nodes"][0] != item["nodes"][1]]
     if not found:
         raise BenchError(f"{netlist}: no kit resistor in {cell}, so no 4kT/R element can be placed")
     return ports, found
@@ -72,17 +84,15 @@ def resistor_cards(found, ports):
     return shapes, probes, elements, control
 
 
-def deck(header, netlist, ports, found, vdd, points):
-    shapes, probes, elements, control = resistor_cards(found, ports)
+def circuit(header, netlist, ports, vdd, drive):
     instance = " ".join(TOP_NETS[port] for port in ports)
-    text = "\n".join([
-        "* noise_static: .noise of the unchopped preamplifier",
+    return [
         f".include {header}",
         f".include {netlist}",
         f"vdd vdd 0 dc {vdd}",
         "iref vdd ibias dc 1u",
         "vcm common 0 dc 1.65",
-        "vdiff drive 0 dc 0 ac 1",
+        f"vdiff drive 0 {drive}",
         "ep srcp common drive 0 0.5",
         "en srcn common drive 0 -0.5",
         "rsp srcp inp 1k noisy=0",
@@ -90,6 +100,14 @@ def deck(header, netlist, ports, found, vdd, points):
         "cloadp outp 0 2p",
         "cloadn outn 0 2p",
         f"xdut {instance} {CELL}",
+    ]
+
+
+def deck(header, netlist, ports, found, vdd, points):
+    shapes, probes, elements, control = resistor_cards(found, ports)
+    text = "\n".join([
+        "* noise_static: .noise of the unchopped preamplifier",
+        *circuit(header, netlist, ports, vdd, "dc 0 ac 1"),
         *probes,
         *elements,
         ".control",
@@ -107,6 +125,55 @@ def deck(header, netlist, ports, found, vdd, points):
         "",
     ])
     return shapes, text
+
+
+# the same circuit and noise elements with an ac current across RS as the input, so that inoise is the
+# density of the one current source that stands for the whole preamplifier in a transient
+def current_deck(header, netlist, ports, found, vdd, points):
+    shapes, probes, elements, control = resistor_cards(found, ports)
+    first, second = (top_net(node, ports) for node in X_NODES)
+    text = "\n".join([
+        "* noise_static: .noise of the unchopped preamplifier, current across RS as the input",
+        *circuit(header, netlist, ports, vdd, "dc 0"),
+        f"iacross {first} {second} dc 0 ac 1",
+        *probes,
+        *elements,
+        ".control",
+        "pre_set num_threads=1",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        "op",
+        *control,
+        f"noise v(outp,outn) iacross dec {points} {LOW:g} {HIGH:g}",
+        "setplot noise1",
+        "wrdata noise_current.txt inoise_spectrum onoise_spectrum",
+        "quit",
+        ".endc",
+        ".end",
+        "",
+    ])
+    return shapes, text
+
+
+# no noise element and no other noise source, so resistor noise enters only through the lumped source
+def transient_deck(header, netlist, ports, vdd, fit, step, stop, data):
+    first, second = (top_net(node, ports) for node in X_NODES)
+    return "\n".join([
+        f"* noise_static: trnoise across RS at a time step of {step:g} s",
+        *circuit(header, netlist, ports, vdd, "dc 0"),
+        f"itrnoise {first} {second} dc 0 {fit.source(step)}",
+        ".control",
+        "pre_set num_threads=1",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        "save v(outp) v(outn)",
+        f"tran {step:g} {stop:.9g} 0 {step:g}",
+        f"wrdata {data} v(outp) v(outn)",
+        "quit",
+        ".endc",
+        ".end",
+        "",
+    ])
 
 
 def simulated_resistances(log, shapes, found):
@@ -189,6 +256,17 @@ def spice_init(folder):
         path.write_text(text + ("" if not text or text.endswith("\n") else "\n") + "set num_threads=1\n")
 
 
+def spice(folder, name, output):
+    stale = folder / output
+    if stale.exists():
+        stale.unlink()
+    result = subprocess.run(["ngspice", "-b", "-o", f"{name}.log", f"{name}.spice"], cwd=folder,
+                            env=dict(os.environ, OMP_NUM_THREADS="1"), capture_output=True, text=True)
+    if result.returncode != 0:
+        raise BenchError(f"{name} of {CELL} failed, see {folder / (name + '.log')}")
+    return ngspice.check_log(folder / f"{name}.log")
+
+
 def run(arguments, environment):
     folder = Path(environment["SIGNOFF_DIR"])
     corner = environment["SIGNOFF_CORNER"]
@@ -198,23 +276,160 @@ def run(arguments, environment):
                         environment["SIGNOFF_VDD"], arguments.points)
     (folder / "noise_static.spice").write_text(text)
     spice_init(folder)
-    noise_file = folder / "noise.txt"
-    if noise_file.exists():
-        noise_file.unlink()
-    result = subprocess.run(["ngspice", "-b", "-o", "noise_static.log", "noise_static.spice"], cwd=folder,
-                            env=dict(os.environ, OMP_NUM_THREADS="1"), capture_output=True, text=True)
-    if result.returncode != 0:
-        raise BenchError(f".noise of {CELL} failed, see {folder / 'noise_static.log'}")
-    log = ngspice.check_log(folder / "noise_static.log")
+    log = spice(folder, "noise_static", "noise.txt")
     values = simulated_resistances(log, shapes, found)
-    frequencies, densities = simulated_densities(noise_file)
+    frequencies, densities = simulated_densities(folder / "noise.txt")
     return shapes, values, found, compare(checks, frequencies, densities)
 
 
+# transient half
+
+@dataclass
+class Band:
+    name: str
+    label: str
+    low: float
+    high: float
+    step: float
+    record: float
+
+    @property
+    def settle(self):
+        return SETTLE_STEPS * self.step
+
+
+@dataclass
+class Reading:
+    band: Band
+    measured: float
+    expected: float
+    error: float
+    sigma: float
+    freedom: float
+    spectrum: trnoise.Spectrum
+
+
+def bands(low_record=LOW_RECORD, high_record=HIGH_RECORD):
+    return [Band("low", "100 Hz to 1 kHz", 100.0, 1e3, LOW_STEP, low_record),
+            Band("high", "10 kHz to 60 kHz", 1e4, 6e4, trnoise.CHOP_STEP, high_record)]
+
+
+def x_nodes(netlist, cell=CELL):
+    try:
+        _, instances = ngspice.kit_instances(netlist, cell)
+    except ngspice.SimulationError as error:
+        raise BenchError(str(error)) from None
+    nets = {node for item in instances for node in item["nodes"]}
+    missing = [node for node in X_NODES if node not in nets]
+    if missing:
+        raise BenchError(f"{netlist}: {cell} has no net {' or '.join(missing)}, so no current can be put across RS")
+
+
+def current_densities(path):
+    try:
+        densities = noise.read_densities(path, ["inoise_spectrum", "onoise_spectrum"])
+        fit = trnoise.fit_density(densities["frequency"], densities["inoise_spectrum"], *FIT_BAND)
+        output = trnoise.LogLog(densities["frequency"], densities["onoise_spectrum"])
+    except (noise.NoiseError, ngspice.SimulationError, trnoise.TrnoiseError) as error:
+        raise BenchError(str(error)) from None
+    return fit, output
+
+
+def record(path):
+    try:
+        columns = waveform.read_wrdata(path, ("outp", "outn"))
+    except waveform.WaveformError as error:
+        raise BenchError(str(error)) from None
+    return columns["time"], columns["outp"] - columns["outn"]
+
+
+# the record is read on a grid of half the source's time step, which puts the band well below the
+# resampled Nyquist frequency and the source's own sinc^4 nulls
+def measure(band, time, value, output):
+    try:
+        step = band.step / 2
+        samples = trnoise.uniform(time, value, step, band.settle, band.settle + band.record)
+        spectrum = trnoise.welch(samples, step)
+        measured = trnoise.band_power(spectrum, band.low, band.high)
+        expected = trnoise.expected_power(spectrum, band.low, band.high, output)
+        freedom, sigma = trnoise.spread(spectrum, band.low, band.high, output)
+        error = trnoise.error_db(measured, expected)
+    except trnoise.TrnoiseError as error:
+        raise BenchError(f"band {band.label}: {error}") from None
+    return Reading(band, measured, expected, error, sigma, freedom, spectrum)
+
+
+def worse(readings):
+    if not readings:
+        raise BenchError("no band to judge")
+    pick = corners.worst({reading.band.label: abs(reading.error) for reading in readings}, "largest")
+    return next(reading for reading in readings if reading.band.label == pick.corner)
+
+
+def transients(points, measured, environment):
+    folder = Path(environment["SIGNOFF_DIR"])
+    netlist = environment["SIGNOFF_NETLIST"]
+    ports, found = resistors(netlist)
+    x_nodes(netlist)
+    shapes, text = current_deck(environment["SIGNOFF_HEADER"], netlist, ports, found, environment["SIGNOFF_VDD"],
+                                points)
+    (folder / "noise_current.spice").write_text(text)
+    spice_init(folder)
+    simulated_resistances(spice(folder, "noise_current", "noise_current.txt"), shapes, found)
+    fit, output = current_densities(folder / "noise_current.txt")
+    readings = []
+    for band in measured:
+        name, data = f"trnoise_{band.name}", f"trnoise_{band.name}.txt"
+        text = transient_deck(environment["SIGNOFF_HEADER"], netlist, ports, environment["SIGNOFF_VDD"], fit,
+                              band.step, band.settle + band.record + band.step, data)
+        (folder / f"{name}.spice").write_text(text)
+        spice(folder, name, data)
+        readings.append(measure(band, *record(folder / data), output))
+    return fit, readings
+
+
+def density_report(shapes, values, found, rows):
+    label, _, _, figure = worst(rows)
+    lines = []
+    for (kind, sizes), value in zip(shapes, values):
+        count = sum(geometry(item) == (kind, sizes) for item in found)
+        lines.append(f"resistor {ngspice.KIT_PREFIX}{kind} {sizes_text(sizes)}: {value:.1f} Ohm simulated, "
+                     f"{count} instances")
+    lines.append(f"noise elements: {len(found)}, 4kT/R across every kit resistor")
+    for row in rows:
+        lines.append(f"check {row[0]}: simulated {row[1]:.6e}, predicted {row[2]:.6e} V2/Hz, error {row[3]:.4f} dB")
+    lines.append(f"worst check: {label}")
+    lines.append(f"density_pred_err_db = {figure:.4f}")
+    return lines
+
+
+def trnoise_report(fit, readings):
+    pick = worse(readings)
+    lines = [f"fit {fit.low:g} to {fit.high:g} Hz of the current across RS: white {fit.white:.4e} A2/Hz, "
+             f"flicker {fit.coefficient:.4e} A2/Hz at 1 Hz, exponent {fit.exponent:.4f}, misfit "
+             f"{fit.rms_misfit:.2%} rms and {fit.worst_misfit:.2%} at {fit.worst_frequency:.0f} Hz"]
+    for reading in readings:
+        band, spectrum = reading.band, reading.spectrum
+        bins = int(np.sum((spectrum.frequency >= band.low) & (spectrum.frequency <= band.high)))
+        lines.append(f"band {band.label}: NT {band.step * 1e6:g} us, {fit.source(band.step)}, "
+                     f"{band.record * 1e3:g} ms read after {band.settle * 1e3:g} ms, {spectrum.segments} Hann "
+                     f"segments of {spectrum.segment * spectrum.step * 1e3:g} ms, {bins} bins")
+        lines.append(f"band {band.label}: transient {reading.measured:.4e} V2, .noise {reading.expected:.4e} V2, "
+                     f"error {reading.error:+.4f} dB, sigma {reading.sigma:.4f} dB, "
+                     f"{reading.freedom:.0f} degrees of freedom")
+    lines.append(f"worse band: {pick.band.label}")
+    lines.append(f"trnoise_err_db = {abs(pick.error):.4f}")
+    lines.append(f"trnoise_err_sigma_db = {pick.sigma:.4f}")
+    return lines
+
+
 def main(argv=None):
-    parser = argparse.ArgumentParser(description=".noise of the unchopped preamplifier against the sizer")
+    parser = argparse.ArgumentParser(description=".noise of the unchopped preamplifier against the sizer, and "
+                                                 "the trnoise source across RS against .noise")
     parser.add_argument("--sized", default=str(ROOT / "build" / "sized" / "sensor_3v3.json"))
     parser.add_argument("--points", type=int, default=20, help="points per decade")
+    parser.add_argument("--low-record", type=float, default=LOW_RECORD, help="seconds read from 100 Hz to 1 kHz")
+    parser.add_argument("--high-record", type=float, default=HIGH_RECORD, help="seconds read from 10 kHz to 60 kHz")
     arguments = parser.parse_args(argv)
     missing = [name for name in ENVIRONMENT if not os.environ.get(name)]
     if missing:
@@ -223,22 +438,22 @@ def main(argv=None):
     if arguments.points < LEAST_POINTS:
         print(f"noise_static: {arguments.points} points a decade, at least {LEAST_POINTS} needed", file=sys.stderr)
         return 1
-
-    try:
-        shapes, values, found, rows = run(arguments, os.environ)
-        label, _, _, figure = worst(rows)
-    except (BenchError, ngspice.SimulationError, noise.NoiseError, OSError) as error:
-        print(f"noise_static: {error}", file=sys.stderr)
+    if not arguments.low_record >= LEAST_LOW_RECORD:
+        print(f"noise_static: a record of {arguments.low_record:g} s from 100 Hz to 1 kHz, at least "
+              f"{LEAST_LOW_RECORD:g} s needed", file=sys.stderr)
+        return 1
+    if not arguments.high_record > 0:
+        print(f"noise_static: a record of {arguments.high_record:g} s from 10 kHz to 60 kHz must be positive",
+              file=sys.stderr)
         return 1
 
-    for (kind, sizes), value in zip(shapes, values):
-        count = sum(geometry(item) == (kind, sizes) for item in found)
-        print(f"resistor {ngspice.KIT_PREFIX}{kind} {sizes_text(sizes)}: {value:.1f} Ohm simulated, {count} instances")
-    print(f"noise elements: {len(found)}, 4kT/R across every kit resistor")
-    for row in rows:
-        print(f"check {row[0]}: simulated {row[1]:.6e}, predicted {row[2]:.6e} V2/Hz, error {row[3]:.4f} dB")
-    print(f"worst check: {label}")
-    print(f"density_pred_err_db = {figure:.4f}")
+    try:
+        print("\n".join(density_report(*run(arguments, os.environ))), flush=True)
+        measured = bands(arguments.low_record, arguments.high_record)
+        print("\n".join(trnoise_report(*transients(arguments.points, measured, os.environ))))
+    except (BenchError, ngspice.SimulationError, noise.NoiseError, corners.CornerError, OSError) as error:
+        print(f"noise_static: {error}", file=sys.stderr)
+        return 1
     return 0
 
 

@@ -1,3 +1,4 @@
+import argparse
 import importlib.util
 import json
 import math
@@ -11,7 +12,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from vitrik import cells, corners, ngspice, noise
+from vitrik import cells, corners, ngspice, noise, trnoise
 
 ROOT = Path(__file__).resolve().parents[1]
 SCRIPT = ROOT / "benches" / "noise_static.py"
@@ -98,11 +99,17 @@ def test_sized_file_with_a_check_twice_fails(tmp_path):
 
 
 @pytest.mark.parametrize("case, words", [("no_resistor.spice", "no kit resistor"),
+                                         ("only_dummies.spice", "no kit resistor"),
                                          ("hierarchical.spice", "no kit device")])
 def test_netlist_without_a_kit_resistor_fails(case, words):
     module = bench()
     with pytest.raises(module.BenchError, match=words):
         module.resistors(CASES / case)
+
+
+def test_shorted_dummy_segments_take_no_noise_element():
+    _, found = bench().resistors(CASES / "dummy_segments.spice")
+    assert [item["nodes"][:2] for item in found] == [["xp", "xn"]]
 
 
 def test_missing_environment_fails(tmp_path):
@@ -117,10 +124,16 @@ def test_missing_environment_fails(tmp_path):
 
 # end to end at tt
 
+# the high band alone over the shortest record that still gives it ten bins, so the transient half runs in
+# seconds; the low band takes the same path at 20 us
+SHORT_RECORD = 0.001
+
+
 @pytest.fixture(scope="module")
 def preamp(tmp_path_factory):
     assert shutil.which("ngspice"), "ngspice is needed for this test"
     assert os.environ.get("PDK_ROOT"), "PDK_ROOT is not set"
+    module = bench()
     folder = tmp_path_factory.mktemp("noise_static")
     cell = cells.preamp(json.loads((ROOT / "tests" / "cases" / "cells" / "preamp_sized.json").read_text()))
     netlist = folder / "preamp.spice"
@@ -128,22 +141,25 @@ def preamp(tmp_path_factory):
     header = folder / "header.spice"
     header.write_text(f"* tt\n{ngspice.corner_header(tt())}\n")
 
-    def run(name, densities):
+    def environment(name):
         (folder / name).mkdir()
-        environment = dict(os.environ, SIGNOFF_DIR=str(folder / name), SIGNOFF_HEADER=str(header),
-                           SIGNOFF_NETLIST=str(netlist), SIGNOFF_CORNER="tt", SIGNOFF_VDD="3.3")
-        result = subprocess.run([sys.executable, str(SCRIPT), "--sized", str(sized(folder / f"{name}.json", densities))],
-                                capture_output=True, text=True, env=environment, cwd=ROOT)
-        assert result.returncode == 0, result.stderr
+        return {"SIGNOFF_DIR": str(folder / name), "SIGNOFF_HEADER": str(header), "SIGNOFF_NETLIST": str(netlist),
+                "SIGNOFF_CORNER": "tt", "SIGNOFF_VDD": "3.3"}
+
+    def run(name, densities):
+        arguments = argparse.Namespace(sized=str(sized(folder / f"{name}.json", densities)), points=20)
+        text = "\n".join(module.density_report(*module.run(arguments, environment(name))))
         checks = {label: (float(simulated), float(error)) for label, simulated, error in
-                  re.findall(r"^check (.+): simulated (\S+), predicted \S+ V2/Hz, error (\S+) dB$", result.stdout, re.M)}
-        figure = float(re.search(r"^density_pred_err_db = (\S+)$", result.stdout, re.M).group(1))
-        return result.stdout, checks, figure
+                  re.findall(r"^check (.+): simulated (\S+), predicted \S+ V2/Hz, error (\S+) dB$", text, re.M)}
+        figure = float(re.search(r"^density_pred_err_db = (\S+)$", text, re.M).group(1))
+        return text, checks, figure
 
     first = run("first", {label: 1e-16 for label in FREQUENCIES})
     simulated = {label: value for label, (value, _) in first[1].items()}
     doubled = dict(simulated, **{"1 kHz": 2 * simulated["1 kHz"]})
-    return {"netlist": netlist, "first": first, "exact": run("exact", simulated), "doubled": run("doubled", doubled)}
+    fit, readings = module.transients(20, module.bands(high_record=SHORT_RECORD)[1:], environment("trnoise"))
+    return {"netlist": netlist, "first": first, "exact": run("exact", simulated), "doubled": run("doubled", doubled),
+            "trnoise": (fit, readings, module.trnoise_report(fit, readings), folder / "trnoise")}
 
 
 def test_prediction_from_the_simulation_reads_near_0_db(preamp):
@@ -193,3 +209,110 @@ def test_element_across_a_lone_unit_gives_4ktr(tmp_path):
     density = noise.read_densities(folder / "noise.txt", ["onoise_spectrum"])["onoise_spectrum"]
     assert UNIT == pytest.approx(7.28e3, rel=0.001)
     assert np.all(np.abs(10 * np.log10(density / (KT4_27 * UNIT))) < 0.5)
+
+
+# the transient half, short records at tt
+
+def test_short_transient_reads_the_high_band(preamp):
+    fit, readings, report, _ = preamp["trnoise"]
+    assert [reading.band.label for reading in readings] == ["10 kHz to 60 kHz"]
+    assert 0.5 < fit.exponent < 1.5 and fit.white > 0 and fit.rms_misfit < 0.05
+    # a fresh draw every run, so the error is held to five of its own sigma
+    for reading in readings:
+        assert reading.sigma < 2.0
+        assert abs(reading.error) < 5 * reading.sigma, reading.band.label
+    figures = dict(re.findall(r"^(\w+) = (\S+)$", "\n".join(report), re.M))
+    pick = max(readings, key=lambda reading: abs(reading.error))
+    assert float(figures["trnoise_err_db"]) == pytest.approx(abs(pick.error), abs=1e-4)
+    assert float(figures["trnoise_err_sigma_db"]) == pytest.approx(pick.sigma, abs=1e-4)
+
+
+def test_transient_decks_hold_one_source_across_rs_and_no_noise_element(preamp):
+    module = bench()
+    fit, _, _, folder = preamp["trnoise"]
+    ports, _ = module.resistors(preamp["netlist"])
+    decks = {20e-6: module.transient_deck("header.spice", preamp["netlist"], ports, "3.3", fit, 20e-6, 0.201, "a.txt"),
+             trnoise.CHOP_STEP: (folder / "trnoise_high.spice").read_text()}
+    for step, text in decks.items():
+        lines = text.lower().splitlines()
+        sources = [line for line in lines if "trnoise(" in line]
+        assert len(sources) == 1
+        assert sources[0].split()[1:3] == ["xdut.xp", "xdut.xn"]
+        values = [float(word) for word in sources[0].split("trnoise(")[1].rstrip(")").split()]
+        assert values == pytest.approx([trnoise.white_amplitude(fit.white, step), step, fit.exponent,
+                                        trnoise.flicker_amplitude(fit.coefficient, fit.exponent, step)], rel=1e-6)
+        assert not [line for line in lines if line.startswith(("fnoise_", "rnoise_", "vnoise_", "iacross"))]
+        assert f"tran {step:g} " in text
+
+
+def test_bands_and_their_steps():
+    low, high = bench().bands()
+    assert (low.low, low.high, low.step, low.record) == (100.0, 1e3, 20e-6, 0.2)
+    assert (high.low, high.high, high.step) == (1e4, 6e4, 2e-6)
+    assert trnoise.CHOP_STEP == 2e-6
+
+
+@pytest.mark.parametrize("errors, label", [((-0.4, 1.7), "10 kHz to 60 kHz"), ((1.7, -0.4), "100 Hz to 1 kHz"),
+                                           ((-2.3, 1.0), "100 Hz to 1 kHz"), ((1.0, -2.3), "10 kHz to 60 kHz")])
+def test_worse_band_is_the_larger_error(errors, label):
+    module = bench()
+    readings = [module.Reading(band, 1.0, 1.0, error, 0.3, 100.0, None) for band, error in zip(module.bands(), errors)]
+    pick = module.worse(readings)
+    assert pick.band.label == label
+    assert abs(pick.error) == max(abs(error) for error in errors)
+
+
+def white_record(amplitude, seed=3):
+    generator = np.random.default_rng(seed)
+    time = np.arange(10201) * 1e-6
+    return time, amplitude * generator.standard_normal(time.size)
+
+
+# white samples of rms s every 1 us have the density 2*s^2*1e-6, so doubling them reads 6.02 dB
+@pytest.mark.parametrize("amplitude, error", [(1e-3, 0.0), (2e-3, 10 * math.log10(4))])
+def test_band_of_a_white_record_against_a_flat_density(amplitude, error):
+    module = bench()
+    band = module.Band("high", "10 kHz to 60 kHz", 1e4, 6e4, 2e-6, 0.01)
+    output = trnoise.LogLog([10.0, 1e6], [2e-6 * 1e-6, 2e-6 * 1e-6])
+    reading = module.measure(band, *white_record(amplitude), output)
+    assert reading.expected == pytest.approx(2e-12 * 5e4, rel=0.01)
+    assert abs(reading.error - error) < 4 * reading.sigma
+
+
+def test_record_shorter_than_the_band_fails():
+    module = bench()
+    band = module.Band("high", "10 kHz to 60 kHz", 1e4, 6e4, 2e-6, 0.02)
+    with pytest.raises(module.BenchError, match="outside the record"):
+        module.measure(band, *white_record(1e-3), trnoise.LogLog([10.0, 1e6], [1e-12, 1e-12]))
+
+
+@pytest.mark.parametrize("case, words", [("absent.txt", "missing"), ("current_garbled.txt", "unparsed"),
+                                         ("current_no_onoise.txt", "onoise_spectrum")])
+def test_bad_current_noise_file_fails(case, words):
+    module = bench()
+    with pytest.raises(module.BenchError, match=words):
+        module.current_densities(CASES / case)
+
+
+@pytest.mark.parametrize("case, words", [("absent.txt", "cannot read"), ("trnoise_garbled.txt", "not a number"),
+                                         ("trnoise_no_outn.txt", "outn is missing")])
+def test_bad_transient_record_fails(case, words):
+    module = bench()
+    with pytest.raises(module.BenchError, match=words):
+        module.record(CASES / case)
+
+
+def test_netlist_without_x_nodes_fails():
+    module = bench()
+    with pytest.raises(module.BenchError, match="no net xp or xn"):
+        module.x_nodes(CASES / "no_x_nodes.spice")
+
+
+def test_short_low_record_fails(tmp_path):
+    environment = dict(os.environ, SIGNOFF_DIR=str(tmp_path), SIGNOFF_HEADER="header.spice",
+                       SIGNOFF_NETLIST="preamp.spice", SIGNOFF_CORNER="tt", SIGNOFF_VDD="3.3")
+    result = subprocess.run([sys.executable, str(SCRIPT), "--low-record", "0.1999"], capture_output=True, text=True,
+                            env=environment, cwd=ROOT)
+    assert result.returncode == 1
+    assert "at least 0.2 s" in result.stderr
+    assert "_db =" not in result.stdout

@@ -1,7 +1,7 @@
 * tone: chopped preamplifier, 250 Hz at {{ small * 1e3 }} mVpp then {{ large * 1e3 }} mVpp, one whole period each after settling
-* trtol=2: at the default of 7 the demodulated output broke up after 6 ms at sf_cold with the extracted clock
-* cells, and the harmonics of the 4 mVpp tone read up to 0.2 % from the time step alone; 1 costs a third more
-.option trtol=2
+* trtol=1: at the default of 7 the demodulated output broke up at sf_cold with the extracted clock cells, and
+* at 2 it left the rails at fs_cold in the 4 mVpp period with the extracted preamplifier
+.option trtol=1
 
 vdd vdd 0 {vdd}
 vddl vddl 0 {vddl}
