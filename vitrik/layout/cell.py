@@ -381,6 +381,7 @@ def build_cell(cell, gds_folder, out_path=None, layout=None, pins=True, sparse_r
         raise LayoutError(f"{name}: aligned rows must hold the same devices in the same order")
     for level, row in enumerate(rows):
         previous = None
+        shift = row_shift(row, footprints, places, lower, above) if aligned and level else 0
         for position, device in enumerate(row):
             one = devices.variant(device)
             footprint = footprints[one.name]
@@ -393,7 +394,7 @@ def build_cell(cell, gds_folder, out_path=None, layout=None, pins=True, sparse_r
                 start = max(outline.right + gap(kind, one) - footprint.bbox.left, right + CLEARANCE - metal_left)
             risers_x = columns(device, footprint)
             if aligned and level:
-                attempts = [places[position] + row_shift(row, footprints, places, lower, above)]
+                attempts = [places[position] + shift]
             else:
                 attempts = [start + attempt * SHIFT for attempt in range(SHIFT_MAX)]
             for x in attempts:
