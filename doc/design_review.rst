@@ -7,11 +7,11 @@ covers it. The second table lists the cases of a second review of the plan. The
 figures in a failing case are the reviewer's own unless the cover column names a
 project run. The clock driver (``chopper_in``, ``chopper_out``, ``clkgen``,
 ``levelshift``) with its sizer and benches, the device tables and fits, and the
-preamplifier with its sizer and schematic are built; the preamplifier is held
-at schematic level by the ``devices``, ``tone`` and ``step`` benches and the
-``.noise`` half of ``noise_static``. Its layout, the chopped noise, offset and
-rejection benches and the top cell are not built yet, so their covers are work
-to come and their rows remain in the pending list.
+preamplifier with its sizer, schematic and layout are built; the extracted
+preamplifier is held by the ``devices``, ``tone``, ``step`` and ``noise_static``
+benches. The chopped noise, offset and rejection benches and the top cell are
+not built yet, so their covers are work to come and their rows remain in the
+pending list.
 
 .. list-table::
    :header-rows: 1
@@ -156,7 +156,9 @@ to come and their rows remain in the pending list.
        clock, compares band-integrated power only and prints its one-sigma
        spread of about 0.4 dB (*Vitrik architecture*, Noise in the chopped
        bench).
-     - Work to come, with the ``noise_static`` bench.
+     - ``noise_static`` runs 200 ms at NT 20 us and prints a spread of 0.40
+       dB; ten runs at tt outside CI spread by 0.21 dB in that band
+       (*Preamplifier*, Transient noise).
    * - B5
      - The gm/ID prediction row took in switches and logic, which are not in
        saturation. An input switch at its on point shows 1.7 /V where the
@@ -243,10 +245,11 @@ architecture*. The reviewer simulated none of them.
        ``.noise`` from 10 kHz to 60 kHz, using the sources of the ``chop``
        bench at NT 2 us, and prints the worse of the two bands as
        ``trnoise_err_db``.
-     - Work to come with the trnoise sources (the issue after next). The
-       ``.noise`` half of ``noise_static`` is built; the rule stays in the
-       pending row ``chopamp:spec:trnoise_check``.
-     - Open and listed.
+     - ``noise_static`` prints the worse of the two bands at every corner
+       on the extracted preamplifier, and ``tests/test_trnoise.py`` holds the
+       white amplitude to a hand figure that a wrong NT misses by sqrt(10)
+       (*Preamplifier*, Transient noise).
+     - Fixed.
    * - C3
      - The plain follower cannot meet its loop-gain floor and the headroom
        bounds together. At fs_hot the loop gain gm1*ro1*gm5*RS/2 is about 1.4
@@ -260,9 +263,9 @@ architecture*. The reviewer simulated none of them.
        chopped, and at least 118 mV of VDS - VDSAT at the nine corners, and
        the ``devices`` bench holds every device of the schematic in
        saturation against the fit (*Preamplifier*, Predicted figures and
-       Schematic-level figures). The chopped ``tone``
-       bench gives 33.86 to 34.22 dB at the nine corners on the schematic.
-     - Fixed at schematic level.
+       Extracted figures). The chopped ``tone`` bench gives 33.77 to 34.16 dB
+       at eight corners on the extracted cell; its run at fs_cold aborts.
+     - Fixed, except the chopped run at fs_cold, which is open and listed.
    * - C4
      - The offset budget needs a clock duty error under 0.1 %, which the port
        table never states. A clk at 51 % duty cycle with 3 mV of preamplifier
@@ -341,8 +344,10 @@ name the project's own runs or tests, or the issue that will hold them.
      - The preamplifier's noise is one trnoise current across RS between the
        labelled X nodes, fitted to ``.noise`` with an AC current source
        across RS, every NMOS switch held off.
-     - Work to come: the trnoise half of ``noise_static`` with the layout
-       (the issue after next) and ``chop`` with the top cell.
+     - ``noise_static`` fits the source to ``.noise`` with an AC current
+       between ``xdut.xp`` and ``xdut.xn`` on the flat extracted netlist and
+       holds it within 2 dB at every corner. ``chop`` with the top cell is
+       work to come.
    * - P4
      - The noise spread, its margin rule and the CI budget disagreed: a 20 ms
        record spreads 1.0 to 1.2 dB, and a sizer with a small margin fails a
@@ -364,8 +369,8 @@ name the project's own runs or tests, or the issue that will hold them.
      - The ``.noise`` half of ``noise_static`` adds one 4kT/R element across
        every kit resistor, sized from a probe of its geometry at the corner
        (``tests/test_noise_static.py`` holds the count and one unit against
-       4kT*R within 0.5 dB). The transient half comes with the trnoise
-       sources.
+       4kT*R within 0.5 dB). Its transients carry no noise element and take
+       resistor noise only through the fitted source across RS.
    * - R1
      - The second study's point was judged on gain, noise and headroom only.
        Its common-mode follower loop oscillates: 660 mV peak to peak at X
@@ -378,9 +383,10 @@ name the project's own runs or tests, or the issue that will hold them.
      - The cell has a MIM capacitor from each Z to ``vdd``, 2.0 pF from the
        sizer's rule (held at ff_hot). A first sizing without the 400 fF
        allowance at X chose 1.5 pF, and transient runs outside CI showed a
-       sustained oscillation at ff_hot and fs_hot, so the allowance stays
-       until the extracted well replaces it. The ``step`` bench runs at
-       schematic level and reads at most 9.6 % at X.
+       sustained oscillation at ff_hot and fs_hot, so the allowance stays in
+       the rule. The ``step`` bench read at most 9.6 % at X on the schematic
+       with that allowance, and reads at most 2.0 % on the extracted cell,
+       whose X holds about 300 fF (*Preamplifier*, Step response).
    * - S1
      - The common-mode feedback as first planned, a 10/2 PMOS pair on a 2 uA
        tail with diode loads driving long MC gates, rings by 14 to 25 % on

@@ -2,7 +2,7 @@
 
 Vitrik sizes a chopper-stabilised preamplifier and its chopper clock driver from a specification file and carries them to layout on SKY130. The preamplifier side runs from 3.3 V on the thick-oxide devices nfet_g5v0d10v5 and pfet_g5v0d10v5 with res_xhigh_po resistors. The clock side runs from 1.8 V on nfet_01v8 and pfet_01v8 logic, and level shifters drive the 3.3 V transmission gates. The first specification point is `specs/sensor_3v3.yaml`, a sensor front end with 34 dB of gain and at most 2 uVrms of chopped input-referred noise from 100 Hz to 1 kHz.
 
-The clock driver and both modulators are built (`clkgen`, `levelshift`, `chopper_in` and `chopper_out`), and so are the device tables, the all-region fit and the noise extraction. The preamplifier `preamp`, a folded flipped voltage follower, is sized from them and drawn as an xschem schematic. It has no layout yet and is held at schematic level by the `devices` bench, the `.noise` half of `noise_static`, the `step` bench, and the chopped `tone` bench, which runs it between the modulators clocked by the clock driver. Its layout, the chopped noise, offset and rejection benches and the top cell `chopamp` are not built yet, and every row of the specification that waits for them stands in `signoff/pending`.
+The clock driver and both modulators are built (`clkgen`, `levelshift`, `chopper_in` and `chopper_out`), and so are the device tables, the all-region fit and the noise extraction. The preamplifier `preamp`, a folded flipped voltage follower, is sized from them, drawn as an xschem schematic and laid out. Its extracted netlist is held by the `devices` bench, `noise_static` (`.noise` against the sizer, and the trnoise source that the chopped bench will use against `.noise`), the `step` bench, and the chopped `tone` bench, which runs it between the modulators clocked by the clock driver. The chopped noise, offset and rejection benches and the top cell `chopamp` are not built yet, and every row of the specification that waits for them stands in `signoff/pending`.
 
 ## Set-up
 
@@ -16,7 +16,7 @@ Tests:
 
     python3 -m pip install numpy PyYAML Jinja2 klayout matplotlib pytest && make size test
 
-`bash .ci/run` does both from a clean clone, installs what is missing and prints the wall and CPU time of each step. Run as `taskset -c 0,1 bash .ci/run` on a clean clone at commit 3f0badc with an empty HOME and the shared folder beside it, it took 69 min 29 s on two cores (`make all` 133 s, `signoff run` 3896 s, tests 138 s) and ended with SIGNOFF OPEN and 436 tests passed with 1 expected failure. That is over the 60 minutes that CI may take on two cores. The chopped `tone` bench takes about 250 s a corner, and `signoff run` runs it at the nine corners and again in the copy of the `halved_degeneration` fault (1300 s for the specification and 2595 s for the faults).
+`bash .ci/run` does both from a clean clone, installs what is missing and prints the wall and CPU time of each step. Run as `taskset -c 0,1 bash .ci/run` on a clean clone at commit 7f37bd4 with an empty HOME and the shared folder beside it, it took 101 min on two cores (`make all` 150 s, `signoff run` 5746 s, tests 135 s, 522 passed with 1 expected failure) and ended SIGNOFF FAIL: the chopped tone run at fs_cold aborted on the extracted preamplifier. Those rows now stand in `signoff/pending`, and CI was not run again after that. The run is over the 60 minutes that CI may take on two cores.
 
 ## Sign-off
 
@@ -31,10 +31,10 @@ The project signs off with `signoff`, a tool that the project needs and does not
 | `make tables` | DC tables of the four device types at every length and corner, one model load per corner | `tables/CORNER.npz` |
 | `make models` | all-region fit of gm/ID, the kit's thermal factor and flicker coefficients from `.noise` | `models/CORNER.json`, `noise/CORNER.json`, reports, `plots/` |
 | `make size` | sizes the level shifter, the switches and the non-overlap delay from per-corner ngspice runs, then the preamplifier from the tables, the fit and the noise extraction | `sized/POINT.json` |
-| `make cells` | describes the cells from the sizes: every cell, and the cells that have a layout generator | `cells/POINT.json`, `cells/POINT.layout.json` |
+| `make cells` | describes the cells from the sizes, for the schematics and for the layout | `cells/POINT.json`, `cells/POINT.layout.json` |
 | `make netlists` | xschem schematics from jinja2 templates, netlisted in batch with the kit's xschemrc | `xschem/*.sch`, `netlist/*.spice` |
 | `make benches` | the benches of the point | `benches/*.spice` |
-| `make devices` | every device variant of the drawn cells by Magic's generators from a Tcl script | `gds/devices/*.gds` |
+| `make devices` | every transistor, resistor and MIM variant of the drawn cells by Magic's generators from a Tcl script | `gds/devices/*.gds` |
 | `make layout` | each drawn cell placed and wired with klayout.db | `gds/CELL.gds` |
 | `make views` | LEF abstracts of the drawn cells | `lef/CELL.lef` |
 | `make test` | the project's own tests | |
@@ -46,6 +46,6 @@ Every ngspice run has a run folder of its own and one thread (`OMP_NUM_THREADS=1
 | document | contents |
 | --- | --- |
 | `doc/clock_driver.md` | the clock driver and modulators, their sizes and signed-off figures |
-| `doc/preamp.md` | the preamplifier, its bias and common-mode feedback, the sizer, its sizes, predictions, schematic-level, chopped and step figures, and its fault |
+| `doc/preamp.md` | the preamplifier, its bias and common-mode feedback, the sizer, its sizes and predictions, its layout and extraction, its extracted, chopped, step and transient-noise figures, and its fault |
 | `doc/device_models.md` | device tables, the all-region fit, thermal and flicker noise, and their misses |
 | `doc/design_review.rst` | the findings of the reviews of the plan, with fix and cover |

@@ -78,6 +78,24 @@ Mismatch is not simulated for these rows, and antenna rules are not run by the s
 
 The clock benches set `.option trtol=1`, because with the default, large time steps across a clock edge left the divider in the wrong state. They also set `.nodeset` on the divider's outputs, because its operating point can rest between its two states (at ff_cold that gave a runt first edge). The LEF pins of the cells are all INOUT.
 
+### Extraction with resistance
+
+The cells are signed off with capacitance only. Magic's resistance extraction (`parasitics = "rc"`) works on all four, and the cells pass DRC, LVS, PEX and LEF with it, but each `clock` run then took 92 to 162 s against 11 to 12 s with capacitance only, and the chopped `tone` bench, which carries the clock cells, took 1.7 times as long at tt. CI could not hold the benches at the nine corners and in the fault copies in its budget. The two extractions give the same figures within 0.2 ns, the resistive one slightly wider gaps:
+
+| corner | gap, R and C (ns) | gap, C only (ns) | duty error, R and C (%) |
+| --- | --- | --- | --- |
+| tt | 14.00 | 13.80 | 0.00067 |
+| ss_cold | 14.59 | 14.37 | 0.00084 |
+| ss_hot | 19.00 | 18.83 | 0.00090 |
+| ff_cold | **10.80** | **10.61** | 0.00053 |
+| ff_hot | 14.24 | 14.08 | 0.00054 |
+| sf_cold | 12.33 | 12.11 | 0.00059 |
+| sf_hot | 15.86 | 15.72 | 0.00061 |
+| fs_cold | 12.59 | 12.37 | 0.00075 |
+| fs_hot | 16.68 | 16.51 | 0.00074 |
+
+The R and C figures are hand runs of `signoff sim signoff/chopamp.toml clock` and `clock_uneven` at each corner with `parasitics = "rc"` set for the four cells, on the cells of commit 0983058, outside CI. The C-only gaps are those of the same runs with the configuration as committed.
+
 ## Faults
 
 | fault | patch | result |

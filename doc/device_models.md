@@ -147,7 +147,7 @@ The same behavioural body drops the temperature coefficients of the resistor, so
 
 ## The devices bench
 
-The `devices` bench of the specification runs `.op` of the extracted netlist of a cell in a fixture at each corner and holds the gm/ID of every device biased in saturation (VDS at least 50 mV above VDSAT, the gate at least 0.1 V from the source and less than 0.2 V below the threshold, IC from 0.01 to 10) against the fit at its own current, width and length. It runs on `preamp` in `benches/fixtures/preamp.spice`, at schematic level until the preamplifier has a layout. The worst device reads 7.6 to 9.0 % over the nine corners (*Preamplifier*, Schematic-level figures), so the row is met on the schematic and stays pending only for its extracted item.
+The `devices` bench of the specification runs `.op` of the extracted netlist of a cell in a fixture at each corner and holds the gm/ID of every device biased in saturation (VDS at least 50 mV above VDSAT, the gate at least 0.1 V from the source and less than 0.2 V below the threshold, IC from 0.01 to 10) against the fit at its own current, width and length. It runs on the extracted `preamp` in `benches/fixtures/preamp.spice`, and the worst device is within the row's 10 % at every corner (*Preamplifier*, Extracted figures).
 
 ## Hazards
 

@@ -1,6 +1,6 @@
 # Preamplifier
 
-`preamp` is a PMOS folded flipped-voltage-follower transconductor with source degeneration, after the source-degenerated flipped voltage follower of *Fully-Integrated Low-Noise CMOS Chopper Amplifiers for Portable Sensor Systems*, section 2.3.1, with the drain of the input device folded through a cascode. It runs from 3.3 V on nfet_g5v0d10v5 and pfet_g5v0d10v5 with res_xhigh_po resistors and MIM capacitors, and it is sized by `make size` from `specs/sensor_3v3.yaml`. The cell has no layout yet and is held at schematic level, alone and chopped between the modulators.
+`preamp` is a PMOS folded flipped-voltage-follower transconductor with source degeneration, after the source-degenerated flipped voltage follower of *Fully-Integrated Low-Noise CMOS Chopper Amplifiers for Portable Sensor Systems*, section 2.3.1, with the drain of the input device folded through a cascode. It runs from 3.3 V on nfet_g5v0d10v5 and pfet_g5v0d10v5 with res_xhigh_po resistors and MIM capacitors, and it is sized by `make size` from `specs/sensor_3v3.yaml`. It is laid out from Magic's device generators and klayout.db, extracted, and held at the nine corners alone and chopped between the modulators.
 
 Each half has an input device M1 in its own n-well tied to its source X. Its drain Y carries the sink MB, which draws Ib + If. The cascode MK takes If from Y up to Z, where the source MP delivers If from `vdd`. Z drives the gate of the shunt device M5 from `vdd` to X, which carries Ib and the signal current that RS passes between the two X nodes. M7 shares the gate of M5 at M = 0.5 of its width and delivers M times the signal current into the output, where the sinks MC take it back. RL lies between the outputs in two halves, and its midpoint `cm` senses the output common mode. The gain is
 
@@ -139,63 +139,62 @@ Operating point, effective mirror ratio, time constant of the differential loop 
 
 The least margin is that of MK at the cold corners, where Z sits lowest because M5 needs its largest gate voltage. MB and the input pair share most of the chopped noise, MB through 1/gm1 of about 10 kOhm.
 
-## Schematic-level figures
+## Extracted figures
 
-`signoff run signoff/chopamp.toml` holds the schematic netlist of `preamp` (xschem, `build/netlist/preamp.spice`) at the nine corners with four benches. The figures below come from the run named under Runs, each worst corner in bold.
+`signoff run signoff/chopamp.toml` holds the extracted netlist of `preamp` (Magic, capacitance only, see Extraction) at the nine corners with five benches, and the chopped bench carries the extracted clock cells and modulators too. The figures below come from the CI run named under Runs, each worst corner in bold.
 
-`devices` runs `.op` in `benches/fixtures/preamp.spice` and holds gm/ID of every device biased in saturation with IC from 0.01 to 10 against the all-region fit at its own current and size (row `gmid_prediction`, at most 10 %). MB and the output stacks run above IC = 10 and the lower devices of each stack are in triode, so the row does not hold them. `noise_static` runs `.noise` with a 4kT/R element across every kit resistor, sized from a probe of its geometry at the corner, and compares the input-referred density with the sizer's prediction at 100 Hz, 1 kHz, 20 kHz and the white floor at 100 kHz (row `noise_prediction`, at most 2 dB). The densities are simulated / predicted in nV/rtHz.
+`devices` runs `.op` in `benches/fixtures/preamp.spice` and holds gm/ID of every device biased in saturation with IC from 0.01 to 10 against the all-region fit at its own current and size (row `gmid_prediction`, at most 10 %). MB and the output stacks run above IC = 10 and the lower devices of each stack are in triode, so the row does not hold them. `noise_static` runs `.noise` with a 4kT/R element across every kit resistor that carries current, sized from a probe of its geometry at the corner, and compares the input-referred density with the sizer's prediction at 100 Hz, 1 kHz, 20 kHz and the white floor at 100 kHz (row `noise_prediction`, at most 2 dB). The dummy segments of the resistor row have both heads on `vss` and take no element. The densities are simulated / predicted in nV/rtHz.
 
 | corner | gm/ID error, worst device (%) | density error, worst check (dB) | 100 Hz | 1 kHz | 20 kHz | white floor (100 kHz) |
 | --- | --- | --- | --- | --- | --- | --- |
-| tt | 7.59 (MREF1) | 0.51 | 104.3 / 110.6 | 40.7 / 42.8 | 19.5 / 19.6 | 17.5 / 17.4 |
-| ss_cold | **8.96 (MREF1)** | **0.67** | 100.4 / 108.4 | 38.6 / 41.3 | 17.2 / 17.5 | 15.1 / 15.1 |
-| ss_hot | 8.70 (M7P) | 0.57 | 116.0 / 123.9 | 46.5 / 49.0 | 24.4 / 24.6 | 22.5 / 22.4 |
-| ff_cold | 7.94 (MREF1) | 0.54 | 94.6 / 100.7 | 36.3 / 38.2 | 16.0 / 16.1 | 14.0 / 13.8 |
-| ff_hot | 8.41 (M7P) | 0.52 | 113.3 / 120.3 | 45.2 / 47.4 | 23.4 / 23.5 | 21.5 / 21.3 |
-| sf_cold | 8.27 (MREF1) | 0.58 | 97.8 / 104.5 | 37.5 / 39.7 | 16.6 / 16.8 | 14.6 / 14.4 |
-| sf_hot | 8.51 (M7P) | 0.52 | 115.1 / 122.2 | 46.0 / 48.2 | 23.9 / 24.1 | 22.0 / 21.9 |
-| fs_cold | 8.62 (MREF1) | 0.58 | 97.0 / 103.7 | 37.2 / 39.4 | 16.6 / 16.7 | 14.5 / 14.4 |
-| fs_hot | 8.59 (M7P) | 0.56 | 114.0 / 121.7 | 45.7 / 48.1 | 23.9 / 24.0 | 22.0 / 21.8 |
+| tt | 7.59 | 0.51 | 104.3 / 110.6 | 40.7 / 42.8 | 19.5 / 19.6 | 17.5 / 17.4 |
+| ss_cold | **8.96** | **0.67** | 100.4 / 108.4 | 38.6 / 41.3 | 17.2 / 17.5 | 15.1 / 15.1 |
+| ss_hot | 8.70 | 0.57 | 116.0 / 123.9 | 46.5 / 49.0 | 24.4 / 24.6 | 22.5 / 22.4 |
+| ff_cold | 7.94 | 0.54 | 94.6 / 100.7 | 36.3 / 38.2 | 16.0 / 16.1 | 14.0 / 13.8 |
+| ff_hot | 8.41 | 0.52 | 113.3 / 120.3 | 45.3 / 47.4 | 23.4 / 23.5 | 21.5 / 21.3 |
+| sf_cold | 8.27 | 0.58 | 97.8 / 104.5 | 37.5 / 39.7 | 16.6 / 16.8 | 14.6 / 14.4 |
+| sf_hot | 8.51 | 0.51 | 115.2 / 122.2 | 46.0 / 48.2 | 23.9 / 24.1 | 22.0 / 21.9 |
+| fs_cold | 8.62 | 0.58 | 97.0 / 103.7 | 37.3 / 39.4 | 16.6 / 16.7 | 14.5 / 14.4 |
+| fs_hot | 8.59 | 0.56 | 114.1 / 121.7 | 45.7 / 48.1 | 23.9 / 24.0 | 22.0 / 21.8 |
 
-The prediction reads high at low frequency at every corner, by 0.4 to 0.7 dB at 100 Hz and 1 kHz, where flicker dominates. The largest gm/ID errors are the tops of the reference stacks (3 um wide, against the 6 um of the tables) and M7 in moderate inversion.
+The prediction reads high at low frequency at every corner, where flicker dominates. The largest gm/ID errors are the tops of the reference stacks (3 um wide, against the 6 um of the tables) and M7 in moderate inversion.
 
 ### Chopped gain and distortion
 
-`tone` (`build/benches/tone.spice`, read by `benches/tone.py`) places `preamp` between `chopper_in` and `chopper_out`, clocked by `clkgen` and two `levelshift` from a 40 kHz `clk`, with the 1 kOhm source resistors, 1 uA into `ibias` and 2 pF on each output. The clock cells are the extracted ones and `preamp` is the schematic with 400 fF from each X to ground for the n-well. The differential tone of 250 Hz runs at 1 mVpp from 0.25 ms and a second source adds 3 mVpp in phase from 4.25 ms, so the record holds one whole period at each amplitude. The script takes the Fourier series of the differential source and output over each period by the trapezoid rule on the simulator's own time points. The gain is the part of the output in phase with the source at the fundamental, over the source. An output with no in-phase part above -60 dB reads -60 dB, so that an inverted or broken chopper fails the gain row instead of voiding the run, and the phase is printed beside it. The source must hold its nominal amplitude within 1 % and leak under 1 % into other harmonics, which fails a window that is not one whole period. THD takes harmonics 2 to 10 of the 4 mVpp period. `gain_pred_err_db` is the absolute difference to the sizer's chopped gain at the corner.
+`tone` (`build/benches/tone.spice`, read by `benches/tone.py`) places `preamp` between `chopper_in` and `chopper_out`, clocked by `clkgen` and two `levelshift` from a 40 kHz `clk`, with the 1 kOhm source resistors, 1 uA into `ibias` and 2 pF on each output. Every cell is the extracted one. The differential tone of 250 Hz runs at 1 mVpp from 0.25 ms and a second source adds 3 mVpp in phase from 4.25 ms, so the record holds one whole period at each amplitude. The script takes the Fourier series of the differential source and output over each period by the trapezoid rule on the simulator's own time points. The gain is the part of the output in phase with the source at the fundamental, over the source. An output with no in-phase part above -60 dB reads -60 dB, so that an inverted or broken chopper fails the gain row instead of voiding the run, and the phase is printed beside it. The source must hold its nominal amplitude within 1 % and leak under 1 % into other harmonics, which fails a window that is not one whole period. THD takes harmonics 2 to 10 of the 4 mVpp period. `gain_pred_err_db` is the absolute difference to the sizer's chopped gain at the corner.
 
-| corner | predicted static (dB) | predicted chopped (dB) | chopped gain (dB) | error (dB) | gain at 4 mVpp (dB) | THD at 4 mVpp (%) |
-| --- | --- | --- | --- | --- | --- | --- |
-| tt | 34.37 | 34.18 | 34.08 | 0.09 | 34.08 | 0.006 |
-| ss_cold | 34.39 | 34.27 | 34.20 | 0.07 | 34.20 | 0.007 |
-| ss_hot | 34.31 | 34.05 | 33.90 | **0.16** | 33.89 | 0.010 |
-| ff_cold | 34.41 | 34.26 | 34.20 | 0.06 | 34.20 | 0.003 |
-| ff_hot | 34.32 | 33.99 | 33.86 | 0.13 | 33.86 | 0.010 |
-| sf_cold | 34.42 | 34.29 | **34.22** | 0.06 | 34.22 | **0.049** |
-| sf_hot | 34.33 | 34.04 | 33.90 | 0.14 | 33.90 | 0.009 |
-| fs_cold | 34.38 | 34.25 | 34.17 | 0.08 | 34.17 | 0.007 |
-| fs_hot | 34.30 | 34.01 | **33.86** | 0.15 | 33.86 | 0.010 |
+| corner | predicted chopped (dB) | chopped gain (dB) | error (dB) | gain at 4 mVpp (dB) | THD at 4 mVpp (%) |
+| --- | --- | --- | --- | --- | --- |
+| tt | 34.18 | 34.02 | 0.16 | 34.02 | 0.0080 |
+| ss_cold | 34.27 | 34.14 | 0.13 | 34.14 | 0.0077 |
+| ss_hot | 34.05 | 33.81 | **0.25** | 33.81 | **0.0103** |
+| ff_cold | 34.26 | 34.15 | 0.11 | 34.15 | 0.0019 |
+| ff_hot | 33.99 | **33.77** | 0.21 | 33.77 | 0.0090 |
+| sf_cold | 34.29 | **34.16** | 0.12 | 34.16 | 0.0017 |
+| sf_hot | 34.04 | 33.81 | 0.23 | 33.81 | 0.0059 |
+| fs_hot | 34.01 | 33.78 | 0.24 | 33.77 | 0.0086 |
 
-The chopped gain lies 0.19 to 0.39 dB below the static gain of the AC runs of the test at ss_cold, tt and fs_hot, and the sizer's chopped prediction reads 0.06 to 0.16 dB high, most at the hot corners, where it takes about 0.1 dB less loss than the bench shows. The distortion is far below the 1 % stretch row at both amplitudes, and at these levels its reading follows the time step as much as the circuit. At sf_cold the 4 mVpp period read 0.006 % with trtol = 1, 0.049 % with trtol = 2 and 0.12 % with trtol = 3, and at the default of 7 the demodulated output broke up after 6 ms (hand runs of the same deck outside CI, except trtol = 2, which is the bench's). The gain reads the same within 0.01 dB from trtol = 1 to 3. The bench runs with `.option trtol=2`, which took 182 s against 224 s with trtol = 1 in hand runs at sf_cold, because the tone bench and its rerun in the fault copy are the largest part of CI. In the CI run named under Runs a tone run took 248 s on average, two at a time on two cores, and the eighteen of them took most of the 65 minutes of `signoff run`.
+fs_cold has no reading: its run aborted with a time step too small at 4.76 ms. Hand runs of the same deck at fs_cold with a step limit of 0.5 us, with rshunt = 1e12, with Gear integration or with reltol = 1e-4 all finished but read 38.3, -60, 28.1 dB and nothing, so the chopped transient of this netlist at fs_cold is not sound under any setting tried, and the gain row is open there. An earlier floorplan of the same cell read 34.12 dB at fs_cold with trtol = 1. The extracted gain lies 0.1 dB below the schematic's at the hot corners and within 0.06 dB of it at the cold ones, and the sizer's chopped prediction reads 0.11 to 0.25 dB high, most at the hot corners. The distortion is far below the 1 % stretch row. The bench runs with `.option trtol=1`. At trtol = 2, which the schematic runs used, the extracted netlist left the supply rails at fs_cold 5.2 ms into the run, in the 4 mVpp period (outputs 5.1 V apart, THD read as 174 %, the 1 mVpp gain unharmed at 34.12 dB), and Gear integration broke the same run; trtol = 1 was clean at all nine corners on the earlier floorplan and took 270 to 320 s of CPU a run against about 235 s at trtol = 2 (hand runs of the extracted deck outside CI).
 
 ### Step response
 
-`step` (`build/benches/step.spice`, read by `benches/step.py`) runs `preamp` unchopped with the same sources, loads and 400 fF at each X. A differential step of 1 mV at 5 us is read at X (xp - xn) for overshoot and at the outputs (outp - outn) for settling. An input common-mode step of 1 mV at 25 us is read at X ((xp + xn)/2) for overshoot. A current step of 100 nA into both outputs at 45 us is read at `cm`, the midpoint of RL, for overshoot and settling. Each step edge takes 1 ns and each reading a 20 us window. Overshoot is the peak past the final value, the mean of the window's last 2 us, over the step's own size. Settling is the time after the step at which the reading re-enters a band of 0.1 % of the step for the last time. A window whose last 2 us still move by more than the band counts as not settled and reads its whole 20 us. `overshoot_pct` is the worst of the three overshoots (row `overshoot`, at most 10 %) and `settle_us` the slower of the two settlings (row `settle`, at most 5 us).
+`step` (`build/benches/step.spice`, read by `benches/step.py`) runs `preamp` unchopped with the same sources and loads. A differential step of 1 mV at 5 us is read at X (xp - xn) for overshoot and at the outputs (outp - outn) for settling. An input common-mode step of 1 mV at 25 us is read at X ((xp + xn)/2) for overshoot. A current step of 100 nA into both outputs at 45 us is read at `cm`, the midpoint of RL, for overshoot and settling. Each step edge takes 1 ns and each reading a 20 us window. Overshoot is the peak past the final value, the mean of the window's last 2 us, over the step's own size. Settling is the time after the step at which the reading re-enters a band of 0.1 % of the step for the last time. A window whose last 2 us still move by more than the band counts as not settled and reads its whole 20 us. `overshoot_pct` is the worst of the three overshoots (row `overshoot`, at most 10 %) and `settle_us` the slower of the two settlings (row `settle`, at most 5 us). The deck no longer adds 400 fF at each X, since the extraction carries the wells and wiring.
 
 | corner | differential step at X (%) | common-mode step at X (%) | output step at `cm` (%) | differential settling (us) | output common-mode settling (us) |
 | --- | --- | --- | --- | --- | --- |
-| tt | 0.00 | 8.22 | 0.00 | 3.11 | 1.69 |
-| ss_cold | 0.00 | 7.15 | 0.00 | 3.28 | 1.53 |
-| ss_hot | 0.00 | 8.78 | 0.00 | **3.98** | 1.89 |
-| ff_cold | 0.00 | 7.83 | 0.00 | 2.55 | 1.59 |
-| ff_hot | 0.00 | **9.63** | 0.00 | 3.75 | 1.99 |
-| sf_cold | 0.00 | 7.32 | 0.00 | 2.92 | 1.58 |
-| sf_hot | 0.00 | 9.05 | 0.00 | 3.80 | 1.93 |
-| fs_cold | 0.00 | 7.51 | 0.00 | 2.90 | 1.56 |
-| fs_hot | 0.00 | 9.05 | 0.00 | 3.80 | 1.95 |
+| tt | 0.16 | 1.64 | 0.13 | 3.36 | 1.67 |
+| ss_cold | 1.11 | 1.39 | 0.16 | 3.64 | 1.58 |
+| ss_hot | 0.00 | 1.78 | 0.47 | **4.14** | 2.32 |
+| ff_cold | 0.54 | 1.55 | 0.00 | 2.79 | 1.41 |
+| ff_hot | 0.00 | **2.00** | 0.06 | 3.79 | 1.46 |
+| sf_cold | 0.74 | 1.42 | 0.09 | 3.22 | 1.14 |
+| sf_hot | 0.00 | 1.87 | 0.33 | 3.88 | 2.23 |
+| fs_cold | 0.94 | 1.48 | 0.00 | 3.21 | 1.30 |
+| fs_hot | 0.00 | 1.84 | 0.12 | 3.89 | 1.92 |
 
-The differential loop and the common-mode feedback show no overshoot at any corner. The input common-mode step sets the overshoot row at every corner, and its margin is thin at the hot corners. The reading is sensitive to the capacitance at X, which the 400 fF allowance stands in for until the extracted well replaces it: hand runs of the same deck with the netlist edited (sized point as below, ff_hot) gave the following.
+On the schematic with the 400 fF allowance at each X the input common-mode step overshot by up to 9.6 % (ff_hot), and on the extracted cell it overshoots by 2.0 % at most, which is what the sizer's rule (crossover at a quarter of the pole at X) gives with two poles alone. The common-mode loop does not ring, so the compensation keeps its 2.0 pF, and the slowest settling is 4.15 us at ss_hot. Hand runs of the schematic deck at ff_hot, with the netlist edited, showed how the overshoot follows the capacitance at X:
 
-| change at ff_hot | common-mode overshoot (%) | differential settling (us) |
+| change at ff_hot, schematic with 400 fF at X | common-mode overshoot (%) | differential settling (us) |
 | --- | --- | --- |
 | none | 9.6 | 3.75 |
 | M1 in one finger of 400 um | 12.4 | 3.66 |
@@ -207,31 +206,50 @@ The differential loop and the common-mode feedback show no overshoot at any corn
 | MK of 10/2 um, M1 in one finger | 13.6 | 3.77 |
 | 200 fF at each Y | 146 (oscillates) | |
 
-A larger CZ trades the overshoot against settling and chopped gain, and a zero at Z or a shorter cascode does not help. The sizer's rule puts the crossover at a quarter of the pole at X, which with two poles alone would leave under 2 % of overshoot, so the common-mode loop holds a further pole that the rule does not see.
+### Transient noise
+
+The rest of `noise_static` proves the trnoise source that the chopped bench will use. A second `.noise` run drives an AC current source between `xdut.xp` and `xdut.xn`, across RS, with the same 4kT/R elements, and reads the input-referred current density. `vitrik/trnoise.py` fits S(f) = Sw + K/f^a to it from 50 Hz to 100 kHz by least squares of the relative misfit, with Sw and K solved for each exponent a and a searched from 0.3 to 1.7. The kit's flicker has an exponent of 0.886 at every corner, where a pure 1/f part would miss the density by up to 19 % at single frequencies. The fit misses by 0.02 % rms.
+
+One trnoise current source across RS then carries the fit in two transients of the unchopped cell with no other noise source: 200 ms at NT = 20 us for 100 Hz to 1 kHz, and 10 ms at NT = 2 us, exactly as the chopped bench will set it, for 10 kHz to 60 kHz. trnoise draws a gaussian sample of rms NA every NT and joins the samples by straight lines, so its one-sided density is 2*NA^2*NT, and the white amplitude is NA = sqrt(Sw/(2*NT)). Its flicker part filters samples of rms NAMP by (1 - z^-1)^(-a/2), which gives K = 2*NAMP^2*NT^(1 - a)/(2*pi)^a, read from the ngspice source and held by a second simulation of the source alone into a resistor. The output record is resampled at NT/2 and its band power taken by Welch's method with seven Hann segments at half overlap, after a start of 50 NT. The band power of the `.noise` output density is the reference. `trnoise_err_db` is the worse band's absolute error (row `trnoise_check`, at most 2 dB), and `trnoise_err_sigma_db` its one-sigma spread, 10/ln(10)*sqrt(2/n) with n the degrees of freedom of the estimate.
+
+| corner | white (A2/Hz) | flicker at 1 Hz (A2/Hz) | exponent | 100 Hz to 1 kHz (dB) | 10 kHz to 60 kHz (dB) | trnoise_err_db | sigma (dB) |
+| --- | --- | --- | --- | --- | --- | --- | --- |
+| tt | 2.11e-23 | 4.7e-20 | 0.887 | +0.70 (0.40) | +0.47 (0.21) | 0.70 | 0.40 |
+| ss_cold | 1.17e-23 | 3.33e-20 | 0.887 | +0.18 (0.40) | +0.07 (0.21) | 0.18 | 0.40 |
+| ss_hot | 2.7e-23 | 4.35e-20 | 0.887 | +0.19 (0.40) | -0.18 (0.21) | 0.19 | 0.40 |
+| ff_cold | 1.83e-23 | 5.38e-20 | 0.887 | +0.66 (0.40) | -0.13 (0.21) | 0.66 | 0.40 |
+| ff_hot | 4.48e-23 | 7.55e-20 | 0.886 | -0.23 (0.40) | -0.33 (0.21) | 0.33 | 0.21 |
+| sf_cold | 1.44e-23 | 4.17e-20 | 0.887 | -0.44 (0.40) | +0.03 (0.21) | 0.44 | 0.40 |
+| sf_hot | 3.41e-23 | 5.66e-20 | 0.886 | -1.23 (0.40) | -0.32 (0.21) | **1.23** | 0.40 |
+| fs_cold | 1.43e-23 | 4.1e-20 | 0.887 | +0.97 (0.40) | +0.26 (0.21) | 0.97 | 0.40 |
+| fs_hot | 3.4e-23 | 5.53e-20 | 0.886 | -0.36 (0.40) | -0.31 (0.21) | 0.36 | 0.40 |
+
+The low band holds about 235 degrees of freedom (0.40 dB) and the high band about 840 (0.21 dB). trnoise does not repeat from run to run, so every figure is a fresh draw. Ten runs of the bench at tt outside CI, on the extracted netlist of the CI run's layout, gave a figure of 0.32 dB on average with a standard deviation of 0.20 dB (0.09 to 0.79 dB); the low band read -0.24 dB on average (standard deviation 0.21 dB) and the high band -0.17 dB (0.20 dB). The source's own droop at NT = 2 us, the sinc^4 of the linear interpolation, costs about 0.1 dB at 60 kHz, and nothing corrects it.
+
+`tests/test_trnoise.py` holds the white amplitude to a hand figure for a given density and NT, where a wrong NT would cost a factor of sqrt(10), the flicker amplitude the same way, the fit to synthetic densities, the band power to sines and white records of known power, the spread to repeated records, and a short run of the source alone against the density it is set for.
 
 ### Fault
 
-`halved_degeneration` (`tests/faults/halved_degeneration.patch`) makes the sizer hand the cells twice its count of RS units, so the schematic has RS halved while RL keeps its units. `signoff run` builds the copy with `make size cells netlists` and runs `tone` on it. The gain rises by 5.6 to 5.9 dB at eight corners and the row `gain` fails at every corner, so the fault is caught:
+`halved_degeneration` (`tests/faults/halved_degeneration.patch`) makes the sizer hand the cells twice its count of RS units, so the schematic and the layout have RS halved while RL keeps its units. `signoff run` builds the copy with `make size cells netlists devices layout views`, extracts it and runs `tone` on it. The gain rises by about 6 dB and the row `gain` fails at every corner, so the fault is caught:
 
-| corner | tt | ss_cold | ss_hot | ff_cold | ff_hot | sf_cold | sf_hot | fs_cold | fs_hot |
-| --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
-| gain, sound design (dB) | 34.08 | 34.20 | 33.90 | 34.20 | 33.86 | 34.22 | 33.90 | 34.17 | 33.86 |
-| gain, RS halved (dB) | 39.90 | 40.09 | 39.59 | 40.07 | 39.51 | 40.10 | 11.59 | 40.06 | 39.53 |
-| phase, RS halved (degrees) | -0.1 | -0.1 | -0.1 | -0.1 | -0.1 | -0.1 | 61.0 | -0.1 | -0.1 |
-
-At sf_hot the copy's chopped run leaves the supply rails at a clock edge after 0.58 ms (the midpoint of RL at -465 V), a false Newton solution of that netlist which hand runs with a time step of 0.5 us or with Gear integration do not show. The bench reads its output as 11.6 dB in phase, 61 degrees from the source, and the row fails there too. The sound design's runs stay within the supply after start-up at every corner.
+The fault was not judged in the CI run named under Runs: signoff found `gain` failing without the fault too, at fs_cold (see below), so the entry can catch nothing until that corner passes, and it stands in `signoff/pending`. In that run the copy's tone runs were rebuilt and extracted with eight RS units.
 
 ## Runs
 
-The sizes and predictions come from `make size` at commit c3b1949. The schematic-level, chopped and step figures and the fault's result come from `signoff run signoff/chopamp.toml` at the same commit on eight cores, which ended SIGNOFF OPEN with the rows above met on the schematic, every other row pending and the three faults caught. `taskset -c 0,1 bash .ci/run` on a clean clone of commit 3f0badc (the same code) ended the same way. The compensation variants in the step table and the trtol comparisons are hand runs of the bench decks with the netlist or options edited as stated, on the same sized point and outside CI.
+The sizes and predictions come from `make size` at commit 7f37bd4, the same point as before this layout except the compensation capacitor, now two units a side. The extracted figures, the fault's result and the CI times come from `taskset -c 0,1 bash .ci/run` on a clean clone of commit 7f37bd4 with an empty HOME and the shared folder beside it. It ended SIGNOFF FAIL, and that is the state of this commit's sign-off: lock, DRC, LVS, PEX and LEF passed on all five cells, but the tone run at fs_cold aborted (time step too small at 4.76 ms, at the body of the lowest reference unit), so `gain` and `gain_prediction` had no value there, and the `halved_degeneration` fault could not be judged. The rows now stand in `signoff/pending` with that reason, and CI was not run again after that change. The run took 101 min here on two cores (`make all` 150 s, `signoff run` 5746 s, tests 135 s), over the 45 minutes that CI may take. The comparisons of extractions, integration settings and the compensation variants are hand runs outside CI, as stated where they appear.
 
-`tests/test_size_preamp.py` holds the static gain expression to an AC run of the sized schematic at 100 Hz within 0.3 dB at tt, fs_hot and ss_cold (design review, O1), the loss of the chopped gain to a hand figure, the count of RL units to the worse corner in either order, and the noise expression against `.noise` of the plan's starting point at tt within 1 dB. `tests/test_waveform.py` and `tests/test_tone_step_benches.py` hold the tone reading to a sine fitted by least squares on the same samples, and the step readings to second-order responses of known overshoot and settling, with cases just past each row's limit and garbled records.
+`tests/test_size_preamp.py` holds the static gain expression to an AC run of the sized schematic at 100 Hz within 0.3 dB at tt, fs_hot and ss_cold (design review, O1), the loss of the chopped gain to a hand figure, the count of RL units to the worse corner in either order, and the noise expression against `.noise` of the plan's starting point at tt within 1 dB. `tests/test_preamp_layout.py` builds the layout from a sized case and holds the quad's common centroid and wells, the resistor strings, the ports, the substrate ring's ties and the well estimate. `tests/test_waveform.py` and `tests/test_tone_step_benches.py` hold the tone reading to a sine fitted by least squares on the same samples, and the step readings to second-order responses of known overshoot and settling, with cases just past each row's limit and garbled records.
 
 ## Misses and limits
 
+- The cell is 47,600 um2, against the plan's expectation of about 10,000 um2. The 41 sink and source units of 3/20 um, each in its own guard ring, the two metal 4 buses and the strip take most of it. With the clock driver and the 15,000 um2 slot for the ripple filter, the block would exceed the 0.06 mm2 of the area row, so the top cell needs a denser preamplifier.
+- Every cell is signed off with capacitance only; the resistance extraction was compared by hand runs outside CI (Extraction, and the clock driver's page).
 - The sizer's gm and VDSAT come from tables at W = 6 um; every device of the cell is drawn at 3 um or wider, where the kit's current per width is within 6 % of the table's, except the divider (0.42 um), whose current the sizer reads 25 % low.
 - The flicker coefficients of MB (about 36 uA per square) are extrapolated beyond the extraction's 10 uA per square along the last decade's slope.
-- The compensation at Z assumes 400 fF of n-well and wiring at each X until the layout exists, and its rule holds only the pole at X. The common-mode overshoot reaches 9.6 % of the 10 % row at ff_hot on the schematic.
-- The prediction of the chopped gain reads up to 0.16 dB high at the hot corners.
-- THD at these levels is within the time-step error of the transient.
-- The chopped noise is a prediction until the `chop` bench exists; `noise`, `supply_current` and `trnoise_check` stay pending, and `gain`, `gain_prediction`, `overshoot` and `settle` wait for the layout.
+- The compensation rule keeps its 400 fF allowance at X, above the extracted 300 fF, and holds only the pole at X.
+- The prediction of the chopped gain reads up to 0.25 dB high at the hot corners.
+- THD at these levels is within the time-step error of the transient, and the chopped transient needs trtol = 1.
+- The trnoise source reads about 0.1 dB low at 60 kHz from its own interpolation.
+- The chopped tone run at fs_cold is not sound on the extracted cell, so `gain`, `gain_prediction` and the fault stay open.
+- CI took 101 min on two cores here, against its 45-minute budget; the tone bench, now at trtol = 1, and `noise_static` (about 105 s a corner on the extracted cell) are its largest parts.
+- The chopped noise is a prediction until the `chop` bench exists; `noise` and `supply_current` stay pending.
