@@ -192,7 +192,7 @@ fs_cold has no reading: its run aborted with a time step too small at 4.76 ms. H
 | fs_cold | 0.94 | 1.48 | 0.00 | 3.21 | 1.30 |
 | fs_hot | 0.00 | 1.84 | 0.12 | 3.89 | 1.92 |
 
-On the schematic with the 400 fF allowance at each X the input common-mode step overshot by up to 9.6 % (ff_hot), and on the extracted cell it overshoots by 2.0 % at most, which is what the sizer's rule (crossover at a quarter of the pole at X) gives with two poles alone. The common-mode loop does not ring, so the compensation keeps its 2.0 pF, and the slowest settling is 4.15 us at ss_hot. Hand runs of the schematic deck at ff_hot, with the netlist edited, showed how the overshoot follows the capacitance at X:
+On the schematic with the 400 fF allowance at each X the input common-mode step overshot by up to 9.6 % (ff_hot), and on the extracted cell it overshoots by 2.0 % at most, which is what the sizer's rule (crossover at a quarter of the pole at X) gives with two poles alone. The common-mode loop does not ring, so the compensation keeps its 2.0 pF, and the slowest settling is 4.14 us at ss_hot. Hand runs of the schematic deck at ff_hot, with the netlist edited, showed how the overshoot follows the capacitance at X:
 
 | change at ff_hot, schematic with 400 fF at X | common-mode overshoot (%) | differential settling (us) |
 | --- | --- | --- |
@@ -230,13 +230,13 @@ The low band holds about 235 degrees of freedom (0.40 dB) and the high band abou
 
 ### Fault
 
-`halved_degeneration` (`tests/faults/halved_degeneration.patch`) makes the sizer hand the cells twice its count of RS units, so the schematic and the layout have RS halved while RL keeps its units. `signoff run` builds the copy with `make size cells netlists devices layout views`, extracts it and runs `tone` on it. The gain rises by about 6 dB and the row `gain` fails at every corner, so the fault is caught:
+`halved_degeneration` (`tests/faults/halved_degeneration.patch`) makes the sizer hand the cells twice its count of RS units, so the schematic and the layout have RS halved while RL keeps its units. `signoff run` builds the copy with `make size cells netlists devices layout views`, extracts it and runs `tone` on it.
 
 The fault was not judged in the CI run named under Runs: signoff found `gain` failing without the fault too, at fs_cold (see below), so the entry can catch nothing until that corner passes, and it stands in `signoff/pending`. In that run the copy's tone runs were rebuilt and extracted with eight RS units.
 
 ## Runs
 
-The sizes and predictions come from `make size` at commit 7f37bd4, the same point as before this layout except the compensation capacitor, now two units a side. The extracted figures, the fault's result and the CI times come from `taskset -c 0,1 bash .ci/run` on a clean clone of commit 7f37bd4 with an empty HOME and the shared folder beside it. It ended SIGNOFF FAIL, and that is the state of this commit's sign-off: lock, DRC, LVS, PEX and LEF passed on all five cells, but the tone run at fs_cold aborted (time step too small at 4.76 ms, at the body of the lowest reference unit), so `gain` and `gain_prediction` had no value there, and the `halved_degeneration` fault could not be judged. The rows now stand in `signoff/pending` with that reason, and CI was not run again after that change. The run took 101 min here on two cores (`make all` 150 s, `signoff run` 5746 s, tests 135 s), over the 45 minutes that CI may take. The comparisons of extractions, integration settings and the compensation variants are hand runs outside CI, as stated where they appear.
+The sizes and predictions come from `make size` at commit 7f37bd4, the same point as before this layout except the compensation capacitor, now two units a side. The extracted figures and the CI times come from `taskset -c 0,1 bash .ci/run` on a clean clone of commit 7f37bd4 with an empty HOME and the shared folder beside it. It ended SIGNOFF FAIL, and that is the state of this commit's sign-off: lock, DRC, LVS, PEX and LEF passed on all five cells, but the tone run at fs_cold aborted (time step too small at 4.76 ms, at the body of the lowest reference unit), so `gain` and `gain_prediction` had no value there, and the `halved_degeneration` fault could not be judged. The rows now stand in `signoff/pending` with that reason, and CI was not run again after that change. The run took 101 min here on two cores (`make all` 150 s, `signoff run` 5746 s, tests 135 s), over the 45 minutes that CI may take. The comparisons of extractions, integration settings and the compensation variants are hand runs outside CI, as stated where they appear.
 
 `tests/test_size_preamp.py` holds the static gain expression to an AC run of the sized schematic at 100 Hz within 0.3 dB at tt, fs_hot and ss_cold (design review, O1), the loss of the chopped gain to a hand figure, the count of RL units to the worse corner in either order, and the noise expression against `.noise` of the plan's starting point at tt within 1 dB. `tests/test_preamp_layout.py` builds the layout from a sized case and holds the quad's common centroid and wells, the resistor strings, the ports, the substrate ring's ties and the well estimate. `tests/test_waveform.py` and `tests/test_tone_step_benches.py` hold the tone reading to a sine fitted by least squares on the same samples, and the step readings to second-order responses of known overshoot and settling, with cases just past each row's limit and garbled records.
 
