@@ -26,7 +26,7 @@ PRINTED = re.compile(r"^(r_probe_\d+|@rnoise_\w+\[resistance\])\s*=\s*(\S+)\s*$"
 # the trnoise current sits across RS, between the two X nodes
 X_NODES = ("xp", "xn")
 FIT_BAND = (50.0, 1e5)
-LOW_STEP = 20e-6
+LOW_STEP = 40e-6
 LEAST_LOW_RECORD = 0.2
 LOW_RECORD = 0.2
 HIGH_RECORD = 0.01

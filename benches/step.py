@@ -1,4 +1,5 @@
 import argparse
+import math
 import os
 import sys
 from pathlib import Path
@@ -10,7 +11,9 @@ sys.path.insert(0, str(ROOT))
 from vitrik import benches, corners, waveform  # noqa: E402
 
 DATA = "step.txt"
-SIGNALS = ("xpreamp.xp", "xpreamp.xn", "xpreamp.cm", "output_p", "output_n")
+SIGNALS = ("xpreamp.xp", "xpreamp.xn", "xpreamp.cm", "output_p", "output_n", "source_p", "source_n")
+# the recorded input step must hold the deck's nominal size within this share
+INPUT_TOLERANCE = 0.01
 
 
 def readings(columns):
@@ -27,6 +30,7 @@ def readings(columns):
 
     output = read(output_common, "output")
     return {
+        "input": read(columns["source_p"] - columns["source_n"], "differential"),
         "overshoot": {
             "differential": read(x_difference, "differential"),
             "common": read(x_common, "common"),
@@ -37,6 +41,19 @@ def readings(columns):
             "output": output,
         },
     }
+
+
+# signed, so an inverted output reads as such instead of passing by its magnitude
+def static_gain(found):
+    source, output = found["input"], found["settle"]["differential"]
+    nominal = benches.STEP_VOLTAGE
+    if not source.settled or abs(source.change - nominal) > INPUT_TOLERANCE * nominal:
+        raise waveform.WaveformError(f"the recorded input step is {source.change * 1e3:.6g} mV where "
+                                     f"{nominal * 1e3:g} mV is expected")
+    if not output.settled:
+        raise waveform.WaveformError(f"the differential output has not settled within "
+                                     f"{benches.STEP_WINDOW * 1e6:g} us of the step, so it gives no static gain")
+    return output.change / source.change
 
 
 def main(argv=None):
@@ -66,6 +83,18 @@ def main(argv=None):
     print(f"worst settling: {settle.corner} step")
     print(f"overshoot_pct = {100 * overshoot.value:.4f}")
     print(f"settle_us = {settle.value * 1e6:.4f}")
+
+    try:
+        gain = static_gain(found)
+    except waveform.WaveformError as error:
+        print(f"step: {error}", file=sys.stderr)
+        return 1
+    print(f"static_gain_sign = {1 if gain > 0 else -1}")
+    if gain <= 0:
+        print(f"step: the differential output moves against the input step (gain {gain:.4g}), so the output "
+              f"is inverted", file=sys.stderr)
+        return 1
+    print(f"static_gain_db = {20 * math.log10(gain):.4f}")
     return 0
 
 

@@ -4,6 +4,8 @@ import os
 import sys
 from pathlib import Path
 
+import numpy as np
+
 # signoff runs this script by its path, so the package is taken from the project root
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
@@ -12,6 +14,8 @@ from vitrik import benches, waveform  # noqa: E402
 
 DATA = "tone.txt"
 SIGNALS = ("source_p", "source_n", "output_p", "output_n")
+# nodes held within the rails: both outputs of each stage, the X nodes and the midpoint of RL
+BOUNDED = ("output_p", "output_n", "amplified_p", "amplified_n", "xpreamp.xp", "xpreamp.xn", "xpreamp.cm")
 # an output without an in-phase part above this reads as this, so the gain row fails instead of the run
 LEAST_GAIN_DB = -60.0
 
@@ -31,8 +35,10 @@ def prediction(path, corner):
 
 
 def measure(path):
-    columns = waveform.read_wrdata(path, SIGNALS)
+    columns = waveform.read_wrdata(path, SIGNALS + BOUNDED[2:] + ("vdd",))
     time = columns["time"]
+    waveform.within_rails(time, {name: columns[name] for name in BOUNDED}, 0.0, float(np.max(columns["vdd"])),
+                          benches.RAIL_MARGIN)
     source = columns["source_p"] - columns["source_n"]
     output = columns["output_p"] - columns["output_n"]
     period = 1 / benches.TONE_FREQUENCY

@@ -408,3 +408,92 @@ name the project's own runs or tests, or the issue that will hold them.
        the edge of its range held the output common mode 0.15 to 0.37 V high
        at schematic level, so the sizer now also holds the steered current
        within a quarter of the tail of the pair's balance.
+
+Review of the cost, area and extraction plan
+--------------------------------------------
+
+The findings F1 and Q1 to Q4 come from the review that followed the first
+layout of ``preamp``: F1 from the lead's hand runs of the CI decks, Q1 to Q4
+from a reviewer who read the changed plan against the sign-off command's
+manual and the kit's rules. The covers name the project's own runs or tests,
+or the issue that will hold them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 27 29
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Cover
+   * - F1
+     - The extracted ``tone`` run at fs_cold jumped at a ``clk`` edge to a
+       state with the midpoint of RL at -35 V and both outputs at -0.93 V,
+       and stayed there until the time step collapsed. A false solution can
+       read as a figure.
+     - critical
+     - Every chopped bench fails a run in which an output, X or the
+       midpoint of RL leaves the rails by more than 0.3 V, naming the node
+       and the time. The recipe that keeps the run sound is found by
+       reducing the failing deck and shown at all nine corners.
+     - ``benches/tone.py`` holds both outputs of the preamplifier and of the
+       demodulator, both X nodes and ``cm`` within 0.3 V of the rails
+       (``vitrik.waveform.within_rails``), and its tests give it a record
+       with the midpoint at -35 V and records 10 mV inside and outside the
+       bound at either rail. The reduced decks put the jump in the
+       res_xhigh_po bodies of RL: with linear bodies of the same value the
+       failing deck is sound, and the jump moves with the tolerances, so it
+       is numerical. The bench puts a time point 50 ns ahead of every
+       ``clk`` edge and runs at ``trtol=3``, which was sound at all nine
+       corners over the CI record and over a record of 8.25 ms
+       (*Preamplifier*, Soundness of the chopped run).
+   * - Q1
+     - At 38 s of CPU per chopped millisecond the sign-off rows cost about
+       76 core-minutes, and nine chopped ``tone`` runs in the
+       ``halved_degeneration`` copy made a serial tail of 13 to 20 minutes
+       on two cores, so CI would take 50 to 64 minutes.
+     - blocker
+     - ``tone`` runs its short form of 2.25 ms, ``halved_degeneration`` is
+       caught by the own row ``static_gain`` of ``step``, and the cost of a
+       chopped millisecond is measured and recorded.
+     - ``step`` prints ``static_gain_db``, the settled differential output
+       over the recorded input step (tests hold it to a second-order
+       response of known gain, and a hand run at tt agreed with ``.ac`` and
+       ``.op`` of the extracted cell to 0.0001 dB). The fault entry names
+       ``spec:static_gain``. The CPU per chopped millisecond of the ``tone``
+       deck at tt before and after stands in *Preamplifier*, Cost of the
+       chopped run, and the two-core CI time in the README.
+   * - Q2
+     - A MIM capacitor over a transistor array would straddle the diffusion
+       or the metal 1 below it, against rule capm.10, which neither the
+       kit's KLayout deck nor Magic checks.
+     - major
+     - A MIM sits over an array only where its edge crosses nothing below
+       metal 2, and a short KLayout script of the project checks capm.10 on
+       every built layout.
+     - The present ``preamp`` keeps its four MIM units in a row of their
+       own, clear of every device. The check and the denser layout that may
+       place a MIM over an array are work of the issue that shrinks the
+       preamplifier, and no own check exists yet.
+   * - Q3
+     - ``noise_static`` with its low band cut to 100 ms at NT 20 us would
+       spread 0.57 to 0.76 dB and fail a sound design in 0.6 to 28 % of CI
+       runs over nine corners.
+     - major
+     - The low band runs 200 ms at NT 40 us, the same 5000 noise samples as
+       100 ms at 20 us, with about 0.4 dB of spread.
+     - ``noise_static`` runs its low band over 200 ms at NT 40 us and prints
+       the spread of the worse band beside the figure. Its tests hold the
+       degrees of freedom of a flat band to a hand figure from the Hann
+       correlations (312 for the low band, 849 for the high band).
+   * - Q4
+     - The sizer's noise target of 1.29 uVrms lies 3.8 dB below the limit,
+       which is 3.2 times the 1.2 dB spread of the CI form of ``chop``, not
+       3.5 times.
+     - minor
+     - The target is 1.2 uVrms, 4.4 dB below the limit.
+     - ``noise_target: 1.2 uVrms`` in the specification file. The sized
+       point does not move: the NEF target binds first (3.89 at ss_cold
+       against 4.0), and the worst predicted chopped noise is 0.726 uVrms
+       at ss_hot. The spread of ``chop`` is measured when that bench exists.

@@ -125,7 +125,7 @@ def test_missing_environment_fails(tmp_path):
 # end to end at tt
 
 # the high band alone over the shortest record that still gives it ten bins, so the transient half runs in
-# seconds; the low band takes the same path at 20 us
+# seconds; the low band takes the same path at 40 us
 SHORT_RECORD = 0.001
 
 
@@ -231,7 +231,10 @@ def test_transient_decks_hold_one_source_across_rs_and_no_noise_element(preamp):
     module = bench()
     fit, _, _, folder = preamp["trnoise"]
     ports, _ = module.resistors(preamp["netlist"])
-    decks = {20e-6: module.transient_deck("header.spice", preamp["netlist"], ports, "3.3", fit, 20e-6, 0.201, "a.txt"),
+    low = module.bands()[0]
+    stop = low.settle + low.record + low.step
+    decks = {low.step: module.transient_deck("header.spice", preamp["netlist"], ports, "3.3", fit, low.step, stop,
+                                             "a.txt"),
              trnoise.CHOP_STEP: (folder / "trnoise_high.spice").read_text()}
     for step, text in decks.items():
         lines = text.lower().splitlines()
@@ -247,7 +250,10 @@ def test_transient_decks_hold_one_source_across_rs_and_no_noise_element(preamp):
 
 def test_bands_and_their_steps():
     low, high = bench().bands()
-    assert (low.low, low.high, low.step, low.record) == (100.0, 1e3, 20e-6, 0.2)
+    assert (low.low, low.high, low.step, low.record) == (100.0, 1e3, 40e-6, 0.2)
+    # 5000 source samples over the record, read after the loops have settled
+    assert low.record / low.step == pytest.approx(5000)
+    assert low.settle == pytest.approx(2e-3)
     assert (high.low, high.high, high.step) == (1e4, 6e4, 2e-6)
     assert trnoise.CHOP_STEP == 2e-6
 
@@ -277,6 +283,65 @@ def test_band_of_a_white_record_against_a_flat_density(amplitude, error):
     reading = module.measure(band, *white_record(amplitude), output)
     assert reading.expected == pytest.approx(2e-12 * 5e4, rel=0.01)
     assert abs(reading.error - error) < 4 * reading.sigma
+
+
+# spread of a flat density by hand: squared correlations of Hann bins d apart are 1, 4/9 and 1/36 in one
+# segment, and 1/36, (4/(9*pi))^2, 1/144 and (4/(45*pi))^2 between segments that overlap by half, so K
+# segments of M bins give var/P^2 = sum over d of (M - |d|)*(K*same + 2*(K - 1)*overlap)/(K*M)^2 = 2/n
+def flat_freedom(bins, segments=7):
+    same = {0: 1.0, 1: 4 / 9, 2: 1 / 36}
+    overlap = {0: 1 / 36, 1: (4 / (9 * math.pi)) ** 2, 2: 1 / 144, 3: (4 / (45 * math.pi)) ** 2}
+    total = 0.0
+    for offset in range(-3, 4):
+        distance = abs(offset)
+        total += (bins - distance) * (segments * same.get(distance, 0.0) + 2 * (segments - 1) * overlap[distance])
+    return 2 * (segments * bins) ** 2 / total
+
+
+def flat_sigma(freedom):
+    return 10 / math.log(10) * math.sqrt(2 / freedom)
+
+
+def band_record(band, amplitude, seed):
+    # white samples of rms s every NT/2 have the flat density 2*s^2*NT/2
+    step = band.step / 2
+    time = np.arange(int(round((band.settle + band.record) / step)) + 1) * step
+    generator = np.random.default_rng(seed)
+    output = trnoise.LogLog([10.0, 1e6], [2e-6 * step, 2e-6 * step])
+    return time, amplitude * generator.standard_normal(time.size), output
+
+
+# 46 bins of 20 Hz from 100 Hz to 1 kHz give 312 degrees of freedom (0.348 dB), and 126 bins of 400 Hz from
+# 10 kHz to 60 kHz give 849 (0.211 dB)
+@pytest.mark.parametrize("index, bins, freedom, sigma", [(0, 46, 312.2, 0.3476), (1, 126, 848.8, 0.2108)])
+def test_spread_of_a_flat_band_by_hand(index, bins, freedom, sigma):
+    module = bench()
+    band = module.bands()[index]
+    reading = module.measure(band, *band_record(band, 1e-3, 5))
+    spectrum = reading.spectrum
+    assert int(np.sum((spectrum.frequency >= band.low) & (spectrum.frequency <= band.high))) == bins
+    assert flat_freedom(bins) == pytest.approx(freedom, rel=1e-3)
+    assert flat_sigma(flat_freedom(bins)) == pytest.approx(sigma, abs=1e-3)
+    assert reading.freedom == pytest.approx(flat_freedom(bins), rel=0.005)
+    assert reading.sigma == pytest.approx(sigma, abs=0.002)
+
+
+# one band 1.5 dB high and the other at its density, in both orders: the printed sigma is the worse band's
+@pytest.mark.parametrize("high_band, label, sigma", [(0, "100 Hz to 1 kHz", 0.3476), (1, "10 kHz to 60 kHz", 0.2108)])
+def test_printed_sigma_is_the_worse_bands(high_band, label, sigma):
+    module = bench()
+    readings = []
+    for index, band in enumerate(module.bands()):
+        amplitude = 1e-3 * 10 ** (1.5 / 20) if index == high_band else 1e-3
+        readings.append(module.measure(band, *band_record(band, amplitude, 7 + index)))
+    fit = trnoise.Fit(2e-23, 5e-20, 0.89, 50.0, 1e5, 0.0, 0.0, 1e5)
+    figures = dict(re.findall(r"^(\w+) = (\S+)$", "\n".join(module.trnoise_report(fit, readings)), re.M))
+    pick = readings[high_band]
+    assert pick.band.label == label
+    assert float(figures["trnoise_err_db"]) == pytest.approx(abs(pick.error), abs=1e-4)
+    assert float(figures["trnoise_err_db"]) > 0.5
+    assert float(figures["trnoise_err_sigma_db"]) == pytest.approx(sigma, abs=0.002)
+    assert float(figures["trnoise_err_sigma_db"]) == pytest.approx(flat_sigma(pick.freedom), abs=1e-4)
 
 
 def test_record_shorter_than_the_band_fails():

@@ -45,7 +45,7 @@ def run(module, capsys, *arguments):
 
 # tone record: 34 dB at 1 mVpp and 33.8 dB at 4 mVpp, 3 degrees of lag, 0.3 % 2nd and 0.4 % 3rd at 4 mVpp
 
-def tone_record(path, sign=1.0, lag=3.0):
+def tone_record(path, sign=1.0, lag=3.0, middle=None):
     small, large = benches.TONE_AMPLITUDES
     windows = benches.tone_windows()
     first, last = windows[small], windows[large]
@@ -60,8 +60,14 @@ def tone_record(path, sign=1.0, lag=3.0):
     output = on * small / 2 * np.sin(lagged) + added * (compressed - small) / 2 * np.sin(lagged)
     output += added * compressed / 2 * (0.003 * np.sin(2 * lagged) + 0.004 * np.sin(3 * lagged))
     output *= sign * 10 ** (34.0 / 20)
+    # the preamplifier's own outputs carry the chopped output, and the midpoint of RL may be given
+    chopped = np.where(np.floor(time / 25e-6) % 2 == 0, 1.0, -1.0) * output
+    middle = np.full(time.size, 1.66) if middle is None else middle(time)
     return write(path, time, {"source_p": 1.65 + source / 2, "source_n": 1.65 - source / 2,
-                              "output_p": 1.5 + output / 2, "output_n": 1.5 - output / 2})
+                              "output_p": 1.5 + output / 2, "output_n": 1.5 - output / 2,
+                              "amplified_p": 1.5 + chopped / 2, "amplified_n": 1.5 - chopped / 2,
+                              "xpreamp.xp": np.full(time.size, 2.56), "xpreamp.xn": np.full(time.size, 2.56),
+                              "xpreamp.cm": middle, "vdd": np.full(time.size, 3.3)})
 
 
 def sized(path, corners):
@@ -114,6 +120,36 @@ def test_tone_garbled(tmp_path, capsys, damage, message):
     assert message in error
 
 
+def false_midpoint(start, value):
+    return lambda time: np.where(time >= start, value, 1.66)
+
+
+@pytest.mark.parametrize("value, passes", [(-35.0, False), (-0.29, True), (-0.31, False), (3.59, True),
+                                           (3.61, False)])
+def test_tone_rail_bound(tmp_path, capsys, value, passes):
+    # from 1.3 ms the midpoint of RL sits at the value, as the fs_cold run did at -35 V
+    record = tone_record(tmp_path / "tone.txt", middle=false_midpoint(1.3e-3, value))
+    prediction = sized(tmp_path / "sized.json", {"tt": 34.0})
+    code, figures, error = run(TONE, capsys, record, "--corner", "tt", "--sized", prediction)
+    if passes:
+        assert code == 0, error
+        assert figures["gain_db"] == pytest.approx(34.0 + 20 * math.log10(math.cos(math.radians(3.0))), abs=0.005)
+    else:
+        assert code == 1
+        assert "gain_db" not in figures
+        assert "xpreamp.cm reads" in error and "1300.0" in error
+
+
+def test_tone_rail_column_missing(tmp_path, capsys):
+    record = tone_record(tmp_path / "tone.txt")
+    lines = record.read_text().splitlines()
+    lines[0] = lines[0].replace("v(xpreamp.cm)", "v(xpreamp.cmfb)")
+    record.write_text("\n".join(lines) + "\n")
+    code, _, error = run(TONE, capsys, record, "--corner", "tt", "--sized", sized(tmp_path / "sized.json", {"tt": 34.0}))
+    assert code == 1
+    assert "xpreamp.cm is missing" in error
+
+
 @pytest.mark.parametrize("prediction", ["other corner", "no file", "not a number", "number as text", "true"])
 def test_tone_missing_prediction(tmp_path, capsys, prediction):
     record = tone_record(tmp_path / "tone.txt")
@@ -135,15 +171,18 @@ def stepped(time, name, overshoot, settle):
     return response(hand_settle(zeta) / settle * (time - benches.STEP_TIMES[name]), zeta)
 
 
-def step_record(path, overshoot, settle):
+def step_record(path, overshoot, settle, gain_db=34.0, source_step=1e-3):
     time = np.linspace(0, benches.STEP_TIMES["output"] + benches.STEP_WINDOW, 6501)
     difference = 1e-3 * stepped(time, "differential", overshoot["differential"], 1e-6)
     common = 1.2 + 1e-3 * stepped(time, "common", overshoot["common"], 1e-6)
-    output = 50e-3 * stepped(time, "differential", 0.01, settle["differential"])
+    source = source_step * (time > benches.STEP_TIMES["differential"])
+    output = np.sign(gain_db) * 10 ** (abs(gain_db) / 20) * source_step * stepped(time, "differential", 0.01,
+                                                                                   settle["differential"])
     # the current into both outputs pulls the midpoint down
     middle = 1.6 - 5e-3 * stepped(time, "output", overshoot["output"], settle["output"])
     return write(path, time, {"xpreamp.xp": common + difference / 2, "xpreamp.xn": common - difference / 2,
-                              "xpreamp.cm": middle, "output_p": 1.6 + output / 2, "output_n": 1.6 - output / 2})
+                              "xpreamp.cm": middle, "output_p": 1.6 + output / 2, "output_n": 1.6 - output / 2,
+                              "source_p": 1.65 + source / 2, "source_n": 1.65 - source / 2})
 
 
 SETTLE = {"differential": 3e-6, "output": 2e-6}
@@ -207,4 +246,80 @@ def test_step_garbled(tmp_path, capsys, damage, message):
     record.write_text("\n".join(lines) + "\n")
     code, _, error = run(STEP, capsys, record)
     assert code == 1
+    assert message in error
+
+
+# static gain over the differential step
+
+OVERSHOOT = {"differential": 0.01, "common": 0.05, "output": 0.03}
+
+
+@pytest.mark.parametrize("gain", [34.0, 32.99, 35.01])
+def test_static_gain(tmp_path, capsys, gain):
+    code, figures, error = run(STEP, capsys, step_record(tmp_path / "step.txt", OVERSHOOT, SETTLE, gain))
+    assert code == 0, error
+    assert figures["static_gain_db"] == pytest.approx(gain, abs=0.01)
+    assert figures["static_gain_sign"] == 1
+
+
+# the gain is taken over the step the record holds, not the nominal one
+@pytest.mark.parametrize("source_step", [0.995e-3, 1.005e-3])
+def test_static_gain_over_the_recorded_step(tmp_path, capsys, source_step):
+    record = step_record(tmp_path / "step.txt", OVERSHOOT, SETTLE, 34.0, source_step)
+    code, figures, error = run(STEP, capsys, record)
+    assert code == 0, error
+    assert figures["static_gain_db"] == pytest.approx(34.0, abs=0.01)
+
+
+def test_inverted_output_fails(tmp_path, capsys):
+    code, figures, error = run(STEP, capsys, step_record(tmp_path / "step.txt", OVERSHOOT, SETTLE, -34.0))
+    assert code == 1
+    assert figures["static_gain_sign"] == -1
+    assert "static_gain_db" not in figures
+    assert "inverted" in error
+
+
+def test_output_settled_late_in_the_window_still_reads(tmp_path, capsys):
+    settle = {"differential": 15e-6, "output": 2e-6}
+    code, figures, error = run(STEP, capsys, step_record(tmp_path / "step.txt", OVERSHOOT, settle))
+    assert code == 0, error
+    assert figures["static_gain_db"] == pytest.approx(34.0, abs=0.01)
+
+
+# at 30 us the window's last 2 us sit on the top of the 1 % overshoot, flat within the band, so the
+# reading counts as settled and the gain reads 0.08 dB high
+@pytest.mark.parametrize("settle", [20e-6, 60e-6, pytest.param(30e-6, marks=pytest.mark.xfail(
+    strict=True, reason="a tail on the crest of the ringing reads as settled"))])
+def test_unsettled_output_gives_no_gain(tmp_path, capsys, settle):
+    settles = {"differential": settle, "output": 2e-6}
+    code, figures, error = run(STEP, capsys, step_record(tmp_path / "step.txt", OVERSHOOT, settles))
+    assert code == 1
+    assert "static_gain_db" not in figures
+    assert "has not settled" in error
+
+
+@pytest.mark.parametrize("source_step, message", [
+    (0.98e-3, "0.98 mV where 1 mV"), (1.02e-3, "1.02 mV where 1 mV"), (0.0, "moves nothing"),
+])
+def test_wrong_input_step_fails(tmp_path, capsys, source_step, message):
+    record = step_record(tmp_path / "step.txt", OVERSHOOT, SETTLE, 34.0, source_step)
+    code, figures, error = run(STEP, capsys, record)
+    assert code == 1
+    assert "static_gain_db" not in figures
+    assert message in error
+
+
+@pytest.mark.parametrize("damage, message", [("column", "source_n is missing"), ("word", "not a number")])
+def test_garbled_input_fails(tmp_path, capsys, damage, message):
+    record = step_record(tmp_path / "step.txt", OVERSHOOT, SETTLE)
+    lines = record.read_text().splitlines()
+    if damage == "column":
+        lines[0] = lines[0].replace("v(source_n)", "v(source)")
+    else:
+        fields = lines[1000].split()
+        lines[1000] = " ".join(fields[:6] + ["step"] + fields[7:])
+    record.write_text("\n".join(lines) + "\n")
+    code, figures, error = run(STEP, capsys, record)
+    assert code == 1
+    assert "static_gain_db" not in figures
     assert message in error

@@ -195,3 +195,50 @@ def test_read_wrdata_missing_file(tmp_path):
 def test_window_decreasing_time():
     with pytest.raises(WaveformError, match="monotonically"):
         waveform.window([0, 2e-6, 1e-6, 3e-6], [0, 1, 2, 3], 0, 3e-6)
+
+
+# rail bound
+
+RAIL_TIME = np.linspace(0, 2e-3, 2001)
+
+
+def rail_nodes(**changes):
+    nodes = {"output_p": np.full(RAIL_TIME.size, 1.65), "xpreamp.cm": np.full(RAIL_TIME.size, 1.66)}
+    for name, (start, value) in changes.items():
+        nodes[name] = np.where(RAIL_TIME >= start - 1e-9, value, nodes[name])
+    return nodes
+
+
+def test_rails_false_midpoint():
+    # the state of the fs_cold run: the midpoint of RL at -35 V from 0.4 ms on
+    with pytest.raises(WaveformError, match=r"xpreamp.cm reads -35 V at 400.0000 us"):
+        waveform.within_rails(RAIL_TIME, rail_nodes(**{"xpreamp.cm": (0.4e-3, -35.0)}), 0.0, 3.3, 0.3)
+
+
+@pytest.mark.parametrize("value", [3.59, -0.29])
+def test_rails_just_inside(value):
+    waveform.within_rails(RAIL_TIME, rail_nodes(output_p=(1e-3, value)), 0.0, 3.3, 0.3)
+
+
+@pytest.mark.parametrize("value", [3.61, -0.31])
+def test_rails_just_outside(value):
+    with pytest.raises(WaveformError, match="output_p reads"):
+        waveform.within_rails(RAIL_TIME, rail_nodes(output_p=(1e-3, value)), 0.0, 3.3, 0.3)
+
+
+@pytest.mark.parametrize("output_start, middle_start, first", [(0.5e-3, 1.5e-3, "output_p"),
+                                                               (1.5e-3, 0.5e-3, "xpreamp.cm")])
+def test_rails_name_the_first_node(output_start, middle_start, first):
+    nodes = rail_nodes(output_p=(output_start, 4.4), **{"xpreamp.cm": (middle_start, -1.0)})
+    with pytest.raises(WaveformError, match=rf"^{first} reads .* at 500.0000 us"):
+        waveform.within_rails(RAIL_TIME, nodes, 0.0, 3.3, 0.3)
+
+
+def test_rails_short_node():
+    with pytest.raises(WaveformError, match="holds 3 samples"):
+        waveform.within_rails(RAIL_TIME, {"output_p": np.ones(3)}, 0.0, 3.3, 0.3)
+
+
+def test_rails_not_a_bound():
+    with pytest.raises(WaveformError, match="not a bound"):
+        waveform.within_rails(RAIL_TIME, rail_nodes(), 3.3, 0.0, 0.3)

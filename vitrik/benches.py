@@ -10,10 +10,16 @@ CHOPPER_PERIODS = 4
 # clk at 30 % duty shows that the divider keeps the phases even
 CLOCK_DUTY = {"clock": 0.5, "clock_uneven": 0.3}
 
-TONE_FREQUENCY = 250.0
+TONE_FREQUENCY = 1000.0
 TONE_AMPLITUDES = (1e-3, 4e-3)
 # bias, clock and output settle within tens of microseconds, so five chopper periods pass before the first read
 TONE_SETTLE = 250e-6
+# a node of a chopped run beyond a rail by more than this holds a false solution
+RAIL_MARGIN = 0.3
+# time points are forced this far ahead of every clk edge, so that no long step runs into an edge
+EDGE_LEAD = 50e-9
+# trtol=7 left the rails at fs_hot 2.46 ms into a longer record, where 3 held every corner over 8.25 ms
+TONE_TRTOL = 3
 
 # a differential step, an input common-mode step and a current into both outputs, each with 20 us to settle
 STEP_TIMES = {"differential": 5e-6, "common": 25e-6, "output": 45e-6}
@@ -71,7 +77,7 @@ def render(spec):
     decks["tone"] = environment.get_template("tone.spice.j2").render(
         common, frequency=TONE_FREQUENCY, small=TONE_AMPLITUDES[0], large=TONE_AMPLITUDES[1],
         small_start=windows[TONE_AMPLITUDES[0]], large_start=windows[TONE_AMPLITUDES[1]], step=1e-6,
-        stop=windows[TONE_AMPLITUDES[1]] + period)
+        stop=windows[TONE_AMPLITUDES[1]] + period, lead=EDGE_LEAD, trtol=TONE_TRTOL)
     decks["step"] = environment.get_template("step.spice.j2").render(
         common, times=STEP_TIMES, voltage=STEP_VOLTAGE, current=STEP_CURRENT, rise=STEP_RISE, step=10e-9,
         stop=max(STEP_TIMES.values()) + STEP_WINDOW)

@@ -152,3 +152,25 @@ def step(time, value, start, stop, accuracy=1e-3, tail=0.1):
     times = time[after]
     share = (offset[last] - band) / (offset[last] - offset[last + 1])
     return Step(change, overshoot, float(times[last] + share * (times[last + 1] - times[last]) - start), True)
+
+
+# rail bound of a chopped run
+
+def within_rails(time, nodes, low, high, margin):
+    # a reading beyond a rail by more than the margin is a false solution of the simulator, never a figure
+    time = np.asarray(time, dtype=float)
+    if not high > low or not margin >= 0:
+        raise WaveformError(f"rails {low:g} to {high:g} V with a margin of {margin:g} V are not a bound")
+    worst = None
+    for name, value in nodes.items():
+        value = np.asarray(value, dtype=float)
+        if value.shape != time.shape:
+            raise WaveformError(f"node {name} holds {value.size} samples where the record has {time.size}")
+        excess = np.maximum(low - value, value - high)
+        index = int(np.argmax(excess > margin)) if np.any(excess > margin) else None
+        if index is not None and (worst is None or time[index] < worst[1]):
+            worst = (name, float(time[index]), float(value[index]))
+    if worst is not None:
+        name, when, value = worst
+        raise WaveformError(f"{name} reads {value:.4g} V at {when * 1e6:.4f} us, beyond the rails {low:g} to "
+                            f"{high:g} V by more than {margin:g} V, so the run holds a false solution")

@@ -25,6 +25,6 @@ iload_n 0 output_n pwl(0 0 {{ times.output }} 0 {{ times.output + rise }} {{ cur
 run
 set wr_singlescale
 set wr_vecnames
-wrdata step.txt v(xpreamp.xp) v(xpreamp.xn) v(xpreamp.cm) v(output_p) v(output_n)
+wrdata step.txt v(xpreamp.xp) v(xpreamp.xn) v(xpreamp.cm) v(output_p) v(output_n) v(source_p) v(source_n)
 .endc
 .end

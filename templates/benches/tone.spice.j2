@@ -1,12 +1,14 @@
-* tone: chopped preamplifier, 250 Hz at {{ small * 1e3 }} mVpp then {{ large * 1e3 }} mVpp, one whole period each after settling
-* trtol=1: at the default of 7 the demodulated output broke up at sf_cold with the extracted clock cells, and
-* at 2 it left the rails at fs_cold in the 4 mVpp period with the extracted preamplifier
-.option trtol=1
+* tone: chopped preamplifier, {{ frequency }} Hz at {{ small * 1e3 }} mVpp then {{ large * 1e3 }} mVpp, one whole period each after settling
+.option trtol={{ trtol }}
 
 vdd vdd 0 {vdd}
 vddl vddl 0 {vddl}
 ibias vdd ibias {{ reference_current }}
 vclk clk 0 pulse(0 {vddl} {{ clock_period / 4 }} 1n 1n {{ clock_period / 2 - 1e-9 }} {{ clock_period }})
+* After a long flat step, a clk edge could throw the resistor bodies of RL onto a false solution, so a
+* second source puts a time point {{ (lead * 1e9) | round(1) }} ns ahead of every edge.
+vahead ahead 0 pulse(0 1 {{ clock_period / 4 - lead }} 1n 1n 1n {{ clock_period / 2 }})
+rahead ahead 0 1k
 
 * clock driver
 xclkgen vddl 0 clk phase1 phase2 clkgen
@@ -37,6 +39,6 @@ cload_n output_n 0 {{ load_capacitance }}
 run
 set wr_singlescale
 set wr_vecnames
-wrdata tone.txt v(source_p) v(source_n) v(output_p) v(output_n)
+wrdata tone.txt v(source_p) v(source_n) v(output_p) v(output_n) v(amplified_p) v(amplified_n) v(xpreamp.xp) v(xpreamp.xn) v(xpreamp.cm) v(vdd)
 .endc
 .end
