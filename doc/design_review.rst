@@ -11,7 +11,8 @@ preamplifier with its sizer, schematic and layout are built; the extracted
 preamplifier is held by the ``devices``, ``tone``, ``step`` and ``noise_static``
 benches. The chopped noise, offset and rejection benches and the top cell are
 not built yet, so their covers are work to come and their rows remain in the
-pending list.
+pending list. The last table lists the findings of the review of the cost,
+area and extraction plan.
 
 .. list-table::
    :header-rows: 1
@@ -42,9 +43,9 @@ pending list.
        ``tests/test_size_preamp.py`` holds the static expression to an AC
        run of the sized schematic within 0.3 dB at tt, fs_hot and ss_cold
        (-0.02, -0.06 and 0.00 dB). The chopped ``tone`` bench meets
-       ``gain`` and ``gain_prediction`` on the schematic at every corner
-       (*Preamplifier*, Chopped gain and distortion); both rows wait for
-       the layout.
+       ``gain`` (33.77 to 34.16 dB) and ``gain_prediction`` (at most 0.25
+       dB) on the extracted cell at every corner in CI at commit 19bc8bf
+       (*Preamplifier*, Chopped gain and distortion).
    * - O2, B4
      - The noise budget counted only the white floor, but the flicker corner
        of the follower sink MB lies near 20 kHz. Folding over the odd
@@ -60,8 +61,8 @@ pending list.
      - The sizer predicts the chopped density as the white floor plus the
        flicker folded over the odd harmonics with weights 8/(pi*k)^2, and
        ``tests/test_size_preamp.py`` holds the sum for a pure 1/f density to
-       7*zeta(3)/(pi^2*fchop) times its coefficient. The sizer holds 1.29
-       uVrms at the worst corner and predicts 0.471 to 0.726 uVrms. The
+       7*zeta(3)/(pi^2*fchop) times its coefficient. The sizer holds 1.2
+       uVrms at the worst corner (Q4) and predicts 0.471 to 0.726 uVrms. The
        ``chop`` bench comes with the top cell.
    * - B3
      - The noise expression weighted M5, M7 and MC by RS and MB by RS + 1/gm1,
@@ -146,7 +147,8 @@ pending list.
        core-minutes (45 minutes on 2 cores) and the CI forms of the benches
        are shortened (*Vitrik architecture*, Flow and CI).
      - Each step of ``.ci/run`` prints its wall and CPU time. A run under
-       ``taskset -c 0,1`` is recorded in the README.
+       ``taskset -c 0,1`` on a clean clone at commit 19bc8bf took 26.8
+       minutes, recorded in the README (Q1).
    * - B2
      - On flicker-dominated noise the band power of a 40 ms record spreads by
        0.9 to 1.2 dB (one sigma). One of the nine corners would then fail the
@@ -156,9 +158,10 @@ pending list.
        clock, compares band-integrated power only and prints its one-sigma
        spread of about 0.4 dB (*Vitrik architecture*, Noise in the chopped
        bench).
-     - ``noise_static`` runs 200 ms at NT 20 us and prints a spread of 0.40
-       dB; ten runs at tt outside CI spread by 0.21 dB in that band
-       (*Preamplifier*, Transient noise).
+     - ``noise_static`` runs 200 ms at NT 40 us (Q3) and prints a spread of
+       0.40 dB; ten runs at tt outside CI at NT 40 us spread by 0.46 dB in
+       that band, and ten at NT 20 us by 0.21 dB (*Preamplifier*, Transient
+       noise).
    * - B5
      - The gm/ID prediction row took in switches and logic, which are not in
        saturation. An input switch at its on point shows 1.7 /V where the
@@ -264,8 +267,9 @@ architecture*. The reviewer simulated none of them.
        the ``devices`` bench holds every device of the schematic in
        saturation against the fit (*Preamplifier*, Predicted figures and
        Extracted figures). The chopped ``tone`` bench gives 33.77 to 34.16 dB
-       at eight corners on the extracted cell; its run at fs_cold aborts.
-     - Fixed, except the chopped run at fs_cold, which is open and listed.
+       at all nine corners on the extracted cell in CI at commit 19bc8bf, and
+       ``step`` reads a static gain of 34.23 to 34.39 dB.
+     - Fixed.
    * - C4
      - The offset budget needs a clock duty error under 0.1 %, which the port
        table never states. A clk at 51 % duty cycle with 3 mV of preamplifier
@@ -355,8 +359,9 @@ name the project's own runs or tests, or the issue that will hold them.
      - major
      - The CI form of ``chop`` stays at 20 ms, and the sizer holds the
        predicted chopped noise 3.5 times that spread below the limit, 1.29
-       uVrms at the worst corner.
-     - ``noise_target: 1.29 uVrms`` in the specification file, held at the
+       uVrms at the worst corner. The CI form is now 4 ms of 1.2 dB spread,
+       and the target 1.2 uVrms (Q4).
+     - ``noise_target: 1.2 uVrms`` in the specification file, held at the
        worst corner by the sizer; the prediction is 0.726 uVrms at ss_hot.
        The spread itself is measured when ``chop`` exists.
    * - P5

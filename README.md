@@ -2,7 +2,7 @@
 
 Vitrik sizes a chopper-stabilised preamplifier and its chopper clock driver from a specification file and carries them to layout on SKY130. The preamplifier side runs from 3.3 V on the thick-oxide devices nfet_g5v0d10v5 and pfet_g5v0d10v5 with res_xhigh_po resistors. The clock side runs from 1.8 V on nfet_01v8 and pfet_01v8 logic, and level shifters drive the 3.3 V transmission gates. The first specification point is `specs/sensor_3v3.yaml`, a sensor front end with 34 dB of gain and at most 2 uVrms of chopped input-referred noise from 100 Hz to 1 kHz.
 
-The clock driver and both modulators are built (`clkgen`, `levelshift`, `chopper_in` and `chopper_out`), and so are the device tables, the all-region fit and the noise extraction. The preamplifier `preamp`, a folded flipped voltage follower, is sized from them, drawn as an xschem schematic and laid out. Its extracted netlist is held by the `devices` bench, `noise_static` (`.noise` against the sizer, and the trnoise source that the chopped bench will use against `.noise`), the `step` bench, and the chopped `tone` bench, which runs it between the modulators clocked by the clock driver. The chopped noise, offset and rejection benches and the top cell `chopamp` are not built yet, and every row of the specification that waits for them stands in `signoff/pending`.
+The clock driver and both modulators are built (`clkgen`, `levelshift`, `chopper_in` and `chopper_out`), and so are the device tables, the all-region fit and the noise extraction. The preamplifier `preamp`, a folded flipped voltage follower, is sized from them, drawn as an xschem schematic and laid out. Its extracted netlist is held by the `devices` bench, `noise_static` (`.noise` against the sizer, and the trnoise source that the chopped bench will use against `.noise`), the `step` bench, which also reads the static gain, and the chopped `tone` bench in its short form of 2.25 ms, which runs it between the modulators clocked by the clock driver and fails any run in which a node leaves the rails. The chopped noise, offset and rejection benches and the top cell `chopamp` are not built yet, and every row of the specification that waits for them stands in `signoff/pending`.
 
 ## Set-up
 
@@ -16,7 +16,17 @@ Tests:
 
     python3 -m pip install numpy PyYAML Jinja2 klayout matplotlib pytest && make size test
 
-`bash .ci/run` does both from a clean clone, installs what is missing and prints the wall and CPU time of each step. Run as `taskset -c 0,1 bash .ci/run` on a clean clone at commit 7f37bd4 with an empty HOME and the shared folder beside it, it took 101 min on two cores (`make all` 150 s, `signoff run` 5746 s, tests 135 s, 522 passed with 1 expected failure) and ended SIGNOFF FAIL: the chopped tone run at fs_cold aborted on the extracted preamplifier. Those rows now stand in `signoff/pending`, and CI was not run again after that. The run is over the 60 minutes that CI may take on two cores.
+`bash .ci/run` does both from a clean clone, installs what is missing and prints the wall and CPU time of each step. Run as `taskset -c 0,1 bash .ci/run` on a clean clone at commit 19bc8bf with an empty HOME and the shared folder beside it, it took 26.8 min on two cores and ended SIGNOFF OPEN, with every failed row on the pending list:
+
+| step | wall (s) | CPU (s) |
+| --- | --- | --- |
+| python packages | 2 | 2 |
+| `make all` | 135 | 211 |
+| `signoff run` | 1296 | 2476 |
+| `make size test` (555 passed, 2 expected failures) | 175 | 180 |
+| CI in all | 1608 | 2869 |
+
+Inside `signoff run`, the spec benches took 1051 s and the three faults 244 s.
 
 ## Sign-off
 

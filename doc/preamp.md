@@ -48,7 +48,7 @@ The chopper frequency is taken from the specification and never searched. The se
 | --- | --- | --- |
 | chopped gain within the window of 34 dB | 0.3 dB | largest error |
 | VDS - VDSAT of every signal-path device | at least 100 mV | smallest margin |
-| chopped noise, 100 Hz to 1 kHz | at most 1.29 uVrms | largest |
+| chopped noise, 100 Hz to 1 kHz | at most 1.2 uVrms | largest |
 | NEF | at most 4.0 | largest |
 | supply current of the block with the clock driver | at most 25 uA | largest |
 | settling to 0.1 % of a differential step | at most 4 us | largest |
@@ -161,38 +161,82 @@ The prediction reads high at low frequency at every corner, where flicker domina
 
 ### Chopped gain and distortion
 
-`tone` (`build/benches/tone.spice`, read by `benches/tone.py`) places `preamp` between `chopper_in` and `chopper_out`, clocked by `clkgen` and two `levelshift` from a 40 kHz `clk`, with the 1 kOhm source resistors, 1 uA into `ibias` and 2 pF on each output. Every cell is the extracted one. The differential tone of 250 Hz runs at 1 mVpp from 0.25 ms and a second source adds 3 mVpp in phase from 4.25 ms, so the record holds one whole period at each amplitude. The script takes the Fourier series of the differential source and output over each period by the trapezoid rule on the simulator's own time points. The gain is the part of the output in phase with the source at the fundamental, over the source. An output with no in-phase part above -60 dB reads -60 dB, so that an inverted or broken chopper fails the gain row instead of voiding the run, and the phase is printed beside it. The source must hold its nominal amplitude within 1 % and leak under 1 % into other harmonics, which fails a window that is not one whole period. THD takes harmonics 2 to 10 of the 4 mVpp period. `gain_pred_err_db` is the absolute difference to the sizer's chopped gain at the corner.
+`tone` (`build/benches/tone.spice`, read by `benches/tone.py`) places `preamp` between `chopper_in` and `chopper_out`, clocked by `clkgen` and two `levelshift` from a 40 kHz `clk`, with the 1 kOhm source resistors, 1 uA into `ibias` and 2 pF on each output. Every cell is the extracted one. A differential tone of 1 kHz runs at 1 mVpp from 0.25 ms, and a second source adds 3 mVpp in phase from 1.25 ms, so the record of 2.25 ms holds one whole period at each amplitude. The script takes the Fourier series of the differential source and output over each period by the trapezoid rule on the simulator's own time points. The gain is the part of the output in phase with the source at the fundamental, over the source. An output with no in-phase part above -60 dB reads -60 dB, so that an inverted or broken chopper fails the gain row instead of voiding the run, and the phase is printed beside it. The source must hold its nominal amplitude within 1 % and leak under 1 % into other harmonics, which fails a window that is not one whole period. THD takes harmonics 2 to 10 of the 4 mVpp period. `gain_pred_err_db` is the absolute difference to the sizer's chopped gain at the corner. A run in which a node leaves the rails fails whole (Soundness of the chopped run, below).
 
-| corner | predicted chopped (dB) | chopped gain (dB) | error (dB) | gain at 4 mVpp (dB) | THD at 4 mVpp (%) |
+| corner | predicted chopped (dB) | chopped gain (dB) | error (dB) | phase (degrees) | gain at 4 mVpp (dB) | THD at 4 mVpp (%) | THD at 1 mVpp (%) |
+| --- | --- | --- | --- | --- | --- | --- | --- |
+| tt | 34.18 | 34.02 | 0.16 | -0.29 | 34.02 | 0.0028 | 0.0035 |
+| ss_cold | 34.27 | 34.14 | 0.13 | -0.27 | 34.14 | 0.0022 | 0.0036 |
+| ss_hot | 34.05 | 33.81 | **0.25** | -0.38 | 33.81 | 0.0043 | 0.0039 |
+| ff_cold | 34.26 | 34.15 | 0.11 | -0.23 | 34.15 | 0.0020 | 0.0053 |
+| ff_hot | 33.99 | **33.77** | 0.21 | -0.35 | 33.77 | **0.0065** | 0.0040 |
+| sf_cold | 34.29 | **34.16** | 0.12 | -0.25 | 34.16 | 0.0022 | 0.0103 |
+| sf_hot | 34.04 | 33.81 | 0.23 | -0.36 | 33.81 | 0.0055 | 0.0058 |
+| fs_cold | 34.25 | 34.12 | 0.13 | -0.25 | 34.12 | 0.0022 | 0.0017 |
+| fs_hot | 34.01 | 33.78 | 0.24 | -0.36 | 33.77 | 0.0051 | 0.0044 |
+
+The extracted gain lies 0.11 to 0.25 dB below the sizer's chopped prediction, most at the hot corners, and 0.22 to 0.47 dB below the static gain of the same netlist (`step`, below), which is the loss of the follower loop's settling in each half period. The 4 mVpp period reads the same gain within 0.002 dB.
+
+### Soundness of the chopped run
+
+The `tone` deck of commit b15366b (250 Hz, 8.25 ms, `trtol=1`, a 1 us step limit) does not finish at fs_cold. Rerun by hand with every node saved, it reaches the `clk` edge at 4731.25 us with a step of 182 ns, and the next step of 0.39 ns puts the inner nodes of the RL string at -328 V and +150 V, with 476 V across the body of one segment, the outputs of the preamplifier at 4.7 V and `cm` beyond 1 MV. The run then crawls until ngspice stops it with a time step too small at 4756.25 us. The failing deck was reduced by hand runs at fs_cold to 5 ms:
+
+| deck | result | time points | CPU (s) |
+| --- | --- | --- | --- |
+| the CI deck as it is | leaves the rails at 4731.25 us, aborts at 4756.25 us | 38,774 | 351 |
+| every res_xhigh_po body replaced by a linear resistor of its simulated value (14.56 kOhm) with the same two parasitic capacitors | within the rails to 5 ms | 40,773 | 198 |
+| the kit's resistors, the clock driver replaced by ideal phases (2 ns edges, 20 ns apart) | within the rails to 5 ms | 20,974 | 59 |
+
+The jump therefore lies in the body of res_xhigh_po, a behavioural resistor whose value depends on the voltage across it. The kit's voltage coefficient lowers the value of one unit from 14.56 kOhm at 0 V to 6.9 kOhm at 40 V and to a few hundred ohms near 100 V (a DC sweep of one unit at fs_cold). The inner nodes of RL are loaded by nothing but these bodies, their heads and a few femtofarads, so a Newton iterate that puts tens of volts across one segment meets a far smaller resistance and can settle on a state that no supply can drive. The state is numerical, not a latch of the circuit: the same deck with linear bodies is sound, the time of the jump moves with the tolerances (4.76 ms at `trtol=1`, 5.2 ms at `trtol=2` in the previous session's runs, 5.33 ms with a 0.25 us step limit, design review F1), and the state it reaches holds nodes of a polysilicon string hundreds of volts away from every supply. No part of the design changes, and the case stays as a test: `tests/test_tone_step_benches.py` gives the reader a record with `cm` at -35 V, and records 10 mV inside and outside the rail bound at either rail.
+
+Every chopped run is now bounded. `benches/tone.py` fails a run in which `outp`, `outn`, the preamplifier's outputs, either X or `cm` leaves the rails by more than 0.3 V, and names the first such node and its time, so a false solution never reads as a figure. The deck also puts a time point 50 ns ahead of every `clk` edge with a second pulse source into a resistor, so that no long flat step runs into an edge.
+
+The recipes below were run on the short form (1 kHz, 2.25 ms) at all nine corners and some on a record of 8.25 ms with the same tone, which holds 660 `clk` edges. The gain is compared with the reference at `trtol=1` with the time points ahead of the edges. Time points are at tt. All runs are hand runs of the extracted decks that signoff wrote at commit 19bc8bf, eight at a time on eight cores, so their CPU times are not comparable with the table under Cost.
+
+| recipe | 2.25 ms, nine corners | 8.25 ms, nine corners | largest gain difference to the reference (dB) | largest THD at 4 mVpp (%) | time points at tt in 2.25 ms |
 | --- | --- | --- | --- | --- | --- |
-| tt | 34.18 | 34.02 | 0.16 | 34.02 | 0.0080 |
-| ss_cold | 34.27 | 34.14 | 0.13 | 34.14 | 0.0077 |
-| ss_hot | 34.05 | 33.81 | **0.25** | 33.81 | **0.0103** |
-| ff_cold | 34.26 | 34.15 | 0.11 | 34.15 | 0.0019 |
-| ff_hot | 33.99 | **33.77** | 0.21 | 33.77 | 0.0090 |
-| sf_cold | 34.29 | **34.16** | 0.12 | 34.16 | 0.0017 |
-| sf_hot | 34.04 | 33.81 | 0.23 | 33.81 | 0.0059 |
-| fs_hot | 34.01 | 33.78 | 0.24 | 33.77 | 0.0086 |
+| `trtol=1`, no point ahead of the edges | sound | sound at fs_cold (the one corner run) | 0.0014 | 0.026 | 17,543 |
+| `trtol=1`, 50 ns ahead (reference) | sound | not run | 0 | 0.0063 | 21,600 |
+| `trtol=2`, 50 ns ahead | sound | not run | 0.0002 | 0.0065 | 17,949 |
+| `trtol=3`, 50 ns ahead (chosen) | sound | sound | 0.0003 | 0.0065 | 15,903 |
+| `trtol=5`, 50 ns ahead | sound | sound | 0.0003 | 0.0066 | 13,978 |
+| `trtol=7`, 50 ns ahead | sound | fs_hot leaves the rails at 2456.27 us (`amplified_p` at 4.32 V), the other eight sound | 0.0008 | 0.014 | 13,257 |
+| `trtol=7`, 50 ns ahead, `.option newtrunc` | not run | run at fs_hot to 2.47 ms only: leaves the rails at the same time point | | | |
 
-fs_cold has no reading: its run aborted with a time step too small at 4.76 ms. Hand runs of the same deck at fs_cold with a step limit of 0.5 us, with rshunt = 1e12, with Gear integration or with reltol = 1e-4 all finished but read 38.3, -60, 28.1 dB and nothing, so the chopped transient of this netlist at fs_cold is not sound under any setting tried, and the gain row is open there. An earlier floorplan of the same cell read 34.12 dB at fs_cold with trtol = 1. The extracted gain lies 0.1 dB below the schematic's at the hot corners and within 0.06 dB of it at the cold ones, and the sizer's chopped prediction reads 0.11 to 0.25 dB high, most at the hot corners. The distortion is far below the 1 % stretch row. The bench runs with `.option trtol=1`. At trtol = 2, which the schematic runs used, the extracted netlist left the supply rails at fs_cold 5.2 ms into the run, in the 4 mVpp period (outputs 5.1 V apart, THD read as 174 %, the 1 mVpp gain unharmed at 34.12 dB), and Gear integration broke the same run; trtol = 1 was clean at all nine corners on the earlier floorplan and took 270 to 320 s of CPU a run against about 235 s at trtol = 2 (hand runs of the extracted deck outside CI).
+At `trtol=7` the jump came at 19 ns after the edge, inside the burst of the level shifters with steps of 2.5 ns, so short steps alone do not prevent it. The bench runs at `trtol=3`: it was sound over the longer record at every corner, two settings away from the one that failed, and its gain lies within 0.0003 dB of the reference. `trtol=5` was sound too and takes 12 % fewer points, but sits next to the failing setting. The deck of b15366b at fs_cold with the time points ahead of the edges stayed within the rails to 8.25 ms at `trtol=1` (83,887 time points) and at `trtol=3` (60,791). Settings tried before and not repeated here: a 0.5 us step limit, `rshunt=1e12`, Gear integration and `reltol=1e-4` (previous session, all read a wrong gain at fs_cold), and `.option xmu=0.4` and 200 fF across each half of RL (design review F1, no help).
+
+The THD that the time step leaves is the figure of the 1 mVpp period, where the circuit's own distortion is sixteen times smaller than at 4 mVpp for a third harmonic and four times for a second: at `trtol=3` it reads 0.0017 to 0.0103 % against 0.0020 to 0.0065 % at 4 mVpp, so the THD figure of the bench is the floor of the simulation, about 150 times below the 1 % stretch row. The reference setting leaves the same floor, and `trtol=7` twice it.
+
+### Cost of the chopped run
+
+A chopped millisecond is the unit of cost. The two `tone` decks at tt, as signoff writes them, were run by hand side by side, each pinned to a core of its own, on a machine otherwise running four `noise_static` runs, so that both saw the same load:
+
+| deck | record | time points | points per ms | points within 20 ns after a `clk` edge | points per edge in all | CPU (s) | CPU per chopped ms (s) |
+| --- | --- | --- | --- | --- | --- | --- | --- |
+| commit b15366b: 250 Hz, `trtol=1` | 8.25 ms | 63,823 | 7,736 | 66.5 | 96.7 | 396.0 | 48.0 |
+| commit 19bc8bf: 1 kHz, `trtol=3`, 50 ns ahead of each edge | 2.25 ms | 15,903 | 7,068 | 42.9 | 88.4 | 89.0 | 39.6 |
+
+The short form costs 18 % less per chopped millisecond and 4.4 times less per run. The 8.25 ms deck with the points ahead of the edges and `trtol=3` (Soundness, above) took 60,791 points at fs_cold, against 60,932 with the 1 kHz tone, so the faster tone adds nothing, and part of what the looser tolerance saves is spent on the points ahead of the edges, about 23 a `clk` edge at `trtol=1` (21,600 against 17,543 points in 2.25 ms). The CPU per point on this machine (6.2 ms before, 5.6 ms after) is higher than in the runs behind the plan's cost table (4.5 ms), so the 25 s per chopped millisecond that the table needs is missed by either measure: 39.6 s here, or about 32 s at the table's 4.5 ms a point.
+
+Most of the cost lies in the clock driver's edges. On a rising `clk` edge the steps fall to 0.05 to 0.1 ns while the divider, the NAND latch and each level shifter switch, in two bursts about 15 ns apart, and the falling edge, which moves only the input stage of `clkgen`, takes a third as many points. With ideal phases in place of `clkgen` and the level shifters, the same deck at fs_cold took 59 s for 5 ms against 351 s for 4.76 ms with the extracted driver (Soundness, above, both on a loaded machine). A looser `trtol` removes points at the edges, but `trtol=7` was not sound over a longer record. One time point ahead of each edge and one in the middle of each flat part (a triangle source) cut the points at tt to 12,009, but the 1 mVpp period then read 0.096 % of THD against 0.004 %, so the time step in the flat parts had grown too coarse, and that setting is not used. A point 20 ns ahead in place of 50 ns saved 1 %. KLU took many small steps after every edge on this deck in the previous session, and the solver stays the default one.
 
 ### Step response
 
-`step` (`build/benches/step.spice`, read by `benches/step.py`) runs `preamp` unchopped with the same sources and loads. A differential step of 1 mV at 5 us is read at X (xp - xn) for overshoot and at the outputs (outp - outn) for settling. An input common-mode step of 1 mV at 25 us is read at X ((xp + xn)/2) for overshoot. A current step of 100 nA into both outputs at 45 us is read at `cm`, the midpoint of RL, for overshoot and settling. Each step edge takes 1 ns and each reading a 20 us window. Overshoot is the peak past the final value, the mean of the window's last 2 us, over the step's own size. Settling is the time after the step at which the reading re-enters a band of 0.1 % of the step for the last time. A window whose last 2 us still move by more than the band counts as not settled and reads its whole 20 us. `overshoot_pct` is the worst of the three overshoots (row `overshoot`, at most 10 %) and `settle_us` the slower of the two settlings (row `settle`, at most 5 us). The deck no longer adds 400 fF at each X, since the extraction carries the wells and wiring.
+`step` (`build/benches/step.spice`, read by `benches/step.py`) runs `preamp` unchopped with the same sources and loads. A differential step of 1 mV at 5 us is read at X (xp - xn) for overshoot and at the outputs (outp - outn) for settling. An input common-mode step of 1 mV at 25 us is read at X ((xp + xn)/2) for overshoot. A current step of 100 nA into both outputs at 45 us is read at `cm`, the midpoint of RL, for overshoot and settling. Each step edge takes 1 ns and each reading a 20 us window. Overshoot is the peak past the final value, the mean of the window's last 2 us, over the step's own size. Settling is the time after the step at which the reading re-enters a band of 0.1 % of the step for the last time. A window whose last 2 us still move by more than the band counts as not settled and reads its whole 20 us. `overshoot_pct` is the worst of the three overshoots (row `overshoot`, at most 10 %) and `settle_us` the slower of the two settlings (row `settle`, at most 5 us). `static_gain_db` is the settled change of outp - outn over the change of the recorded differential source across the same window (row `static_gain`, 33 to 35 dB). It is taken signed, so an inverted output fails the run, and an input step more than 1 % off 1 mV or an output that has not settled in the window fails it too. The deck no longer adds 400 fF at each X, since the extraction carries the wells and wiring.
 
-| corner | differential step at X (%) | common-mode step at X (%) | output step at `cm` (%) | differential settling (us) | output common-mode settling (us) |
-| --- | --- | --- | --- | --- | --- |
-| tt | 0.16 | 1.64 | 0.13 | 3.36 | 1.67 |
-| ss_cold | 1.11 | 1.39 | 0.16 | 3.64 | 1.58 |
-| ss_hot | 0.00 | 1.78 | 0.47 | **4.14** | 2.32 |
-| ff_cold | 0.54 | 1.55 | 0.00 | 2.79 | 1.41 |
-| ff_hot | 0.00 | **2.00** | 0.06 | 3.79 | 1.46 |
-| sf_cold | 0.74 | 1.42 | 0.09 | 3.22 | 1.14 |
-| sf_hot | 0.00 | 1.87 | 0.33 | 3.88 | 2.23 |
-| fs_cold | 0.94 | 1.48 | 0.00 | 3.21 | 1.30 |
-| fs_hot | 0.00 | 1.84 | 0.12 | 3.89 | 1.92 |
+| corner | differential step at X (%) | common-mode step at X (%) | output step at `cm` (%) | differential settling (us) | output common-mode settling (us) | static gain (dB) |
+| --- | --- | --- | --- | --- | --- | --- |
+| tt | 0.16 | 1.64 | 0.13 | 3.36 | 1.67 | 34.32 |
+| ss_cold | 1.11 | 1.39 | 0.16 | 3.64 | 1.58 | 34.36 |
+| ss_hot | 0.00 | 1.78 | 0.47 | **4.14** | 2.32 | 34.25 |
+| ff_cold | 0.54 | 1.55 | 0.00 | 2.79 | 1.41 | 34.37 |
+| ff_hot | 0.00 | **2.00** | 0.06 | 3.79 | 1.46 | 34.25 |
+| sf_cold | 0.74 | 1.42 | 0.09 | 3.22 | 1.14 | **34.39** |
+| sf_hot | 0.00 | 1.87 | 0.33 | 3.88 | 2.23 | 34.27 |
+| fs_cold | 0.94 | 1.48 | 0.00 | 3.21 | 1.30 | 34.34 |
+| fs_hot | 0.00 | 1.84 | 0.12 | 3.89 | 1.92 | **34.23** |
 
-On the schematic with the 400 fF allowance at each X the input common-mode step overshot by up to 9.6 % (ff_hot), and on the extracted cell it overshoots by 2.0 % at most, which is what the sizer's rule (crossover at a quarter of the pole at X) gives with two poles alone. The common-mode loop does not ring, so the compensation keeps its 2.0 pF, and the slowest settling is 4.14 us at ss_hot. Hand runs of the schematic deck at ff_hot, with the netlist edited, showed how the overshoot follows the capacitance at X:
+On the schematic with the 400 fF allowance at each X the input common-mode step overshot by up to 9.6 % (ff_hot), and on the extracted cell it overshoots by 2.0 % at most, which is what the sizer's rule (crossover at a quarter of the pole at X) gives with two poles alone. The common-mode loop does not ring, so the compensation keeps its 2.0 pF, and the slowest settling is 4.14 us at ss_hot. The static gain lies 0.03 to 0.08 dB below the sizer's static prediction (34.30 to 34.42 dB). A hand run of the same extracted netlist at tt read 34.3156 dB from this bench, 34.3156 dB from `.ac` at 1 Hz to 1 kHz and 34.3155 dB from `.op` at plus and minus 0.5 mV, so the reading agrees with two other simulations. Hand runs of the schematic deck at ff_hot, with the netlist edited, showed how the overshoot follows the capacitance at X:
 
 | change at ff_hot, schematic with 400 fF at X | common-mode overshoot (%) | differential settling (us) |
 | --- | --- | --- |
@@ -210,33 +254,31 @@ On the schematic with the 400 fF allowance at each X the input common-mode step 
 
 The rest of `noise_static` proves the trnoise source that the chopped bench will use. A second `.noise` run drives an AC current source between `xdut.xp` and `xdut.xn`, across RS, with the same 4kT/R elements, and reads the input-referred current density. `vitrik/trnoise.py` fits S(f) = Sw + K/f^a to it from 50 Hz to 100 kHz by least squares of the relative misfit, with Sw and K solved for each exponent a and a searched from 0.3 to 1.7. The kit's flicker has an exponent of 0.886 at every corner, where a pure 1/f part would miss the density by up to 19 % at single frequencies. The fit misses by 0.02 % rms.
 
-One trnoise current source across RS then carries the fit in two transients of the unchopped cell with no other noise source: 200 ms at NT = 20 us for 100 Hz to 1 kHz, and 10 ms at NT = 2 us, exactly as the chopped bench will set it, for 10 kHz to 60 kHz. trnoise draws a gaussian sample of rms NA every NT and joins the samples by straight lines, so its one-sided density is 2*NA^2*NT, and the white amplitude is NA = sqrt(Sw/(2*NT)). Its flicker part filters samples of rms NAMP by (1 - z^-1)^(-a/2), which gives K = 2*NAMP^2*NT^(1 - a)/(2*pi)^a, read from the ngspice source and held by a second simulation of the source alone into a resistor. The output record is resampled at NT/2 and its band power taken by Welch's method with seven Hann segments at half overlap, after a start of 50 NT. The band power of the `.noise` output density is the reference. `trnoise_err_db` is the worse band's absolute error (row `trnoise_check`, at most 2 dB), and `trnoise_err_sigma_db` its one-sigma spread, 10/ln(10)*sqrt(2/n) with n the degrees of freedom of the estimate.
+One trnoise current source across RS then carries the fit in two transients of the unchopped cell with no other noise source: 200 ms at NT = 40 us for 100 Hz to 1 kHz (5000 noise samples, the interpolation costing 0.05 dB at 1 kHz), and 10 ms at NT = 2 us, exactly as the chopped bench will set it, for 10 kHz to 60 kHz. trnoise draws a gaussian sample of rms NA every NT and joins the samples by straight lines, so its one-sided density is 2*NA^2*NT, and the white amplitude is NA = sqrt(Sw/(2*NT)). Its flicker part filters samples of rms NAMP by (1 - z^-1)^(-a/2), which gives K = 2*NAMP^2*NT^(1 - a)/(2*pi)^a, read from the ngspice source and held by a second simulation of the source alone into a resistor. The output record is resampled at NT/2 and its band power taken by Welch's method with seven Hann segments at half overlap, after a start of 50 NT. The band power of the `.noise` output density is the reference. `trnoise_err_db` is the worse band's absolute error (row `trnoise_check`, at most 2 dB), and `trnoise_err_sigma_db` its one-sigma spread, 10/ln(10)*sqrt(2/n) with n the degrees of freedom of the estimate.
 
 | corner | white (A2/Hz) | flicker at 1 Hz (A2/Hz) | exponent | 100 Hz to 1 kHz (dB) | 10 kHz to 60 kHz (dB) | trnoise_err_db | sigma (dB) |
 | --- | --- | --- | --- | --- | --- | --- | --- |
-| tt | 2.11e-23 | 4.7e-20 | 0.887 | +0.70 (0.40) | +0.47 (0.21) | 0.70 | 0.40 |
-| ss_cold | 1.17e-23 | 3.33e-20 | 0.887 | +0.18 (0.40) | +0.07 (0.21) | 0.18 | 0.40 |
-| ss_hot | 2.7e-23 | 4.35e-20 | 0.887 | +0.19 (0.40) | -0.18 (0.21) | 0.19 | 0.40 |
-| ff_cold | 1.83e-23 | 5.38e-20 | 0.887 | +0.66 (0.40) | -0.13 (0.21) | 0.66 | 0.40 |
-| ff_hot | 4.48e-23 | 7.55e-20 | 0.886 | -0.23 (0.40) | -0.33 (0.21) | 0.33 | 0.21 |
-| sf_cold | 1.44e-23 | 4.17e-20 | 0.887 | -0.44 (0.40) | +0.03 (0.21) | 0.44 | 0.40 |
-| sf_hot | 3.41e-23 | 5.66e-20 | 0.886 | -1.23 (0.40) | -0.32 (0.21) | **1.23** | 0.40 |
-| fs_cold | 1.43e-23 | 4.1e-20 | 0.887 | +0.97 (0.40) | +0.26 (0.21) | 0.97 | 0.40 |
-| fs_hot | 3.4e-23 | 5.53e-20 | 0.886 | -0.36 (0.40) | -0.31 (0.21) | 0.36 | 0.40 |
+| tt | 2.11e-23 | 4.7e-20 | 0.887 | -0.48 (0.40) | +0.07 (0.21) | 0.48 | 0.40 |
+| ss_cold | 1.17e-23 | 3.33e-20 | 0.887 | +0.13 (0.40) | +0.03 (0.21) | 0.13 | 0.40 |
+| ss_hot | 2.7e-23 | 4.35e-20 | 0.887 | -0.53 (0.40) | -0.04 (0.21) | 0.53 | 0.40 |
+| ff_cold | 1.83e-23 | 5.38e-20 | 0.887 | -0.13 (0.40) | -0.21 (0.21) | 0.21 | 0.21 |
+| ff_hot | 4.48e-23 | 7.55e-20 | 0.886 | -0.37 (0.40) | -0.06 (0.21) | 0.37 | 0.40 |
+| sf_cold | 1.44e-23 | 4.17e-20 | 0.887 | +0.72 (0.40) | -0.16 (0.21) | **0.72** | 0.40 |
+| sf_hot | 3.41e-23 | 5.66e-20 | 0.886 | -0.12 (0.40) | +0.18 (0.21) | 0.18 | 0.21 |
+| fs_cold | 1.43e-23 | 4.1e-20 | 0.887 | +0.27 (0.40) | -0.23 (0.21) | 0.27 | 0.40 |
+| fs_hot | 3.4e-23 | 5.53e-20 | 0.886 | -0.06 (0.40) | -0.24 (0.21) | 0.24 | 0.21 |
 
-The low band holds about 235 degrees of freedom (0.40 dB) and the high band about 840 (0.21 dB). trnoise does not repeat from run to run, so every figure is a fresh draw. Ten runs of the bench at tt outside CI, on the extracted netlist of the CI run's layout, gave a figure of 0.32 dB on average with a standard deviation of 0.20 dB (0.09 to 0.79 dB); the low band read -0.24 dB on average (standard deviation 0.21 dB) and the high band -0.17 dB (0.20 dB). The source's own droop at NT = 2 us, the sinc^4 of the linear interpolation, costs about 0.1 dB at 60 kHz, and nothing corrects it.
+The low band holds about 235 degrees of freedom (0.40 dB) and the high band about 840 (0.21 dB). trnoise does not repeat from run to run, so every figure is a fresh draw. Ten runs of the bench at tt outside CI at NT = 40 us, on the netlist and header of the CI run named under Runs, gave a figure of 0.43 dB on average with a standard deviation of 0.17 dB (0.21 to 0.75 dB); the low band read +0.09 dB on average (standard deviation 0.46 dB) and the high band -0.18 dB (0.29 dB). Ten earlier runs with the low band at NT = 20 us, on the extracted netlist of the same layout, gave a figure of 0.32 dB on average with a standard deviation of 0.20 dB (0.09 to 0.79 dB); the low band read -0.24 dB on average (standard deviation 0.21 dB) and the high band -0.17 dB (0.20 dB). The source's own droop at NT = 2 us, the sinc^4 of the linear interpolation, costs about 0.1 dB at 60 kHz, and nothing corrects it.
 
 `tests/test_trnoise.py` holds the white amplitude to a hand figure for a given density and NT, where a wrong NT would cost a factor of sqrt(10), the flicker amplitude the same way, the fit to synthetic densities, the band power to sines and white records of known power, the spread to repeated records, and a short run of the source alone against the density it is set for.
 
 ### Fault
 
-`halved_degeneration` (`tests/faults/halved_degeneration.patch`) makes the sizer hand the cells twice its count of RS units, so the schematic and the layout have RS halved while RL keeps its units. `signoff run` builds the copy with `make size cells netlists devices layout views`, extracts it and runs `tone` on it.
-
-The fault was not judged in the CI run named under Runs: signoff found `gain` failing without the fault too, at fs_cold (see below), so the entry can catch nothing until that corner passes, and it stands in `signoff/pending`. In that run the copy's tone runs were rebuilt and extracted with eight RS units.
+`halved_degeneration` (`tests/faults/halved_degeneration.patch`) makes the sizer hand the cells twice its count of RS units, so the schematic and the layout have RS halved while RL keeps its units. `signoff run` builds the copy with `make size cells netlists devices layout views`, extracts it and runs `step` on it for the row `static_gain`, which nine short unchopped runs judge where nine chopped `tone` runs would lengthen the serial tail of the faults. In the CI run named under Runs the copy read 40.24 to 40.39 dB, 6.0 dB above the sound cell at every corner, and the fault was caught. The chopped gain row would fail too, but it is not run on the copy.
 
 ## Runs
 
-The sizes and predictions come from `make size` at commit 7f37bd4, the same point as before this layout except the compensation capacitor, now two units a side. The extracted figures and the CI times come from `taskset -c 0,1 bash .ci/run` on a clean clone of commit 7f37bd4 with an empty HOME and the shared folder beside it. It ended SIGNOFF FAIL, and that is the state of this commit's sign-off: lock, DRC, LVS, PEX and LEF passed on all five cells, but the tone run at fs_cold aborted (time step too small at 4.76 ms, at the body of the lowest reference unit), so `gain` and `gain_prediction` had no value there, and the `halved_degeneration` fault could not be judged. The rows now stand in `signoff/pending` with that reason, and CI was not run again after that change. The run took 101 min here on two cores (`make all` 150 s, `signoff run` 5746 s, tests 135 s), over the 45 minutes that CI may take. The comparisons of extractions, integration settings and the compensation variants are hand runs outside CI, as stated where they appear.
+The sizes and predictions come from `make size` at commit 19bc8bf, the same point as at commit 7f37bd4: the noise target of 1.2 uVrms moved nothing, since NEF binds first. The extracted figures come from `taskset -c 0,1 bash .ci/run` on a clean clone of commit 19bc8bf with an empty HOME and the shared folder beside it. It ended SIGNOFF OPEN, with lock, DRC, LVS, PEX, LEF and the three faults passed and the spec open on pending rows only, and took 26.8 min on two cores (`make all` 135 s, `signoff run` 1296 s, tests 175 s). In that run the nine `tone` runs took 94 to 134 s each and the nine `noise_static` runs 70 to 88 s, two at a time. The reductions, recipes and costs of the chopped run and the comparisons of extractions, integration settings and compensation variants are hand runs outside CI, as stated where they appear.
 
 `tests/test_size_preamp.py` holds the static gain expression to an AC run of the sized schematic at 100 Hz within 0.3 dB at tt, fs_hot and ss_cold (design review, O1), the loss of the chopped gain to a hand figure, the count of RL units to the worse corner in either order, and the noise expression against `.noise` of the plan's starting point at tt within 1 dB. `tests/test_preamp_layout.py` builds the layout from a sized case and holds the quad's common centroid and wells, the resistor strings, the ports, the substrate ring's ties and the well estimate. `tests/test_waveform.py` and `tests/test_tone_step_benches.py` hold the tone reading to a sine fitted by least squares on the same samples, and the step readings to second-order responses of known overshoot and settling, with cases just past each row's limit and garbled records.
 
@@ -248,8 +290,8 @@ The sizes and predictions come from `make size` at commit 7f37bd4, the same poin
 - The flicker coefficients of MB (about 36 uA per square) are extrapolated beyond the extraction's 10 uA per square along the last decade's slope.
 - The compensation rule keeps its 400 fF allowance at X, above the extracted 300 fF, and holds only the pole at X.
 - The prediction of the chopped gain reads up to 0.25 dB high at the hot corners.
-- THD at these levels is within the time-step error of the transient, and the chopped transient needs trtol = 1.
+- THD at these levels is the floor that the time step leaves (up to 0.01 % at 1 mVpp), not the circuit's distortion.
 - The trnoise source reads about 0.1 dB low at 60 kHz from its own interpolation.
-- The chopped tone run at fs_cold is not sound on the extracted cell, so `gain`, `gain_prediction` and the fault stay open.
-- CI took 101 min on two cores here, against its 45-minute budget; the tone bench, now at trtol = 1, and `noise_static` (about 105 s a corner on the extracted cell) are its largest parts.
+- The chopped run is sound by measurement, not by construction. The kit's resistor body admits a false solution after a clock edge, `trtol=7` met it at fs_hot 2.46 ms into a longer record, and the rail bound is what keeps such a run from reading as a figure. A change of the netlist (the denser layout, R and C extraction) needs the recipe shown sound again.
+- A chopped millisecond of the `tone` deck at tt costs 39.6 s of CPU on this machine, above the 25 s that the plan's cost table needs for the top cell (Cost of the chopped run).
 - The chopped noise is a prediction until the `chop` bench exists; `noise` and `supply_current` stay pending.
