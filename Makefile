@@ -44,6 +44,7 @@ devices:
 
 layout:
 	$(PYTHON) -m vitrik.layout.cell $(DRAWN) --out $(BUILD)
+	$(PYTHON) -m vitrik.layout.capm $(BUILD)/gds/*.gds
 
 views:
 	$(PYTHON) -m vitrik.layout.lef $(DRAWN) --out $(BUILD)

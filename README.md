@@ -45,7 +45,7 @@ The project signs off with `signoff`, a tool that the project needs and does not
 | `make netlists` | xschem schematics from jinja2 templates, netlisted in batch with the kit's xschemrc | `xschem/*.sch`, `netlist/*.spice` |
 | `make benches` | the benches of the point | `benches/*.spice` |
 | `make devices` | every transistor, resistor and MIM variant of the drawn cells by Magic's generators from a Tcl script | `gds/devices/*.gds` |
-| `make layout` | each drawn cell placed and wired with klayout.db | `gds/CELL.gds` |
+| `make layout` | each drawn cell placed and wired with klayout.db, then every built layout checked against rule capm.10 (`vitrik/layout/capm.py`), which neither the kit's deck nor Magic checks | `gds/CELL.gds` |
 | `make views` | LEF abstracts of the drawn cells | `lef/CELL.lef` |
 | `make test` | the project's own tests | |
 
