@@ -477,10 +477,15 @@ or the issue that will hold them.
      - A MIM sits over an array only where its edge crosses nothing below
        metal 2, and a short KLayout script of the project checks capm.10 on
        every built layout.
-     - The present ``preamp`` keeps its four MIM units in a row of their
-       own, clear of every device. The check and the denser layout that may
-       place a MIM over an array are work of the issue that shrinks the
-       preamplifier, and no own check exists yet.
+     - ``make layout`` runs ``vitrik/layout/capm.py`` on every built
+       layout: a shape of nwell, diff, tap, poly, li1 or met1 that touches a
+       MIM plate without lying wholly under it fails the step.
+       ``tests/test_capm.py`` holds a planted straddle of each of the six
+       layers, a device 5 nm and 1 um clear of the plate, a device wholly
+       under it, and a missing and a garbled file. The present ``preamp``
+       keeps its four MIM units in a row of their own and passes; the
+       denser layout that may place a MIM over an array is work of the
+       issue that shrinks the preamplifier.
    * - Q3
      - ``noise_static`` with its low band cut to 100 ms at NT 20 us would
        spread 0.57 to 0.76 dB and fail a sound design in 0.6 to 28 % of CI

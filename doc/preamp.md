@@ -97,7 +97,7 @@ The cell is 292.3 x 162.9 um (47,600 um2), of which the blocks take 28,500 um2 a
 
 Each input device is split into two quarters of 8 fingers. The quarters lie crosswise in two rows (M1P, M1N below and M1N, M1P above), and the upper row repeats the lower row's places moved as a whole by the least step that leaves the channel's tracks an order (15.25 um), so the two devices share one centroid. Each quarter sits in its own n-well, 12.61 x 27.62 um, tied to its source X through the generator's n-tap ring, and both quarters of a device join at X in the channel. Every row of a matched array ends in a shorted dummy of its end device's finger and length on the row's body net: the input quad, M5 and M7 with the common-mode pair, MB with the first unit of each fixed output sink and the rest of those stacks, MP with the bias diodes, and the steered sinks. The stacks of the reference and the replica have no dummies.
 
-RS and RL are one row of unit segments (1.41 x 9.826 um, no guard ring of their own) between two dummy segments whose heads are tied to `vss`: the 13 units of RLP, the four units of RS in the middle, then the 13 units of RLN. Neighbours in a string share one head through a jumper of metal 1, at the bottom and the top in turn, and the RS units join all their top heads on `xp` and all their bottom heads on `xn`, so RS and RL keep their ratio along the row. The compensation capacitor of each side is two MIM units of 22.21 um, since Magic's generator draws no unit over 30 um, and the four units lie in one row in the order CZP1, CZN1, CZN2, CZP2. Each top plate rises on metal 4 past the plate and drops to its net's metal 3 track, which keeps 1.34 um from every plate (capm.11).
+RS and RL are one row of unit segments (1.41 x 9.826 um, no guard ring of their own) between two dummy segments whose heads are tied to `vss`: the 13 units of RLP, the four units of RS in the middle, then the 13 units of RLN. Neighbours in a string share one head through a jumper of metal 1, at the bottom and the top in turn, and the RS units join all their top heads on `xp` and all their bottom heads on `xn`, so RS and RL keep their ratio along the row. The compensation capacitor of each side is two MIM units of 22.21 um, since Magic's generator draws no unit over 30 um, and the four units lie in one row in the order CZP1, CZN1, CZN2, CZP2. Each top plate rises on metal 4 past the plate and drops to its net's metal 3 track, which keeps 1.34 um from every plate (capm.11). Rule capm.10 forbids a MIM that straddles nwell, diff, tap, poly, li1 or met1, and neither the kit's KLayout deck nor Magic checks it, so `make layout` runs the project's own check (`vitrik/layout/capm.py`) on every built layout; the capacitor row passes, since no device lies under it.
 
 The guard rings and block rings are thin in contacts: the generator places tap contacts along a fifth of each side of a device's ring, and the block and cell rings have a contact every 10 um with metal 1 only at their two ties to `vss`. With contacts all round, Magic's resistance extraction wrote 46,472 resistors on `vss`, a mesh of the substrate between the tap contacts. With the thin rings it still writes 4,504 of them out of 5,611.
 
