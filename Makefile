@@ -9,9 +9,9 @@ MODELS := $(BUILD)/models/fit_report.txt
 PYTHON ?= python3
 export OMP_NUM_THREADS := 1
 
-.PHONY: all tables models size cells netlists benches devices layout views signoff test clean
+.PHONY: all tables models size cells netlists benches devices layout views extract signoff test clean
 
-all: tables models size cells netlists benches devices layout views
+all: tables models size cells netlists benches devices layout views extract
 
 tables: $(TABLES)
 
@@ -48,6 +48,9 @@ layout:
 
 views:
 	$(PYTHON) -m vitrik.layout.lef $(DRAWN) --out $(BUILD)
+
+extract:
+	$(PYTHON) -m vitrik.extract $(DRAWN) --out $(BUILD)
 
 signoff:
 	signoff run signoff/chopamp.toml

@@ -47,6 +47,7 @@ The project signs off with `signoff`, a tool that the project needs and does not
 | `make devices` | every transistor, resistor and MIM variant of the drawn cells by Magic's generators from a Tcl script | `gds/devices/*.gds` |
 | `make layout` | each drawn cell placed and wired with klayout.db, then every built layout checked against rule capm.10 (`vitrik/layout/capm.py`), which neither the kit's deck nor Magic checks | `gds/CELL.gds` |
 | `make views` | LEF abstracts of the drawn cells | `lef/CELL.lef` |
+| `make extract` | R and C extraction of every cell by Magic, with `extresist` on every net but the supplies; not yet signed off (`doc/preamp.md`, Extraction) | `rc/CELL.spice` |
 | `make test` | the project's own tests | |
 
 Every ngspice run has a run folder of its own and one thread (`OMP_NUM_THREADS=1`, and `set num_threads=1` in its `.spiceinit`, because this ngspice starts a second thread for bsim4 otherwise).

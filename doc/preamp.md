@@ -105,6 +105,18 @@ The guard rings and block rings are thin in contacts: the generator places tap c
 
 `preamp` is extracted with capacitance only (`parasitics = "c"`), while the specification asks for R and C. The resistance extraction of this layout holds 5,611 resistors, 4,504 of them the substrate mesh on `vss` with values from 3 kOhm to 1e14 Ohm, and the step bench at tt took 119 s on it against 12 s with capacitance only, with the same readings: 9.2229 against 9.2209 % of common-mode overshoot and 3.3486 against 3.3624 us of settling (hand runs of `signoff sim signoff/chopamp.toml step --corner tt` at this layout's first floorplan, with the 400 fF allowance still at X). KLU (`.option klu`) brought the resistive run to 40 s. The chopped `tone` bench, which takes minutes a corner with capacitance only, would not fit CI ten times slower, so the preamplifier is kept at "c" and the comparison stands as the evidence that its wiring resistance does not move the figures.
 
+`make extract` runs the project's own R and C extraction (`vitrik/extract.py`, `templates/magic/extract.tcl.j2`), one Magic process a cell on a flattened copy of its GDS: `extract all`, `extresist` on every net but `vss`, `vdd` and `vddl`, and `ext2spice` with the resistances, into `build/rc/CELL.spice` with the schematic's port order. Magic 8.3.629's `extresist` moves coupling capacitance to ground and drops the ground capacitance of unlabelled nets, so the capacitors come from the capacitance-only netlist of the same extraction: a capacitor to a lumped net is spread over the subnodes of a split net by their area, and a coupling between two split nets sits between their nearest subnodes. Each cell keeps exactly the wiring capacitance of signoff's own extraction. `tests/test_extract.py` holds the metal 1 resistance of a drawn wire to its hand figure (0.125 Ohm a square from Magic's tech file, times 400 squares, 50.0 Ohm; read 50.000 Ohm) and fails a missing layout, a Magic error and a port that differs from the schematic.
+
+| cell | devices | resistors | capacitors | wiring capacitance (fF) |
+| --- | --- | --- | --- | --- |
+| `chopper_in` | 24 | 624 | 937 | 112.4 |
+| `chopper_out` | 12 | 40 | 117 | 70.1 |
+| `clkgen` | 58 | 298 | 664 | 302.9 |
+| `levelshift` | 14 | 160 | 378 | 64.2 |
+| `preamp` | 141 | 12,765 | 16,613 | 2961.8 |
+
+With LVS, PEX, DRC and LEF passed on these netlists (a trial configuration naming them with `extracted`, run with `--only lvs,pex,drc,lef` at commit 7731690), `step` at tt read 34.1747 dB of static gain against 34.3156 dB with capacitance only, 1.647 against 1.6414 % of overshoot and 3.3536 against 3.361 us of settling, and took 201.6 s of CPU against 15.4 s. The gain falls by 0.14 dB because the wiring between the RS units and the sources of the input pair adds 160 Ohm on average to RS. Most of the preamplifier's resistors lie on the bias lines (4,784 on `ibias`, 1,433 on `vbp`) and on X (1,247 each), so the chopped `tone` bench on this netlist would not fit the CI budget, and signoff still holds every cell with capacitance only. The `clock` bench also needs the inner nets of `clkgen` labelled in its layout, since its `.nodeset` names them and the resistive netlist gives them Magic's names (a hand run with those two nets renamed read 13.8247 ns of gap against 13.8025 ns, 36.9 s of CPU against 15.5 s). The denser layout that the area target asks for shortens those lines, and the R and C sign-off waits for it.
+
 The extracted capacitance from X to `vss` is 115.8 fF at `xp` and 150.9 fF at `xn`, and 296 and 304 fF from X to every other net. The n-well of the two quarters at each X, estimated by hand from the generator's well (the quarter's diffusion, 8 fingers of 1 um with nine stripes of 0.29 um, plus 1.0 um at each side and 1.31 um at each end, at Magic's 120 aF/um2), is 83.6 fF (`vitrik.size.preamp.well_capacitance`, held to the drawn wells by `tests/test_preamp_layout.py`). The rest is wiring. The sizer's compensation rule keeps its allowance of 400 fF of n-well and wiring at X, above what the extraction holds.
 
 ## Predicted figures
@@ -285,7 +297,7 @@ The sizes and predictions come from `make size` at commit 19bc8bf, the same poin
 ## Misses and limits
 
 - The cell is 47,600 um2, against the plan's expectation of about 10,000 um2. The 41 sink and source units of 3/20 um, each in its own guard ring, the two metal 4 buses and the strip take most of it. With the clock driver and the 15,000 um2 slot for the ripple filter, the block would exceed the 0.06 mm2 of the area row, so the top cell needs a denser preamplifier.
-- Every cell is signed off with capacitance only; the resistance extraction was compared by hand runs outside CI (Extraction, and the clock driver's page).
+- Every cell is signed off with capacitance only. `make extract` writes the R and C netlists, but the preamplifier's holds 12,765 resistors and slows `step` thirteenfold, and `clkgen` lacks the labels that the clock bench needs (Extraction).
 - The sizer's gm and VDSAT come from tables at W = 6 um; every device of the cell is drawn at 3 um or wider, where the kit's current per width is within 6 % of the table's, except the divider (0.42 um), whose current the sizer reads 25 % low.
 - The flicker coefficients of MB (about 36 uA per square) are extrapolated beyond the extraction's 10 uA per square along the last decade's slope.
 - The compensation rule keeps its 400 fF allowance at X, above the extracted 300 fF, and holds only the pole at X.
