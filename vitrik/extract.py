@@ -1,7 +1,6 @@
 import re
 import shlex
 import shutil
-import subprocess
 import sys
 from collections import defaultdict
 from pathlib import Path
@@ -253,17 +252,10 @@ def extract_cell(cell, gds, schematic, run_folder, target, lumped=SUPPLIES):
     flatten(gds, run_folder / f"{cell}.gds", cell)
     (run_folder / "extract.tcl").write_text(magic_script(cell, f"{cell}.gds", lumped))
 
-    command = ["magic", "-dnull", "-noconsole", "-rcfile", str(devices.magic_rc()), "extract.tcl"]
     try:
-        result = subprocess.run(command, cwd=run_folder, stdin=subprocess.DEVNULL, capture_output=True, text=True)
-    except OSError as error:
-        raise ExtractionError(f"cannot run Magic: {error}") from None
-    log = run_folder / "magic.log"
-    log.write_text(result.stdout + result.stderr)
-    if result.returncode != 0 or DONE not in result.stdout.splitlines():
-        failed = [line for line in result.stdout.splitlines() if "extraction failed" in line]
-        raise ExtractionError(f"Magic did not finish the extraction of {cell} "
-                              f"({failed[0] if failed else f'exit {result.returncode}'}); see {log}")
+        devices.run_magic("extract.tcl", run_folder, DONE, "extraction failed", f"the extraction of {cell}")
+    except RuntimeError as error:
+        raise ExtractionError(str(error)) from None
 
     text = assemble(cell, schematic_ports, read_netlist(run_folder / f"{cell}.rc.spice", cell),
                     read_netlist(run_folder / f"{cell}.c.spice", cell), read_subnodes(run_folder / f"{cell}.res.ext"),

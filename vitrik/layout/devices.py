@@ -238,6 +238,21 @@ def magic_rc():
     return path
 
 
+def run_magic(script, run_folder, done, failure, what):
+    """Magic in batch on a Tcl script, from run_folder, with its output in run_folder/magic.log."""
+    command = ["magic", "-dnull", "-noconsole", "-rcfile", str(magic_rc()), str(script)]
+    try:
+        result = subprocess.run(command, cwd=run_folder, stdin=subprocess.DEVNULL, capture_output=True, text=True)
+    except OSError as error:
+        raise RuntimeError(f"cannot run Magic: {error}") from None
+    log = Path(run_folder) / "magic.log"
+    log.write_text(result.stdout + result.stderr)
+    if result.returncode != 0 or done not in result.stdout.splitlines():
+        failed = [line for line in result.stdout.splitlines() if failure in line]
+        raise RuntimeError(f"Magic did not finish {what} ({failed[0] if failed else f'exit {result.returncode}'}); "
+                           f"see {log}")
+
+
 def check_gds(path, name):
     if not path.is_file() or path.stat().st_size == 0:
         raise RuntimeError(f"Magic wrote no GDS for {name} ({path})")
@@ -261,16 +276,7 @@ def build(cells, out):
         (gds_folder / f"{name}.gds").unlink(missing_ok=True)
     tcl = folder / "devices.tcl"
     tcl.write_text(script(items, gds_folder, run_folder))
-    command = ["magic", "-dnull", "-noconsole", "-rcfile", str(magic_rc()), os.path.relpath(tcl, run_folder)]
-    try:
-        result = subprocess.run(command, cwd=run_folder, stdin=subprocess.DEVNULL, capture_output=True, text=True)
-    except OSError as error:
-        raise RuntimeError(f"cannot run Magic: {error}") from None
-    log = run_folder / "magic.log"
-    log.write_text(result.stdout + result.stderr)
-    if result.returncode != 0 or DONE not in result.stdout:
-        failed = [line for line in result.stdout.splitlines() if "device generation failed" in line]
-        raise RuntimeError(f"Magic did not finish the device script ({failed[0] if failed else 'no message'}); see {log}")
+    run_magic(os.path.relpath(tcl, run_folder), run_folder, DONE, "device generation failed", "the device script")
     for name, _, _ in items:
         check_gds(gds_folder / f"{name}.gds", name)
     return {name: gds_folder / f"{name}.gds" for name, _, _ in items}
