@@ -1,11 +1,12 @@
 import json
+import re
 from pathlib import Path
 
 import klayout.db as db
 import pytest
 
 from vitrik import cells
-from vitrik.layout import cell, devices, lef, preamp
+from vitrik.layout import capm, cell, devices, lef, preamp
 from vitrik.size import preamp as sizer
 
 CASES = Path(__file__).parent / "cases"
@@ -48,7 +49,10 @@ def test_mim_units():
 def test_plan_places_every_transistor_once():
     description = described()
     chosen = preamp.plan(description)
-    placed = [name for block in chosen.blocks for row in block["rows"] for name in row["devices"]]
+    by_name = {device["name"]: device for block in chosen.blocks for device in block["devices"]}
+    names = [name for block in chosen.blocks for row in block["rows"] for name in row["devices"]]
+    assert len(names) == len(set(names)) == len(by_name)
+    placed = [unit for name in names for unit in by_name[name].get("members", [name])]
     assert len(placed) == len(set(placed))
     transistors = [device for device in description["devices"] if device["type"] not in devices.PASSIVES]
     expected = {device["name"] for device in transistors if not device["name"].startswith("M1")}
@@ -68,6 +72,48 @@ def test_quad_is_common_centroid():
     assert halves["M1P_1"]["w"] + halves["M1P_2"]["w"] == source["w"]
     assert halves["M1P_1"]["nf"] + halves["M1P_2"]["nf"] == source["nf"]
     assert halves["M1P_1"]["b"] == halves["M1P_1"]["s"] == "xp"
+
+
+def test_stack_is_one_device_of_abutted_units():
+    chosen = preamp.plan(described())
+    by_name = {device["name"]: device for block in chosen.blocks for device in block["devices"]}
+    stack = by_name["MREF"]
+    units = [device for device in described()["devices"] if re.fullmatch(r"MREF\d+", device["name"])]
+    assert stack["members"] == [device["name"] for device in units]
+    assert stack["nf"] == len(units) and stack["w"] == pytest.approx(sum(device["w"] for device in units))
+    # each unit lies between the two stripes of its own drain and source, and only the ends leave the device
+    for unit, left, right in zip(units, stack["stripes"], stack["stripes"][1:]):
+        assert {left, right} == {unit["d"], unit["s"]}
+    assert stack["stripes"][0] == "ibias" and stack["stripes"][-1] == "vss"
+    assert stack["inner"] == sorted(stack["stripes"][1:-1])
+    # the fold sink shares its source stripe with the output stack, and its drain leaves the device
+    sink = by_name["MSINKP"]
+    assert sink["stripes"][-2:] == ["vss", "yp"] and "yp" not in sink["inner"]
+
+
+def test_units_of_other_gates_do_not_abut():
+    description = described()
+    units = [device for device in description["devices"] if device["name"] in ("MKP", "MBP")]
+    with pytest.raises(devices.DescriptionError, match="differs"):
+        preamp.abut("mixed", units, "zp", {}, description["ports"])
+    stray = [dict(unit, d="stray") for unit in units if unit["name"] == "MBP"]
+    with pytest.raises(devices.DescriptionError, match="does not meet"):
+        preamp.abut("stray", stray, "yp", {}, description["ports"])
+
+
+def test_mim_edges_fall_in_the_gaps():
+    # segments of 1.81 um at a pitch of 3.11 um, MIM units of 22.21 um
+    places = preamp.mim_places(3110, 905, 4, 22210, 31)
+    for left in places:
+        for edge in (left, left + 22210):
+            offset = (edge - 905) % 3110
+            assert preamp.EDGE_MARGIN <= offset <= 1300 - preamp.EDGE_MARGIN
+    assert all(other - one >= 22210 + 1540 for one, other in zip(places, places[1:]))
+    with pytest.raises(cell.LayoutError, match="holds 3 MIM units"):
+        preamp.mim_places(3110, 905, 4, 22210, 25)
+    # gaps too narrow for the margin on both sides
+    with pytest.raises(cell.LayoutError, match="no MIM edge"):
+        preamp.mim_places(2400, 905, 4, 22210, 31)
 
 
 def test_odd_input_fingers_fail():
@@ -166,6 +212,61 @@ def test_abstract(built):
     text = (out / "lef" / "preamp.lef").read_text()
     assert [line.split()[1] for line in text.splitlines() if line.strip().startswith("PIN ")] == description["ports"]
     assert "LAYER met4 ;" in text
+
+
+def test_bare_nfets_inside_a_tied_ring(built):
+    out, _ = built
+    layout, top = read(out)
+    tap, contact, metal = (layout.layer(65, 44), layout.layer(67, 44), layout.layer(68, 20))
+    found = 0
+    for instance in top.each_inst():
+        block = instance.cell
+        bare = [one for one in block.each_inst() if one.cell.name.endswith("_bare")]
+        if not bare:
+            continue
+        ring = db.Region(block.shapes(tap))
+        assert ring.count() == 1 and all(one.cell.name.startswith("nfet") for one in bare)
+        hole = db.Region(ring.bbox()) - ring
+        for one in bare:
+            assert db.Region(one.bbox()).inside(hole).count() == 1
+            assert db.Region(one.cell.begin_shapes_rec(tap)).is_empty()
+        # metal 1 ties the ring to vss on both sides
+        ties = db.Region(block.shapes(metal)).interacting(ring) & db.Region(block.shapes(contact)).interacting(ring)
+        assert ties.count() == 2
+        found += len(bare)
+    assert found
+
+
+def test_every_well_holds_a_tap(built):
+    out, _ = built
+    layout, top = read(out)
+    for instance in top.each_inst():
+        block = instance.cell
+        wells = db.Region(block.begin_shapes_rec(layout.layer(64, 20))).merged()
+        taps = db.Region(block.begin_shapes_rec(layout.layer(65, 44))) & wells
+        for well in wells.each():
+            assert not taps.interacting(db.Region(well)).is_empty(), f"{block.name}: well at {well.bbox()} has no tap"
+    # joined wells of one body net: the fold sources and their dummies share one well
+    sources = layout.cell("preamp_sources")
+    wells = db.Region(sources.begin_shapes_rec(layout.layer(64, 20))).merged()
+    row = [one.bbox() for one in sources.each_inst() if one.cell.name.startswith("pfet_g5v0d10v5_w3_l20")]
+    lowest = min(one.bottom for one in row)
+    assert wells.interacting(db.Region([one for one in row if one.bottom == lowest])).count() == 1
+
+
+def test_capacitors_over_the_resistor_row(built):
+    out, description = built
+    name, count, found = capm.straddles(out / "gds" / "preamp.gds")
+    assert (name, count, found) == ("preamp", 4, [])
+    layout, top = read(out)
+    plates = db.Region(top.begin_shapes_rec(layout.layer(*capm.CAPM))).merged()
+    poly = db.Region(top.begin_shapes_rec(layout.layer(66, 20))).merged()
+    segments = poly.inside(db.Region(layout.cell("preamp_passives").bbox()).transformed(
+        next(instance.trans for instance in top.each_inst() if instance.cell.name == "preamp_passives")))
+    assert segments.count() == len(preamp.resistor_array(description))
+    # every plate covers whole segments, and the plates cover more than half of the row
+    assert (segments.interacting(plates) - segments.inside(plates)).is_empty()
+    assert segments.inside(plates).count() > 16
 
 
 def test_well_estimate_against_the_drawn_wells(built):

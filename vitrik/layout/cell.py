@@ -14,6 +14,7 @@ LAYERS = {
     "met3.pin": (70, 16), "psdm": (94, 20), "boundary": (235, 4),
 }
 WIRING = ("met1", "via1", "met2", "via2", "met3")
+WELL, THICK = (64, 20), (75, 20)
 SPACE = {"met1": 140, "met2": 140, "met3": 300}
 VIA_PITCH = {"via1": 320, "via2": 400}
 
@@ -62,8 +63,10 @@ class Footprint:
     pads: list
 
 
-def read_footprint(path, name, fingers):
-    """Terminals of a generated device in its own coordinates, checked against what the generator is known to draw."""
+def read_footprint(path, name, fingers, guard=True):
+    """Terminals of a generated device in its own coordinates, checked against what the generator is known to draw.
+
+    A device without a guard ring takes its outline for the ring and has no body terminal."""
     layout = db.Layout()
     layout.read(str(path))
     if not layout.has_cell(name):
@@ -77,8 +80,8 @@ def read_footprint(path, name, fingers):
         return db.Region(cell.begin_shapes_rec(index)).merged() if index is not None else db.Region()
 
     diff, poly, tap, metal = region("diff"), region("poly"), region("tap"), region("met1")
-    if diff.is_empty() or tap.is_empty():
-        raise LayoutError(f"{name}: no diffusion or no guard ring")
+    if diff.is_empty() or tap.is_empty() != (not guard):
+        raise LayoutError(f"{name}: no diffusion, or a guard ring {'missing' if guard else 'drawn'}")
     stripes, pads, rings = [], [], []
     for polygon in metal.each():
         piece = db.Region(polygon)
@@ -94,7 +97,7 @@ def read_footprint(path, name, fingers):
     channel = diff.bbox()
     if len(stripes) != fingers + 1:
         raise LayoutError(f"{name}: {len(stripes)} source and drain stripes, expected {fingers + 1}")
-    if len(rings) != 1 or rings[0].left <= channel.right:
+    if guard and (len(rings) != 1 or rings[0].left <= channel.right):
         raise LayoutError(f"{name}: expected metal 1 on the right side of the guard ring only, found {len(rings)} pieces")
     sided = []
     for pad in pads:
@@ -106,14 +109,33 @@ def read_footprint(path, name, fingers):
             raise LayoutError(f"{name}: gate pad at {pad} lies beside the channel")
     if not poly.not_interacting(db.Region([pad for pad, _ in sided])).is_empty():
         raise LayoutError(f"{name}: a gate has no metal 1 pad")
+    if not guard:
+        return Footprint(name, cell.bbox(), cell.bbox(), None, stripes, sided)
     return Footprint(name, cell.bbox(), tap.bbox(), rings[0], stripes, sided)
+
+
+def stripe_nets(device, count):
+    """Net of each source and drain stripe. A device may name them, so that its fingers are several abutted units."""
+    if "stripes" in device:
+        if len(device["stripes"]) != count:
+            raise LayoutError(f"{device['name']}: {len(device['stripes'])} stripe nets for {count} stripes")
+        return list(device["stripes"])
+    return [device["s"] if index % 2 == 0 else device["d"] for index in range(count)]
+
+
+def device_nets(device):
+    """Nets that a device brings to the channel, once for each terminal."""
+    if "stripes" not in device:
+        return [device[key] for key in devices.TERMINALS]
+    inner = set(device.get("inner", ()))
+    return [net for net in device["stripes"] if net not in inner] + [device["g"], device["b"]]
 
 
 def terminals(device, footprint):
     """The generator's metal 1 with the net of each piece: [(net, box)]."""
-    found = [(device["s"] if index % 2 == 0 else device["d"], stripe) for index, stripe in enumerate(footprint.stripes)]
+    found = list(zip(stripe_nets(device, len(footprint.stripes)), footprint.stripes))
     found += [(device["g"], pad) for pad, _ in footprint.pads]
-    return found + [(device["b"], footprint.ring_metal)]
+    return found + ([(device["b"], footprint.ring_metal)] if footprint.ring_metal else [])
 
 
 def risers(device, footprint, track):
@@ -132,7 +154,10 @@ def risers(device, footprint, track):
         shapes["via2"].append((net, square(x, y, 200)))
         taps.append((net, x))
 
+    inner = set(device.get("inner", ()))
     for net, stripe in terminals(device, footprint)[:len(footprint.stripes)]:
+        if net in inner:
+            continue
         x, y = stripe.center().x, stripe.top - 160
         shapes["met1"].append((net, box(x - 130, y - 160, x + 130, y + 160)))
         shapes["via1"].append((net, square(x, y, 150)))
@@ -153,7 +178,8 @@ def risers(device, footprint, track):
     up(gate, left + RISER // 2, bottom, "met1")
 
     ring = footprint.ring_metal
-    up(device["b"], ring.center().x, ring.top - 300, "met1")
+    if ring:
+        up(device["b"], ring.center().x, ring.top - 300, "met1")
     return shapes, taps
 
 
@@ -211,17 +237,19 @@ class Sheet:
 
 def columns(device, footprint):
     """(net, x) of each riser that enters the channel, in the device's coordinates."""
-    found = [(net, stripe.center().x) for net, stripe in terminals(device, footprint)[:len(footprint.stripes)]]
+    inner = set(device.get("inner", ()))
+    found = [(net, stripe.center().x) for net, stripe in terminals(device, footprint)[:len(footprint.stripes)]
+             if net not in inner]
     found.append((device["g"], footprint.ring.left - STRAP_GAP - RISER // 2))
-    return found + [(device["b"], footprint.ring_metal.center().x)]
+    return found + ([(device["b"], footprint.ring_metal.center().x)] if footprint.ring_metal else [])
 
 
 def usage(rows):
     used = defaultdict(lambda: [0, 0])
     for level, row in enumerate(rows):
         for device in row:
-            for key in devices.TERMINALS:
-                used[device[key]][level] += 1
+            for net in device_nets(device):
+                used[net][level] += 1
     return used
 
 
@@ -345,12 +373,12 @@ def read_devices(rows, layout, gds_folder):
             continue
         if layout.has_cell(one.name):
             cells[one.name] = layout.cell(one.name)
-            footprints[one.name] = read_footprint(Path(gds_folder) / f"{one.name}.gds", one.name, one.fingers)
+            footprints[one.name] = read_footprint(Path(gds_folder) / f"{one.name}.gds", one.name, one.fingers, one.guard)
             continue
         path = Path(gds_folder) / f"{one.name}.gds"
         if not path.is_file() or path.stat().st_size == 0:
             raise LayoutError(f"device GDS {path} is missing; run the device step first")
-        footprints[one.name] = read_footprint(path, one.name, one.fingers)
+        footprints[one.name] = read_footprint(path, one.name, one.fingers, one.guard)
         source = db.Layout()
         source.read(str(path))
         cells[one.name] = layout.create_cell(one.name)
@@ -358,7 +386,8 @@ def read_devices(rows, layout, gds_folder):
     return cells, footprints
 
 
-def build_cell(cell, gds_folder, out_path=None, layout=None, pins=True, sparse_ring=False):
+def build_cell(cell, gds_folder, out_path=None, layout=None, pins=True, sparse_ring=False, ring_gap=RING_GAP,
+               margin=CHANNEL_MARGIN):
     name, ports = cell["name"], cell["ports"]
     rows = devices.rows(cell)
     count = len(usage(rows).keys() | set(ports))
@@ -368,30 +397,34 @@ def build_cell(cell, gds_folder, out_path=None, layout=None, pins=True, sparse_r
     top = layout.create_cell(name)
     index = {key: layout.layer(*value) for key, value in LAYERS.items()}
     cells, footprints = read_devices(rows, layout, gds_folder)
-    upper = 2 * CHANNEL_MARGIN + (count - 1) * TRACK_PITCH
+    upper = 2 * margin + (count - 1) * TRACK_PITCH
 
     # rows below and above one channel, the upper one mirrored to face it
     # An upper device moves right until the risers of both rows still allow an order of the tracks,
     # since a lower riser must end below any upper riser that it meets in the channel.
-    slots, above, lower = [], defaultdict(set), []
+    slots, above, lower, bridges = [], defaultdict(set), [], []
     # An aligned cell repeats the lower row's places in the upper row, moved by half a stripe pitch so that
     # no riser meets another; the two rows then keep one centroid for devices placed crosswise.
     aligned, places = cell.get("aligned", False), []
     if aligned and [devices.variant(device) for device in rows[0]] != [devices.variant(device) for device in rows[-1]]:
         raise LayoutError(f"{name}: aligned rows must hold the same devices in the same order")
     for level, row in enumerate(rows):
-        previous = None
+        previous, joined = None, False
         shift = row_shift(row, footprints, places, lower, above) if aligned and level else 0
         for position, device in enumerate(row):
             one = devices.variant(device)
             footprint = footprints[one.name]
             metal_left = footprint.ring.left - STRAP_GAP - RISER
-            metal_right = max(footprint.bbox.right, footprint.ring_metal.center().x + RISER // 2)
+            metal_right = max(footprint.bbox.right, footprint.ring_metal.center().x + RISER // 2
+                              if footprint.ring_metal else footprint.bbox.right)
             if previous is None:
                 start = -min(footprint.bbox.left, metal_left)
             else:
-                kind, outline, right = previous
-                start = max(outline.right + gap(kind, one) - footprint.bbox.left, right + CLEARANCE - metal_left)
+                kind, outline, right, body = previous
+                room = gap(kind, one)
+                # pfets on one body net may join their wells where the cell allows it
+                joined = cell.get("shared_wells") and kind.type == one.type and not one.nmos and body == device["b"]
+                start = max(outline.right + (0 if joined else room) - footprint.bbox.left, right + CLEARANCE - metal_left)
             risers_x = columns(device, footprint)
             if aligned and level:
                 attempts = [places[position] + shift]
@@ -415,10 +448,13 @@ def build_cell(cell, gds_folder, out_path=None, layout=None, pins=True, sparse_r
                 lower += [(net, spot + x) for net, spot in risers_x]
             trans = db.Trans(0, True, x, upper + footprint.bbox.top) if level else db.Trans(x, -footprint.bbox.top)
             slots.append((device, footprint, trans))
-            previous = (one, trans * footprint.bbox, x + metal_right)
+            if previous is not None and joined:
+                here = trans * footprint.bbox
+                bridges.append(box(outline.right, max(outline.bottom, here.bottom), here.left, min(outline.top, here.top)))
+            previous = (one, trans * footprint.bbox, x + metal_right, device["b"])
 
     nets = track_order(rows, above, ports)
-    tracks = {net: CHANNEL_MARGIN + number * TRACK_PITCH for number, net in enumerate(nets)}
+    tracks = {net: margin + number * TRACK_PITCH for number, net in enumerate(nets)}
     sheet, taps, outlines = Sheet(), defaultdict(list), db.Box()
     for device, footprint, trans in slots:
         inverse = trans.inverted()
@@ -437,7 +473,7 @@ def build_cell(cell, gds_folder, out_path=None, layout=None, pins=True, sparse_r
     for layer in ("met1", "met2"):
         for net in sheet.nets(layer):
             content += sheet.region(layer, net).bbox()
-    inner = content.enlarged(RING_GAP, RING_GAP)
+    inner = content.enlarged(ring_gap, ring_gap)
     sides = (inner.left - RING_WIDTH // 2, inner.right + RING_WIDTH // 2)
     ties = [(x, tracks["vss"]) for x in sides] if sparse_ring else None
     outline = substrate_ring(top, index, inner, sheet, ties)
@@ -472,6 +508,9 @@ def build_cell(cell, gds_folder, out_path=None, layout=None, pins=True, sparse_r
     for layer in WIRING:
         for shapes in sheet.shapes[layer].values():
             top.shapes(index[layer]).insert(db.Region(shapes))
+    # wells of one body net joined across the gap, with the thick-oxide marker
+    for layer in (WELL, THICK) if bridges else ():
+        top.shapes(layout.layer(*layer)).insert(db.Region(bridges))
     top.shapes(index["boundary"]).insert(outline)
     top.transform(db.Trans(-outline.left, -outline.bottom))
     tracks = {net: y - outline.bottom for net, y in tracks.items()}

@@ -38,11 +38,13 @@ class Variant:
     length: float
     fingers: int
     coverage: int = 100
+    guard: int = 1
 
     @property
     def name(self):
         ring = "" if self.coverage == 100 else f"_ring{self.coverage}"
-        return f"{self.type}_w{number(self.finger)}_l{number(self.length)}_nf{self.fingers}{ring}"
+        bare = "" if self.guard else "_bare"
+        return f"{self.type}_w{number(self.finger)}_l{number(self.length)}_nf{self.fingers}{ring}{bare}"
 
     @property
     def nmos(self):
@@ -59,7 +61,7 @@ def snap(value):
 
 def variant(device):
     return Variant(device["type"], snap(device["w"] / device["nf"]), snap(device["l"]), int(device["nf"]),
-                   int(device.get("ring", 100)))
+                   int(device.get("ring", 100)), int(device.get("guard", 1)))
 
 
 def check_cell(cell):
@@ -130,7 +132,8 @@ def read_cells(paths):
 def dummy(device, label):
     body = device["b"]
     return {"name": label, "type": device["type"], "w": variant(device).finger, "l": device["l"], "nf": 1,
-            "d": body, "g": body, "s": body, "b": body, "dummy": True, "ring": device.get("ring", 100)}
+            "d": body, "g": body, "s": body, "b": body, "dummy": True, "ring": device.get("ring", 100),
+            "guard": device.get("guard", 1)}
 
 
 def facing(upper, lower):
@@ -225,7 +228,7 @@ def script(items, gds_folder, run_folder):
 
 def transistor_items(chosen):
     return [(one.name, one.type, {"w": one.finger, "l": one.length, "nf": one.fingers, **OPTIONS,
-                                  "rlcov": one.coverage, "tbcov": one.coverage}) for one in chosen]
+                                  "rlcov": one.coverage, "tbcov": one.coverage, "guard": one.guard}) for one in chosen]
 
 
 def magic_rc():

@@ -1,3 +1,4 @@
+import heapq
 import re
 from collections import defaultdict
 from dataclasses import dataclass, field
@@ -9,20 +10,23 @@ from . import cell as placer
 from . import devices
 
 RESISTOR, CAPACITOR = "res_xhigh_po_1p41", "cap_mim_m3_1"
-LAYERS = {**placer.LAYERS, "met1.label": (68, 5), "via3": (70, 44), "met4": (71, 20), "met4.label": (71, 5)}
-ROW_MOST = 6
+LAYERS = {**placer.LAYERS, "met1.label": (68, 5), "via3": (70, 44), "met4": (71, 20), "met4.label": (71, 5),
+          "capm": (89, 44)}
 # guard-ring contacts along a fifth of each side, since every tap contact becomes a node of the substrate
 # mesh that Magic's resistance extraction writes
 RING_COVERAGE = 20
 
 # all lengths in nm
-BLOCK_GAP = 1500
+# blocks of a column share the tap of their rings, which lie on one another with their implant
+BLOCK_STEP = -(placer.RING_WIDTH + 2 * placer.IMPLANT)
 BUS_GAP = 1500
+RING_GAP = 600
+CHANNEL_MARGIN = 600
 BUS_PITCH = 800
 BUS_WIDTH = 400
 SEGMENT_SPACE = 1300
 RISER_OFFSET = 350
-PLATE_GAP = 3000
+EDGE_MARGIN = 300
 # metal 3 keeps 1.34 um from a MIM plate (capm.11)
 PLATE_CLEARANCE = 1800
 STUB_WIDTH = 600
@@ -71,8 +75,9 @@ class Plan:
 class Picker:
     def __init__(self, cell):
         self.cell = cell
-        self.left = {device["name"]: dict(device, ring=RING_COVERAGE) for device in cell["devices"]
-                     if device["type"] not in devices.PASSIVES}
+        # nfets go without a guard ring of their own, since the block's p-tap ring ties the substrate
+        self.left = {device["name"]: dict(device, ring=RING_COVERAGE, guard=0 if device["type"].startswith("nfet") else 1)
+                     for device in cell["devices"] if device["type"] not in devices.PASSIVES}
 
     def take(self, prefix, required=True):
         pattern = re.compile(rf"{prefix}(\d*)")
@@ -98,48 +103,101 @@ def row(names, dummies=True):
     return {"devices": [device["name"] for device in names], "dummies": dummies}
 
 
-def chunks(items, size):
-    return [items[start:start + size] for start in range(0, len(items), size)]
+def fingers(device):
+    return [dict(device, w=device["w"] / device["nf"], nf=1)] * int(device["nf"])
+
+
+def abut(name, units, start, counts, ports):
+    """Units of one gate, type and size as the fingers of one generated device, each sharing a stripe with the next.
+
+    A stripe net that no other terminal of the cell uses stays inside the device and gets no riser."""
+    parts = [finger for unit in units for finger in fingers(unit)]
+    first = parts[0]
+    for part in parts:
+        if any(part[key] != first[key] for key in ("type", "g", "b")) or abs(part["w"] - first["w"]) > 1e-9 \
+                or abs(part["l"] - first["l"]) > 1e-9:
+            raise devices.DescriptionError(f"{name}: {part['name']} differs from {first['name']} in gate, body, type or size")
+    stripes = [start]
+    for part in parts:
+        if stripes[-1] not in (part["d"], part["s"]):
+            raise devices.DescriptionError(f"{name}: {part['name']} does not meet {stripes[-1]}")
+        stripes.append(part["s"] if stripes[-1] == part["d"] else part["d"])
+    own = defaultdict(int)
+    for unit in units:
+        for key in devices.TERMINALS:
+            own[unit[key]] += 1
+    inner = sorted({net for net in stripes[1:-1] if own[net] == counts[net] and net not in ports})
+    return dict(first, name=name, w=first["w"] * len(parts), nf=len(parts), s=stripes[0], d=stripes[1],
+                stripes=stripes, inner=inner, members=[unit["name"] for unit in units])
 
 
 def plan(cell):
     """Blocks of rows around a channel in two columns, the resistor array and the compensation capacitors."""
     pick = Picker(cell)
     blocks = []
+    counts = defaultdict(int)
+    for device in cell["devices"]:
+        for key in devices.TERMINALS + ("p", "m", "c0", "c1"):
+            if key in device:
+                counts[device[key]] += 1
 
     def block(name, rows, members, column, aligned=False):
         blocks.append({"name": f"{cell['name']}_{name}", "ports": [], "devices": members, "rows": rows,
-                       "column": column, "aligned": aligned})
+                       "column": column, "aligned": aligned, "shared_wells": not aligned})
+
+    def group(name, units, start):
+        """Runs of abutted units, a new device wherever the next unit does not meet the last stripe."""
+        found, run, stripe = [], [], start
+        for number, unit in enumerate(units):
+            if stripe not in (unit["d"], unit["s"]):
+                found.append(abut(f"{name}{len(found) + 1}", run, begin, counts, cell["ports"]))
+                following = units[number + 1:number + 2]
+                run, stripe = [], unit["s"] if following and unit["d"] in (following[0]["d"], following[0]["s"]) else unit["d"]
+            if not run:
+                begin = stripe
+            run.append(unit)
+            for _ in range(int(unit["nf"])):
+                stripe = unit["s"] if stripe == unit["d"] else unit["d"]
+        found.append(abut(f"{name}{len(found) + 1}" if found else name, run, begin, counts, cell["ports"]))
+        return found
 
     # input pair as ABBA in two rows, each quarter in its own well
     first, second = halves(pick.one("M1P")), halves(pick.one("M1N"))
     block("quad", [row([first[0], second[0]]), row([second[1], first[1]])], first + second, 1, aligned=True)
 
-    # shunt and output devices over the output sinks, both mirrored about the middle
-    shunt = [pick.one("M5P"), pick.one("M7P"), pick.one("MSENSE"), pick.one("MREFIN"), pick.one("M7N"), pick.one("M5N")]
+    # steered sinks and loads below, shunt and output devices above, both mirrored about the middle
     steer_p, steer_n = pick.take("MCSP"), pick.take("MCSN")
     loads, dumps = pick.take("MLOAD"), pick.take("MDUMP")
-    steer = steer_p + loads[:len(loads) // 2] + dumps + loads[len(loads) // 2:] + steer_n[::-1]
+    half = len(loads) // 2
+    steer = [*group("MSTEERP", steer_p + loads[:half], "outp"), *group("MDUMP", dumps, "vss"),
+             *group("MSTEERN", loads[half:] + steer_n[::-1], "cmfb")]
+    shunt = [*group("MSHUNTP", [pick.one("M5P"), pick.one("M7P")], "vdd"), pick.one("MSENSE"), pick.one("MREFIN"),
+             *group("MSHUNTN", [pick.one("M7N"), pick.one("M5N")], "outn")]
     block("output", [row(steer), row(shunt)], steer + shunt, 1)
 
-    # fold and output sinks, the first of each fixed stack beside the fold sinks
-    fixed_p, fixed_n = pick.take("MCFP"), pick.take("MCFN")
-    sinks = [fixed_p[0], pick.one("MBP"), pick.one("MBN"), fixed_n[0]]
-    rest = fixed_p[1:][::-1] + fixed_n[1:]
-    block("sinks", [row(sinks), row(rest)] if rest else [row(sinks)], sinks + rest, 0)
+    # fold sinks, each at the end of its side's fixed output stack, the two rows alike
+    sink_p = group("MSINKP", pick.take("MCFP") + [pick.one("MBP")], "outp")
+    sink_n = group("MSINKN", pick.take("MCFN") + [pick.one("MBN")], "outn")
+    block("sinks", [row(sink_p), row(sink_n)], sink_p + sink_n, 0)
 
-    # fold sources, the bias sources that mirror them and the reference divider
-    diodes, replicas, tails = pick.take("MDIODE"), pick.take("MRSRC"), pick.take("MTAIL")
-    sources = [pick.one("MPP"), *diodes, pick.one("MPN")]
-    others = [pick.one("MDIV1"), *replicas[:len(replicas) // 2], *tails, *replicas[len(replicas) // 2:], pick.one("MDIV2")]
+    # fold sources between the bias diodes, then the bias sources and the reference divider
+    sources = group("MSOURCE", [pick.one("MPP"), *pick.take("MDIODE"), pick.one("MPN")], "zp")
+    replicas, tails = pick.take("MRSRC"), pick.take("MTAIL")
+    others = [pick.one("MDIV1"), *group("MBIASP", [replicas[0], *tails, *replicas[1:]], "vbc")]
     block("sources", [row(sources), row(others, False)], sources + others, 0)
+    divider = pick.one("MDIV2")
 
-    # cascodes, reference and replica stacks
-    stacks = [pick.one("MKP"), pick.one("MKREP"), pick.one("MKN")] + pick.take("MREF") + pick.take("MLEG") + pick.take("MBREP")
-    rows = chunks(stacks, ROW_MOST)
-    for number, start in enumerate(range(0, len(rows), 2), 1):
-        pairs = rows[start:start + 2]
-        block(f"bias{number}", [row(one, False) for one in pairs], [device for one in pairs for device in one], 0)
+    # reference and replica stacks, each beside a cascode
+    replica = pick.take("MBREP")
+    middle = len(replica) // 2
+    stacks = [*group("MREF", pick.take("MREF"), "ibias"), *group("MLEG", pick.take("MLEG"), "vbp"),
+              *group("MBREPA", replica[:middle], "yrep"), *group("MBREPB", replica[middle:], replica[middle]["d"])]
+    cascodes = [pick.one("MKP"), pick.one("MKN"), pick.one("MKREP")]
+    block("bias1", [row([stacks[0], cascodes[0]], False), row([stacks[1], cascodes[1]], False)],
+          stacks[:2] + cascodes[:2], 0)
+    # the lower divider, in a well on vref, ends the shorter row of the replica stack
+    block("bias2", [row([stacks[2], cascodes[2]], False), row([stacks[3], divider], False)],
+          stacks[2:] + cascodes[2:] + [divider], 0)
     if pick.left:
         raise devices.DescriptionError(f"{cell['name']}: no block holds {', '.join(sorted(pick.left))}")
 
@@ -150,10 +208,10 @@ def plan(cell):
     used = defaultdict(set)
     for one in blocks:
         for device in one["devices"]:
-            for key in devices.TERMINALS:
-                used[device[key]].add(one["name"])
+            for net in placer.device_nets(device):
+                used[net].add(one["name"])
     for one in blocks:
-        nets = {device[key] for device in one["devices"] for key in devices.TERMINALS}
+        nets = {net for device in one["devices"] for net in placer.device_nets(device)}
         one["ports"] = sorted(net for net in nets if net in outside or len(used[net]) > 1 or net == "vss")
         if "vss" not in one["ports"]:
             one["ports"].append("vss")
@@ -262,7 +320,33 @@ def draw(sheet, top, index, layers):
             top.shapes(index[layer]).insert(db.Region(shapes).merged())
 
 
-def resistor_block(layout, name, segments, ports, gds_folder):
+def mim_places(pitch, segment, count, width, last_gap):
+    """Left edges of the MIM units over the resistor row, each edge of a unit in a gap between segments.
+
+    pitch is the segment pitch and segment the half width of a segment; the gap left of segment 0 counts too."""
+    gap = pitch - 2 * segment
+    for offset in range(EDGE_MARGIN, gap - EDGE_MARGIN + 1, 10):
+        right = (offset + width) % pitch
+        if EDGE_MARGIN <= right <= gap - EDGE_MARGIN:
+            break
+    else:
+        raise placer.LayoutError("no MIM edge falls in the gaps of the resistor row")
+    span = (offset + width) // pitch
+    places, first = [], -1
+    for _ in range(count):
+        if first + span > last_gap:
+            raise placer.LayoutError(f"the resistor row holds {len(places)} MIM units, not {count}")
+        places.append(first * pitch + segment + offset)
+        first += span + 1
+    return places
+
+
+def passive_block(layout, name, segments, capacitors, ports, gds_folder):
+    """The resistor row with the compensation capacitors over it.
+
+    Neighbours in a string share a head through a jumper on metal 2, so that a MIM edge, which lies in a gap
+    between segments, crosses nothing below metal 2 (capm.10). Bottom heads drop to a channel below the
+    plates and top heads rise to a channel above them, which also takes the top plates."""
     top = layout.create_cell(name)
     index = {key: layout.layer(*value) for key, value in LAYERS.items()}
     unit = read_cell(layout, Path(gds_folder) / f"{resistor_name(segments[0]['device'])}.gds",
@@ -273,10 +357,6 @@ def resistor_block(layout, name, segments, ports, gds_folder):
     outline = unit.bbox()
     pitch = outline.width() + SEGMENT_SPACE
     sheet = placer.Sheet()
-    nets = sorted(ports)
-    base = outline.top + placer.CHANNEL_MARGIN
-    tracks = {net: base + number * placer.TRACK_PITCH for number, net in enumerate(nets)}
-    channel_top = base + (len(nets) - 1) * placer.TRACK_PITCH + placer.CHANNEL_MARGIN
 
     # segments, head jumpers and labels of the inner string nodes
     joined = {}
@@ -284,53 +364,18 @@ def resistor_block(layout, name, segments, ports, gds_folder):
         x = number * pitch
         top.insert(db.CellInstArray(unit.cell_index(), db.Trans(x, 0)))
         for side, head in enumerate(heads):
-            net = segment["heads"][side]
+            net, y = segment["heads"][side], (head.bottom + head.top) // 20 * 10
             sheet.add("met1", net, head.moved(x, 0), generated=True)
             joined[(number, side)] = (number, side)
             if number and segments[number - 1]["heads"][side] == net:
-                sheet.add("met1", net, placer.box(x - pitch, head.bottom, x, head.top))
+                for spot in (x - pitch, x):
+                    sheet.add("via1", net, placer.square(spot, y, 150))
+                sheet.add("met2", net, placer.box(x - pitch - 200, y - 200, x + 200, y + 200))
                 joined[(number, side)] = joined[(number - 1, side)]
                 if net not in ports:
-                    top.shapes(index["met1.label"]).insert(db.Text(net, db.Trans(x - pitch // 2, (head.bottom + head.top) // 20 * 10)))
+                    top.shapes(index["met1.label"]).insert(db.Text(net, db.Trans(x, y // 10 * 10)))
 
-    # one riser for each joined group of heads on a port net
-    risen, taps = set(), defaultdict(list)
-    for number, segment in enumerate(segments):
-        for side, head in enumerate(heads):
-            net = segment["heads"][side]
-            if net not in ports or joined[(number, side)] in risen:
-                continue
-            risen.add(joined[(number, side)])
-            x = number * pitch + (RISER_OFFSET if side else -RISER_OFFSET)
-            y = (head.bottom + head.top) // 20 * 10
-            sheet.add("via1", net, placer.square(x, y, 150))
-            sheet.add("met2", net, placer.box(x - placer.RISER // 2, y - 200, x + placer.RISER // 2, tracks[net] + 200))
-            sheet.add("via2", net, placer.square(x, tracks[net], 200))
-            taps[net].append(x)
-    missing = [net for net in ports if net not in taps]
-    if missing:
-        raise placer.LayoutError(f"{name}: no segment head on {', '.join(missing)}")
-
-    content = db.Box(outline.left, outline.bottom, (len(segments) - 1) * pitch + outline.right, channel_top)
-    inner = content.enlarged(placer.RING_GAP, placer.RING_GAP)
-    sides = (inner.left - placer.RING_WIDTH // 2, inner.right + placer.RING_WIDTH // 2)
-    ring = placer.substrate_ring(top, index, inner, sheet, [(x, tracks["vss"]) for x in sides])
-    for net, y in tracks.items():
-        sheet.add("met3", net, placer.box(min(taps[net]) - 200 if net != "vss" else ring.left, y - 200, ring.right,
-                                          y + 200))
-    for x in sides:
-        via_stack(sheet, "vss", x, tracks["vss"], "met1", "met3")
-    check(sheet, name)
-    draw(sheet, top, index, ("met1", "via1", "met2", "via2", "met3"))
-    return place_at_origin(top, ring, {net: [y] for net, y in tracks.items()}, index)
-
-
-def capacitor_block(layout, name, capacitors, gds_folder):
-    """Capacitor units in one row, mirrored about the middle, bottom plates joined on metal 3.
-
-    Each top plate rises on metal 4 past the plates' edge and drops to its net's metal 3 track."""
-    top = layout.create_cell(name)
-    index = {key: layout.layer(*value) for key, value in LAYERS.items()}
+    # capacitor units over the row, mirrored about the middle
     groups = defaultdict(list)
     for device in capacitors:
         groups[device["c0"]].append(device)
@@ -340,43 +385,91 @@ def capacitor_block(layout, name, capacitors, gds_folder):
     bottom_net = bottoms.pop()
     first, second = sorted(groups)
     units = groups[first][:len(groups[first]) // 2] + groups[second] + groups[first][len(groups[first]) // 2:]
-    sheet = placer.Sheet()
-    x, plates, stubs = 0, [], defaultdict(list)
-    for device in units:
-        unit = read_cell(layout, Path(gds_folder) / f"{capacitor_name(device)}.gds", capacitor_name(device))
-        plate = metal_pieces(layout, unit, "met3")
-        upper = metal_pieces(layout, unit, "met4")
+    cells = [read_cell(layout, Path(gds_folder) / f"{capacitor_name(device)}.gds", capacitor_name(device)) for device in units]
+    marks = [metal_pieces(layout, one, "capm") for one in cells]
+    if any(len(found) != 1 for found in marks) or len({found[0].width() for found in marks}) != 1:
+        raise placer.LayoutError(f"{name}: expected capacitor units of one size, each with one MIM plate")
+    lefts = mim_places(pitch, outline.right, len(units), marks[0][0].width(), len(segments) - 1)
+    plates, stubs = [], defaultdict(list)
+    for device, one, mark, left in zip(units, cells, marks, lefts):
+        # turned so that the bottom plate's contact strip lies below the plate, away from the neighbours'
+        # plates (capm.11) and from the top plate's stub
+        turned = db.Trans(db.Trans.R270) * mark[0]
+        trans = db.Trans(3, False, left - turned.left, (outline.bottom + outline.top) // 2 - turned.center().y)
+        top.insert(db.CellInstArray(one.cell_index(), trans))
+        plate, upper = metal_pieces(layout, one, "met3"), metal_pieces(layout, one, "met4")
         if len(plate) != 1 or not upper:
-            raise placer.LayoutError(f"{unit.name}: expected one metal 3 plate and a metal 4 top plate")
-        trans = db.Trans(x - plate[0].left, -plate[0].bottom)
-        top.insert(db.CellInstArray(unit.cell_index(), trans))
+            raise placer.LayoutError(f"{one.name}: expected one metal 3 plate and a metal 4 top plate")
         plates.append(trans * plate[0])
-        top_plate = trans * max(upper, key=lambda one: one.area())
+        top_plate = trans * max(upper, key=lambda piece: piece.area())
         stubs[device["c0"]].append(((top_plate.left + top_plate.right) // 20 * 10, top_plate.top))
-        x = plates[-1].right + PLATE_GAP
-    right = plates[-1].right + 2 * placer.CLEARANCE
-    tracks = {net: plates[0].top + PLATE_CLEARANCE + placer.TRACK_WIDTH // 2 + number * placer.TRACK_PITCH
-              for number, net in enumerate(sorted(groups))}
+    for one, other in zip(plates, plates[1:]):
+        if other.left - one.right < placer.SPACE["met3"]:
+            raise placer.LayoutError(f"{name}: capacitor plates at {one} and {other} too close")
+
+    # a channel below the plates for the bottom heads, one above for the top heads and the top plates
+    risers = defaultdict(list)
+    for number, segment in enumerate(segments):
+        for side in (0, 1):
+            net = segment["heads"][side]
+            if net in ports and joined[(number, side)] not in [spot for spot, _ in risers[side, net]]:
+                risers[side, net].append((joined[(number, side)], number * pitch + (RISER_OFFSET if side else -RISER_OFFSET)))
+    # the top-plate nets lie together, with vss between them and the resistor nets
+    below = sorted({net for side, net in risers if side == 0})
+    above = sorted(groups) + sorted({net for side, net in risers if side == 1} - set(groups),
+                                    key=lambda net: (net != "vss", net))
+    low = plates[0].bottom - PLATE_CLEARANCE - placer.TRACK_WIDTH // 2
+    high = plates[0].top + PLATE_CLEARANCE + placer.TRACK_WIDTH // 2
+    tracks = {0: {net: low - number * placer.TRACK_PITCH for number, net in enumerate(below)},
+              1: {net: high + number * placer.TRACK_PITCH for number, net in enumerate(above)}}
+    missing = [net for net in ports if not any(net == key for _, key in risers)]
+    if missing:
+        raise placer.LayoutError(f"{name}: no segment head on {', '.join(missing)}")
+    taps = defaultdict(list)
+    for (side, net), found in risers.items():
+        y = (heads[side].bottom + heads[side].top) // 20 * 10
+        track = tracks[side][net]
+        for _, x in found:
+            sheet.add("via1", net, placer.square(x, y, 150))
+            sheet.add("met2", net, placer.box(x - placer.RISER // 2, min(y, track) - 200, x + placer.RISER // 2,
+                                              max(y, track) + 200))
+            sheet.add("via2", net, placer.square(x, track, 200))
+            taps[side, net].append(x)
     for net, found in stubs.items():
         for centre, plate_top in found:
             sheet.add("met4", net, placer.box(centre - STUB_WIDTH // 2, plate_top - 1000, centre + STUB_WIDTH // 2,
-                                              tracks[net] + 300))
-            sheet.add("via3", net, placer.square(centre, tracks[net], 200))
-        start = min(centre for centre, _ in found)
-        sheet.add("met3", net, placer.box(start - 300, tracks[net] - 200, right, tracks[net] + 200))
+                                              tracks[1][net] + 300))
+            sheet.add("via3", net, placer.square(centre, tracks[1][net], 200))
+            taps[1, net].append(centre)
+
+    right = max(plates[-1].right, (len(segments) - 1) * pitch + outline.right)
+    content = db.Box(min(plates[0].left, outline.left), min(tracks[0].values()) - placer.TRACK_WIDTH, right,
+                     max(tracks[1].values()) + placer.TRACK_WIDTH)
+    inner = content.enlarged(RING_GAP, RING_GAP)
+    sides = (inner.left - placer.RING_WIDTH // 2, inner.right + placer.RING_WIDTH // 2)
+    ring = placer.substrate_ring(top, index, inner, sheet, [(x, tracks[1]["vss"]) for x in sides])
+    for side in (0, 1):
+        for net, y in tracks[side].items():
+            start = ring.left if (side, net) == (1, "vss") else min(taps[side, net]) - 300
+            sheet.add("met3", net, placer.box(start, y - 200, ring.right, y + 200))
     for one, other in zip(plates, plates[1:]):
         middle = (one.bottom + one.top) // 20 * 10
         sheet.add("met3", bottom_net, placer.box(one.right - 500, middle - 1000, other.left + 500, middle + 1000))
     middle = (plates[-1].bottom + plates[-1].top) // 20 * 10
-    sheet.add("met3", bottom_net, placer.box(plates[-1].right - 500, middle - 200, right, middle + 200))
-    for layer in ("met3", "met4"):
+    sheet.add("met3", bottom_net, placer.box(plates[-1].right - 500, middle - 200, ring.right, middle + 200))
+    for x in sides:
+        via_stack(sheet, "vss", x, tracks[1]["vss"], "met1", "met3")
+    check(sheet, name)
+    for layer in ("met4",):
         for net in sheet.nets(layer):
             sheet.shapes[layer][net] = list(db.Region(sheet.shapes[layer][net]).merged().each())
-    draw(sheet, top, index, ("met3", "via3", "met4"))
-    outline = top.bbox()
-    outline = db.Box(outline.left, outline.bottom, right, outline.top + placer.CLEARANCE)
-    exits = {bottom_net: [middle], **{net: [y] for net, y in tracks.items()}}
-    return place_at_origin(top, outline, exits, index)
+    draw(sheet, top, index, ("met1", "via1", "met2", "via2", "met3", "via3", "met4"))
+    exits = defaultdict(list)
+    for side in (0, 1):
+        for net, y in tracks[side].items():
+            exits[net].append(y)
+    exits[bottom_net].append(middle)
+    return place_at_origin(top, ring, dict(exits), index)
 
 
 def check(sheet, name):
@@ -403,6 +496,67 @@ def columns_of(blocks):
     return [columns[number] for number in sorted(columns)]
 
 
+def bus_order(columns):
+    """Nets of the bus from the left and the height of the right column's foot. An exit from the left column
+    must end left of a right-column exit of another net at nearly the same height, since both run on metal 3
+    to the bus, and the right column rises by a little wherever no order allows that."""
+    for foot in range(0, placer.TRACK_PITCH * 4, 50):
+        order = exit_order(columns, foot)
+        if order:
+            return order, foot
+    raise placer.LayoutError("the exits of the two columns cross on metal 3 whatever the order of the bus")
+
+
+def exit_order(columns, foot):
+    heights = []
+    for number, column in enumerate(columns):
+        y, found = (0 if number == 0 else foot), []
+        for block in column:
+            found += [(net, y + exit_y) for net, spots in block.exits.items() for exit_y in spots]
+            y += block.outline.height() + BLOCK_STEP
+        heights.append(found)
+    used = [{net for net, _ in found} for found in heights]
+    after = defaultdict(set)
+    for net, y in heights[0]:
+        for other, other_y in heights[1]:
+            if net != other and abs(y - other_y) < placer.TRACK_WIDTH + placer.SPACE["met3"]:
+                after[net].add(other)
+    nets = sorted(used[0] | used[1])
+
+    def rank(net):
+        return (0 if net not in used[1] else 2 if net not in used[0] else 1), net
+
+    before = defaultdict(int)
+    for net in nets:
+        for other in after[net]:
+            before[other] += 1
+    ready = [(rank(net), net) for net in nets if not before[net]]
+    heapq.heapify(ready)
+    order = []
+    while ready:
+        _, net = heapq.heappop(ready)
+        order.append(net)
+        for other in after[net]:
+            before[other] -= 1
+            if not before[other]:
+                heapq.heappush(ready, (rank(other), other))
+    return order if len(order) == len(nets) else None
+
+
+def free_band(metal3, count, highest):
+    """The lowest track of a strip of count tracks that crosses the cell where no block has metal 3, such as
+    over the upper row of a block, and at most highest."""
+    reach = placer.TRACK_WIDTH // 2 + placer.SPACE["met3"]
+    height = (count - 1) * placer.TRACK_PITCH + 2 * reach
+    taken = sorted((piece.bbox().bottom, piece.bbox().top) for piece in metal3.merged().each())
+    bottom = 0
+    for low, high in taken:
+        if low - bottom >= height:
+            break
+        bottom = max(bottom, high)
+    return min(bottom + reach, highest)
+
+
 def build_preamp(cell, gds_folder, out_path=None):
     name = cell["name"]
     layout = db.Layout()
@@ -413,34 +567,37 @@ def build_preamp(cell, gds_folder, out_path=None):
 
     blocks = []
     for one in chosen.blocks:
-        built = placer.build_cell(one, gds_folder, layout=layout, pins=False, sparse_ring=True)
+        built = placer.build_cell(one, gds_folder, layout=layout, pins=False, sparse_ring=True, ring_gap=RING_GAP,
+                                  margin=CHANNEL_MARGIN)
         blocks.append((Block(built.top, built.outline, {net: [built.tracks[net]] for net in one["ports"]}), one["column"]))
     resistor_ports = sorted({net for segment in chosen.segments for net in segment["heads"]}
                             & ({*chosen.ports, "vss"} | {net for one in chosen.blocks for net in one["ports"]}))
-    blocks.append((resistor_block(layout, f"{name}_resistors", chosen.segments, resistor_ports, gds_folder), 0))
-    blocks.append((capacitor_block(layout, f"{name}_capacitors", chosen.capacitors, gds_folder), 1))
+    blocks.append((passive_block(layout, f"{name}_passives", chosen.segments, chosen.capacitors, resistor_ports,
+                                 gds_folder), 0))
 
-    # columns of blocks, each with a bus of metal 4 on its right
+    # two columns of blocks facing one bus of metal 4 between them, the nets of the left column on its left
     sheet = placer.Sheet()
-    buses, x = [], 0
-    for column in columns_of(blocks):
-        width = max(block.outline.width() for block in column)
-        nets = sorted({net for block in column for net in block.exits})
-        bus_left = x + width + BUS_GAP
-        spots = {net: bus_left + number * BUS_PITCH + BUS_WIDTH // 2 for number, net in enumerate(nets)}
-        y, reach = 0, defaultdict(list)
+    columns = columns_of(blocks)
+    if len(columns) != 2:
+        raise placer.LayoutError(f"{name}: expected two columns of blocks, found {len(columns)}")
+    nets, foot = bus_order(columns)
+    bus_left = max(block.outline.width() for block in columns[0]) + BUS_GAP
+    spots = {net: bus_left + number * BUS_PITCH + BUS_WIDTH // 2 for number, net in enumerate(nets)}
+    right = bus_left + len(nets) * BUS_PITCH + BUS_GAP
+    reach = defaultdict(list)
+    for number, column in enumerate(columns):
+        x, y = (0, 0) if number == 0 else (right, foot)
         for block in column:
             top.insert(db.CellInstArray(block.cell.cell_index(), db.Trans(x, y)))
             for net, found in block.exits.items():
                 for exit_y in found:
-                    sheet.add("met3", net, placer.box(x + block.outline.right - 200, y + exit_y - 200, spots[net] + 200,
-                                                      y + exit_y + 200))
+                    ends = (x + block.outline.right - 200, spots[net] + 200) if number == 0 else (spots[net] - 200, x + 200)
+                    sheet.add("met3", net, placer.box(*ends[:1], y + exit_y - 200, *ends[1:], y + exit_y + 200))
                     sheet.add("via3", net, placer.square(spots[net], y + exit_y, 200))
                     reach[net].append(y + exit_y)
-            y += block.outline.height() + BLOCK_GAP
-        buses.append((spots, reach))
-        x = bus_left + len(nets) * BUS_PITCH + BUS_GAP
-    total_width = x
+            y += block.outline.height() + BLOCK_STEP
+    buses = [(spots, reach)]
+    total_width = right + max(block.outline.width() for block in columns[1])
 
     # a strip of metal 3 across the top joins the buses and carries the ports
     content = top.bbox()
@@ -451,14 +608,19 @@ def build_preamp(cell, gds_folder, out_path=None):
     missing = [port for port in chosen.ports if not count[port]]
     if missing:
         raise placer.LayoutError(f"{name}: no block reaches the ports {', '.join(missing)}")
-    strip_nets = sorted(net for net in count if count[net] > 1 or net in chosen.ports)
-    base = content.top + BUS_GAP
+    # inputs and outputs at the two ends of the strip, the supplies and the bias between them
+    strip_nets = sorted((net for net in count if count[net] > 1 or net in chosen.ports),
+                        key=lambda net: (0 if net.startswith("in") else 2 if net.startswith("out") else 1, net))
+    metal3 = db.Region(top.begin_shapes_rec(index["met3"]))
+    for net in sheet.nets("met3"):
+        metal3 += sheet.region("met3", net)
+    base = free_band(metal3, len(strip_nets), content.top + BUS_GAP)
     strip = {net: base + number * placer.TRACK_PITCH for number, net in enumerate(strip_nets)}
     for spots, reach in buses:
         for net, spot in spots.items():
             low, high = min(reach[net]), max(reach[net])
             if net in strip:
-                high = strip[net]
+                low, high = min(low, strip[net]), max(high, strip[net])
                 sheet.add("via3", net, placer.square(spot, strip[net], 200))
             sheet.add("met4", net, placer.box(spot - BUS_WIDTH // 2, low - 300, spot + BUS_WIDTH // 2, high + 300))
             if net not in chosen.ports:
@@ -488,6 +650,9 @@ def build_preamp(cell, gds_folder, out_path=None):
     for layer in ("met3", "met4"):
         for net in sheet.nets(layer):
             sheet.shapes[layer][net] = list(db.Region(sheet.shapes[layer][net]).merged().each())
+    if clashes := sheet.clashes("met3"):
+        raise placer.LayoutError(f"{name}: met3 of different nets too close: {clashes[:3]}")
+    sheet.thin_vias("via3", placer.VIA_PITCH["via2"])
     draw(sheet, top, index, ("met1", "via1", "met2", "via2", "met3", "via3", "met4"))
     top.shapes(index["boundary"]).insert(outline)
     top.transform(db.Trans(-outline.left, -outline.bottom))

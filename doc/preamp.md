@@ -81,29 +81,31 @@ From `build/sized/sensor_3v3.json` of the run named under Runs.
 
 ## Layout
 
-`make devices` draws every transistor variant, the resistor segment and the MIM unit with Magic's own generators from a Tcl script, and `make layout` places and wires them with klayout.db (`vitrik/layout/preamp.py`, which builds each block with the row placer of the clock cells). Each block holds one or two rows of devices facing a routing channel, with the generator's guard ring around every transistor and a p-tap ring around the block. Every port track of a block runs on metal 3 to the block's right edge, where a bus of metal 4 columns, one per net, joins the blocks of its column. A strip of metal 3 tracks above both columns joins the two buses and carries the seven ports, labelled on metal 3 from edge to edge. A p-tap ring on `vss` surrounds the cell. The inner nets of the buses carry labels on metal 4 and the inner nodes of RL labels on metal 1.
+`make devices` draws every transistor variant, the resistor segment and the MIM unit with Magic's own generators from a Tcl script, and `make layout` places and wires them with klayout.db (`vitrik/layout/preamp.py`, which builds each transistor block with the row placer of the clock cells). Units of one gate, type and size that meet drain to source are drawn as the fingers of one generated device, so a series stack is a row of abutted gates on one diffusion and parallel units share their stripes. A stripe whose net no other terminal of the cell uses stays inside the device and gets no riser. Each finger is extracted as a unit of its own, so the netlist is that of the schematic. The nfets are drawn without a guard ring of their own, and the p-tap ring of their block ties their bodies. Each pfet array keeps the generator's ring, whose n-tap ties its well.
+
+Each block holds one or two rows facing a routing channel inside a p-tap ring, and the blocks of a column lie on one another's rings. Every port track of a block runs on metal 3 from edge to edge. The blocks stand in two columns on either side of one bus of metal 4 columns, one per net, and each exit meets the bus on metal 3 from its own side. The bus is ordered so that exits of the two columns at nearly one height never overlap, and the right column rises by a few tens of nanometres where no order allows that. The seven ports run on metal 3 from edge to edge in a strip at the lowest height where no block has metal 3, which is over the upper row of `preamp_sinks` and the lower row of the quad, with the inputs at one end and the outputs at the other. A p-tap ring on `vss` surrounds the cell. The inner nets of the bus carry labels on metal 4 and the inner nodes of RL labels on metal 1.
 
 | block | column | rows, from the bottom | size (um) |
 | --- | --- | --- | --- |
-| `preamp_sinks` | left | MCFP1 MBP MBN MCFN1; MCFP3 MCFP2 MCFN2 MCFN3 | 142.4 x 24.2 |
-| `preamp_sources` | left | MPP MDIODE1 MDIODE2 MPN; MDIV1 MRSRC1 MTAIL1 MTAIL2 MRSRC2 MDIV2 | 149.9 x 23.3 |
-| `preamp_bias1`, `preamp_bias2` | left | MK, MKREP and the MREF, MLEG and MBREP stacks, six to a row | 142.4 x 29.8, 142.4 x 26.6 |
-| `preamp_resistors` | left | one row of 32 segments | 102.3 x 24.9 |
-| `preamp_quad` | right | M1P M1N; M1N M1P (quarters) | 58.1 x 66.5 |
-| `preamp_output` | right | MCSP1-3 MLOAD1 MDUMP1-2 MLOAD2 MCSN3-1; M5P M7P MSENSE MREFIN M7N M5N | 89.0 x 49.0 |
-| `preamp_capacitors` | right | CZP1 CZN1 CZN2 CZP2 | 105.9 x 26.0 |
+| `preamp_sinks` | left | MCFP1-3 and MBP as one device; MCFN1-3 and MBN as one device | 128.7 x 14.8 |
+| `preamp_sources` | left | MPP, MDIODE1-2 and MPN as one device; MDIV1, MRSRC1, MTAIL1-2 and MRSRC2 as one device | 132.6 x 20.3 |
+| `preamp_bias1` | left | the MREF stack, MKP; the MLEG stack, MKN | 127.0 x 16.4 |
+| `preamp_bias2` | left | MBREP1-5, MKREP; MBREP6-10, MDIV2 | 129.7 x 14.8 |
+| `preamp_passives` | left | one row of 32 segments under the four MIM units | 101.7 x 37.5 |
+| `preamp_quad` | right | M1P M1N; M1N M1P (quarters) | 56.3 x 63.5 |
+| `preamp_output` | right | MCSP1-3 and MLOAD1, MDUMP1-2, MLOAD2 and MCSN3-1 as three devices; M5P and M7P as one device, MSENSE, MREFIN, M7N and M5N as one device | 61.8 x 44.3 |
 
-The cell is 292.3 x 162.9 um (47,600 um2), of which the blocks take 28,500 um2 and the two buses, the strip and the rings the rest. The 41 sink and source units of 3/20 um take 13,000 um2 of it, since each is 22.3 x 5.3 um inside its guard ring.
+The cell is 215.8 x 111.3 um (24,018 um2), of which the blocks take 18,500 um2 and the bus, the rings and the gaps between the columns the rest. The widest row, the fold sources between two dummies of 3/20 um, sets the width of the left column, and the two rows of 25 um fingers of the quad and the output block set the height of the right one. Neighbouring pfets of one body net outside the quad share one well, joined across the gap between their generator rings with n-well and the thick-oxide marker, since their rings cannot lie closer than the gate risers allow and the kit asks 2 um between separate thick-oxide wells.
 
-Each input device is split into two quarters of 8 fingers. The quarters lie crosswise in two rows (M1P, M1N below and M1N, M1P above), and the upper row repeats the lower row's places moved as a whole by the least step that leaves the channel's tracks an order (15.25 um), so the two devices share one centroid. Each quarter sits in its own n-well, 12.61 x 27.62 um, tied to its source X through the generator's n-tap ring, and both quarters of a device join at X in the channel. Every row of a matched array ends in a shorted dummy of its end device's finger and length on the row's body net: the input quad, M5 and M7 with the common-mode pair, MB with the first unit of each fixed output sink and the rest of those stacks, MP with the bias diodes, and the steered sinks. The stacks of the reference and the replica have no dummies.
+Each input device is split into two quarters of 8 fingers. The quarters lie crosswise in two rows (M1P, M1N below and M1N, M1P above), and the upper row repeats the lower row's places moved as a whole by the least step that leaves the channel's tracks an order (15.25 um), so the two devices share one centroid. Each quarter sits in its own n-well, 12.61 x 27.62 um, tied to its source X through the generator's n-tap ring, and both quarters of a device join at X in the channel. Every row of a matched array ends in a shorted dummy of its end device's finger and length on the row's body net: the input quad, M5 and M7 with the common-mode pair, each fixed output stack with its MB, MP with the bias diodes, and the steered sinks with the pair loads. The two rows of `preamp_sinks` are alike, so MBP and MBN lie one above the other at the same end. The stacks of the reference and the replica have no dummies.
 
-RS and RL are one row of unit segments (1.41 x 9.826 um, no guard ring of their own) between two dummy segments whose heads are tied to `vss`: the 13 units of RLP, the four units of RS in the middle, then the 13 units of RLN. Neighbours in a string share one head through a jumper of metal 1, at the bottom and the top in turn, and the RS units join all their top heads on `xp` and all their bottom heads on `xn`, so RS and RL keep their ratio along the row. The compensation capacitor of each side is two MIM units of 22.21 um, since Magic's generator draws no unit over 30 um, and the four units lie in one row in the order CZP1, CZN1, CZN2, CZP2. Each top plate rises on metal 4 past the plate and drops to its net's metal 3 track, which keeps 1.34 um from every plate (capm.11). Rule capm.10 forbids a MIM that straddles nwell, diff, tap, poly, li1 or met1, and neither the kit's KLayout deck nor Magic checks it, so `make layout` runs the project's own check (`vitrik/layout/capm.py`) on every built layout; the capacitor row passes, since no device lies under it.
+RS and RL are one row of unit segments (1.41 x 9.826 um, no guard ring of their own) between two dummy segments whose heads are tied to `vss`: the 13 units of RLP, the four units of RS in the middle, then the 13 units of RLN. Neighbours in a string share one head through a jumper of metal 2, at the bottom and the top in turn, and the RS units join all their top heads on `xp` and all their bottom heads on `xn`, so RS and RL keep their ratio along the row. The compensation capacitor of each side is two MIM units of 22.21 um, since Magic's generator draws no unit over 30 um. The four units lie over the resistor row in the order CZP1, CZN1, CZN2, CZP2, each turned so that the contact strip of its bottom plate lies below the plate, away from its neighbours. Every plate edge lies in a gap between segments, at least 0.3 um from both, and the jumpers are on metal 2, so a plate edge crosses nothing below metal 2 (rule capm.10). The bottom heads drop on metal 2 to a channel below the plates and the top heads rise to a channel above them, which also takes the top plates on metal 4. Both channels keep 1.8 um of metal 3 from every plate (capm.11).
 
-The guard rings and block rings are thin in contacts: the generator places tap contacts along a fifth of each side of a device's ring, and the block and cell rings have a contact every 10 um with metal 1 only at their two ties to `vss`. With contacts all round, Magic's resistance extraction wrote 46,472 resistors on `vss`, a mesh of the substrate between the tap contacts. With the thin rings it still writes 4,504 of them out of 5,611.
+The guard rings and block rings are thin in contacts: the generator places tap contacts along a fifth of each side of a pfet's ring, and the block and cell rings have a contact every 10 um with metal 1 only at their two ties to `vss`. With contacts all round, Magic's resistance extraction of the first layout wrote 46,472 resistors on `vss`, a mesh of the substrate between the tap contacts, and with the thin rings 4,504 of them out of 5,611.
 
 ### Extraction
 
-`preamp` is extracted with capacitance only (`parasitics = "c"`), while the specification asks for R and C. The resistance extraction of this layout holds 5,611 resistors, 4,504 of them the substrate mesh on `vss` with values from 3 kOhm to 1e14 Ohm, and the step bench at tt took 119 s on it against 12 s with capacitance only, with the same readings: 9.2229 against 9.2209 % of common-mode overshoot and 3.3486 against 3.3624 us of settling (hand runs of `signoff sim signoff/chopamp.toml step --corner tt` at this layout's first floorplan, with the 400 fF allowance still at X). KLU (`.option klu`) brought the resistive run to 40 s. The chopped `tone` bench, which takes minutes a corner with capacitance only, would not fit CI ten times slower, so the preamplifier is kept at "c" and the comparison stands as the evidence that its wiring resistance does not move the figures.
+`preamp` is extracted with capacitance only (`parasitics = "c"`), while the specification asks for R and C. The resistance extraction of the first layout held 5,611 resistors, 4,504 of them the substrate mesh on `vss` with values from 3 kOhm to 1e14 Ohm, and the step bench at tt took 119 s on it against 12 s with capacitance only, with the same readings: 9.2229 against 9.2209 % of common-mode overshoot and 3.3486 against 3.3624 us of settling (hand runs of `signoff sim signoff/chopamp.toml step --corner tt` at this layout's first floorplan, with the 400 fF allowance still at X). KLU (`.option klu`) brought the resistive run to 40 s. The chopped `tone` bench, which takes minutes a corner with capacitance only, would not fit CI ten times slower, so the preamplifier is kept at "c" and the comparison stands as the evidence that its wiring resistance does not move the figures.
 
 `make extract` runs the project's own R and C extraction (`vitrik/extract.py`, `templates/magic/extract.tcl.j2`), one Magic process a cell on a flattened copy of its GDS: `extract all`, `extresist` on every net but `vss`, `vdd` and `vddl`, and `ext2spice` with the resistances, into `build/rc/CELL.spice` with the schematic's port order. Magic 8.3.629's `extresist` moves coupling capacitance to ground and drops the ground capacitance of unlabelled nets, so the capacitors come from the capacitance-only netlist of the same extraction: a capacitor to a lumped net is spread over the subnodes of a split net by their area, and a coupling between two split nets sits between their nearest subnodes. Each cell keeps exactly the wiring capacitance of signoff's own extraction. `tests/test_extract.py` holds the metal 1 resistance of a drawn wire to its hand figure (0.125 Ohm a square from Magic's tech file, times 400 squares, 50.0 Ohm; read 50.000 Ohm) and fails a missing layout, a Magic error and a port that differs from the schematic.
 
@@ -117,7 +119,7 @@ The guard rings and block rings are thin in contacts: the generator places tap c
 
 With LVS, PEX, DRC and LEF passed on these netlists (a trial configuration naming them with `extracted`, run with `--only lvs,pex,drc,lef` at commit 7731690), `step` at tt read 34.1747 dB of static gain against 34.3156 dB with capacitance only, 1.647 against 1.6414 % of overshoot and 3.3536 against 3.361 us of settling, and took 201.6 s of CPU against 15.4 s. The gain falls by 0.14 dB because the wiring between the RS units and the sources of the input pair adds 160 Ohm on average to RS. Most of the preamplifier's resistors lie on the bias lines (4,784 on `ibias`, 1,433 on `vbp`) and on X (1,247 each), so the chopped `tone` bench on this netlist would not fit the CI budget, and signoff still holds every cell with capacitance only. The `clock` bench also needs the inner nets of `clkgen` labelled in its layout, since its `.nodeset` names them and the resistive netlist gives them Magic's names (a hand run with those two nets renamed read 13.8247 ns of gap against 13.8025 ns, 36.9 s of CPU against 15.5 s). The denser layout that the area target asks for shortens those lines, and the R and C sign-off waits for it.
 
-The extracted capacitance from X to `vss` is 115.8 fF at `xp` and 150.9 fF at `xn`, and 296 and 304 fF from X to every other net. The n-well of the two quarters at each X, estimated by hand from the generator's well (the quarter's diffusion, 8 fingers of 1 um with nine stripes of 0.29 um, plus 1.0 um at each side and 1.31 um at each end, at Magic's 120 aF/um2), is 83.6 fF (`vitrik.size.preamp.well_capacitance`, held to the drawn wells by `tests/test_preamp_layout.py`). The rest is wiring. The sizer's compensation rule keeps its allowance of 400 fF of n-well and wiring at X, above what the extraction holds.
+In the dense layout the extracted capacitance from X to `vss` is 115.8 fF at `xp` and 123.4 fF at `xn`, and 234 and 237 fF from X to every other net, against 296 and 304 fF in the first layout. The top-plate tracks of the two sides run side by side above the resistor row, which puts 39.1 fF between `zp` and `zn`. The n-well of the two quarters at each X, estimated by hand from the generator's well (the quarter's diffusion, 8 fingers of 1 um with nine stripes of 0.29 um, plus 1.0 um at each side and 1.31 um at each end, at Magic's 120 aF/um2), is 83.6 fF (`vitrik.size.preamp.well_capacitance`, held to the drawn wells by `tests/test_preamp_layout.py`). The rest is wiring. The sizer's compensation rule keeps its allowance of 400 fF of n-well and wiring at X, above what the extraction holds.
 
 ## Predicted figures
 
@@ -153,7 +155,7 @@ The least margin is that of MK at the cold corners, where Z sits lowest because 
 
 ## Extracted figures
 
-`signoff run signoff/chopamp.toml` holds the extracted netlist of `preamp` (Magic, capacitance only, see Extraction) at the nine corners with five benches, and the chopped bench carries the extracted clock cells and modulators too. The figures below come from the CI run named under Runs, each worst corner in bold.
+`signoff run signoff/chopamp.toml` holds the extracted netlist of `preamp` (Magic, capacitance only, see Extraction) at the nine corners with five benches, and the chopped bench carries the extracted clock cells and modulators too. The figures below come from the CI run named under Runs, on the first layout of 47,600 um2, except the step table, which holds the dense layout. Each worst corner is in bold.
 
 `devices` runs `.op` in `benches/fixtures/preamp.spice` and holds gm/ID of every device biased in saturation with IC from 0.01 to 10 against the all-region fit at its own current and size (row `gmid_prediction`, at most 10 %). MB and the output stacks run above IC = 10 and the lower devices of each stack are in triode, so the row does not hold them. `noise_static` runs `.noise` with a 4kT/R element across every kit resistor that carries current, sized from a probe of its geometry at the corner, and compares the input-referred density with the sizer's prediction at 100 Hz, 1 kHz, 20 kHz and the white floor at 100 kHz (row `noise_prediction`, at most 2 dB). The dummy segments of the resistor row have both heads on `vss` and take no element. The densities are simulated / predicted in nV/rtHz.
 
@@ -236,19 +238,23 @@ Most of the cost lies in the clock driver's edges. On a rising `clk` edge the st
 
 `step` (`build/benches/step.spice`, read by `benches/step.py`) runs `preamp` unchopped with the same sources and loads. A differential step of 1 mV at 5 us is read at X (xp - xn) for overshoot and at the outputs (outp - outn) for settling. An input common-mode step of 1 mV at 25 us is read at X ((xp + xn)/2) for overshoot. A current step of 100 nA into both outputs at 45 us is read at `cm`, the midpoint of RL, for overshoot and settling. Each step edge takes 1 ns and each reading a 20 us window. Overshoot is the peak past the final value, the mean of the window's last 2 us, over the step's own size. Settling is the time after the step at which the reading re-enters a band of 0.1 % of the step for the last time. A window whose last 2 us still move by more than the band counts as not settled and reads its whole 20 us. `overshoot_pct` is the worst of the three overshoots (row `overshoot`, at most 10 %) and `settle_us` the slower of the two settlings (row `settle`, at most 5 us). `static_gain_db` is the settled change of outp - outn over the change of the recorded differential source across the same window (row `static_gain`, 33 to 35 dB). It is taken signed, so an inverted output fails the run, and an input step more than 1 % off 1 mV or an output that has not settled in the window fails it too. The deck no longer adds 400 fF at each X, since the extraction carries the wells and wiring.
 
+The table holds the dense layout (Layout), extracted and run by `signoff sim signoff/chopamp.toml step` outside CI (Runs).
+
 | corner | differential step at X (%) | common-mode step at X (%) | output step at `cm` (%) | differential settling (us) | output common-mode settling (us) | static gain (dB) |
 | --- | --- | --- | --- | --- | --- | --- |
-| tt | 0.16 | 1.64 | 0.13 | 3.36 | 1.67 | 34.32 |
-| ss_cold | 1.11 | 1.39 | 0.16 | 3.64 | 1.58 | 34.36 |
-| ss_hot | 0.00 | 1.78 | 0.47 | **4.14** | 2.32 | 34.25 |
-| ff_cold | 0.54 | 1.55 | 0.00 | 2.79 | 1.41 | 34.37 |
-| ff_hot | 0.00 | **2.00** | 0.06 | 3.79 | 1.46 | 34.25 |
-| sf_cold | 0.74 | 1.42 | 0.09 | 3.22 | 1.14 | **34.39** |
-| sf_hot | 0.00 | 1.87 | 0.33 | 3.88 | 2.23 | 34.27 |
-| fs_cold | 0.94 | 1.48 | 0.00 | 3.21 | 1.30 | 34.34 |
-| fs_hot | 0.00 | 1.84 | 0.12 | 3.89 | 1.92 | **34.23** |
+| tt | 0.00 | 1.35 | 0.03 | 3.45 | 1.30 | 34.32 |
+| ss_cold | 0.00 | 1.12 | 0.04 | 3.61 | 1.15 | 34.36 |
+| ss_hot | 0.00 | 1.45 | 0.24 | **4.39** | 2.10 | 34.25 |
+| ff_cold | 0.00 | 1.25 | 0.00 | 2.83 | 1.47 | 34.37 |
+| ff_hot | 0.00 | **1.67** | 0.00 | 4.13 | 1.65 | 34.24 |
+| sf_cold | 0.00 | 1.15 | 0.01 | 3.22 | 1.25 | **34.39** |
+| sf_hot | 0.00 | 1.54 | 0.13 | 4.19 | 1.95 | 34.27 |
+| fs_cold | 0.00 | 1.18 | 0.00 | 3.20 | 1.40 | 34.34 |
+| fs_hot | 0.00 | 1.52 | 0.03 | 4.20 | 1.51 | **34.23** |
 
-On the schematic with the 400 fF allowance at each X the input common-mode step overshot by up to 9.6 % (ff_hot), and on the extracted cell it overshoots by 2.0 % at most, which is what the sizer's rule (crossover at a quarter of the pole at X) gives with two poles alone. The common-mode loop does not ring, so the compensation keeps its 2.0 pF, and the slowest settling is 4.14 us at ss_hot. The static gain lies 0.03 to 0.08 dB below the sizer's static prediction (34.30 to 34.42 dB). A hand run of the same extracted netlist at tt read 34.3156 dB from this bench, 34.3156 dB from `.ac` at 1 Hz to 1 kHz and 34.3155 dB from `.op` at plus and minus 0.5 mV, so the reading agrees with two other simulations. Hand runs of the schematic deck at ff_hot, with the netlist edited, showed how the overshoot follows the capacitance at X:
+The first layout, in the CI run named under Runs, overshot by 2.00 % at most (ff_hot), settled in 4.14 us at the slowest (ss_hot) and read the same static gain within 0.01 dB. The dense layout settles 0.25 to 0.34 us slower at the hot corners and no longer overshoots on the differential step. The coupling of 39.1 fF between the two Z nodes (Extraction) slows the differential loop and would explain both, but no run has separated it from the other changes of the layout.
+
+On the schematic with the 400 fF allowance at each X the input common-mode step overshot by up to 9.6 % (ff_hot), and on the extracted cell it overshoots by 1.7 % at most, which is what the sizer's rule (crossover at a quarter of the pole at X) gives with two poles alone. The common-mode loop does not ring, so the compensation keeps its 2.0 pF, and the slowest settling is 4.39 us at ss_hot. The static gain lies 0.03 to 0.08 dB below the sizer's static prediction (34.30 to 34.42 dB). A hand run of the first layout's extracted netlist at tt read 34.3156 dB from this bench, 34.3156 dB from `.ac` at 1 Hz to 1 kHz and 34.3155 dB from `.op` at plus and minus 0.5 mV, so the reading agrees with two other simulations. Hand runs of the schematic deck at ff_hot, with the netlist edited, showed how the overshoot follows the capacitance at X:
 
 | change at ff_hot, schematic with 400 fF at X | common-mode overshoot (%) | differential settling (us) |
 | --- | --- | --- |
@@ -290,13 +296,13 @@ The low band holds about 235 degrees of freedom (0.40 dB) and the high band abou
 
 ## Runs
 
-The sizes and predictions come from `make size` at commit 19bc8bf, the same point as at commit 7f37bd4: the noise target of 1.2 uVrms moved nothing, since NEF binds first. The extracted figures come from `taskset -c 0,1 bash .ci/run` on a clean clone of commit 19bc8bf with an empty HOME and the shared folder beside it. It ended SIGNOFF OPEN, with lock, DRC, LVS, PEX, LEF and the three faults passed and the spec open on pending rows only, and took 26.8 min on two cores (`make all` 135 s, `signoff run` 1296 s, tests 175 s). In that run the nine `tone` runs took 94 to 134 s each and the nine `noise_static` runs 70 to 88 s, two at a time. The reductions, recipes and costs of the chopped run and the comparisons of extractions, integration settings and compensation variants are hand runs outside CI, as stated where they appear.
+The sizes and predictions come from `make size` at commit 19bc8bf, the same point as at commit 7f37bd4: the noise target of 1.2 uVrms moved nothing, since NEF binds first. The extracted figures come from `taskset -c 0,1 bash .ci/run` on a clean clone of commit 19bc8bf with an empty HOME and the shared folder beside it. It ended SIGNOFF OPEN, with lock, DRC, LVS, PEX, LEF and the three faults passed and the spec open on pending rows only, and took 26.8 min on two cores (`make all` 135 s, `signoff run` 1296 s, tests 175 s). In that run the nine `tone` runs took 94 to 134 s each and the nine `noise_static` runs 70 to 88 s, two at a time. The reductions, recipes and costs of the chopped run and the comparisons of extractions, integration settings and compensation variants are hand runs outside CI, as stated where they appear. The dense layout was checked by `make devices layout views`, `signoff run signoff/chopamp.toml --only drc,lvs,pex,lef` (DRC, LVS, extraction and LEF passed on all five cells, and the clock cells came out byte for byte as before) and `signoff sim signoff/chopamp.toml step` at the nine corners, outside CI. The `devices`, `noise_static` and `tone` benches and the fault were not run on it.
 
-`tests/test_size_preamp.py` holds the static gain expression to an AC run of the sized schematic at 100 Hz within 0.3 dB at tt, fs_hot and ss_cold (design review, O1), the loss of the chopped gain to a hand figure, the count of RL units to the worse corner in either order, and the noise expression against `.noise` of the plan's starting point at tt within 1 dB. `tests/test_preamp_layout.py` builds the layout from a sized case and holds the quad's common centroid and wells, the resistor strings, the ports, the substrate ring's ties and the well estimate. `tests/test_waveform.py` and `tests/test_tone_step_benches.py` hold the tone reading to a sine fitted by least squares on the same samples, and the step readings to second-order responses of known overshoot and settling, with cases just past each row's limit and garbled records.
+`tests/test_size_preamp.py` holds the static gain expression to an AC run of the sized schematic at 100 Hz within 0.3 dB at tt, fs_hot and ss_cold (design review, O1), the loss of the chopped gain to a hand figure, the count of RL units to the worse corner in either order, and the noise expression against `.noise` of the plan's starting point at tt within 1 dB. `tests/test_preamp_layout.py` builds the layout from a sized case and holds the quad's common centroid and wells, the resistor strings, the stacks drawn as abutted units, the bare nfets inside a tied p-tap ring, the MIM units over whole segments with no straddle, the ports, the substrate ring's ties and the well estimate. `tests/test_waveform.py` and `tests/test_tone_step_benches.py` hold the tone reading to a sine fitted by least squares on the same samples, and the step readings to second-order responses of known overshoot and settling, with cases just past each row's limit and garbled records.
 
 ## Misses and limits
 
-- The cell is 47,600 um2, against the plan's expectation of about 10,000 um2. The 41 sink and source units of 3/20 um, each in its own guard ring, the two metal 4 buses and the strip take most of it. With the clock driver and the 15,000 um2 slot for the ripple filter, the block would exceed the 0.06 mm2 of the area row, so the top cell needs a denser preamplifier.
+- The cell is 24,018 um2 (first layout 47,600 um2), against the target of 22,000 um2. The rows of 3/20 um units are 127 to 133 um long with their dummies and set the width of the left column, the bus takes 17.4 um of the width, and the right column is 6 um taller than the left. Shorter rows of the long units, a bus that runs over the blocks on metal 4, or the MIM units over a sink array would be needed for the rest.
 - Every cell is signed off with capacitance only. `make extract` writes the R and C netlists, but the preamplifier's holds 12,765 resistors and slows `step` thirteenfold, and `clkgen` lacks the labels that the clock bench needs (Extraction).
 - The sizer's gm and VDSAT come from tables at W = 6 um; every device of the cell is drawn at 3 um or wider, where the kit's current per width is within 6 % of the table's, except the divider (0.42 um), whose current the sizer reads 25 % low.
 - The flicker coefficients of MB (about 36 uA per square) are extrapolated beyond the extraction's 10 uA per square along the last decade's slope.
