@@ -482,10 +482,10 @@ or the issue that will hold them.
        MIM plate without lying wholly under it fails the step.
        ``tests/test_capm.py`` holds a planted straddle of each of the six
        layers, a device 5 nm and 1 um clear of the plate, a device wholly
-       under it, and a missing and a garbled file. The present ``preamp``
-       keeps its four MIM units in a row of their own and passes; the
-       denser layout that may place a MIM over an array is work of the
-       issue that shrinks the preamplifier.
+       under it, and a missing and a garbled file. The dense ``preamp``
+       places its four MIM units over the resistor row, each plate edge in
+       a gap between segments and the head jumpers on metal 2, and the
+       check finds four plates and no straddle (*Preamplifier*, Layout).
    * - Q3
      - ``noise_static`` with its low band cut to 100 ms at NT 20 us would
        spread 0.57 to 0.76 dB and fail a sound design in 0.6 to 28 % of CI

@@ -99,7 +99,7 @@ The cell is 215.8 x 111.3 um (24,018 um2), of which the blocks take 18,500 um2 a
 
 Each input device is split into two quarters of 8 fingers. The quarters lie crosswise in two rows (M1P, M1N below and M1N, M1P above), and the upper row repeats the lower row's places moved as a whole by the least step that leaves the channel's tracks an order (15.25 um), so the two devices share one centroid. Each quarter sits in its own n-well, 12.61 x 27.62 um, tied to its source X through the generator's n-tap ring, and both quarters of a device join at X in the channel. Every row of a matched array ends in a shorted dummy of its end device's finger and length on the row's body net: the input quad, M5 and M7 with the common-mode pair, each fixed output stack with its MB, MP with the bias diodes, and the steered sinks with the pair loads. The two rows of `preamp_sinks` are alike, so MBP and MBN lie one above the other at the same end. The stacks of the reference and the replica have no dummies.
 
-RS and RL are one row of unit segments (1.41 x 9.826 um, no guard ring of their own) between two dummy segments whose heads are tied to `vss`: the 13 units of RLP, the four units of RS in the middle, then the 13 units of RLN. Neighbours in a string share one head through a jumper of metal 2, at the bottom and the top in turn, and the RS units join all their top heads on `xp` and all their bottom heads on `xn`, so RS and RL keep their ratio along the row. The compensation capacitor of each side is two MIM units of 22.21 um, since Magic's generator draws no unit over 30 um. The four units lie over the resistor row in the order CZP1, CZN1, CZN2, CZP2, each turned so that the contact strip of its bottom plate lies below the plate, away from its neighbours. Every plate edge lies in a gap between segments, at least 0.3 um from both, and the jumpers are on metal 2, so a plate edge crosses nothing below metal 2 (rule capm.10). The bottom heads drop on metal 2 to a channel below the plates and the top heads rise to a channel above them, which also takes the top plates on metal 4. Both channels keep 1.8 um of metal 3 from every plate (capm.11).
+RS and RL are one row of unit segments (1.41 x 9.826 um, no guard ring of their own) between two dummy segments whose heads are tied to `vss`: the 13 units of RLP, the four units of RS in the middle, then the 13 units of RLN. Neighbours in a string share one head through a jumper of metal 2, at the bottom and the top in turn, and the RS units join all their top heads on `xp` and all their bottom heads on `xn`, so RS and RL keep their ratio along the row. The compensation capacitor of each side is two MIM units of 22.21 um, since Magic's generator draws no unit over 30 um. The four units lie over the resistor row in the order CZP1, CZN1, CZN2, CZP2, each turned so that the contact strip of its bottom plate lies below the plate, away from its neighbours. Every plate edge lies in a gap between segments, at least 0.3 um from both, and the jumpers are on metal 2, so a plate edge crosses nothing below metal 2 (rule capm.10). The bottom heads drop on metal 2 to a channel below the plates and the top heads rise to a channel above them, which also takes the top plates on metal 4. Both channels keep 1.8 um of metal 3 from every plate (capm.11). Neither the kit's KLayout deck nor Magic checks capm.10, so `make layout` runs the project's own check (`vitrik/layout/capm.py`) on every built layout, and it finds four plates and no straddle in this cell.
 
 The guard rings and block rings are thin in contacts: the generator places tap contacts along a fifth of each side of a pfet's ring, and the block and cell rings have a contact every 10 um with metal 1 only at their two ties to `vss`. With contacts all round, Magic's resistance extraction of the first layout wrote 46,472 resistors on `vss`, a mesh of the substrate between the tap contacts, and with the thin rings 4,504 of them out of 5,611.
 
@@ -115,9 +115,10 @@ The guard rings and block rings are thin in contacts: the generator places tap c
 | `chopper_out` | 12 | 40 | 117 | 70.1 |
 | `clkgen` | 58 | 298 | 664 | 302.9 |
 | `levelshift` | 14 | 160 | 378 | 64.2 |
-| `preamp` | 141 | 12,765 | 16,613 | 2961.8 |
+| `preamp`, first layout | 141 | 12,765 | 16,613 | 2961.8 |
+| `preamp`, dense layout | 141 | 16,781 | 22,549 | |
 
-With LVS, PEX, DRC and LEF passed on these netlists (a trial configuration naming them with `extracted`, run with `--only lvs,pex,drc,lef` at commit 7731690), `step` at tt read 34.1747 dB of static gain against 34.3156 dB with capacitance only, 1.647 against 1.6414 % of overshoot and 3.3536 against 3.361 us of settling, and took 201.6 s of CPU against 15.4 s. The gain falls by 0.14 dB because the wiring between the RS units and the sources of the input pair adds 160 Ohm on average to RS. Most of the preamplifier's resistors lie on the bias lines (4,784 on `ibias`, 1,433 on `vbp`) and on X (1,247 each), so the chopped `tone` bench on this netlist would not fit the CI budget, and signoff still holds every cell with capacitance only. The `clock` bench also needs the inner nets of `clkgen` labelled in its layout, since its `.nodeset` names them and the resistive netlist gives them Magic's names (a hand run with those two nets renamed read 13.8247 ns of gap against 13.8025 ns, 36.9 s of CPU against 15.5 s). The denser layout that the area target asks for shortens those lines, and the R and C sign-off waits for it.
+The first four rows and the first layout's row come from `make extract` at commit 7731690, the dense layout's row from `make extract` on the dense layout. With LVS, PEX, DRC and LEF passed on the first layout's netlists (a trial configuration naming them with `extracted`, run with `--only lvs,pex,drc,lef` at commit 7731690), `step` at tt read 34.1747 dB of static gain against 34.3156 dB with capacitance only, 1.647 against 1.6414 % of overshoot and 3.3536 against 3.361 us of settling, and took 201.6 s of CPU against 15.4 s. The gain falls by 0.14 dB because the wiring between the RS units and the sources of the input pair adds 160 Ohm on average to RS. Most of the preamplifier's resistors lie on the bias lines (4,784 on `ibias`, 1,433 on `vbp`) and on X (1,247 each), so the chopped `tone` bench on this netlist would not fit the CI budget, and signoff still holds every cell with capacitance only. The `clock` bench also needs the inner nets of `clkgen` labelled in its layout, since its `.nodeset` names them and the resistive netlist gives them Magic's names (a hand run with those two nets renamed read 13.8247 ns of gap against 13.8025 ns, 36.9 s of CPU against 15.5 s). The dense layout (Layout) does not cut that count: its netlist holds 16,781 resistors, since each stack drawn as one device splits its nets into more pieces. The R and C sign-off therefore waits for a reduced network with fewer subnodes a net.
 
 In the dense layout the extracted capacitance from X to `vss` is 115.8 fF at `xp` and 123.4 fF at `xn`, and 234 and 237 fF from X to every other net, against 296 and 304 fF in the first layout. The top-plate tracks of the two sides run side by side above the resistor row, which puts 39.1 fF between `zp` and `zn`. The n-well of the two quarters at each X, estimated by hand from the generator's well (the quarter's diffusion, 8 fingers of 1 um with nine stripes of 0.29 um, plus 1.0 um at each side and 1.31 um at each end, at Magic's 120 aF/um2), is 83.6 fF (`vitrik.size.preamp.well_capacitance`, held to the drawn wells by `tests/test_preamp_layout.py`). The rest is wiring. The sizer's compensation rule keeps its allowance of 400 fF of n-well and wiring at X, above what the extraction holds.
 
@@ -155,20 +156,20 @@ The least margin is that of MK at the cold corners, where Z sits lowest because 
 
 ## Extracted figures
 
-`signoff run signoff/chopamp.toml` holds the extracted netlist of `preamp` (Magic, capacitance only, see Extraction) at the nine corners with five benches, and the chopped bench carries the extracted clock cells and modulators too. The figures below come from the CI run named under Runs, on the first layout of 47,600 um2, except the step table, which holds the dense layout. Each worst corner is in bold.
+`signoff run signoff/chopamp.toml` holds the extracted netlist of `preamp` (Magic, capacitance only, see Extraction) at the nine corners with five benches, and the chopped bench carries the extracted clock cells and modulators too. The figures below hold the dense layout and come from the hand run of the sign-off named under Runs. Each worst corner is in bold.
 
 `devices` runs `.op` in `benches/fixtures/preamp.spice` and holds gm/ID of every device biased in saturation with IC from 0.01 to 10 against the all-region fit at its own current and size (row `gmid_prediction`, at most 10 %). MB and the output stacks run above IC = 10 and the lower devices of each stack are in triode, so the row does not hold them. `noise_static` runs `.noise` with a 4kT/R element across every kit resistor that carries current, sized from a probe of its geometry at the corner, and compares the input-referred density with the sizer's prediction at 100 Hz, 1 kHz, 20 kHz and the white floor at 100 kHz (row `noise_prediction`, at most 2 dB). The dummy segments of the resistor row have both heads on `vss` and take no element. The densities are simulated / predicted in nV/rtHz.
 
 | corner | gm/ID error, worst device (%) | density error, worst check (dB) | 100 Hz | 1 kHz | 20 kHz | white floor (100 kHz) |
 | --- | --- | --- | --- | --- | --- | --- |
-| tt | 7.59 | 0.51 | 104.3 / 110.6 | 40.7 / 42.8 | 19.5 / 19.6 | 17.5 / 17.4 |
-| ss_cold | **8.96** | **0.67** | 100.4 / 108.4 | 38.6 / 41.3 | 17.2 / 17.5 | 15.1 / 15.1 |
-| ss_hot | 8.70 | 0.57 | 116.0 / 123.9 | 46.5 / 49.0 | 24.4 / 24.6 | 22.5 / 22.4 |
-| ff_cold | 7.94 | 0.54 | 94.6 / 100.7 | 36.3 / 38.2 | 16.0 / 16.1 | 14.0 / 13.8 |
+| tt | 7.40 | 0.51 | 104.3 / 110.6 | 40.7 / 42.8 | 19.5 / 19.6 | 17.5 / 17.4 |
+| ss_cold | 7.35 | **0.67** | 100.4 / 108.4 | 38.6 / 41.3 | 17.2 / 17.5 | 15.1 / 15.1 |
+| ss_hot | **8.70** | 0.57 | 116.0 / 123.9 | 46.5 / 49.0 | 24.4 / 24.6 | 22.5 / 22.4 |
+| ff_cold | 7.66 | 0.54 | 94.6 / 100.7 | 36.3 / 38.2 | 16.0 / 16.1 | 14.0 / 13.8 |
 | ff_hot | 8.41 | 0.52 | 113.3 / 120.3 | 45.3 / 47.4 | 23.4 / 23.5 | 21.5 / 21.3 |
-| sf_cold | 8.27 | 0.58 | 97.8 / 104.5 | 37.5 / 39.7 | 16.6 / 16.8 | 14.6 / 14.4 |
+| sf_cold | 7.13 | 0.58 | 97.8 / 104.5 | 37.5 / 39.7 | 16.6 / 16.8 | 14.6 / 14.4 |
 | sf_hot | 8.51 | 0.51 | 115.2 / 122.2 | 46.0 / 48.2 | 23.9 / 24.1 | 22.0 / 21.9 |
-| fs_cold | 8.62 | 0.58 | 97.0 / 103.7 | 37.3 / 39.4 | 16.6 / 16.7 | 14.5 / 14.4 |
+| fs_cold | 7.17 | 0.58 | 97.0 / 103.7 | 37.3 / 39.4 | 16.6 / 16.7 | 14.5 / 14.4 |
 | fs_hot | 8.59 | 0.56 | 114.1 / 121.7 | 45.7 / 48.1 | 23.9 / 24.0 | 22.0 / 21.8 |
 
 The prediction reads high at low frequency at every corner, where flicker dominates. The largest gm/ID errors are the tops of the reference stacks (3 um wide, against the 6 um of the tables) and M7 in moderate inversion.
@@ -179,17 +180,17 @@ The prediction reads high at low frequency at every corner, where flicker domina
 
 | corner | predicted chopped (dB) | chopped gain (dB) | error (dB) | phase (degrees) | gain at 4 mVpp (dB) | THD at 4 mVpp (%) | THD at 1 mVpp (%) |
 | --- | --- | --- | --- | --- | --- | --- | --- |
-| tt | 34.18 | 34.02 | 0.16 | -0.29 | 34.02 | 0.0028 | 0.0035 |
-| ss_cold | 34.27 | 34.14 | 0.13 | -0.27 | 34.14 | 0.0022 | 0.0036 |
-| ss_hot | 34.05 | 33.81 | **0.25** | -0.38 | 33.81 | 0.0043 | 0.0039 |
-| ff_cold | 34.26 | 34.15 | 0.11 | -0.23 | 34.15 | 0.0020 | 0.0053 |
-| ff_hot | 33.99 | **33.77** | 0.21 | -0.35 | 33.77 | **0.0065** | 0.0040 |
-| sf_cold | 34.29 | **34.16** | 0.12 | -0.25 | 34.16 | 0.0022 | 0.0103 |
-| sf_hot | 34.04 | 33.81 | 0.23 | -0.36 | 33.81 | 0.0055 | 0.0058 |
-| fs_cold | 34.25 | 34.12 | 0.13 | -0.25 | 34.12 | 0.0022 | 0.0017 |
-| fs_hot | 34.01 | 33.78 | 0.24 | -0.36 | 33.77 | 0.0051 | 0.0044 |
+| tt | 34.18 | 34.03 | 0.14 | -0.28 | 34.03 | 0.0039 | 0.0082 |
+| ss_cold | 34.27 | 34.15 | 0.12 | -0.26 | 34.15 | 0.0021 | 0.0056 |
+| ss_hot | 34.05 | 33.83 | **0.23** | -0.37 | 33.83 | 0.0041 | 0.0052 |
+| ff_cold | 34.26 | 34.16 | 0.10 | -0.22 | 34.16 | 0.0054 | 0.0195 |
+| ff_hot | 33.99 | **33.79** | 0.19 | -0.34 | 33.79 | **0.0060** | 0.0036 |
+| sf_cold | 34.29 | **34.18** | 0.11 | -0.24 | 34.18 | 0.0026 | 0.0060 |
+| sf_hot | 34.04 | 33.83 | 0.21 | -0.35 | 33.83 | 0.0047 | 0.0081 |
+| fs_cold | 34.25 | 34.14 | 0.11 | -0.24 | 34.14 | 0.0020 | 0.0024 |
+| fs_hot | 34.01 | 33.80 | 0.22 | -0.35 | 33.80 | 0.0049 | 0.0018 |
 
-The extracted gain lies 0.11 to 0.25 dB below the sizer's chopped prediction, most at the hot corners, and 0.22 to 0.47 dB below the static gain of the same netlist (`step`, below), which is the loss of the follower loop's settling in each half period. The 4 mVpp period reads the same gain within 0.002 dB.
+The extracted gain lies 0.10 to 0.23 dB below the sizer's chopped prediction, most at the hot corners, and 0.20 to 0.45 dB below the static gain of the same netlist (`step`, below), which is the loss of the follower loop's settling in each half period. The 4 mVpp period reads the same gain within 0.002 dB. The first layout read 33.77 to 34.16 dB in CI at commit 19bc8bf.
 
 ### Soundness of the chopped run
 
@@ -217,9 +218,9 @@ The recipes below were run on the short form (1 kHz, 2.25 ms) at all nine corner
 | `trtol=7`, 50 ns ahead | sound | fs_hot leaves the rails at 2456.27 us (`amplified_p` at 4.32 V), the other eight sound | 0.0008 | 0.014 | 13,257 |
 | `trtol=7`, 50 ns ahead, `.option newtrunc` | not run | run at fs_hot to 2.47 ms only: leaves the rails at the same time point | | | |
 
-At `trtol=7` the jump came at 19 ns after the edge, inside the burst of the level shifters with steps of 2.5 ns, so short steps alone do not prevent it. The bench runs at `trtol=3`: it was sound over the longer record at every corner, two settings away from the one that failed, and its gain lies within 0.0003 dB of the reference. `trtol=5` was sound too and takes 12 % fewer points, but sits next to the failing setting. The deck of b15366b at fs_cold with the time points ahead of the edges stayed within the rails to 8.25 ms at `trtol=1` (83,887 time points) and at `trtol=3` (60,791). Settings tried before and not repeated here: a 0.5 us step limit, `rshunt=1e12`, Gear integration and `reltol=1e-4` (previous session, all read a wrong gain at fs_cold), and `.option xmu=0.4` and 200 fF across each half of RL (design review F1, no help).
+At `trtol=7` the jump came at 19 ns after the edge, inside the burst of the level shifters with steps of 2.5 ns, so short steps alone do not prevent it. The bench runs at `trtol=3`: it was sound over the longer record at every corner, two settings away from the one that failed, and its gain lies within 0.0003 dB of the reference. `trtol=5` was sound too and takes 12 % fewer points, but sits next to the failing setting. On the dense layout's netlist the same setting stayed within the rails over 8.25 ms at all nine corners too. The deck of b15366b at fs_cold with the time points ahead of the edges stayed within the rails to 8.25 ms at `trtol=1` (83,887 time points) and at `trtol=3` (60,791). Settings tried before and not repeated here: a 0.5 us step limit, `rshunt=1e12`, Gear integration and `reltol=1e-4` (previous session, all read a wrong gain at fs_cold), and `.option xmu=0.4` and 200 fF across each half of RL (design review F1, no help).
 
-The THD that the time step leaves is the figure of the 1 mVpp period, where the circuit's own distortion is sixteen times smaller than at 4 mVpp for a third harmonic and four times for a second: at `trtol=3` it reads 0.0017 to 0.0103 % against 0.0020 to 0.0065 % at 4 mVpp, so the THD figure of the bench is the floor of the simulation, about 150 times below the 1 % stretch row. The reference setting leaves the same floor, and `trtol=7` twice it.
+The THD that the time step leaves is the figure of the 1 mVpp period, where the circuit's own distortion is sixteen times smaller than at 4 mVpp for a third harmonic and four times for a second: at `trtol=3` it read 0.0017 to 0.0103 % against 0.0020 to 0.0065 % at 4 mVpp on the first layout, and reads 0.0018 to 0.0195 % against 0.0020 to 0.0060 % on the dense one, so the THD figure of the bench is the floor of the simulation, at least 50 times below the 1 % stretch row. The reference setting leaves the same floor, and `trtol=7` twice it.
 
 ### Cost of the chopped run
 
@@ -237,8 +238,6 @@ Most of the cost lies in the clock driver's edges. On a rising `clk` edge the st
 ### Step response
 
 `step` (`build/benches/step.spice`, read by `benches/step.py`) runs `preamp` unchopped with the same sources and loads. A differential step of 1 mV at 5 us is read at X (xp - xn) for overshoot and at the outputs (outp - outn) for settling. An input common-mode step of 1 mV at 25 us is read at X ((xp + xn)/2) for overshoot. A current step of 100 nA into both outputs at 45 us is read at `cm`, the midpoint of RL, for overshoot and settling. Each step edge takes 1 ns and each reading a 20 us window. Overshoot is the peak past the final value, the mean of the window's last 2 us, over the step's own size. Settling is the time after the step at which the reading re-enters a band of 0.1 % of the step for the last time. A window whose last 2 us still move by more than the band counts as not settled and reads its whole 20 us. `overshoot_pct` is the worst of the three overshoots (row `overshoot`, at most 10 %) and `settle_us` the slower of the two settlings (row `settle`, at most 5 us). `static_gain_db` is the settled change of outp - outn over the change of the recorded differential source across the same window (row `static_gain`, 33 to 35 dB). It is taken signed, so an inverted output fails the run, and an input step more than 1 % off 1 mV or an output that has not settled in the window fails it too. The deck no longer adds 400 fF at each X, since the extraction carries the wells and wiring.
-
-The table holds the dense layout (Layout), extracted and run by `signoff sim signoff/chopamp.toml step` outside CI (Runs).
 
 | corner | differential step at X (%) | common-mode step at X (%) | output step at `cm` (%) | differential settling (us) | output common-mode settling (us) | static gain (dB) |
 | --- | --- | --- | --- | --- | --- | --- |
@@ -276,15 +275,15 @@ One trnoise current source across RS then carries the fit in two transients of t
 
 | corner | white (A2/Hz) | flicker at 1 Hz (A2/Hz) | exponent | 100 Hz to 1 kHz (dB) | 10 kHz to 60 kHz (dB) | trnoise_err_db | sigma (dB) |
 | --- | --- | --- | --- | --- | --- | --- | --- |
-| tt | 2.11e-23 | 4.7e-20 | 0.887 | -0.48 (0.40) | +0.07 (0.21) | 0.48 | 0.40 |
-| ss_cold | 1.17e-23 | 3.33e-20 | 0.887 | +0.13 (0.40) | +0.03 (0.21) | 0.13 | 0.40 |
-| ss_hot | 2.7e-23 | 4.35e-20 | 0.887 | -0.53 (0.40) | -0.04 (0.21) | 0.53 | 0.40 |
-| ff_cold | 1.83e-23 | 5.38e-20 | 0.887 | -0.13 (0.40) | -0.21 (0.21) | 0.21 | 0.21 |
-| ff_hot | 4.48e-23 | 7.55e-20 | 0.886 | -0.37 (0.40) | -0.06 (0.21) | 0.37 | 0.40 |
-| sf_cold | 1.44e-23 | 4.17e-20 | 0.887 | +0.72 (0.40) | -0.16 (0.21) | **0.72** | 0.40 |
-| sf_hot | 3.41e-23 | 5.66e-20 | 0.886 | -0.12 (0.40) | +0.18 (0.21) | 0.18 | 0.21 |
-| fs_cold | 1.43e-23 | 4.1e-20 | 0.887 | +0.27 (0.40) | -0.23 (0.21) | 0.27 | 0.40 |
-| fs_hot | 3.4e-23 | 5.53e-20 | 0.886 | -0.06 (0.40) | -0.24 (0.21) | 0.24 | 0.21 |
+| tt | 2.11e-23 | 4.7e-20 | 0.887 | +0.45 (0.40) | -0.21 (0.21) | 0.45 | 0.40 |
+| ss_cold | 1.17e-23 | 3.33e-20 | 0.887 | -0.06 (0.40) | -0.19 (0.21) | 0.19 | 0.21 |
+| ss_hot | 2.7e-23 | 4.35e-20 | 0.887 | -0.32 (0.40) | -0.16 (0.21) | 0.32 | 0.40 |
+| ff_cold | 1.83e-23 | 5.38e-20 | 0.887 | +0.03 (0.40) | -0.27 (0.21) | 0.27 | 0.21 |
+| ff_hot | 4.48e-23 | 7.55e-20 | 0.886 | -1.03 (0.40) | -0.37 (0.21) | **1.03** | 0.40 |
+| sf_cold | 1.44e-23 | 4.17e-20 | 0.887 | +0.17 (0.40) | +0.05 (0.21) | 0.17 | 0.40 |
+| sf_hot | 3.41e-23 | 5.66e-20 | 0.886 | +0.06 (0.40) | -0.27 (0.21) | 0.27 | 0.21 |
+| fs_cold | 1.43e-23 | 4.1e-20 | 0.887 | -0.02 (0.40) | -0.18 (0.21) | 0.18 | 0.21 |
+| fs_hot | 3.39e-23 | 5.53e-20 | 0.886 | -0.41 (0.40) | -0.22 (0.21) | 0.41 | 0.40 |
 
 The low band holds about 235 degrees of freedom (0.40 dB) and the high band about 840 (0.21 dB). trnoise does not repeat from run to run, so every figure is a fresh draw. Ten runs of the bench at tt outside CI at NT = 40 us, on the netlist and header of the CI run named under Runs, gave a figure of 0.43 dB on average with a standard deviation of 0.17 dB (0.21 to 0.75 dB); the low band read +0.09 dB on average (standard deviation 0.46 dB) and the high band -0.18 dB (0.29 dB). Ten earlier runs with the low band at NT = 20 us, on the extracted netlist of the same layout, gave a figure of 0.32 dB on average with a standard deviation of 0.20 dB (0.09 to 0.79 dB); the low band read -0.24 dB on average (standard deviation 0.21 dB) and the high band -0.17 dB (0.20 dB). The source's own droop at NT = 2 us, the sinc^4 of the linear interpolation, costs about 0.1 dB at 60 kHz, and nothing corrects it.
 
@@ -292,18 +291,18 @@ The low band holds about 235 degrees of freedom (0.40 dB) and the high band abou
 
 ### Fault
 
-`halved_degeneration` (`tests/faults/halved_degeneration.patch`) makes the sizer hand the cells twice its count of RS units, so the schematic and the layout have RS halved while RL keeps its units. `signoff run` builds the copy with `make size cells netlists devices layout views`, extracts it and runs `step` on it for the row `static_gain`, which nine short unchopped runs judge where nine chopped `tone` runs would lengthen the serial tail of the faults. In the CI run named under Runs the copy read 40.24 to 40.39 dB, 6.0 dB above the sound cell at every corner, and the fault was caught. The chopped gain row would fail too, but it is not run on the copy.
+`halved_degeneration` (`tests/faults/halved_degeneration.patch`) makes the sizer hand the cells twice its count of RS units, so the schematic and the layout have RS halved while RL keeps its units. `signoff run` builds the copy with `make size cells netlists devices layout views`, extracts it and runs `step` on it for the row `static_gain`, which nine short unchopped runs judge where nine chopped `tone` runs would lengthen the serial tail of the faults. In the run named under Runs the copy read 40.24 to 40.39 dB, 6.0 dB above the sound cell at every corner, and the fault was caught. The chopped gain row would fail too, but it is not run on the copy.
 
 ## Runs
 
-The sizes and predictions come from `make size` at commit 19bc8bf, the same point as at commit 7f37bd4: the noise target of 1.2 uVrms moved nothing, since NEF binds first. The extracted figures come from `taskset -c 0,1 bash .ci/run` on a clean clone of commit 19bc8bf with an empty HOME and the shared folder beside it. It ended SIGNOFF OPEN, with lock, DRC, LVS, PEX, LEF and the three faults passed and the spec open on pending rows only, and took 26.8 min on two cores (`make all` 135 s, `signoff run` 1296 s, tests 175 s). In that run the nine `tone` runs took 94 to 134 s each and the nine `noise_static` runs 70 to 88 s, two at a time. The reductions, recipes and costs of the chopped run and the comparisons of extractions, integration settings and compensation variants are hand runs outside CI, as stated where they appear. The dense layout was checked by `make devices layout views`, `signoff run signoff/chopamp.toml --only drc,lvs,pex,lef` (DRC, LVS, extraction and LEF passed on all five cells, and the clock cells came out byte for byte as before) and `signoff sim signoff/chopamp.toml step` at the nine corners, outside CI. The `devices`, `noise_static` and `tone` benches and the fault were not run on it.
+The sizes and predictions come from `make size` at commit 19bc8bf, the same point as at commit 7f37bd4: the noise target of 1.2 uVrms moved nothing, since NEF binds first. The extracted figures of the dense layout come from `signoff run signoff/chopamp.toml`, run by hand on eight cores on the tree of commit 973a13d after `make all`. It ended SIGNOFF OPEN, with lock, DRC, LVS, PEX, LEF and the three faults passed and the spec open on pending rows only, in 11.2 min. The first layout's figures and the CI times in the README come from `taskset -c 0,1 bash .ci/run` on a clean clone of commit 19bc8bf with an empty HOME and the shared folder beside it, which ended SIGNOFF OPEN in 26.8 min on two cores (`make all` 135 s, `signoff run` 1296 s, tests 175 s); in that run the nine `tone` runs took 94 to 134 s each and the nine `noise_static` runs 70 to 88 s, two at a time. The short `tone` deck at `trtol=3` was also run by hand over 8.25 ms at the nine corners on the dense layout's netlist and stayed within the rails at every one. The reductions, recipes and costs of the chopped run and the comparisons of extractions, integration settings and compensation variants are hand runs outside CI, as stated where they appear.
 
 `tests/test_size_preamp.py` holds the static gain expression to an AC run of the sized schematic at 100 Hz within 0.3 dB at tt, fs_hot and ss_cold (design review, O1), the loss of the chopped gain to a hand figure, the count of RL units to the worse corner in either order, and the noise expression against `.noise` of the plan's starting point at tt within 1 dB. `tests/test_preamp_layout.py` builds the layout from a sized case and holds the quad's common centroid and wells, the resistor strings, the stacks drawn as abutted units, the bare nfets inside a tied p-tap ring, the MIM units over whole segments with no straddle, the ports, the substrate ring's ties and the well estimate. `tests/test_waveform.py` and `tests/test_tone_step_benches.py` hold the tone reading to a sine fitted by least squares on the same samples, and the step readings to second-order responses of known overshoot and settling, with cases just past each row's limit and garbled records.
 
 ## Misses and limits
 
 - The cell is 24,018 um2 (first layout 47,600 um2), against the target of 22,000 um2. The rows of 3/20 um units are 127 to 133 um long with their dummies and set the width of the left column, the bus takes 17.4 um of the width, and the right column is 6 um taller than the left. Shorter rows of the long units, a bus that runs over the blocks on metal 4, or the MIM units over a sink array would be needed for the rest.
-- Every cell is signed off with capacitance only. `make extract` writes the R and C netlists, but the preamplifier's holds 12,765 resistors and slows `step` thirteenfold, and `clkgen` lacks the labels that the clock bench needs (Extraction).
+- Every cell is signed off with capacitance only. `make extract` writes the R and C netlists, but the preamplifier's holds 12,765 resistors on the first layout and 16,781 on the dense one, and slowed `step` thirteenfold, and `clkgen` lacks the labels that the clock bench needs (Extraction).
 - The sizer's gm and VDSAT come from tables at W = 6 um; every device of the cell is drawn at 3 um or wider, where the kit's current per width is within 6 % of the table's, except the divider (0.42 um), whose current the sizer reads 25 % low.
 - The flicker coefficients of MB (about 36 uA per square) are extrapolated beyond the extraction's 10 uA per square along the last decade's slope.
 - The compensation rule keeps its 400 fF allowance at X, above the extracted 300 fF, and holds only the pole at X.
