@@ -266,23 +266,29 @@ def track_order(rows, above, ports):
         group = 0 if not high else 2 if not low else 1
         return group, (high - low) / max(high + low, 1), net
 
-    below = defaultdict(int)
+    order = ranked_order(nets, above, rank)
+    if order is None:
+        raise LayoutError("the channel's vertical constraints form a loop")
+    return order
+
+
+def ranked_order(nets, after, rank):
+    """Nets with every net of after[net] placed later, the least rank first where there is a choice; None for a loop."""
+    before = defaultdict(int)
     for net in nets:
-        for other in above.get(net, ()):
-            below[other] += 1
-    ready = [(rank(net), net) for net in nets if not below[net]]
+        for other in after.get(net, ()):
+            before[other] += 1
+    ready = [(rank(net), net) for net in nets if not before[net]]
     heapq.heapify(ready)
     order = []
     while ready:
         _, net = heapq.heappop(ready)
         order.append(net)
-        for other in above.get(net, ()):
-            below[other] -= 1
-            if not below[other]:
+        for other in after.get(net, ()):
+            before[other] -= 1
+            if not before[other]:
                 heapq.heappush(ready, (rank(other), other))
-    if len(order) != len(nets):
-        raise LayoutError("the channel's vertical constraints form a loop")
-    return order
+    return order if len(order) == len(nets) else None
 
 
 def row_shift(row, footprints, places, lower, above):

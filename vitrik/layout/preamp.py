@@ -1,4 +1,3 @@
-import heapq
 import re
 from collections import defaultdict
 from dataclasses import dataclass, field
@@ -526,21 +525,7 @@ def exit_order(columns, foot):
     def rank(net):
         return (0 if net not in used[1] else 2 if net not in used[0] else 1), net
 
-    before = defaultdict(int)
-    for net in nets:
-        for other in after[net]:
-            before[other] += 1
-    ready = [(rank(net), net) for net in nets if not before[net]]
-    heapq.heapify(ready)
-    order = []
-    while ready:
-        _, net = heapq.heappop(ready)
-        order.append(net)
-        for other in after[net]:
-            before[other] -= 1
-            if not before[other]:
-                heapq.heappush(ready, (rank(other), other))
-    return order if len(order) == len(nets) else None
+    return placer.ranked_order(nets, after, rank)
 
 
 def free_band(metal3, count, highest):
