@@ -35,7 +35,7 @@ def prediction(path, corner):
 
 
 def measure(path):
-    columns = waveform.read_wrdata(path, SIGNALS + BOUNDED[2:] + ("vdd",))
+    columns = waveform.read_wrdata(path, SIGNALS + BOUNDED + ("vdd",))
     time = columns["time"]
     waveform.within_rails(time, {name: columns[name] for name in BOUNDED}, 0.0, float(np.max(columns["vdd"])),
                           benches.RAIL_MARGIN)

@@ -166,10 +166,9 @@ def within_rails(time, nodes, low, high, margin):
         value = np.asarray(value, dtype=float)
         if value.shape != time.shape:
             raise WaveformError(f"node {name} holds {value.size} samples where the record has {time.size}")
-        excess = np.maximum(low - value, value - high)
-        index = int(np.argmax(excess > margin)) if np.any(excess > margin) else None
-        if index is not None and (worst is None or time[index] < worst[1]):
-            worst = (name, float(time[index]), float(value[index]))
+        outside = np.nonzero(np.maximum(low - value, value - high) > margin)[0]
+        if outside.size and (worst is None or time[outside[0]] < worst[1]):
+            worst = (name, float(time[outside[0]]), float(value[outside[0]]))
     if worst is not None:
         name, when, value = worst
         raise WaveformError(f"{name} reads {value:.4g} V at {when * 1e6:.4f} us, beyond the rails {low:g} to "
