@@ -233,3 +233,55 @@ def test_meshed_supply_and_name_clash_fail():
         extract.assemble("cell", ["a", "vss"], netlist, netlist, {"vss": [("vss", 1.0, 0, 0), ("vss.t0", 1.0, 1, 0)]})
     with pytest.raises(extract.ExtractionError, match="both be called a_n1"):
         extract.spice_names({"a.n1", "a_n1"})
+
+
+@pytest.mark.parametrize("first, second", [(100.0, 300.0), (300.0, 100.0)])
+def test_series_wire_becomes_one_resistor_and_its_capacitance_moves_to_the_nearer_end(first, second):
+    resistors = [("a", "a.n0", first), ("a.n0", "a.t1", second)]
+    reduced, pieces = extract.reduce_network(resistors, {("a.n0", "vss"): 2e-15, ("a", "vss"): 1e-15},
+                                             {"a", "a.t1", "vss"})
+    assert reduced == [("a", "a.t1", pytest.approx(400.0))]
+    nearer = "a" if first < second else "a.t1"
+    assert pieces[(nearer, "vss")] == pytest.approx(2e-15 + (1e-15 if nearer == "a" else 0))
+    assert sum(pieces.values()) == pytest.approx(3e-15)
+
+
+def test_star_becomes_its_delta():
+    # hand figure of the star-delta transform: R_ab = (RaRb + RbRc + RcRa) / Rc
+    legs = {"a": 10.0, "b": 20.0, "c": 40.0}
+    resistors = [("x.n0", node, value) for node, value in legs.items()]
+    reduced, _ = extract.reduce_network(resistors, {}, set(legs))
+    total = 10.0 * 20.0 + 20.0 * 40.0 + 40.0 * 10.0
+    assert {(one, other): value for one, other, value in reduced} == {
+        ("a", "b"): pytest.approx(total / 40.0), ("a", "c"): pytest.approx(total / 20.0),
+        ("b", "c"): pytest.approx(total / 10.0)}
+    assert resistance(reduced, "a", "c") == pytest.approx(resistance(resistors, "a", "c"))
+
+
+def test_mesh_keeps_the_resistance_between_its_terminals():
+    grid = [(f"m.n{row}_{column}", f"m.n{row}_{column + 1}", 5.0 + row) for row in range(4) for column in range(3)]
+    grid += [(f"m.n{row}_{column}", f"m.n{row + 1}_{column}", 7.0 + column) for row in range(3) for column in range(4)]
+    kept = {"m.n0_0", "m.n3_3", "m.n1_2"}
+    reduced, _ = extract.reduce_network(grid, {}, kept)
+    assert {node for pair in reduced for node in pair[:2]} == kept
+    for one, other in (("m.n0_0", "m.n3_3"), ("m.n1_2", "m.n3_3")):
+        assert resistance(reduced, one, other) == pytest.approx(resistance(grid, one, other), rel=1e-9)
+
+
+def test_coupling_of_two_inner_nodes_moves_to_their_kept_nodes():
+    resistors = [("a", "a.n0", 1.0), ("b", "b.n0", 1.0)]
+    _, pieces = extract.reduce_network(resistors, {("a.n0", "b.n0"): 4e-15}, {"a", "b"})
+    assert pieces == {("a", "b"): pytest.approx(4e-15)}
+
+
+def test_wire_that_reaches_nothing_fails():
+    with pytest.raises(extract.ExtractionError, match="reaches no device or port"):
+        extract.reduce_network([("a", "a.n0", 1.0), ("f.n0", "f.n1", 2.0)], {}, {"a", "a.n0"})
+
+
+def test_hub_that_would_add_resistors_stays():
+    legs = {"a": 10.0, "b": 20.0, "c": 40.0, "d": 80.0}
+    resistors = [("x.n0", node, value) for node, value in legs.items()]
+    reduced, pieces = extract.reduce_network(resistors, {("x.n0", "vss"): 1e-15}, set(legs) | {"vss"})
+    assert sorted(reduced) == sorted((*sorted(pair), value) for *pair, value in resistors)
+    assert pieces == {("vss", "x.n0"): pytest.approx(1e-15)}

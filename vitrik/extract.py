@@ -1,3 +1,5 @@
+import heapq
+import itertools
 import re
 import shlex
 import shutil
@@ -12,6 +14,8 @@ import numpy as np
 from .layout import devices
 
 SUPPLIES = ("vss", "vdd", "vddl")
+# capacitors smaller than this after the reduction are left out
+LEAST_CAPACITANCE = 1e-21
 DONE = "vitrik: extraction written"
 TEMPLATES = Path(__file__).resolve().parents[1] / "templates" / "magic"
 SUBNODE = re.compile(r"(.+)\.[tn]\d+")
@@ -166,6 +170,70 @@ def spread(capacitors, split):
     return dict(pieces)
 
 
+def reduce_network(resistors, pieces, kept):
+    """Eliminate the wiring subnodes that no device, port or label uses, wherever that adds no resistor.
+
+    Each subnode is taken out by the star-mesh transform, which is exact at DC, fewest neighbours
+    first, as long as the resistors between its neighbours are no more than those that it takes away,
+    so that the network stays as sparse as Magic wrote it. Its capacitors move whole to the neighbour
+    that it is most strongly joined to. Returns the resistors and the capacitors {(node, node): farads}.
+    """
+    links = defaultdict(dict)
+    for one, other, value in resistors:
+        if one == other:
+            raise ExtractionError(f"a resistor joins {one} to itself")
+        conductance = links[one].get(other, 0.0) + 1.0 / value
+        links[one][other] = links[other][one] = conductance
+
+    target = {}
+    waiting = [(len(links[node]), node) for node in sorted(links) if node not in kept]
+    heapq.heapify(waiting)
+    while waiting:
+        degree, node = heapq.heappop(waiting)
+        if node in target or degree != len(links[node]):
+            continue
+        neighbours = links[node]
+        if not neighbours:
+            raise ExtractionError(f"a piece of wire reaches no device or port ({node})")
+        pairs = list(itertools.combinations(sorted(neighbours), 2))
+        if sum(other not in links[one] for one, other in pairs) > degree:
+            continue
+        total = sum(neighbours.values())
+        for one, other in pairs:
+            conductance = links[one].get(other, 0.0) + neighbours[one] * neighbours[other] / total
+            links[one][other] = links[other][one] = conductance
+        for one in neighbours:
+            del links[one][node]
+            if one not in kept:
+                heapq.heappush(waiting, (len(links[one]), one))
+        target[node] = max(sorted(neighbours), key=neighbours.get)
+        del links[node]
+
+    # every piece of wire that is left must reach a kept node
+    reached, frontier = set(), [node for node in links if node in kept]
+    while frontier:
+        node = frontier.pop()
+        if node not in reached:
+            reached.add(node)
+            frontier.extend(links[node])
+    if stranded := sorted(set(links) - reached):
+        raise ExtractionError(f"a piece of wire reaches no device or port ({stranded[0]})")
+
+    def home(node):
+        while node in target:
+            node = target[node]
+        return node
+
+    reduced = [(one, other, 1.0 / conductance) for one in sorted(links)
+               for other, conductance in sorted(links[one].items()) if one < other]
+    moved = defaultdict(float)
+    for (one, other), value in pieces.items():
+        near, far = home(one), home(other)
+        if near != far:
+            moved[tuple(sorted((near, far)))] += value
+    return reduced, {pair: value for pair, value in moved.items() if value >= LEAST_CAPACITANCE}
+
+
 def spice_names(nodes):
     """Magic's node names made plain: a_12_34# becomes a_12_34 and out.n3 becomes out_n3."""
     renamed, taken = {}, set()
@@ -202,7 +270,9 @@ def assemble(cell, schematic_ports, resistive, lumped_netlist, split, lumped=SUP
     unknown = sorted(used - subnodes - whole)
     if unknown:
         raise ExtractionError(f"{cell}: the resistive netlist names nodes of no net: {', '.join(unknown[:5])}")
-    pieces = spread(capacitors, split)
+    terminals = {node for _, nodes, _ in parts for node in nodes}
+    resistors, pieces = reduce_network(resistors, spread(capacitors, split), terminals | set(ports) | set(split))
+    used = terminals | {node for one, other, _ in resistors for node in (one, other)}
     used |= {node for pair in pieces for node in pair}
     loose = sorted(set(ports) - used)
     if loose:

@@ -19,6 +19,9 @@ cload_n output_n 0 {{ load_capacitance }}
 iload_p 0 output_p pwl(0 0 {{ times.output }} 0 {{ times.output + rise }} {{ current }})
 iload_n 0 output_n pwl(0 0 {{ times.output }} 0 {{ times.output + rise }} {{ current }})
 
+* the resistive extraction's first operating-point guess overflows in a body of RL without this
+.nodeset v(output_p)={{ common_mode }} v(output_n)={{ common_mode }} v(xpreamp.cm)={{ common_mode }}
+
 .tran {{ step }} {{ stop }}
 
 .control

@@ -11,7 +11,7 @@ from . import devices
 LAYERS = {
     "diff": (65, 20), "tap": (65, 44), "poly": (66, 20), "licon": (66, 44), "li": (67, 20), "mcon": (67, 44),
     "met1": (68, 20), "via1": (68, 44), "met2": (69, 20), "via2": (69, 44), "met3": (70, 20),
-    "met3.pin": (70, 16), "psdm": (94, 20), "boundary": (235, 4),
+    "met3.pin": (70, 16), "met3.label": (70, 5), "psdm": (94, 20), "boundary": (235, 4),
 }
 WIRING = ("met1", "via1", "met2", "via2", "met3")
 WELL, THICK = (64, 20), (75, 20)
@@ -498,6 +498,8 @@ def build_cell(cell, gds_folder, out_path=None, layout=None, pins=True, sparse_r
         if net in ports and pins:
             top.shapes(index["met3.pin"]).insert(track)
             top.shapes(index["met3.pin"]).insert(db.Text(net, db.Trans(x0 + TRACK_WIDTH, y)))
+        elif pins:
+            top.shapes(index["met3.label"]).insert(db.Text(net, db.Trans(x0 + TRACK_WIDTH, y)))
     for x in sides:
         y = tracks["vss"]
         for layer in ("met1", "met2"):
