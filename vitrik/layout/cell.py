@@ -393,7 +393,7 @@ def read_devices(rows, layout, gds_folder):
 
 
 def build_cell(cell, gds_folder, out_path=None, layout=None, pins=True, sparse_ring=False, ring_gap=RING_GAP,
-               margin=CHANNEL_MARGIN):
+               margin=CHANNEL_MARGIN, pitch=TRACK_PITCH):
     name, ports = cell["name"], cell["ports"]
     rows = devices.rows(cell)
     count = len(usage(rows).keys() | set(ports))
@@ -403,7 +403,7 @@ def build_cell(cell, gds_folder, out_path=None, layout=None, pins=True, sparse_r
     top = layout.create_cell(name)
     index = {key: layout.layer(*value) for key, value in LAYERS.items()}
     cells, footprints = read_devices(rows, layout, gds_folder)
-    upper = 2 * margin + (count - 1) * TRACK_PITCH
+    upper = 2 * margin + (count - 1) * pitch
 
     # rows below and above one channel, the upper one mirrored to face it
     # An upper device moves right until the risers of both rows still allow an order of the tracks,
@@ -460,7 +460,7 @@ def build_cell(cell, gds_folder, out_path=None, layout=None, pins=True, sparse_r
             previous = (one, trans * footprint.bbox, x + metal_right, device["b"])
 
     nets = track_order(rows, above, ports)
-    tracks = {net: margin + number * TRACK_PITCH for number, net in enumerate(nets)}
+    tracks = {net: margin + number * pitch for number, net in enumerate(nets)}
     sheet, taps, outlines = Sheet(), defaultdict(list), db.Box()
     for device, footprint, trans in slots:
         inverse = trans.inverted()

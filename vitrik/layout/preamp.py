@@ -18,16 +18,18 @@ RING_COVERAGE = 20
 # all lengths in nm
 # blocks of a column share the tap of their rings, which lie on one another with their implant
 BLOCK_STEP = -(placer.RING_WIDTH + 2 * placer.IMPLANT)
-BUS_GAP = 1500
+BUS_GAP = 300
 RING_GAP = 600
-CHANNEL_MARGIN = 600
-BUS_PITCH = 800
+CHANNEL_MARGIN = 300
+CHANNEL_PITCH = 700
+BUS_PITCH = 700
 BUS_WIDTH = 400
 SEGMENT_SPACE = 1300
 RISER_OFFSET = 350
 EDGE_MARGIN = 300
-# metal 3 keeps 1.34 um from a MIM plate (capm.11)
-PLATE_CLEARANCE = 1800
+# metal 3 keeps 1.34 um from a MIM plate (capm.11), and 0.4 um from metal 3 wider than 3 um (met3.3d)
+PLATE_CLEARANCE = 1400
+WIDE_SPACE = 400
 STUB_WIDTH = 600
 
 
@@ -389,7 +391,7 @@ def passive_block(layout, name, segments, capacitors, ports, gds_folder):
     if any(len(found) != 1 for found in marks) or len({found[0].width() for found in marks}) != 1:
         raise placer.LayoutError(f"{name}: expected capacitor units of one size, each with one MIM plate")
     lefts = mim_places(pitch, outline.right, len(units), marks[0][0].width(), len(segments) - 1)
-    plates, stubs = [], defaultdict(list)
+    plates, mims, stubs = [], [], defaultdict(list)
     for device, one, mark, left in zip(units, cells, marks, lefts):
         # turned so that the bottom plate's contact strip lies below the plate, away from the neighbours'
         # plates (capm.11) and from the top plate's stub
@@ -400,6 +402,7 @@ def passive_block(layout, name, segments, capacitors, ports, gds_folder):
         if len(plate) != 1 or not upper:
             raise placer.LayoutError(f"{one.name}: expected one metal 3 plate and a metal 4 top plate")
         plates.append(trans * plate[0])
+        mims.append(trans * mark[0])
         top_plate = trans * max(upper, key=lambda piece: piece.area())
         stubs[device["c0"]].append(((top_plate.left + top_plate.right) // 20 * 10, top_plate.top))
     for one, other in zip(plates, plates[1:]):
@@ -417,10 +420,10 @@ def passive_block(layout, name, segments, capacitors, ports, gds_folder):
     below = sorted({net for side, net in risers if side == 0})
     above = sorted(groups) + sorted({net for side, net in risers if side == 1} - set(groups),
                                     key=lambda net: (net != "vss", net))
-    low = plates[0].bottom - PLATE_CLEARANCE - placer.TRACK_WIDTH // 2
-    high = plates[0].top + PLATE_CLEARANCE + placer.TRACK_WIDTH // 2
-    tracks = {0: {net: low - number * placer.TRACK_PITCH for number, net in enumerate(below)},
-              1: {net: high + number * placer.TRACK_PITCH for number, net in enumerate(above)}}
+    low = min(mims[0].bottom - PLATE_CLEARANCE, plates[0].bottom - WIDE_SPACE) - placer.TRACK_WIDTH // 2
+    high = max(mims[0].top + PLATE_CLEARANCE, plates[0].top + WIDE_SPACE) + placer.TRACK_WIDTH // 2
+    tracks = {0: {net: low - number * CHANNEL_PITCH for number, net in enumerate(below)},
+              1: {net: high + number * CHANNEL_PITCH for number, net in enumerate(above)}}
     missing = [net for net in ports if not any(net == key for _, key in risers)]
     if missing:
         raise placer.LayoutError(f"{name}: no segment head on {', '.join(missing)}")
@@ -542,6 +545,37 @@ def free_band(metal3, count, highest):
     return min(bottom + reach, highest)
 
 
+def cell_ring(top, index, outline, blocks, sheet, ties):
+    """A p-tap ring on vss along the edge of outline, tied to metal 1 at ties only.
+
+    Where a block reaches the edge, its own ring lies under this one, so contacts go only where no block is,
+    since two contacts that overlap in part make a shape that no contact rule allows."""
+    outer = outline.enlarged(-placer.IMPLANT, -placer.IMPLANT)
+    inner = outer.enlarged(-placer.RING_WIDTH, -placer.RING_WIDTH)
+    ring = db.Region(outer) - db.Region(inner)
+    top.shapes(index["tap"]).insert(ring)
+    top.shapes(index["li"]).insert(ring)
+    top.shapes(index["psdm"]).insert(db.Region(outline) - db.Region(inner.enlarged(-placer.IMPLANT, -placer.IMPLANT)))
+    middle = placer.RING_WIDTH // 2
+    spots = []
+    for y in (inner.bottom - middle, inner.top + middle):
+        spots += [(x, y) for x in range(outer.left + middle + 50, outer.right - middle - 50, placer.SPARSE_PITCH)]
+    for x in (inner.left - middle, inner.right + middle):
+        spots += [(x, y) for y in range(inner.bottom + middle + 200, inner.top - middle - 200, placer.SPARSE_PITCH)]
+    covered = db.Region(blocks)
+    for x, y in spots:
+        near = placer.square(x, y, placer.CONTACT + 2 * placer.CONTACT)
+        if covered.interacting(db.Region(near)).is_empty() and all(
+                max(abs(x - tie_x), abs(y - tie_y)) > 2 * placer.CONTACT for tie_x, tie_y in ties):
+            top.shapes(index["licon"]).insert(placer.square(x, y, placer.CONTACT))
+    for x, y in ties:
+        if not covered.interacting(db.Region(placer.square(x, y, 3 * placer.CONTACT))).is_empty():
+            raise placer.LayoutError(f"the cell ring's tie at {x}, {y} lies on a block")
+        top.shapes(index["licon"]).insert(placer.square(x, y, placer.CONTACT))
+        top.shapes(index["mcon"]).insert(placer.square(x, y, placer.CONTACT))
+        sheet.add("met1", "vss", placer.square(x, y, 400))
+
+
 def build_preamp(cell, gds_folder, out_path=None):
     name = cell["name"]
     layout = db.Layout()
@@ -553,7 +587,7 @@ def build_preamp(cell, gds_folder, out_path=None):
     blocks = []
     for one in chosen.blocks:
         built = placer.build_cell(one, gds_folder, layout=layout, pins=False, sparse_ring=True, ring_gap=RING_GAP,
-                                  margin=CHANNEL_MARGIN)
+                                  margin=CHANNEL_MARGIN, pitch=CHANNEL_PITCH)
         blocks.append((Block(built.top, built.outline, {net: [built.tracks[net]] for net in one["ports"]}), one["column"]))
     resistor_ports = sorted({net for segment in chosen.segments for net in segment["heads"]}
                             & ({*chosen.ports, "vss"} | {net for one in chosen.blocks for net in one["ports"]}))
@@ -568,12 +602,13 @@ def build_preamp(cell, gds_folder, out_path=None):
     nets, foot = bus_order(columns)
     bus_left = max(block.outline.width() for block in columns[0]) + BUS_GAP
     spots = {net: bus_left + number * BUS_PITCH + BUS_WIDTH // 2 for number, net in enumerate(nets)}
-    right = bus_left + len(nets) * BUS_PITCH + BUS_GAP
-    reach = defaultdict(list)
+    right = bus_left + (len(nets) - 1) * BUS_PITCH + BUS_WIDTH + BUS_GAP
+    reach, placed = defaultdict(list), []
     for number, column in enumerate(columns):
         x, y = (0, 0) if number == 0 else (right, foot)
         for block in column:
             top.insert(db.CellInstArray(block.cell.cell_index(), db.Trans(x, y)))
+            placed.append(block.outline.moved(x, y))
             for net, found in block.exits.items():
                 for exit_y in found:
                     ends = (x + block.outline.right - 200, spots[net] + 200) if number == 0 else (spots[net] - 200, x + 200)
@@ -600,7 +635,7 @@ def build_preamp(cell, gds_folder, out_path=None):
     for net in sheet.nets("met3"):
         metal3 += sheet.region("met3", net)
     base = free_band(metal3, len(strip_nets), content.top + BUS_GAP)
-    strip = {net: base + number * placer.TRACK_PITCH for number, net in enumerate(strip_nets)}
+    strip = {net: base + number * CHANNEL_PITCH for number, net in enumerate(strip_nets)}
     for spots, reach in buses:
         for net, spot in spots.items():
             low, high = min(reach[net]), max(reach[net])
@@ -611,13 +646,21 @@ def build_preamp(cell, gds_folder, out_path=None):
             if net not in chosen.ports:
                 top.shapes(index["met4.label"]).insert(db.Text(net, db.Trans(spot, low)))
 
-    content = top.bbox() + db.Box(0, 0, total_width, base + len(strip_nets) * placer.TRACK_PITCH)
+    # the cell ring lies on the rings of the blocks at the cell's edge
+    outline = db.Box(0, 0, total_width, base + len(strip_nets) * CHANNEL_PITCH)
+    for one in placed:
+        outline += one
     for layer in ("met3", "met4"):
         for net in sheet.nets(layer):
-            content += sheet.region(layer, net).bbox()
-    inner = content.enlarged(placer.RING_GAP, placer.RING_GAP)
-    sides = (inner.left - placer.RING_WIDTH // 2, inner.right + placer.RING_WIDTH // 2)
-    outline = placer.substrate_ring(top, index, inner, sheet, [(x, strip["vss"]) for x in sides])
+            outline += sheet.region(layer, net).bbox()
+    middle = placer.IMPLANT + placer.RING_WIDTH // 2
+    ties = [(buses[0][0]["vss"], outline.bottom + middle), (buses[0][0]["vss"], outline.top - middle)]
+    cell_ring(top, index, outline, placed, sheet, ties)
+    for x, y in ties:
+        via_stack(sheet, "vss", x, y, "met1", "met4")
+        sheet.add("met3", "vss", placer.box(x - 250, y - 250, x + 250, y + 250))
+    sheet.add("met4", "vss", placer.box(ties[0][0] - BUS_WIDTH // 2, ties[0][1] - 300, ties[0][0] + BUS_WIDTH // 2,
+                                        ties[1][1] + 300))
     for net, y in strip.items():
         xs = [spots[net] for spots, _ in buses if net in spots]
         if net in chosen.ports:
@@ -629,8 +672,6 @@ def build_preamp(cell, gds_folder, out_path=None):
         if net in chosen.ports:
             top.shapes(index["met3.pin"]).insert(track)
             top.shapes(index["met3.pin"]).insert(db.Text(net, db.Trans(x0 + placer.TRACK_WIDTH, y)))
-    for x in sides:
-        via_stack(sheet, "vss", x, strip["vss"], "met1", "met3")
 
     for layer in ("met3", "met4"):
         for net in sheet.nets(layer):
