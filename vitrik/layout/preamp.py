@@ -20,7 +20,7 @@ RING_COVERAGE = 20
 BLOCK_STEP = -(placer.RING_WIDTH + 2 * placer.IMPLANT)
 BUS_GAP = 300
 RING_GAP = 600
-CHANNEL_MARGIN = 300
+CHANNEL_MARGIN = 100
 CHANNEL_PITCH = 700
 BUS_PITCH = 700
 BUS_WIDTH = 400
@@ -30,6 +30,8 @@ EDGE_MARGIN = 300
 # metal 3 keeps 1.34 um from a MIM plate (capm.11), and 0.4 um from metal 3 wider than 3 um (met3.3d)
 PLATE_CLEARANCE = 1400
 WIDE_SPACE = 400
+TAP_SPACE = 270
+IMPLANT_SPACE = 380
 STUB_WIDTH = 600
 
 
@@ -142,9 +144,10 @@ def plan(cell):
             if key in device:
                 counts[device[key]] += 1
 
-    def block(name, rows, members, column, aligned=False):
+    def block(name, rows, members, column, aligned=False, last=False, flipped=False):
         blocks.append({"name": f"{cell['name']}_{name}", "ports": [], "devices": members, "rows": rows,
-                       "column": column, "aligned": aligned, "shared_wells": not aligned})
+                       "column": column, "aligned": aligned, "shared_wells": not aligned, "last": last,
+                       "flipped": flipped})
 
     def group(name, units, start):
         """Runs of abutted units, a new device wherever the next unit does not meet the last stripe."""
@@ -166,7 +169,9 @@ def plan(cell):
     first, second = halves(pick.one("M1P")), halves(pick.one("M1N"))
     block("quad", [row([first[0], second[0]]), row([second[1], first[1]])], first + second, 1, aligned=True)
 
-    # steered sinks and loads below, shunt and output devices above, both mirrored about the middle
+    # shunt and output devices over the quad, their channel below them so that their wells keep clear of
+    # the quad's; steered sinks and loads in a row of their own atop the left column; both mirrored about
+    # the middle
     steer_p, steer_n = pick.take("MCSP"), pick.take("MCSN")
     loads, dumps = pick.take("MLOAD"), pick.take("MDUMP")
     half = len(loads) // 2
@@ -174,7 +179,7 @@ def plan(cell):
              *group("MSTEERN", loads[half:] + steer_n[::-1], "cmfb")]
     shunt = [*group("MSHUNTP", [pick.one("M5P"), pick.one("M7P")], "vdd"), pick.one("MSENSE"), pick.one("MREFIN"),
              *group("MSHUNTN", [pick.one("M7N"), pick.one("M5N")], "outn")]
-    block("output", [row(steer), row(shunt)], steer + shunt, 1)
+    block("output", [row(shunt)], shunt, 1, flipped=True)
 
     # fold sinks, each at the end of its side's fixed output stack, the two rows alike
     sink_p = group("MSINKP", pick.take("MCFP") + [pick.one("MBP")], "outp")
@@ -199,6 +204,7 @@ def plan(cell):
     # the lower divider, in a well on vref, ends the shorter row of the replica stack
     block("bias2", [row([stacks[2], cascodes[2]], False), row([stacks[3], divider], False)],
           stacks[2:] + cascodes[2:] + [divider], 0)
+    block("steer", [row(steer)], steer, 0, last=True)
     if pick.left:
         raise devices.DescriptionError(f"{cell['name']}: no block holds {', '.join(sorted(pick.left))}")
 
@@ -302,6 +308,10 @@ class Block:
     cell: db.Cell
     outline: db.Box
     exits: dict
+    flipped: bool = False
+
+    def placement(self, x, y):
+        return db.Trans(db.Trans.M0, x, y + self.outline.height()) if self.flipped else db.Trans(x, y)
 
 
 def via_stack(sheet, net, x, y, low, high):
@@ -545,6 +555,22 @@ def free_band(metal3, count, highest):
     return min(bottom + reach, highest)
 
 
+def clear_of_rings(outline, blocks):
+    """The outline moved out on every side where a block ring would lie beside the cell ring closer than the
+    tap spacing allows without lying on it."""
+    reach = placer.RING_WIDTH + TAP_SPACE
+    left, bottom, right, top = outline.left, outline.bottom, outline.right, outline.top
+    if any(0 < one.left - outline.left < reach for one in blocks):
+        left -= reach
+    if any(0 < one.bottom - outline.bottom < reach for one in blocks):
+        bottom -= reach
+    if any(0 < outline.right - one.right < reach for one in blocks):
+        right += reach
+    if any(0 < outline.top - one.top < reach for one in blocks):
+        top += reach
+    return db.Box(left, bottom, right, top)
+
+
 def cell_ring(top, index, outline, blocks, sheet, ties):
     """A p-tap ring on vss along the edge of outline, tied to metal 1 at ties only.
 
@@ -555,14 +581,17 @@ def cell_ring(top, index, outline, blocks, sheet, ties):
     ring = db.Region(outer) - db.Region(inner)
     top.shapes(index["tap"]).insert(ring)
     top.shapes(index["li"]).insert(ring)
-    top.shapes(index["psdm"]).insert(db.Region(outline) - db.Region(inner.enlarged(-placer.IMPLANT, -placer.IMPLANT)))
+    # implant that closes a gap under the implant spacing between this ring and a block's
+    covered = db.Region(blocks)
+    implant = db.Region(outline) - db.Region(inner.enlarged(-placer.IMPLANT, -placer.IMPLANT))
+    closed = (implant + covered).sized(IMPLANT_SPACE // 2).sized(-IMPLANT_SPACE // 2) & db.Region(outline)
+    top.shapes(index["psdm"]).insert((closed - covered) + implant)
     middle = placer.RING_WIDTH // 2
     spots = []
     for y in (inner.bottom - middle, inner.top + middle):
         spots += [(x, y) for x in range(outer.left + middle + 50, outer.right - middle - 50, placer.SPARSE_PITCH)]
     for x in (inner.left - middle, inner.right + middle):
         spots += [(x, y) for y in range(inner.bottom + middle + 200, inner.top - middle - 200, placer.SPARSE_PITCH)]
-    covered = db.Region(blocks)
     for x, y in spots:
         near = placer.square(x, y, placer.CONTACT + 2 * placer.CONTACT)
         if covered.interacting(db.Region(near)).is_empty() and all(
@@ -588,11 +617,15 @@ def build_preamp(cell, gds_folder, out_path=None):
     for one in chosen.blocks:
         built = placer.build_cell(one, gds_folder, layout=layout, pins=False, sparse_ring=True, ring_gap=RING_GAP,
                                   margin=CHANNEL_MARGIN, pitch=CHANNEL_PITCH)
-        blocks.append((Block(built.top, built.outline, {net: [built.tracks[net]] for net in one["ports"]}), one["column"]))
+        height = built.outline.height()
+        exits = {net: [height - built.tracks[net] if one["flipped"] else built.tracks[net]] for net in one["ports"]}
+        blocks.append((Block(built.top, built.outline, exits, one["flipped"]), one["column"]))
     resistor_ports = sorted({net for segment in chosen.segments for net in segment["heads"]}
                             & ({*chosen.ports, "vss"} | {net for one in chosen.blocks for net in one["ports"]}))
-    blocks.append((passive_block(layout, f"{name}_passives", chosen.segments, chosen.capacitors, resistor_ports,
-                                 gds_folder), 0))
+    # the passives close the left column, below any block that must end it
+    position = next((number for number, one in enumerate(chosen.blocks) if one["last"]), len(blocks))
+    blocks.insert(position, (passive_block(layout, f"{name}_passives", chosen.segments, chosen.capacitors,
+                                           resistor_ports, gds_folder), 0))
 
     # two columns of blocks facing one bus of metal 4 between them, the nets of the left column on its left
     sheet = placer.Sheet()
@@ -607,7 +640,7 @@ def build_preamp(cell, gds_folder, out_path=None):
     for number, column in enumerate(columns):
         x, y = (0, 0) if number == 0 else (right, foot)
         for block in column:
-            top.insert(db.CellInstArray(block.cell.cell_index(), db.Trans(x, y)))
+            top.insert(db.CellInstArray(block.cell.cell_index(), block.placement(x, y)))
             placed.append(block.outline.moved(x, y))
             for net, found in block.exits.items():
                 for exit_y in found:
@@ -653,6 +686,7 @@ def build_preamp(cell, gds_folder, out_path=None):
     for layer in ("met3", "met4"):
         for net in sheet.nets(layer):
             outline += sheet.region(layer, net).bbox()
+    outline = clear_of_rings(outline, placed)
     middle = placer.IMPLANT + placer.RING_WIDTH // 2
     ties = [(buses[0][0]["vss"], outline.bottom + middle), (buses[0][0]["vss"], outline.top - middle)]
     cell_ring(top, index, outline, placed, sheet, ties)
