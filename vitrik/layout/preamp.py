@@ -33,6 +33,10 @@ WIDE_SPACE = 400
 TAP_SPACE = 270
 IMPLANT_SPACE = 380
 STUB_WIDTH = 600
+# bus columns between the two sides of X, of Z and of the output that carry no differential signal, since
+# neighbouring columns would couple the two sides along the whole bus
+SHIELDED = {"cm": "o0", "cmfb": "o1", "dump": "o2", "vref": "o3", "outn": "o4", "tail": "o5", "outp": "o6",
+            "xn": "x0", "vss": "x1", "xp": "x2", "zn": "z0", "vdd": "z1", "zp": "z2"}
 
 
 def passives(cell):
@@ -426,10 +430,11 @@ def passive_block(layout, name, segments, capacitors, ports, gds_folder):
             net = segment["heads"][side]
             if net in ports and joined[(number, side)] not in [spot for spot, _ in risers[side, net]]:
                 risers[side, net].append((joined[(number, side)], number * pitch + (RISER_OFFSET if side else -RISER_OFFSET)))
-    # the top-plate nets lie together, with vss between them and the resistor nets
+    # vss between the two top-plate nets, which would couple along the whole row, then the resistor nets
     below = sorted({net for side, net in risers if side == 0})
-    above = sorted(groups) + sorted({net for side, net in risers if side == 1} - set(groups),
-                                    key=lambda net: (net != "vss", net))
+    if "vss" not in {net for side, net in risers if side == 1}:
+        raise placer.LayoutError(f"{name}: no top head on vss to part the top-plate tracks")
+    above = [first, "vss", second] + sorted({net for side, net in risers if side == 1} - {first, second, "vss"})
     low = min(mims[0].bottom - PLATE_CLEARANCE, plates[0].bottom - WIDE_SPACE) - placer.TRACK_WIDTH // 2
     high = max(mims[0].top + PLATE_CLEARANCE, plates[0].top + WIDE_SPACE) + placer.TRACK_WIDTH // 2
     tracks = {0: {net: low - number * CHANNEL_PITCH for number, net in enumerate(below)},
@@ -536,7 +541,7 @@ def exit_order(columns, foot):
     nets = sorted(used[0] | used[1])
 
     def rank(net):
-        return (0 if net not in used[1] else 2 if net not in used[0] else 1), net
+        return (0 if net not in used[1] else 2 if net not in used[0] else 1), SHIELDED.get(net, net), net
 
     return placer.ranked_order(nets, after, rank)
 
