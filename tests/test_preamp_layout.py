@@ -281,3 +281,79 @@ def test_well_estimate_against_the_drawn_wells(built):
             drawn += wells.area() * 1e-6 / 2
     estimate = sizer.well_capacitance(source, cells.PREAMP_FINGER)
     assert estimate == pytest.approx(sizer.WELL_DENSITY * drawn, rel=0.01)
+
+
+def test_cell_ring_clears_block_rings():
+    outline = db.Box(0, 0, 100000, 80000)
+    reach = cell.RING_WIDTH + preamp.TAP_SPACE
+    # a block ring on the cell ring, or overlapping it by up to a ring width, leaves the outline alone
+    for gap in (0, cell.RING_WIDTH):
+        assert preamp.clear_of_rings(outline, [db.Box(gap, gap, 100000 - gap, 80000 - gap)]) == outline
+        assert preamp.clear_of_rings(outline, [db.Box(reach, reach, 100000 - reach, 80000 - reach)]) == outline
+    # just past a ring width and just short of the tap spacing beyond it, each side moves out on its own
+    for gap in (cell.RING_WIDTH + 10, reach - 10):
+        assert preamp.clear_of_rings(outline, [db.Box(gap, 0, 100000, 80000)]) == db.Box(-reach, 0, 100000, 80000)
+        assert preamp.clear_of_rings(outline, [db.Box(0, gap, 100000, 80000)]) == db.Box(0, -reach, 100000, 80000)
+        assert preamp.clear_of_rings(outline, [db.Box(0, 0, 100000 - gap, 80000)]) == db.Box(0, 0, 100000 + reach, 80000)
+        assert preamp.clear_of_rings(outline, [db.Box(0, 0, 100000, 80000 - gap)]) == db.Box(0, 0, 100000, 80000 + reach)
+    # one block on the ring and one just inside it still move the side out
+    blocks = [db.Box(0, 0, 50000, 80000), db.Box(60000, 0, 100000, 80000 - reach + 10)]
+    assert preamp.clear_of_rings(outline, blocks) == db.Box(0, 0, 100000, 80000 + reach)
+
+
+def test_bus_parts_the_two_sides():
+    # exits of the two columns at heights apart, so that any order of the bus is open
+    def column(nets, width, start):
+        exits = {net: [start + number * 5000] for number, net in enumerate(nets)}
+        return [preamp.Block(None, db.Box(0, 0, width, 5000 * len(nets) + 4000), exits)]
+
+    shared = ["xn", "vss", "zp", "outn", "vdd", "tail", "outp", "zn", "xp"]
+    left = column(["vbc", *shared], 100000, 1000)
+    right = column([*shared[::-1], "inp"], 50000, 3500)
+    order = preamp.exit_order([left, right], 0)
+    for first, shield, second in (("xn", "vss", "xp"), ("zn", "vdd", "zp"), ("outn", "tail", "outp")):
+        assert order[order.index(first) + 1] == shield and order[order.index(shield) + 1] == second
+    assert order[0] == "vbc" and order[-1] == "inp"
+
+
+def test_top_plate_tracks_parted_by_vss(built):
+    out, description = built
+    chosen = preamp.plan(description)
+    layout = db.Layout()
+    layout.dbu = 0.001
+    ports = ["cm", "outn", "outp", "vss", "xn", "xp"]
+    block = preamp.passive_block(layout, "parted", chosen.segments, chosen.capacitors, ports, out / "gds" / "devices")
+    zn, zp, vss = block.exits["zn"][0], block.exits["zp"][0], max(block.exits["vss"])
+    assert zn + preamp.CHANNEL_PITCH == vss == zp - preamp.CHANNEL_PITCH
+    # without a top head on vss the two top-plate tracks would lie side by side
+    with pytest.raises(cell.LayoutError, match="no top head on vss"):
+        preamp.passive_block(db.Layout(), "unparted", chosen.segments[1:-1], chosen.capacitors, ports,
+                             out / "gds" / "devices")
+
+
+def test_output_block_faces_the_quad(built):
+    out, description = built
+    chosen = preamp.plan(description)
+    by_name = {block["name"]: block for block in chosen.blocks}
+    output, steer = by_name["preamp_output"], by_name["preamp_steer"]
+    assert len(output["rows"]) == 1 and output["flipped"] and output["column"] == 1
+    assert len(steer["rows"]) == 1 and steer["rows"][0]["dummies"] and steer["column"] == 0 and steer["last"]
+    layout, top = read(out)
+    placed = {instance.cell.name: instance for instance in top.each_inst()}
+    # the shunt row lies above its channel, which meets the quad's upper row
+    assert placed["preamp_output"].trans.is_mirror() and not placed["preamp_quad"].trans.is_mirror()
+    assert placed["preamp_output"].bbox().bottom > placed["preamp_quad"].bbox().center().y
+    left = [instance.bbox() for instance in top.each_inst() if instance.bbox().left == 0]
+    assert placed["preamp_steer"].bbox().top == max(one.top for one in left)
+
+
+def test_steer_tracks_parted_by_vss(built):
+    out, description = built
+    steer = next(block for block in preamp.plan(description).blocks if block["name"] == "preamp_steer")
+    tracks = cell.build_cell(steer, out / "gds" / "devices", pins=False, sparse_ring=True, ring_gap=preamp.RING_GAP,
+                             margin=preamp.CHANNEL_MARGIN, pitch=preamp.CHANNEL_PITCH).tracks
+    order = sorted(tracks, key=tracks.get)
+    assert order.index("vss") == order.index("outn") + 1 == order.index("outp") - 1
+    # without the keys the channel orders its tracks by name, and the outputs lie side by side
+    plain = cell.build_cell(dict(steer, keys={}), out / "gds" / "devices", pins=False).tracks
+    assert abs(sorted(plain, key=plain.get).index("outn") - sorted(plain, key=plain.get).index("outp")) == 1

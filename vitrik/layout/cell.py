@@ -253,10 +253,11 @@ def usage(rows):
     return used
 
 
-def track_order(rows, above, ports):
+def track_order(rows, above, ports, keys=None):
     """Nets from the bottom of the channel up. above[net] holds the nets whose tracks must lie higher.
 
-    Within that order, nets of the lower row come first, shared ones next and nets of the upper row last.
+    Within that order, nets of the lower row come first, shared ones next and nets of the upper row last,
+    each group by keys[net] where given and by name otherwise.
     """
     used = usage(rows)
     nets = sorted(set(used) | set(ports))
@@ -264,7 +265,7 @@ def track_order(rows, above, ports):
     def rank(net):
         low, high = used.get(net, (0, 0))
         group = 0 if not high else 2 if not low else 1
-        return group, (high - low) / max(high + low, 1), net
+        return group, (high - low) / max(high + low, 1), (keys or {}).get(net, net), net
 
     order = ranked_order(nets, above, rank)
     if order is None:
@@ -394,6 +395,8 @@ def read_devices(rows, layout, gds_folder):
 
 def build_cell(cell, gds_folder, out_path=None, layout=None, pins=True, sparse_ring=False, ring_gap=RING_GAP,
                margin=CHANNEL_MARGIN, pitch=TRACK_PITCH):
+    """One cell, or a block of a larger cell, of rows around a channel. The description's keys, where given,
+    order the tracks that the channel leaves free (track_order)."""
     name, ports = cell["name"], cell["ports"]
     rows = devices.rows(cell)
     count = len(usage(rows).keys() | set(ports))
@@ -459,7 +462,7 @@ def build_cell(cell, gds_folder, out_path=None, layout=None, pins=True, sparse_r
                 bridges.append(box(outline.right, max(outline.bottom, here.bottom), here.left, min(outline.top, here.top)))
             previous = (one, trans * footprint.bbox, x + metal_right, device["b"])
 
-    nets = track_order(rows, above, ports)
+    nets = track_order(rows, above, ports, cell.get("keys"))
     tracks = {net: margin + number * pitch for number, net in enumerate(nets)}
     sheet, taps, outlines = Sheet(), defaultdict(list), db.Box()
     for device, footprint, trans in slots:

@@ -35,6 +35,7 @@ IMPLANT_SPACE = 380
 STUB_WIDTH = 600
 # bus columns between the two sides of X, of Z and of the output that carry no differential signal, since
 # neighbouring columns would couple the two sides along the whole bus
+STEER_TRACKS = {"cmfb": "0", "outn": "1", "vss": "2", "outp": "3", "dump": "4"}
 SHIELDED = {"cm": "o0", "cmfb": "o1", "dump": "o2", "vref": "o3", "outn": "o4", "tail": "o5", "outp": "o6",
             "xn": "x0", "vss": "x1", "xp": "x2", "zn": "z0", "vdd": "z1", "zp": "z2"}
 
@@ -148,10 +149,10 @@ def plan(cell):
             if key in device:
                 counts[device[key]] += 1
 
-    def block(name, rows, members, column, aligned=False, last=False, flipped=False):
+    def block(name, rows, members, column, aligned=False, last=False, flipped=False, keys=None):
         blocks.append({"name": f"{cell['name']}_{name}", "ports": [], "devices": members, "rows": rows,
                        "column": column, "aligned": aligned, "shared_wells": not aligned, "last": last,
-                       "flipped": flipped})
+                       "flipped": flipped, "keys": keys or {}})
 
     def group(name, units, start):
         """Runs of abutted units, a new device wherever the next unit does not meet the last stripe."""
@@ -208,7 +209,8 @@ def plan(cell):
     # the lower divider, in a well on vref, ends the shorter row of the replica stack
     block("bias2", [row([stacks[2], cascodes[2]], False), row([stacks[3], divider], False)],
           stacks[2:] + cascodes[2:] + [divider], 0)
-    block("steer", [row(steer)], steer, 0, last=True)
+    # vss parts the output tracks, and each feedback node lies beside one output only
+    block("steer", [row(steer)], steer, 0, last=True, keys=STEER_TRACKS)
     if pick.left:
         raise devices.DescriptionError(f"{cell['name']}: no block holds {', '.join(sorted(pick.left))}")
 
@@ -513,11 +515,11 @@ def columns_of(blocks):
     return [columns[number] for number in sorted(columns)]
 
 
-def bus_order(columns):
-    """Nets of the bus from the left and the height of the right column's foot. An exit from the left column
-    must end left of a right-column exit of another net at nearly the same height, since both run on metal 3
-    to the bus, and the right column rises by a little wherever no order allows that."""
-    for foot in range(0, placer.TRACK_PITCH * 4, 50):
+def bus_order(columns, start=0):
+    """Nets of the bus from the left and the height of the right column's foot, at least start. An exit from
+    the left column must end left of a right-column exit of another net at nearly the same height, since both
+    run on metal 3 to the bus, and the right column rises by a little wherever no order allows that."""
+    for foot in range(start, start + placer.TRACK_PITCH * 4, 50):
         order = exit_order(columns, foot)
         if order:
             return order, foot
@@ -562,16 +564,20 @@ def free_band(metal3, count, highest):
 
 def clear_of_rings(outline, blocks):
     """The outline moved out on every side where a block ring would lie beside the cell ring closer than the
-    tap spacing allows without lying on it."""
+    tap spacing allows. A block ring less than a ring width away overlaps the cell ring and merges with it."""
     reach = placer.RING_WIDTH + TAP_SPACE
+
+    def apart(gaps):
+        return any(placer.RING_WIDTH < gap < reach for gap in gaps)
+
     left, bottom, right, top = outline.left, outline.bottom, outline.right, outline.top
-    if any(0 < one.left - outline.left < reach for one in blocks):
+    if apart(one.left - outline.left for one in blocks):
         left -= reach
-    if any(0 < one.bottom - outline.bottom < reach for one in blocks):
+    if apart(one.bottom - outline.bottom for one in blocks):
         bottom -= reach
-    if any(0 < outline.right - one.right < reach for one in blocks):
+    if apart(outline.right - one.right for one in blocks):
         right += reach
-    if any(0 < outline.top - one.top < reach for one in blocks):
+    if apart(outline.top - one.top for one in blocks):
         top += reach
     return db.Box(left, bottom, right, top)
 
@@ -637,7 +643,11 @@ def build_preamp(cell, gds_folder, out_path=None):
     columns = columns_of(blocks)
     if len(columns) != 2:
         raise placer.LayoutError(f"{name}: expected two columns of blocks, found {len(columns)}")
-    nets, foot = bus_order(columns)
+    # a right column a little shorter than the left one is centred on it, so that the block rings at both
+    # ends lie on the cell ring
+    heights = [sum(block.outline.height() + BLOCK_STEP for block in column) - BLOCK_STEP for column in columns]
+    lift = heights[0] - heights[1]
+    nets, foot = bus_order(columns, lift // 100 * 50 if 0 < lift <= 2 * placer.RING_WIDTH else 0)
     bus_left = max(block.outline.width() for block in columns[0]) + BUS_GAP
     spots = {net: bus_left + number * BUS_PITCH + BUS_WIDTH // 2 for number, net in enumerate(nets)}
     right = bus_left + (len(nets) - 1) * BUS_PITCH + BUS_WIDTH + BUS_GAP
