@@ -2,7 +2,7 @@
 
 Vitrik sizes a chopper-stabilised preamplifier and its chopper clock driver from a specification file and carries them to layout on SKY130. The preamplifier side runs from 3.3 V on the thick-oxide devices nfet_g5v0d10v5 and pfet_g5v0d10v5 with res_xhigh_po resistors. The clock side runs from 1.8 V on nfet_01v8 and pfet_01v8 logic, and level shifters drive the 3.3 V transmission gates. The first specification point is `specs/sensor_3v3.yaml`, a sensor front end with 34 dB of gain and at most 2 uVrms of chopped input-referred noise from 100 Hz to 1 kHz.
 
-The clock driver and both modulators are built (`clkgen`, `levelshift`, `chopper_in` and `chopper_out`), and so are the device tables, the all-region fit and the noise extraction. The preamplifier `preamp`, a folded flipped voltage follower, is sized from them, drawn as an xschem schematic and laid out in 24,018 um2, against a target of 22,000 um2. Its extracted netlist is held by the `devices` bench, `noise_static` (`.noise` against the sizer, and the trnoise source that the chopped bench will use against `.noise`), the `step` bench, which also reads the static gain, and the chopped `tone` bench in its short form of 2.25 ms, which runs it between the modulators clocked by the clock driver and fails any run in which a node leaves the rails. The chopped noise, offset and rejection benches and the top cell `chopamp` are not built yet, and every row of the specification that waits for them stands in `signoff/pending`.
+The clock driver and both modulators are built (`clkgen`, `levelshift`, `chopper_in` and `chopper_out`), and so are the device tables, the all-region fit and the noise extraction. The preamplifier `preamp`, a folded flipped voltage follower, is sized from them, drawn as an xschem schematic and laid out in 20,873 um2, within a target of 22,000 um2. Its extracted netlist is held by the `devices` bench, `noise_static` (`.noise` against the sizer, and the trnoise source that the chopped bench will use against `.noise`), the `step` bench, which also reads the static gain, and the chopped `tone` bench in its short form of 2.25 ms, which runs it between the modulators clocked by the clock driver and fails any run in which a node leaves the rails. The chopped noise, offset and rejection benches and the top cell `chopamp` are not built yet, and every row of the specification that waits for them stands in `signoff/pending`.
 
 ## Set-up
 

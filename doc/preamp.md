@@ -83,25 +83,26 @@ From `build/sized/sensor_3v3.json` of the run named under Runs.
 
 `make devices` draws every transistor variant, the resistor segment and the MIM unit with Magic's own generators from a Tcl script, and `make layout` places and wires them with klayout.db (`vitrik/layout/preamp.py`, which builds each transistor block with the row placer of the clock cells). Units of one gate, type and size that meet drain to source are drawn as the fingers of one generated device, so a series stack is a row of abutted gates on one diffusion and parallel units share their stripes. A stripe whose net no other terminal of the cell uses stays inside the device and gets no riser. Each finger is extracted as a unit of its own, so the netlist is that of the schematic. The nfets are drawn without a guard ring of their own, and the p-tap ring of their block ties their bodies. Each pfet array keeps the generator's ring, whose n-tap ties its well.
 
-Each block holds one or two rows facing a routing channel inside a p-tap ring, and the blocks of a column lie on one another's rings. Every port track of a block runs on metal 3 from edge to edge. The blocks stand in two columns on either side of one bus of metal 4 columns, one per net, and each exit meets the bus on metal 3 from its own side. The bus is ordered so that exits of the two columns at nearly one height never overlap, and the right column rises by a few tens of nanometres where no order allows that. The seven ports run on metal 3 from edge to edge in a strip at the lowest height where no block has metal 3, which is over the upper row of `preamp_sinks` and the lower row of the quad, with the inputs at one end and the outputs at the other. A p-tap ring on `vss` surrounds the cell. The inner nets of the bus carry labels on metal 4 and the inner nodes of RL labels on metal 1.
+Each block holds one or two rows facing a routing channel inside a p-tap ring, and the blocks of a column lie on one another's rings. A block of one row has its channel on one side, and the output block is placed mirrored, so that its channel and not its wells meets the quad. Every port track of a block runs on metal 3 from edge to edge. Channel tracks lie at a pitch of 0.7 um, the outermost centred 0.1 um from the edge of its row. The blocks stand in two columns on either side of one bus of metal 4 columns at a pitch of 0.7 um, one per net, 0.3 um from the blocks, and each exit meets the bus on metal 3 from its own side. The bus is ordered so that exits of the two columns at nearly one height never overlap, and the right column rises by a few tens of nanometres where no order allows that. A net without differential signal lies between the columns of the two sides of X (`vss`), of Z (`vdd`) and of the output (`tail`), and `vss` between the two outputs in the channel of the steered sinks. The seven ports run on metal 3 from edge to edge in a strip at the lowest height where no block has metal 3, which is over the upper row of `preamp_sinks` and the lower row of the quad, with the inputs at one end and the outputs at the other. The p-tap ring on `vss` around the cell lies on the rings of the blocks that reach the cell's edge and keeps the tap spacing from any block ring that it does not overlap. A right column shorter than the left one by less than two ring widths is centred on it, so that its rings at both ends overlap the cell ring. The inner nets of the bus carry labels on metal 4 and the inner nodes of RL labels on metal 1.
 
 | block | column | rows, from the bottom | size (um) |
 | --- | --- | --- | --- |
-| `preamp_sinks` | left | MCFP1-3 and MBP as one device; MCFN1-3 and MBN as one device | 128.7 x 14.8 |
-| `preamp_sources` | left | MPP, MDIODE1-2 and MPN as one device; MDIV1, MRSRC1, MTAIL1-2 and MRSRC2 as one device | 132.6 x 20.3 |
-| `preamp_bias1` | left | the MREF stack, MKP; the MLEG stack, MKN | 127.0 x 16.4 |
-| `preamp_bias2` | left | MBREP1-5, MKREP; MBREP6-10, MDIV2 | 129.7 x 14.8 |
-| `preamp_passives` | left | one row of 32 segments under the four MIM units | 101.7 x 37.5 |
-| `preamp_quad` | right | M1P M1N; M1N M1P (quarters) | 56.3 x 63.5 |
-| `preamp_output` | right | MCSP1-3 and MLOAD1, MDUMP1-2, MLOAD2 and MCSN3-1 as three devices; M5P and M7P as one device, MSENSE, MREFIN, M7N and M5N as one device | 61.8 x 44.3 |
+| `preamp_sinks` | left | MCFP1-3 and MBP as one device; MCFN1-3 and MBN as one device | 128.7 x 13.3 |
+| `preamp_sources` | left | MPP, MDIODE1-2 and MPN as one device; MDIV1, MRSRC1, MTAIL1-2 and MRSRC2 as one device | 132.6 x 18.6 |
+| `preamp_bias1` | left | the MREF stack, MKP; the MLEG stack, MKN | 127.0 x 14.7 |
+| `preamp_bias2` | left | MBREP1-5, MKREP; MBREP6-10, MDIV2 | 129.7 x 13.3 |
+| `preamp_passives` | left | one row of 32 segments under the four MIM units | 101.7 x 34.8 |
+| `preamp_steer` | left | MCSP1-3 and MLOAD1, MDUMP1-2, MLOAD2 and MCSN3-1 as three devices, channel above | 61.8 x 9.0 |
+| `preamp_quad` | right | M1P M1N; M1N M1P (quarters) | 56.3 x 61.9 |
+| `preamp_output` | right | M5P and M7P as one device, MSENSE, MREFIN, M7N and M5N as one device, channel below | 61.3 x 38.5 |
 
-The cell is 215.8 x 111.3 um (24,018 um2), of which the blocks take 18,500 um2 and the bus, the rings and the gaps between the columns the rest. The widest row, the fold sources between two dummies of 3/20 um, sets the width of the left column, and the two rows of 25 um fingers of the quad and the output block set the height of the right one. Neighbouring pfets of one body net outside the quad share one well, joined across the gap between their generator rings with n-well and the thick-oxide marker, since their rings cannot lie closer than the gate risers allow and the kit asks 2 um between separate thick-oxide wells.
+The cell is 208.2 x 100.3 um (20,873 um2, `preamp.area_um2` of `signoff run signoff/chopamp.toml --only drc,lvs,pex,lef` on the tree of this layout), of which the blocks take 17,700 um2 and the bus and the free area beside the shorter blocks the rest. The widest row, the fold sources between two dummies of 3/20 um, sets the width of the left column (132.6 um), and the bus takes 14.3 um with its gaps. The steered sinks have a block of their own atop the left column, which takes their row and its clearance off the right column, so the two columns differ by 0.5 um in height. The free area lies beside the resistor row (31 x 35 um), beside the steered sinks (71 x 9 um), beside the quad (5 x 62 um) and in the two corners that the shift of the quad's upper row leaves (15 x 28 um each). Neighbouring pfets of one body net outside the quad share one well, joined across the gap between their generator rings with n-well and the thick-oxide marker, since their rings cannot lie closer than the gate risers allow and the kit asks 2 um between separate thick-oxide wells.
 
 Each input device is split into two quarters of 8 fingers. The quarters lie crosswise in two rows (M1P, M1N below and M1N, M1P above), and the upper row repeats the lower row's places moved as a whole by the least step that leaves the channel's tracks an order (15.25 um), so the two devices share one centroid. Each quarter sits in its own n-well, 12.61 x 27.62 um, tied to its source X through the generator's n-tap ring, and both quarters of a device join at X in the channel. Every row of a matched array ends in a shorted dummy of its end device's finger and length on the row's body net: the input quad, M5 and M7 with the common-mode pair, each fixed output stack with its MB, MP with the bias diodes, and the steered sinks with the pair loads. The two rows of `preamp_sinks` are alike, so MBP and MBN lie one above the other at the same end. The stacks of the reference and the replica have no dummies.
 
-RS and RL are one row of unit segments (1.41 x 9.826 um, no guard ring of their own) between two dummy segments whose heads are tied to `vss`: the 13 units of RLP, the four units of RS in the middle, then the 13 units of RLN. Neighbours in a string share one head through a jumper of metal 2, at the bottom and the top in turn, and the RS units join all their top heads on `xp` and all their bottom heads on `xn`, so RS and RL keep their ratio along the row. The compensation capacitor of each side is two MIM units of 22.21 um, since Magic's generator draws no unit over 30 um. The four units lie over the resistor row in the order CZP1, CZN1, CZN2, CZP2, each turned so that the contact strip of its bottom plate lies below the plate, away from its neighbours. Every plate edge lies in a gap between segments, at least 0.3 um from both, and the jumpers are on metal 2, so a plate edge crosses nothing below metal 2 (rule capm.10). The bottom heads drop on metal 2 to a channel below the plates and the top heads rise to a channel above them, which also takes the top plates on metal 4. Both channels keep 1.8 um of metal 3 from every plate (capm.11). Neither the kit's KLayout deck nor Magic checks capm.10, so `make layout` runs the project's own check (`vitrik/layout/capm.py`) on every built layout, and it finds four plates and no straddle in this cell.
+RS and RL are one row of unit segments (1.41 x 9.826 um, no guard ring of their own) between two dummy segments whose heads are tied to `vss`: the 13 units of RLP, the four units of RS in the middle, then the 13 units of RLN. Neighbours in a string share one head through a jumper of metal 2, at the bottom and the top in turn, and the RS units join all their top heads on `xp` and all their bottom heads on `xn`, so RS and RL keep their ratio along the row. The compensation capacitor of each side is two MIM units of 22.21 um, since Magic's generator draws no unit over 30 um. The four units lie over the resistor row in the order CZP1, CZN1, CZN2, CZP2, each turned so that the contact strip of its bottom plate lies below the plate, away from its neighbours. Every plate edge lies in a gap between segments, at least 0.3 um from both, and the jumpers are on metal 2, so a plate edge crosses nothing below metal 2 (rule capm.10). The bottom heads drop on metal 2 to a channel below the plates and the top heads rise to a channel above them, which also takes the top plates on metal 4, with `vss` between the tracks of the two sides. The channel above keeps 1.4 um of metal 3 from every MIM plate, where capm.11 asks 1.34 um. The channel below keeps 0.4 um from the bottom plates' metal 3 (met3.3d, for metal 3 wider than 3 um), whose contact strips lie between it and the MIM plates. Neither the kit's KLayout deck nor Magic checks capm.10, so `make layout` runs the project's own check (`vitrik/layout/capm.py`) on every built layout, and it finds four plates and no straddle in this cell.
 
-The guard rings and block rings are thin in contacts: the generator places tap contacts along a fifth of each side of a pfet's ring, and the block and cell rings have a contact every 10 um with metal 1 only at their two ties to `vss`. With contacts all round, Magic's resistance extraction of the first layout wrote 46,472 resistors on `vss`, a mesh of the substrate between the tap contacts, and with the thin rings 4,504 of them out of 5,611.
+The guard rings and block rings are thin in contacts: the generator places tap contacts along a fifth of each side of a pfet's ring, and the block rings have a contact every 10 um with metal 1 only at their two ties to `vss`. The cell ring has a contact every 10 um only where no block ring lies under it, since two contacts that overlap in part form no legal contact, and metal 1 only at its two ties, which meet the `vss` column of the bus at the bottom and the top of the cell. With contacts all round, Magic's resistance extraction of the first layout wrote 46,472 resistors on `vss`, a mesh of the substrate between the tap contacts, and with the thin rings 4,504 of them out of 5,611.
 
 ### Extraction
 
@@ -117,10 +118,11 @@ The guard rings and block rings are thin in contacts: the generator places tap c
 | `levelshift` | 14 | 160 | 378 | 64.2 |
 | `preamp`, first layout | 141 | 12,765 | 16,613 | 2961.8 |
 | `preamp`, dense layout | 141 | 16,781 | 22,549 | |
+| `preamp`, layout of 20,873 um2 | 141 | 16,783 | 22,612 | |
 
-The first four rows and the first layout's row come from `make extract` at commit 7731690, the dense layout's row from `make extract` on the dense layout. With LVS, PEX, DRC and LEF passed on the first layout's netlists (a trial configuration naming them with `extracted`, run with `--only lvs,pex,drc,lef` at commit 7731690), `step` at tt read 34.1747 dB of static gain against 34.3156 dB with capacitance only, 1.647 against 1.6414 % of overshoot and 3.3536 against 3.361 us of settling, and took 201.6 s of CPU against 15.4 s. The gain falls by 0.14 dB because the wiring between the RS units and the sources of the input pair adds 160 Ohm on average to RS. Most of the preamplifier's resistors lie on the bias lines (4,784 on `ibias`, 1,433 on `vbp`) and on X (1,247 each), so the chopped `tone` bench on this netlist would not fit the CI budget, and signoff still holds every cell with capacitance only. The `clock` bench also needs the inner nets of `clkgen` labelled in its layout, since its `.nodeset` names them and the resistive netlist gives them Magic's names (a hand run with those two nets renamed read 13.8247 ns of gap against 13.8025 ns, 36.9 s of CPU against 15.5 s). The dense layout (Layout) does not cut that count: its netlist holds 16,781 resistors, since each stack drawn as one device splits its nets into more pieces. The R and C sign-off therefore waits for a reduced network with fewer subnodes a net.
+The first four rows and the first layout's row come from `make extract` at commit 7731690, the dense layout's row from `make extract` on the dense layout, and the last row from `make extract` on the tree of the layout of 20,873 um2. With LVS, PEX, DRC and LEF passed on the first layout's netlists (a trial configuration naming them with `extracted`, run with `--only lvs,pex,drc,lef` at commit 7731690), `step` at tt read 34.1747 dB of static gain against 34.3156 dB with capacitance only, 1.647 against 1.6414 % of overshoot and 3.3536 against 3.361 us of settling, and took 201.6 s of CPU against 15.4 s. The gain falls by 0.14 dB because the wiring between the RS units and the sources of the input pair adds 160 Ohm on average to RS. Most of the preamplifier's resistors lie on the bias lines (4,784 on `ibias`, 1,433 on `vbp`) and on X (1,247 each), so the chopped `tone` bench on this netlist would not fit the CI budget, and signoff still holds every cell with capacitance only. The `clock` bench also needs the inner nets of `clkgen` labelled in its layout, since its `.nodeset` names them and the resistive netlist gives them Magic's names (a hand run with those two nets renamed read 13.8247 ns of gap against 13.8025 ns, 36.9 s of CPU against 15.5 s). The dense layout (Layout) does not cut that count: its netlist holds 16,781 resistors, since each stack drawn as one device splits its nets into more pieces. The R and C sign-off therefore waits for a reduced network with fewer subnodes a net.
 
-In the dense layout the extracted capacitance from X to `vss` is 115.8 fF at `xp` and 123.4 fF at `xn`, and 234 and 237 fF from X to every other net, against 296 and 304 fF in the first layout. The top-plate tracks of the two sides run side by side above the resistor row, which puts 39.1 fF between `zp` and `zn`. The n-well of the two quarters at each X, estimated by hand from the generator's well (the quarter's diffusion, 8 fingers of 1 um with nine stripes of 0.29 um, plus 1.0 um at each side and 1.31 um at each end, at Magic's 120 aF/um2), is 83.6 fF (`vitrik.size.preamp.well_capacitance`, held to the drawn wells by `tests/test_preamp_layout.py`). The rest is wiring. The sizer's compensation rule keeps its allowance of 400 fF of n-well and wiring at X, above what the extraction holds.
+In the layout of 20,873 um2 the extracted capacitance from X to `vss` is 118.6 fF at `xp` and 123.3 fF at `xn`, and 236.7 and 237.5 fF from X to every other net, against 234 and 237 fF in the dense layout and 296 and 304 fF in the first layout. In the dense layout the top-plate tracks of the two sides ran side by side above the resistor row and their bus columns were neighbours, which put 39.1 fF between `zp` and `zn`. With `vss` and `vdd` between them, 24.7 fF remain. Each output holds about 44 fF more than in the dense layout (166 against 123 fF), from the channel of the steered sinks and the tighter channels and bus. These figures are sums over signoff's capacitance-only netlist of `preamp` from the run named in Layout. The n-well of the two quarters at each X, estimated by hand from the generator's well (the quarter's diffusion, 8 fingers of 1 um with nine stripes of 0.29 um, plus 1.0 um at each side and 1.31 um at each end, at Magic's 120 aF/um2), is 83.6 fF (`vitrik.size.preamp.well_capacitance`, held to the drawn wells by `tests/test_preamp_layout.py`). The rest is wiring. The sizer's compensation rule keeps its allowance of 400 fF of n-well and wiring at X, above what the extraction holds.
 
 ## Predicted figures
 
@@ -239,21 +241,23 @@ Most of the cost lies in the clock driver's edges. On a rising `clk` edge the st
 
 `step` (`build/benches/step.spice`, read by `benches/step.py`) runs `preamp` unchopped with the same sources and loads. A differential step of 1 mV at 5 us is read at X (xp - xn) for overshoot and at the outputs (outp - outn) for settling. An input common-mode step of 1 mV at 25 us is read at X ((xp + xn)/2) for overshoot. A current step of 100 nA into both outputs at 45 us is read at `cm`, the midpoint of RL, for overshoot and settling. Each step edge takes 1 ns and each reading a 20 us window. Overshoot is the peak past the final value, the mean of the window's last 2 us, over the step's own size. Settling is the time after the step at which the reading re-enters a band of 0.1 % of the step for the last time. A window whose last 2 us still move by more than the band counts as not settled and reads its whole 20 us. `overshoot_pct` is the worst of the three overshoots (row `overshoot`, at most 10 %) and `settle_us` the slower of the two settlings (row `settle`, at most 5 us). `static_gain_db` is the settled change of outp - outn over the change of the recorded differential source across the same window (row `static_gain`, 33 to 35 dB). It is taken signed, so an inverted output fails the run, and an input step more than 1 % off 1 mV or an output that has not settled in the window fails it too. The deck no longer adds 400 fF at each X, since the extraction carries the wells and wiring.
 
+The table holds the layout of 20,873 um2, from `signoff sim signoff/chopamp.toml step -j 3` on the extracted netlists of the run named in Layout.
+
 | corner | differential step at X (%) | common-mode step at X (%) | output step at `cm` (%) | differential settling (us) | output common-mode settling (us) | static gain (dB) |
 | --- | --- | --- | --- | --- | --- | --- |
-| tt | 0.00 | 1.35 | 0.03 | 3.45 | 1.30 | 34.32 |
-| ss_cold | 0.00 | 1.12 | 0.04 | 3.61 | 1.15 | 34.36 |
-| ss_hot | 0.00 | 1.45 | 0.24 | **4.39** | 2.10 | 34.25 |
-| ff_cold | 0.00 | 1.25 | 0.00 | 2.83 | 1.47 | 34.37 |
-| ff_hot | 0.00 | **1.67** | 0.00 | 4.13 | 1.65 | 34.24 |
-| sf_cold | 0.00 | 1.15 | 0.01 | 3.22 | 1.25 | **34.39** |
-| sf_hot | 0.00 | 1.54 | 0.13 | 4.19 | 1.95 | 34.27 |
-| fs_cold | 0.00 | 1.18 | 0.00 | 3.20 | 1.40 | 34.34 |
-| fs_hot | 0.00 | 1.52 | 0.03 | 4.20 | 1.51 | **34.23** |
+| tt | 0.00 | 1.37 | 0.06 | 3.51 | 1.25 | 34.32 |
+| ss_cold | 0.00 | 1.14 | 0.08 | 3.68 | 1.11 | 34.36 |
+| ss_hot | 0.00 | 1.47 | 0.36 | **4.45** | 2.19 | 34.25 |
+| ff_cold | 0.00 | 1.27 | 0.00 | 2.88 | 1.47 | 34.37 |
+| ff_hot | 0.00 | **1.67** | 0.01 | 4.16 | 1.58 | 34.25 |
+| sf_cold | 0.00 | 1.18 | 0.03 | 3.28 | 1.21 | **34.39** |
+| sf_hot | 0.00 | 1.56 | 0.22 | 4.24 | 2.09 | 34.27 |
+| fs_cold | 0.00 | 1.21 | 0.00 | 3.26 | 1.38 | 34.34 |
+| fs_hot | 0.00 | 1.53 | 0.05 | 4.24 | 1.45 | **34.23** |
 
-The first layout, in the CI run named under Runs, overshot by 2.00 % at most (ff_hot), settled in 4.14 us at the slowest (ss_hot) and read the same static gain within 0.01 dB. The dense layout settles 0.25 to 0.34 us slower at the hot corners and no longer overshoots on the differential step. The coupling of 39.1 fF between the two Z nodes (Extraction) slows the differential loop and would explain both, but no run has separated it from the other changes of the layout.
+The first layout, in the CI run named under Runs, overshot by 2.00 % at most (ff_hot), settled in 4.14 us at the slowest (ss_hot) and read the same static gain within 0.01 dB. The dense layout of 24,018 um2 settled 0.25 to 0.34 us slower at the hot corners (4.39 us at ss_hot) and no longer overshot on the differential step, with 39.1 fF between the two Z nodes. The layout of 20,873 um2 settles another 0.03 to 0.07 us slower at every corner, though the coupling between the Z nodes fell to 24.7 fF. Its largest change at the nodes of the differential loop is the 44 fF more at each output (Extraction), about 2 % of the 2 pF load. No run has separated the two.
 
-On the schematic with the 400 fF allowance at each X the input common-mode step overshot by up to 9.6 % (ff_hot), and on the extracted cell it overshoots by 1.7 % at most, which is what the sizer's rule (crossover at a quarter of the pole at X) gives with two poles alone. The common-mode loop does not ring, so the compensation keeps its 2.0 pF, and the slowest settling is 4.39 us at ss_hot. The static gain lies 0.03 to 0.08 dB below the sizer's static prediction (34.30 to 34.42 dB). A hand run of the first layout's extracted netlist at tt read 34.3156 dB from this bench, 34.3156 dB from `.ac` at 1 Hz to 1 kHz and 34.3155 dB from `.op` at plus and minus 0.5 mV, so the reading agrees with two other simulations. Hand runs of the schematic deck at ff_hot, with the netlist edited, showed how the overshoot follows the capacitance at X:
+On the schematic with the 400 fF allowance at each X the input common-mode step overshot by up to 9.6 % (ff_hot), and on the extracted cell it overshoots by 1.7 % at most, which is what the sizer's rule (crossover at a quarter of the pole at X) gives with two poles alone. The common-mode loop does not ring, so the compensation keeps its 2.0 pF, and the slowest settling is 4.45 us at ss_hot. The static gain lies 0.03 to 0.08 dB below the sizer's static prediction (34.30 to 34.42 dB). A hand run of the first layout's extracted netlist at tt read 34.3156 dB from this bench, 34.3156 dB from `.ac` at 1 Hz to 1 kHz and 34.3155 dB from `.op` at plus and minus 0.5 mV, so the reading agrees with two other simulations. Hand runs of the schematic deck at ff_hot, with the netlist edited, showed how the overshoot follows the capacitance at X:
 
 | change at ff_hot, schematic with 400 fF at X | common-mode overshoot (%) | differential settling (us) |
 | --- | --- | --- |
@@ -295,14 +299,15 @@ The low band holds about 235 degrees of freedom (0.40 dB) and the high band abou
 
 ## Runs
 
-The sizes and predictions come from `make size` at commit 19bc8bf, the same point as at commit 7f37bd4: the noise target of 1.2 uVrms moved nothing, since NEF binds first. The extracted figures of the dense layout come from `signoff run signoff/chopamp.toml`, run by hand on eight cores on the tree of commit 973a13d after `make all`. It ended SIGNOFF OPEN, with lock, DRC, LVS, PEX, LEF and the three faults passed and the spec open on pending rows only, in 11.2 min. The first layout's figures and the CI times in the README come from `taskset -c 0,1 bash .ci/run` on a clean clone of commit 19bc8bf with an empty HOME and the shared folder beside it, which ended SIGNOFF OPEN in 26.8 min on two cores (`make all` 135 s, `signoff run` 1296 s, tests 175 s); in that run the nine `tone` runs took 94 to 134 s each and the nine `noise_static` runs 70 to 88 s, two at a time. The short `tone` deck at `trtol=3` was also run by hand over 8.25 ms at the nine corners on the dense layout's netlist and stayed within the rails at every one. The reductions, recipes and costs of the chopped run and the comparisons of extractions, integration settings and compensation variants are hand runs outside CI, as stated where they appear.
+The layout of 20,873 um2 was built with `make all` and `make devices layout views` and checked with `signoff run signoff/chopamp.toml --only drc,lvs,pex,lef` (DRC, LVS, PEX and LEF passed on all five cells) and `signoff sim signoff/chopamp.toml step -j 3`, all on its own tree. The `tone` and `noise_static` benches, the faults and the lock were not run on it. The clock cells come out of `make layout` byte for byte as before, since their placer options did not change. The sizes and predictions come from `make size` at commit 19bc8bf, the same point as at commit 7f37bd4: the noise target of 1.2 uVrms moved nothing, since NEF binds first. The extracted figures of the dense layout come from `signoff run signoff/chopamp.toml`, run by hand on eight cores on the tree of commit 973a13d after `make all`. It ended SIGNOFF OPEN, with lock, DRC, LVS, PEX, LEF and the three faults passed and the spec open on pending rows only, in 11.2 min. The first layout's figures and the CI times in the README come from `taskset -c 0,1 bash .ci/run` on a clean clone of commit 19bc8bf with an empty HOME and the shared folder beside it, which ended SIGNOFF OPEN in 26.8 min on two cores (`make all` 135 s, `signoff run` 1296 s, tests 175 s); in that run the nine `tone` runs took 94 to 134 s each and the nine `noise_static` runs 70 to 88 s, two at a time. The short `tone` deck at `trtol=3` was also run by hand over 8.25 ms at the nine corners on the dense layout's netlist and stayed within the rails at every one. The reductions, recipes and costs of the chopped run and the comparisons of extractions, integration settings and compensation variants are hand runs outside CI, as stated where they appear.
 
-`tests/test_size_preamp.py` holds the static gain expression to an AC run of the sized schematic at 100 Hz within 0.3 dB at tt, fs_hot and ss_cold (design review, O1), the loss of the chopped gain to a hand figure, the count of RL units to the worse corner in either order, and the noise expression against `.noise` of the plan's starting point at tt within 1 dB. `tests/test_preamp_layout.py` builds the layout from a sized case and holds the quad's common centroid and wells, the resistor strings, the stacks drawn as abutted units, the bare nfets inside a tied p-tap ring, the MIM units over whole segments with no straddle, the ports, the substrate ring's ties and the well estimate. `tests/test_waveform.py` and `tests/test_tone_step_benches.py` hold the tone reading to a sine fitted by least squares on the same samples, and the step readings to second-order responses of known overshoot and settling, with cases just past each row's limit and garbled records.
+`tests/test_size_preamp.py` holds the static gain expression to an AC run of the sized schematic at 100 Hz within 0.3 dB at tt, fs_hot and ss_cold (design review, O1), the loss of the chopped gain to a hand figure, the count of RL units to the worse corner in either order, and the noise expression against `.noise` of the plan's starting point at tt within 1 dB. `tests/test_preamp_layout.py` builds the layout from a sized case and holds the quad's common centroid and wells, the resistor strings, the stacks drawn as abutted units, the bare nfets inside a tied p-tap ring, the MIM units over whole segments with no straddle, the ports, the substrate ring's ties, the cell ring's clearance of the block rings just inside and just past each limit, the quiet nets between the two sides of X, Z and the output in the bus, between the top-plate tracks and between the outputs of the steered sinks, the mirrored output block and the well estimate. `tests/test_waveform.py` and `tests/test_tone_step_benches.py` hold the tone reading to a sine fitted by least squares on the same samples, and the step readings to second-order responses of known overshoot and settling, with cases just past each row's limit and garbled records.
 
 ## Misses and limits
 
-- The cell is 24,018 um2 (first layout 47,600 um2), against the target of 22,000 um2. The rows of 3/20 um units are 127 to 133 um long with their dummies and set the width of the left column, the bus takes 17.4 um of the width, and the right column is 6 um taller than the left. Shorter rows of the long units, a bus that runs over the blocks on metal 4, or the MIM units over a sink array would be needed for the rest.
-- Every cell is signed off with capacitance only. `make extract` writes the R and C netlists, but the preamplifier's holds 12,765 resistors on the first layout and 16,781 on the dense one, and slowed `step` thirteenfold, and `clkgen` lacks the labels that the clock bench needs (Extraction).
+- The cell is 20,873 um2 (first layout 47,600 um2, dense layout 24,018 um2), within the target of 22,000 um2. About 2,900 um2 of it stays free beside the resistor row, beside the steered sinks and the quad and in the quad's corners (Layout), since no block is narrow enough to fill those places without a column of its own.
+- The layout of 20,873 um2 settles in 4.45 us at ss_hot, 0.06 us slower than the dense layout, against the limit of 5 us. The chopped `tone` and `noise_static` benches were not run on it, so its chopped gain and the soundness of the chopped recipe on its netlist are not shown yet.
+- Every cell is signed off with capacitance only. `make extract` writes the R and C netlists, but the preamplifier's holds 12,765 resistors on the first layout, 16,781 on the dense one and 16,783 on the layout of 20,873 um2, and slowed `step` thirteenfold, and `clkgen` lacks the labels that the clock bench needs (Extraction).
 - The sizer's gm and VDSAT come from tables at W = 6 um; every device of the cell is drawn at 3 um or wider, where the kit's current per width is within 6 % of the table's, except the divider (0.42 um), whose current the sizer reads 25 % low.
 - The flicker coefficients of MB (about 36 uA per square) are extrapolated beyond the extraction's 10 uA per square along the last decade's slope.
 - The compensation rule keeps its 400 fF allowance at X, above the extracted 300 fF, and holds only the pole at X.
