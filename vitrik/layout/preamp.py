@@ -33,9 +33,10 @@ WIDE_SPACE = 400
 TAP_SPACE = 270
 IMPLANT_SPACE = 380
 STUB_WIDTH = 600
-# bus columns between the two sides of X, of Z and of the output that carry no differential signal, since
-# neighbouring columns would couple the two sides along the whole bus
+# tracks of the steered sinks: vss between the outputs, and each feedback node beside one output only
 STEER_TRACKS = {"cmfb": "0", "outn": "1", "vss": "2", "outp": "3", "dump": "4"}
+# bus columns without differential signal between the two sides of X, of Z and of the output, since
+# neighbouring columns would couple the two sides along the whole bus
 SHIELDED = {"cm": "o0", "cmfb": "o1", "dump": "o2", "vref": "o3", "outn": "o4", "tail": "o5", "outp": "o6",
             "xn": "x0", "vss": "x1", "xp": "x2", "zn": "z0", "vdd": "z1", "zp": "z2"}
 
@@ -209,7 +210,6 @@ def plan(cell):
     # the lower divider, in a well on vref, ends the shorter row of the replica stack
     block("bias2", [row([stacks[2], cascodes[2]], False), row([stacks[3], divider], False)],
           stacks[2:] + cascodes[2:] + [divider], 0)
-    # vss parts the output tracks, and each feedback node lies beside one output only
     block("steer", [row(steer)], steer, 0, last=True, keys=STEER_TRACKS)
     if pick.left:
         raise devices.DescriptionError(f"{cell['name']}: no block holds {', '.join(sorted(pick.left))}")
