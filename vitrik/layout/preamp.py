@@ -18,17 +18,27 @@ RING_COVERAGE = 20
 # all lengths in nm
 # blocks of a column share the tap of their rings, which lie on one another with their implant
 BLOCK_STEP = -(placer.RING_WIDTH + 2 * placer.IMPLANT)
-BUS_GAP = 1500
+BUS_GAP = 300
 RING_GAP = 600
-CHANNEL_MARGIN = 600
-BUS_PITCH = 800
+CHANNEL_MARGIN = 100
+CHANNEL_PITCH = 700
+BUS_PITCH = 700
 BUS_WIDTH = 400
 SEGMENT_SPACE = 1300
 RISER_OFFSET = 350
 EDGE_MARGIN = 300
-# metal 3 keeps 1.34 um from a MIM plate (capm.11)
-PLATE_CLEARANCE = 1800
+# metal 3 keeps 1.34 um from a MIM plate (capm.11), and 0.4 um from metal 3 wider than 3 um (met3.3d)
+PLATE_CLEARANCE = 1400
+WIDE_SPACE = 400
+TAP_SPACE = 270
+IMPLANT_SPACE = 380
 STUB_WIDTH = 600
+# tracks of the steered sinks: vss between the outputs, and each feedback node beside one output only
+STEER_TRACKS = {"cmfb": "0", "outn": "1", "vss": "2", "outp": "3", "dump": "4"}
+# bus columns without differential signal between the two sides of X, of Z and of the output, since
+# neighbouring columns would couple the two sides along the whole bus
+SHIELDED = {"cm": "o0", "cmfb": "o1", "dump": "o2", "vref": "o3", "outn": "o4", "tail": "o5", "outp": "o6",
+            "xn": "x0", "vss": "x1", "xp": "x2", "zn": "z0", "vdd": "z1", "zp": "z2"}
 
 
 def passives(cell):
@@ -140,9 +150,10 @@ def plan(cell):
             if key in device:
                 counts[device[key]] += 1
 
-    def block(name, rows, members, column, aligned=False):
+    def block(name, rows, members, column, aligned=False, last=False, flipped=False, keys=None):
         blocks.append({"name": f"{cell['name']}_{name}", "ports": [], "devices": members, "rows": rows,
-                       "column": column, "aligned": aligned, "shared_wells": not aligned})
+                       "column": column, "aligned": aligned, "shared_wells": not aligned, "last": last,
+                       "flipped": flipped, "keys": keys or {}})
 
     def group(name, units, start):
         """Runs of abutted units, a new device wherever the next unit does not meet the last stripe."""
@@ -164,7 +175,9 @@ def plan(cell):
     first, second = halves(pick.one("M1P")), halves(pick.one("M1N"))
     block("quad", [row([first[0], second[0]]), row([second[1], first[1]])], first + second, 1, aligned=True)
 
-    # steered sinks and loads below, shunt and output devices above, both mirrored about the middle
+    # shunt and output devices over the quad, their channel below them so that their wells keep clear of
+    # the quad's; steered sinks and loads in a row of their own atop the left column; both mirrored about
+    # the middle
     steer_p, steer_n = pick.take("MCSP"), pick.take("MCSN")
     loads, dumps = pick.take("MLOAD"), pick.take("MDUMP")
     half = len(loads) // 2
@@ -172,7 +185,7 @@ def plan(cell):
              *group("MSTEERN", loads[half:] + steer_n[::-1], "cmfb")]
     shunt = [*group("MSHUNTP", [pick.one("M5P"), pick.one("M7P")], "vdd"), pick.one("MSENSE"), pick.one("MREFIN"),
              *group("MSHUNTN", [pick.one("M7N"), pick.one("M5N")], "outn")]
-    block("output", [row(steer), row(shunt)], steer + shunt, 1)
+    block("output", [row(shunt)], shunt, 1, flipped=True)
 
     # fold sinks, each at the end of its side's fixed output stack, the two rows alike
     sink_p = group("MSINKP", pick.take("MCFP") + [pick.one("MBP")], "outp")
@@ -197,6 +210,7 @@ def plan(cell):
     # the lower divider, in a well on vref, ends the shorter row of the replica stack
     block("bias2", [row([stacks[2], cascodes[2]], False), row([stacks[3], divider], False)],
           stacks[2:] + cascodes[2:] + [divider], 0)
+    block("steer", [row(steer)], steer, 0, last=True, keys=STEER_TRACKS)
     if pick.left:
         raise devices.DescriptionError(f"{cell['name']}: no block holds {', '.join(sorted(pick.left))}")
 
@@ -300,6 +314,10 @@ class Block:
     cell: db.Cell
     outline: db.Box
     exits: dict
+    flipped: bool = False
+
+    def placement(self, x, y):
+        return db.Trans(db.Trans.M0, x, y + self.outline.height()) if self.flipped else db.Trans(x, y)
 
 
 def via_stack(sheet, net, x, y, low, high):
@@ -389,7 +407,7 @@ def passive_block(layout, name, segments, capacitors, ports, gds_folder):
     if any(len(found) != 1 for found in marks) or len({found[0].width() for found in marks}) != 1:
         raise placer.LayoutError(f"{name}: expected capacitor units of one size, each with one MIM plate")
     lefts = mim_places(pitch, outline.right, len(units), marks[0][0].width(), len(segments) - 1)
-    plates, stubs = [], defaultdict(list)
+    plates, mims, stubs = [], [], defaultdict(list)
     for device, one, mark, left in zip(units, cells, marks, lefts):
         # turned so that the bottom plate's contact strip lies below the plate, away from the neighbours'
         # plates (capm.11) and from the top plate's stub
@@ -400,6 +418,7 @@ def passive_block(layout, name, segments, capacitors, ports, gds_folder):
         if len(plate) != 1 or not upper:
             raise placer.LayoutError(f"{one.name}: expected one metal 3 plate and a metal 4 top plate")
         plates.append(trans * plate[0])
+        mims.append(trans * mark[0])
         top_plate = trans * max(upper, key=lambda piece: piece.area())
         stubs[device["c0"]].append(((top_plate.left + top_plate.right) // 20 * 10, top_plate.top))
     for one, other in zip(plates, plates[1:]):
@@ -413,14 +432,15 @@ def passive_block(layout, name, segments, capacitors, ports, gds_folder):
             net = segment["heads"][side]
             if net in ports and joined[(number, side)] not in [spot for spot, _ in risers[side, net]]:
                 risers[side, net].append((joined[(number, side)], number * pitch + (RISER_OFFSET if side else -RISER_OFFSET)))
-    # the top-plate nets lie together, with vss between them and the resistor nets
+    # vss between the two top-plate nets, which would couple along the whole row, then the resistor nets
     below = sorted({net for side, net in risers if side == 0})
-    above = sorted(groups) + sorted({net for side, net in risers if side == 1} - set(groups),
-                                    key=lambda net: (net != "vss", net))
-    low = plates[0].bottom - PLATE_CLEARANCE - placer.TRACK_WIDTH // 2
-    high = plates[0].top + PLATE_CLEARANCE + placer.TRACK_WIDTH // 2
-    tracks = {0: {net: low - number * placer.TRACK_PITCH for number, net in enumerate(below)},
-              1: {net: high + number * placer.TRACK_PITCH for number, net in enumerate(above)}}
+    if "vss" not in {net for side, net in risers if side == 1}:
+        raise placer.LayoutError(f"{name}: no top head on vss to part the top-plate tracks")
+    above = [first, "vss", second] + sorted({net for side, net in risers if side == 1} - {first, second, "vss"})
+    low = min(mims[0].bottom - PLATE_CLEARANCE, plates[0].bottom - WIDE_SPACE) - placer.TRACK_WIDTH // 2
+    high = max(mims[0].top + PLATE_CLEARANCE, plates[0].top + WIDE_SPACE) + placer.TRACK_WIDTH // 2
+    tracks = {0: {net: low - number * CHANNEL_PITCH for number, net in enumerate(below)},
+              1: {net: high + number * CHANNEL_PITCH for number, net in enumerate(above)}}
     missing = [net for net in ports if not any(net == key for _, key in risers)]
     if missing:
         raise placer.LayoutError(f"{name}: no segment head on {', '.join(missing)}")
@@ -495,11 +515,11 @@ def columns_of(blocks):
     return [columns[number] for number in sorted(columns)]
 
 
-def bus_order(columns):
-    """Nets of the bus from the left and the height of the right column's foot. An exit from the left column
-    must end left of a right-column exit of another net at nearly the same height, since both run on metal 3
-    to the bus, and the right column rises by a little wherever no order allows that."""
-    for foot in range(0, placer.TRACK_PITCH * 4, 50):
+def bus_order(columns, start=0):
+    """Nets of the bus from the left and the height of the right column's foot, at least start. An exit from
+    the left column must end left of a right-column exit of another net at nearly the same height, since both
+    run on metal 3 to the bus, and the right column rises by a little wherever no order allows that."""
+    for foot in range(start, start + placer.TRACK_PITCH * 4, 50):
         order = exit_order(columns, foot)
         if order:
             return order, foot
@@ -523,7 +543,7 @@ def exit_order(columns, foot):
     nets = sorted(used[0] | used[1])
 
     def rank(net):
-        return (0 if net not in used[1] else 2 if net not in used[0] else 1), net
+        return (0 if net not in used[1] else 2 if net not in used[0] else 1), SHIELDED.get(net, net), net
 
     return placer.ranked_order(nets, after, rank)
 
@@ -542,6 +562,60 @@ def free_band(metal3, count, highest):
     return min(bottom + reach, highest)
 
 
+def clear_of_rings(outline, blocks):
+    """The outline moved out on every side where a block ring would lie beside the cell ring closer than the
+    tap spacing allows. A block ring less than a ring width away overlaps the cell ring and merges with it."""
+    reach = placer.RING_WIDTH + TAP_SPACE
+
+    def apart(gaps):
+        return any(placer.RING_WIDTH < gap < reach for gap in gaps)
+
+    left, bottom, right, top = outline.left, outline.bottom, outline.right, outline.top
+    if apart(one.left - outline.left for one in blocks):
+        left -= reach
+    if apart(one.bottom - outline.bottom for one in blocks):
+        bottom -= reach
+    if apart(outline.right - one.right for one in blocks):
+        right += reach
+    if apart(outline.top - one.top for one in blocks):
+        top += reach
+    return db.Box(left, bottom, right, top)
+
+
+def cell_ring(top, index, outline, blocks, sheet, ties):
+    """A p-tap ring on vss along the edge of outline, tied to metal 1 at ties only.
+
+    Where a block reaches the edge, its own ring lies under this one, so contacts go only where no block is,
+    since two contacts that overlap in part make a shape that no contact rule allows."""
+    outer = outline.enlarged(-placer.IMPLANT, -placer.IMPLANT)
+    inner = outer.enlarged(-placer.RING_WIDTH, -placer.RING_WIDTH)
+    ring = db.Region(outer) - db.Region(inner)
+    top.shapes(index["tap"]).insert(ring)
+    top.shapes(index["li"]).insert(ring)
+    # implant that closes a gap under the implant spacing between this ring and a block's
+    covered = db.Region(blocks)
+    implant = db.Region(outline) - db.Region(inner.enlarged(-placer.IMPLANT, -placer.IMPLANT))
+    closed = (implant + covered).sized(IMPLANT_SPACE // 2).sized(-IMPLANT_SPACE // 2) & db.Region(outline)
+    top.shapes(index["psdm"]).insert((closed - covered) + implant)
+    middle = placer.RING_WIDTH // 2
+    spots = []
+    for y in (inner.bottom - middle, inner.top + middle):
+        spots += [(x, y) for x in range(outer.left + middle + 50, outer.right - middle - 50, placer.SPARSE_PITCH)]
+    for x in (inner.left - middle, inner.right + middle):
+        spots += [(x, y) for y in range(inner.bottom + middle + 200, inner.top - middle - 200, placer.SPARSE_PITCH)]
+    for x, y in spots:
+        near = placer.square(x, y, placer.CONTACT + 2 * placer.CONTACT)
+        if covered.interacting(db.Region(near)).is_empty() and all(
+                max(abs(x - tie_x), abs(y - tie_y)) > 2 * placer.CONTACT for tie_x, tie_y in ties):
+            top.shapes(index["licon"]).insert(placer.square(x, y, placer.CONTACT))
+    for x, y in ties:
+        if not covered.interacting(db.Region(placer.square(x, y, 3 * placer.CONTACT))).is_empty():
+            raise placer.LayoutError(f"the cell ring's tie at {x}, {y} lies on a block")
+        top.shapes(index["licon"]).insert(placer.square(x, y, placer.CONTACT))
+        top.shapes(index["mcon"]).insert(placer.square(x, y, placer.CONTACT))
+        sheet.add("met1", "vss", placer.square(x, y, 400))
+
+
 def build_preamp(cell, gds_folder, out_path=None):
     name = cell["name"]
     layout = db.Layout()
@@ -553,27 +627,36 @@ def build_preamp(cell, gds_folder, out_path=None):
     blocks = []
     for one in chosen.blocks:
         built = placer.build_cell(one, gds_folder, layout=layout, pins=False, sparse_ring=True, ring_gap=RING_GAP,
-                                  margin=CHANNEL_MARGIN)
-        blocks.append((Block(built.top, built.outline, {net: [built.tracks[net]] for net in one["ports"]}), one["column"]))
+                                  margin=CHANNEL_MARGIN, pitch=CHANNEL_PITCH)
+        height = built.outline.height()
+        exits = {net: [height - built.tracks[net] if one["flipped"] else built.tracks[net]] for net in one["ports"]}
+        blocks.append((Block(built.top, built.outline, exits, one["flipped"]), one["column"]))
     resistor_ports = sorted({net for segment in chosen.segments for net in segment["heads"]}
                             & ({*chosen.ports, "vss"} | {net for one in chosen.blocks for net in one["ports"]}))
-    blocks.append((passive_block(layout, f"{name}_passives", chosen.segments, chosen.capacitors, resistor_ports,
-                                 gds_folder), 0))
+    # the passives close the left column, below any block that must end it
+    position = next((number for number, one in enumerate(chosen.blocks) if one["last"]), len(blocks))
+    blocks.insert(position, (passive_block(layout, f"{name}_passives", chosen.segments, chosen.capacitors,
+                                           resistor_ports, gds_folder), 0))
 
     # two columns of blocks facing one bus of metal 4 between them, the nets of the left column on its left
     sheet = placer.Sheet()
     columns = columns_of(blocks)
     if len(columns) != 2:
         raise placer.LayoutError(f"{name}: expected two columns of blocks, found {len(columns)}")
-    nets, foot = bus_order(columns)
+    # a right column a little shorter than the left one is centred on it, so that the block rings at both
+    # ends lie on the cell ring
+    heights = [sum(block.outline.height() + BLOCK_STEP for block in column) - BLOCK_STEP for column in columns]
+    lift = heights[0] - heights[1]
+    nets, foot = bus_order(columns, lift // 100 * 50 if 0 < lift <= 2 * placer.RING_WIDTH else 0)
     bus_left = max(block.outline.width() for block in columns[0]) + BUS_GAP
     spots = {net: bus_left + number * BUS_PITCH + BUS_WIDTH // 2 for number, net in enumerate(nets)}
-    right = bus_left + len(nets) * BUS_PITCH + BUS_GAP
-    reach = defaultdict(list)
+    right = bus_left + (len(nets) - 1) * BUS_PITCH + BUS_WIDTH + BUS_GAP
+    reach, placed = defaultdict(list), []
     for number, column in enumerate(columns):
         x, y = (0, 0) if number == 0 else (right, foot)
         for block in column:
-            top.insert(db.CellInstArray(block.cell.cell_index(), db.Trans(x, y)))
+            top.insert(db.CellInstArray(block.cell.cell_index(), block.placement(x, y)))
+            placed.append(block.outline.moved(x, y))
             for net, found in block.exits.items():
                 for exit_y in found:
                     ends = (x + block.outline.right - 200, spots[net] + 200) if number == 0 else (spots[net] - 200, x + 200)
@@ -600,7 +683,7 @@ def build_preamp(cell, gds_folder, out_path=None):
     for net in sheet.nets("met3"):
         metal3 += sheet.region("met3", net)
     base = free_band(metal3, len(strip_nets), content.top + BUS_GAP)
-    strip = {net: base + number * placer.TRACK_PITCH for number, net in enumerate(strip_nets)}
+    strip = {net: base + number * CHANNEL_PITCH for number, net in enumerate(strip_nets)}
     for spots, reach in buses:
         for net, spot in spots.items():
             low, high = min(reach[net]), max(reach[net])
@@ -611,13 +694,22 @@ def build_preamp(cell, gds_folder, out_path=None):
             if net not in chosen.ports:
                 top.shapes(index["met4.label"]).insert(db.Text(net, db.Trans(spot, low)))
 
-    content = top.bbox() + db.Box(0, 0, total_width, base + len(strip_nets) * placer.TRACK_PITCH)
+    # the cell ring lies on the rings of the blocks at the cell's edge
+    outline = db.Box(0, 0, total_width, base + len(strip_nets) * CHANNEL_PITCH)
+    for one in placed:
+        outline += one
     for layer in ("met3", "met4"):
         for net in sheet.nets(layer):
-            content += sheet.region(layer, net).bbox()
-    inner = content.enlarged(placer.RING_GAP, placer.RING_GAP)
-    sides = (inner.left - placer.RING_WIDTH // 2, inner.right + placer.RING_WIDTH // 2)
-    outline = placer.substrate_ring(top, index, inner, sheet, [(x, strip["vss"]) for x in sides])
+            outline += sheet.region(layer, net).bbox()
+    outline = clear_of_rings(outline, placed)
+    middle = placer.IMPLANT + placer.RING_WIDTH // 2
+    ties = [(buses[0][0]["vss"], outline.bottom + middle), (buses[0][0]["vss"], outline.top - middle)]
+    cell_ring(top, index, outline, placed, sheet, ties)
+    for x, y in ties:
+        via_stack(sheet, "vss", x, y, "met1", "met4")
+        sheet.add("met3", "vss", placer.box(x - 250, y - 250, x + 250, y + 250))
+    sheet.add("met4", "vss", placer.box(ties[0][0] - BUS_WIDTH // 2, ties[0][1] - 300, ties[0][0] + BUS_WIDTH // 2,
+                                        ties[1][1] + 300))
     for net, y in strip.items():
         xs = [spots[net] for spots, _ in buses if net in spots]
         if net in chosen.ports:
@@ -629,8 +721,6 @@ def build_preamp(cell, gds_folder, out_path=None):
         if net in chosen.ports:
             top.shapes(index["met3.pin"]).insert(track)
             top.shapes(index["met3.pin"]).insert(db.Text(net, db.Trans(x0 + placer.TRACK_WIDTH, y)))
-    for x in sides:
-        via_stack(sheet, "vss", x, strip["vss"], "met1", "met3")
 
     for layer in ("met3", "met4"):
         for net in sheet.nets(layer):
