@@ -27,7 +27,7 @@ $(MODELS): $(TABLES) vitrik/ekv.py vitrik/tables.py vitrik/corners.py vitrik/fli
 
 size: $(SIZED)
 
-$(SIZED): $(SPEC) signoff/chopamp.limits.toml $(wildcard vitrik/*.py vitrik/size/*.py)
+$(SIZED): $(SPEC) signoff/chopamp.limits.toml $(wildcard vitrik/*.py vitrik/size/*.py) vitrik/layout/pitches.py vitrik/layout/cell.py vitrik/layout/preamp.py
 	$(PYTHON) -m vitrik --build $(BUILD) size $(SPEC)
 
 cells:

@@ -59,7 +59,7 @@ def results(**figures):
 @pytest.mark.parametrize("margin, fails", [(0.0999, True), (0.1001, False)])
 def test_headroom_just_past_the_target(margin, fails):
     found = {"a": results(least_margin=margin), "b": results()}
-    worst, failed, _ = preamp.assess(found, SPEC, ["a", "b"])
+    worst, failed, _ = preamp.assess(found, SPEC, ["a", "b"], 20000.0)
     assert ("least_margin" in failed) is fails
     assert worst["least_margin"]["corner"] == "a"
 
@@ -67,7 +67,7 @@ def test_headroom_just_past_the_target(margin, fails):
 @pytest.mark.parametrize("noisy", ["a", "b"])
 def test_noise_held_at_the_noisier_corner_in_either_order(noisy):
     found = {name: results(chopped_rms=1.3e-6 if name == noisy else 0.8e-6) for name in ("a", "b")}
-    worst, failed, _ = preamp.assess(found, SPEC, ["a", "b"])
+    worst, failed, _ = preamp.assess(found, SPEC, ["a", "b"], 20000.0)
     assert worst["chopped_rms"]["corner"] == noisy
     assert failed == ["chopped_rms"]
 
@@ -75,7 +75,7 @@ def test_noise_held_at_the_noisier_corner_in_either_order(noisy):
 @pytest.mark.parametrize("tight", ["a", "b"])
 def test_margin_held_at_the_tighter_corner_in_either_order(tight):
     found = {name: results(least_margin=0.12 if name == tight else 0.4) for name in ("a", "b")}
-    worst, failed, _ = preamp.assess(found, SPEC, ["a", "b"])
+    worst, failed, _ = preamp.assess(found, SPEC, ["a", "b"], 20000.0)
     assert worst["least_margin"]["corner"] == tight
     assert not failed
 

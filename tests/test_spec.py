@@ -45,6 +45,7 @@ def test_point_loads():
         ("preamp.noise", 2e-6),
         ("preamp.noise_band_low", 100.0),
         ("preamp.noise_band_high", 1e3),
+        ("preamp.area_target", 22000.0),
         ("clock_driver.shifter_ratio", 3.0),
         ("clock_driver.shifter_length", 0.5e-6),
         ("clock_driver.gap_target", 10e-9),
@@ -78,6 +79,7 @@ def test_unknown_key_access():
         ("2 fF", "F", 2e-15),
         ("34 dB", "dB", 34.0),
         ("1.65V", "V", 1.65),
+        ("22000 um2", "um2", 22000.0),
     ],
 )
 def test_quantity(text, unit, expected):
@@ -98,6 +100,10 @@ def test_quantity(text, unit, expected):
         ("inf V", "V"),
         ("3.3 V V", "V"),
         (3.3, "V"),
+        ("22000 um", "um2"),
+        ("22 mm2", "um2"),
+        ("22000 uum2", "um2"),
+        ("3.3 V2", "V"),
     ],
 )
 def test_quantity_rejects(text, unit):

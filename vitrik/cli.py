@@ -29,10 +29,16 @@ def command_size(arguments):
     print(f"delay capacitor width {figures['delay']['cap_w']} um, gaps at tt {figures['delay']['gap_ns_at_tt']}")
     print(preamp.summary(amplifier))
     print(path)
-    if not amplifier["met"]:
+    electrical = [figure for figure in amplifier["failed"] if figure != "area_um2"]
+    if electrical:
         print(f"vitrik: no point met the preamplifier targets {', '.join(amplifier['failed'])}; "
               f"the best point found is recorded", file=sys.stderr)
         return 1
+    if not amplifier["met"]:
+        # the layout, not the sizer, has to close the area; the miss is recorded and printed
+        print(f"vitrik: no point that meets the other targets fits the preamplifier's area target; the estimate of "
+              f"the recorded point is {amplifier['area_um2']:.0f} um2 against {amplifier['area_target_um2']:g} um2",
+              file=sys.stderr)
     return 0
 
 

@@ -37,6 +37,7 @@ SCHEMA = {
         "nef_target": None,
         "current_target": "A",
         "settle_target": "s",
+        "area_target": "um2",
     },
     "clock_driver": {
         "shifter_ratio": None,
@@ -53,11 +54,11 @@ SCHEMA = {
 
 TOP_KEYS = ("point", "kit", "limits", *SCHEMA)
 
-# decibels take no prefix
-UNPREFIXED = {"dB"}
+# decibels and areas in um2 take no prefix
+UNPREFIXED = {"dB", "um2"}
 
 NUMBER = r"[-+]?(?:\d+(?:\.\d*)?|\.\d+)(?:[eE][-+]?\d+)?"
-QUANTITY = re.compile(rf"\s*({NUMBER})\s*([A-Za-z]+)\s*")
+QUANTITY = re.compile(rf"\s*({NUMBER})\s*([A-Za-z]+2?)\s*")
 POINT_NAME = re.compile(r"[A-Za-z0-9_]+")
 
 

@@ -7,6 +7,7 @@ from pathlib import Path
 import numpy as np
 
 from vitrik import corners, flicker, noise, tables
+from vitrik.size import area
 
 N, P = "nfet_g5v0d10v5", "pfet_g5v0d10v5"
 ODD_HARMONICS = 99
@@ -70,11 +71,12 @@ STARTING_POINT = {
              "steer_units": 3},
 }
 
+UNITS = ({"w": 3.0, "l": 20.0}, {"w": 4.0, "l": 20.0}, {"w": 3.0, "l": 12.0})
 SEARCH = {
     "reference_stack": (4, 5, 6, 7),
     "diode_units": (2, 4),
-    "sink_unit": ({"w": 3.0, "l": 20.0}, {"w": 4.0, "l": 20.0}, {"w": 3.0, "l": 12.0}),
-    "source_unit": ({"w": 3.0, "l": 20.0}, {"w": 4.0, "l": 20.0}, {"w": 3.0, "l": 12.0}),
+    # sink and source units move together, because the longer of their rows sets the width of the cell
+    ("sink_unit", "source_unit"): tuple(itertools.product(UNITS, UNITS)),
     "input": ({"w": 300.0, "l": 1.0}, {"w": 400.0, "l": 1.0}, {"w": 600.0, "l": 1.0}, {"w": 600.0, "l": 2.0},
               {"w": 800.0, "l": 2.0}),
     "shunt": ({"w": 25.0, "l": 4.0}, {"w": 50.0, "l": 4.0}, {"w": 100.0, "l": 4.0}, {"w": 50.0, "l": 2.0}),
@@ -583,10 +585,18 @@ class Judged:
     failed: list
     violation: float
     reason: str = ""
+    area: dict | None = None
 
     @property
     def feasible(self):
         return not self.failed and not self.reason
+
+    @property
+    def tier(self):
+        # every target met, only the area missed, an electrical target missed
+        if self.feasible:
+            return 0
+        return 1 if self.failed == ["area_um2"] else 2
 
 
 def targets(spec):
@@ -672,11 +682,15 @@ def judge_counted(design, spec, names, models, fixed_current):
             result["gain_error_db"] = abs(result["chopped_gain_db"] - spec.value("preamp.gain"))
     except SizingError as error:
         return Judged(design, {}, {}, [], math.inf, str(error))
-    worst, failed, violation = assess(results, spec, names)
-    return Judged(design, results, worst, failed, violation)
+    try:
+        outline = area.estimate(cell_sizes(design, spec, capacitance))
+    except area.Undrawable as error:
+        return Judged(design, {}, {}, [], math.inf, str(error))
+    worst, failed, violation = assess(results, spec, names, outline["area_um2"])
+    return Judged(design, results, worst, failed, violation, area=outline)
 
 
-def assess(results, spec, names):
+def assess(results, spec, names, area_um2):
     worst, failed, violation = {}, [], 0.0
     for figure, (sense, limit) in targets(spec).items():
         pick = corners.worst({name: results[name][figure] for name in names}, sense, names)
@@ -685,6 +699,11 @@ def assess(results, spec, names):
         if over > 0:
             failed.append(figure)
             violation += over
+    # the drawn outline does not change with the corner
+    limit = spec.value("preamp.area_target")
+    if area_um2 > limit:
+        failed.append("area_um2")
+        violation += (area_um2 - limit) / limit
     return worst, failed, violation
 
 
@@ -693,9 +712,9 @@ def better(candidate, best):
         return False
     if best.reason:
         return True
-    if candidate.feasible != best.feasible:
-        return candidate.feasible
-    if not candidate.feasible:
+    if candidate.tier != best.tier:
+        return candidate.tier < best.tier
+    if candidate.tier == 2:
         return candidate.violation < best.violation - 1e-9
     current, held = candidate.worst["total_current"]["value"], best.worst["total_current"]["value"]
     if abs(current - held) > 1e-9:
@@ -708,6 +727,10 @@ def search(spec, names, models, fixed_current, start=None, options=None, rounds=
     design = Design(**(start or STARTING_POINT))
     best = judge(design, spec, names, models, fixed_current)
     tried = {design.key(): best}
+
+    def changed(key, choice):
+        keys, values = (key, choice) if isinstance(key, tuple) else ((key,), (choice,))
+        return Design(**{**design.__dict__, **dict(zip(keys, values))})
 
     def consider(candidate):
         nonlocal design, best
@@ -726,7 +749,7 @@ def search(spec, names, models, fixed_current, start=None, options=None, rounds=
         moved = False
         for key, choices in options.items():
             for choice in choices:
-                moved |= consider(Design(**{**design.__dict__, key: choice}))
+                moved |= consider(changed(key, choice))
         if not moved:
             break
     return best, len(tried)
@@ -783,7 +806,10 @@ def size(spec, build="build", start=None, options=None):
     names = [corner.name for corner in corner_list]
     models = models_at(spec, corner_list, build)
     fixed_current = spec.value("clock_driver.current_budget")
-    best, count = search(spec, names, models, fixed_current, start, options)
+    try:
+        best, count = search(spec, names, models, fixed_current, start, options)
+    except area.PitchError as error:
+        raise SizingError(f"area estimate: {error}") from None
     if best.reason:
         raise SizingError(f"no point of the search could be evaluated: {best.reason}")
     capacitance, held_at = compensation(best.corners)
@@ -799,6 +825,9 @@ def size(spec, build="build", start=None, options=None):
         "compensation": {"capacitance": capacitance, "held_at": held_at,
                          "rule": f"crossover gm5/Cz at 1/{COMPENSATION_SPAN} of the pole gm1/CX"},
         "worst": best.worst,
+        "area_um2": best.area["area_um2"],
+        "area_target_um2": spec.value("preamp.area_target"),
+        "outline": best.area,
         "prediction": prediction,
     }
 
@@ -809,6 +838,7 @@ def summary(sized):
     for figure, held in sized["worst"].items():
         bound = "at most" if held["sense"] == "largest" else "at least"
         lines.append(f"  {figure:16} {held['value']:.4g} at {held['corner']} (target {bound} {held['target']:g})")
+    lines.append(f"  {'area_um2':16} {sized['area_um2']:.0f} (target at most {sized['area_target_um2']:g})")
     cell = sized["cell"]
     lines.append(f"  Ib+If {cell['reference_stack']} x ibias, M1 {cell['input']['w']:g}/{cell['input']['l']:g}, "
                  f"M5 {cell['shunt']['w']:g}/{cell['shunt']['l']:g}, M7 {cell['output']['w']:g}/{cell['output']['l']:g}, "

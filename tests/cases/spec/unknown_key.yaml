@@ -27,6 +27,7 @@ preamp:
   nef_target: 4.0
   current_target: 25 uA
   settle_target: 4 us
+  area_target: 22000 um2
 
 clock_driver:
   # least pull-down to load current ratio, at the worst corner

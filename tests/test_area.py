@@ -1,0 +1,251 @@
+import copy
+import json
+import math
+import os
+import shutil
+from pathlib import Path
+
+import klayout.db as db
+import pytest
+
+from vitrik import cells, spec as specification
+from vitrik.layout import cell, devices, pitches
+from vitrik.size import area, preamp
+
+ROOT = Path(__file__).resolve().parents[1]
+BUILD = ROOT / "build"
+SPEC = specification.load(ROOT / "specs" / "sensor_3v3.yaml")
+CASE = Path(__file__).parent / "cases" / "cells" / "preamp_sized.json"
+GRID = 0.006
+
+
+def case_sizes():
+    sized = json.loads(CASE.read_text())
+    sized["compensation"] = preamp.mim_units(2e-12)
+    return sized
+
+
+def drawn_area(path):
+    if not path.is_file():
+        pytest.fail(f"{path} is missing: run make all first")
+    layout = db.Layout()
+    layout.read(str(path))
+    outline = layout.cell("preamp").bbox()
+    return outline.width() * layout.dbu * outline.height() * layout.dbu
+
+
+# pitches against Magic's generators
+
+def test_pitches_match_every_generated_device():
+    folder = BUILD / "gds" / "devices"
+    if not folder.is_dir():
+        pytest.fail(f"{folder} is missing: run make devices first")
+    held = set()
+    for path in sorted(folder.glob("*.gds")):
+        try:
+            expected = pitches.predicted(path.stem)
+        except pitches.PitchError:
+            assert path.stem.startswith(("nfet_01v8", "pfet_01v8")), path.stem
+            continue
+        found = pitches.measure(path)
+        assert found == pytest.approx(expected, abs=GRID), path.stem
+        held.add(path.stem.split("_w")[0].split("_l")[0] + ("_bare" if path.stem.endswith("_bare") else ""))
+    # every kind the preamplifier draws
+    assert {"nfet_g5v0d10v5_bare", "pfet_g5v0d10v5", "res_xhigh_po_1p41", "cap_mim_m3_1"} <= held, held
+
+
+def test_missing_device_gds_fails(tmp_path):
+    with pytest.raises(pitches.PitchError, match="no device GDS"):
+        pitches.measure(tmp_path / "nfet_g5v0d10v5_w3_l20_nf1_ring20_bare.gds")
+
+
+def test_garbled_device_gds_fails(tmp_path):
+    path = tmp_path / "nfet_g5v0d10v5_w3_l20_nf1_ring20_bare.gds"
+    path.write_text("not a stream file\n")
+    with pytest.raises(pitches.PitchError, match="unreadable GDS"):
+        pitches.measure(path)
+
+
+def test_device_without_pitches_fails():
+    with pytest.raises(pitches.PitchError, match="no pitches"):
+        pitches.predicted("nokit_nfet_w3_l20_nf1")
+
+
+# the estimate against the drawn cell
+
+def test_estimate_of_the_sized_point_against_the_drawn_cell():
+    path = BUILD / "sized" / f"{SPEC.point}.json"
+    if not path.is_file():
+        pytest.fail(f"{path} is missing: run make size first")
+    sized = json.loads(path.read_text())["preamp"]
+    estimate = area.estimate(sized["cell"])["area_um2"]
+    assert sized["area_um2"] == pytest.approx(estimate, rel=1e-12)
+    assert sized["area_target_um2"] == SPEC.value("preamp.area_target") == 22000
+    drawn = drawn_area(BUILD / "gds" / "preamp.gds")
+    assert abs(estimate / drawn - 1) <= 0.10, (estimate, drawn)
+
+
+def test_estimate_of_a_second_point_against_its_drawn_cell(tmp_path):
+    if shutil.which("magic") is None or not os.environ.get("PDK_ROOT"):
+        pytest.fail("Magic and PDK_ROOT are needed")
+    sized = case_sizes()
+    description = cells.preamp(sized)
+    devices.build([description], tmp_path)
+    cell.build([description], tmp_path)
+    estimate = area.estimate(sized)["area_um2"]
+    drawn = drawn_area(tmp_path / "gds" / "preamp.gds")
+    assert abs(estimate / drawn - 1) <= 0.10, (estimate, drawn)
+
+
+# hand figures of single blocks
+
+def test_sinks_block_against_a_hand_figure():
+    nfet, plan = pitches.TRANSISTORS[("nfet_g5v0d10v5", 0)], pitches.FLOORPLAN
+    sized = case_sizes()
+    # a stack of three sink units and the fold sink, 3/20 um, with a one-finger dummy at each end
+    unit = 20 + nfet["stripe"]
+    devices_width = 2 * (unit + nfet["side"]) + 4 * unit + nfet["side"]
+    width = 2 * plan["block_ring"] + plan["strap"] + devices_width + 2 * (plan["clearance"] + plan["strap"])
+    height = 2 * plan["block_ring"] + 2 * (3 + nfet["end"]) + 2 * plan["channel_margin"] + 5 * plan["track_pitch"]
+    assert sized["sink_fixed_stack"] == 3 and sized["sink_unit"] == {"w": 3.0, "l": 20.0}
+    assert width == pytest.approx(128.70, abs=1e-9) and height == pytest.approx(14.77, abs=1e-9)
+    found = area.estimate(sized)["blocks"]["sinks"]
+    assert found["width_um"] == pytest.approx(width, abs=1e-9)
+    assert found["height_um"] == pytest.approx(height, abs=1e-9)
+
+
+def test_passive_block_against_a_hand_figure():
+    plan, sized = pitches.FLOORPLAN, case_sizes()
+    segments = sized["rs_parallel"] + 2 * sized["rl_half_series"] + 2
+    pitch = 1.41 + pitches.RESISTOR["side"] + plan["segment_space"]
+    side = sized["compensation"]["w"]
+    # four MIM units of 22.21 um, each over eight segments, fit over the row
+    assert 4 * 8 - 1 <= segments and math.floor((0.3 + side) / pitch) == 7
+    overhang = plan["segment_space"] - plan["mim_margin"] + 0.2
+    width = 2 * plan["block_ring"] + overhang + (segments - 1) * pitch + 1.41 + pitches.RESISTOR["side"]
+    tracks = 10
+    height = 2 * plan["block_ring"] + side + pitches.MIM["along"] + 2 * (plan["plate_clearance"] + 0.6) \
+        + (tracks - 2) * plan["track_pitch"]
+    found = area.estimate(sized)["blocks"]["passives"]
+    assert found["width_um"] == pytest.approx(width, abs=1e-9)
+    assert found["height_um"] == pytest.approx(height, abs=1e-9)
+
+
+# the estimate follows the sizes
+
+@pytest.mark.parametrize("change, block, side", [
+    ({"sink_unit": {"w": 4.0, "l": 20.0}}, "sinks", "height_um"),
+    ({"reference_stack": 7}, "bias1", "width_um"),
+    ({"replica_stack": 14}, "bias2", "width_um"),
+    ({"diode_units": 4}, "sources", "width_um"),
+    ({"input": {"w": 800.0, "l": 2.0}}, "quad", "width_um"),
+    ({"input": {"w": 600.0, "l": 4.0}}, "quad", "width_um"),
+    ({"shunt": {"w": 100.0, "l": 4.0}, "output": {"w": 50.0, "l": 4.0}}, "output", "width_um"),
+    ({"rl_half_series": 40}, "passives", "width_um"),
+    ({"resistor": {"type": "res_xhigh_po_1p41", "w": 1.41, "l": 30.0}}, "passives", "height_um"),
+    ({"compensation": {"type": "cap_mim_m3_1", "w": 30.0, "l": 30.0, "units": 2}}, "passives", "height_um"),
+])
+def test_estimate_grows_with_the_sizes(change, block, side):
+    before = area.estimate(case_sizes())
+    after = area.estimate({**case_sizes(), **change})
+    assert after["blocks"][block][side] > before["blocks"][block][side] + 1
+    assert after["area_um2"] >= before["area_um2"]
+
+
+def test_shorter_sink_unit_shortens_its_rows():
+    before = area.estimate(case_sizes())
+    after = area.estimate({**case_sizes(), "sink_unit": {"w": 3.0, "l": 12.0}})
+    for block in ("sinks", "bias1", "bias2"):
+        assert after["blocks"][block]["width_um"] < before["blocks"][block]["width_um"] - 20
+
+
+def test_odd_input_fingers_are_undrawable():
+    with pytest.raises(area.Undrawable, match="cannot halve"):
+        area.estimate({**case_sizes(), "input": {"w": 75.0, "l": 1.0}})
+
+
+def test_unlike_shunt_and_output_fingers_are_undrawable():
+    with pytest.raises(area.Undrawable, match="cannot abut"):
+        area.estimate({**case_sizes(), "shunt": {"w": 25.0, "l": 4.0}, "output": {"w": 12.5, "l": 4.0}})
+
+
+# missing or garbled inputs
+
+def broken(path, value):
+    table = copy.deepcopy(pitches.PITCHES)
+    place = table
+    for key in path[:-1]:
+        place = place[key]
+    if value is None:
+        del place[path[-1]]
+    else:
+        place[path[-1]] = value
+    return table
+
+
+@pytest.mark.parametrize("path, value", [
+    (("transistors", ("nfet_g5v0d10v5", 0), "stripe"), None),
+    (("transistors", ("nfet_g5v0d10v5", 0), "stripe"), "0.29 um"),
+    (("transistors", ("pfet_g5v0d10v5", 1), "end"), float("nan")),
+    (("transistors", ("pfet_g5v0d10v5", 1)), None),
+    (("resistor", "end"), None),
+    (("mim", "along"), "1.86"),
+    (("floorplan", "channel_nets", "quad"), None),
+    (("floorplan", "bus_nets"), "eighteen"),
+    (("floorplan", "block_ring"), None),
+    (("floorplan",), None),
+    (("transistors",), None),
+])
+def test_missing_or_garbled_pitch_fails(path, value):
+    with pytest.raises(pitches.PitchError):
+        area.estimate(case_sizes(), broken(path, value))
+
+
+@pytest.mark.parametrize("key, value", [("input", None), ("sink_unit", {"w": 3.0}), ("reference_stack", 2.5),
+                                        ("rl_half_series", None), ("compensation", {"w": "22"})])
+def test_missing_or_garbled_size_fails(key, value):
+    sized = case_sizes()
+    if value is None:
+        del sized[key]
+    else:
+        sized[key] = value
+    with pytest.raises(pitches.PitchError):
+        area.estimate(sized)
+
+
+def test_empty_pitch_table_fails():
+    with pytest.raises(pitches.PitchError, match="no entry"):
+        area.estimate(case_sizes(), {})
+
+
+# the sizer holds the target
+
+def results():
+    return {"gain_error_db": 0.1, "least_margin": 0.3, "chopped_rms": 0.7e-6, "nef": 3.5, "total_current": 20e-6,
+            "cmfb_span": 0.1, "cmfb_imbalance": 0.1, "settle_time": 3e-6}
+
+
+@pytest.mark.parametrize("outline, fails", [(22022.0, True), (21978.0, False)])
+def test_area_just_past_the_target(outline, fails):
+    _, failed, violation = preamp.assess({"a": results(), "b": results()}, SPEC, ["a", "b"], outline)
+    assert ("area_um2" in failed) is fails
+    assert violation == pytest.approx(0.001 if fails else 0.0)
+
+
+def judged(current, outline):
+    found = {"a": {**results(), "total_current": current}}
+    worst, failed, violation = preamp.assess(found, SPEC, ["a"], outline)
+    return preamp.Judged(None, found, worst, failed, violation, area={"area_um2": outline})
+
+
+@pytest.mark.parametrize("first", [True, False])
+def test_point_over_the_area_ranks_below_one_that_meets_it(first):
+    over, inside = judged(15e-6, 22022.0), judged(22e-6, 21978.0)
+    if first:
+        assert preamp.better(inside, over) and not preamp.better(over, inside)
+    else:
+        assert not preamp.better(over, inside) and preamp.better(inside, over)
+    # below every point that meets it, but above one that misses an electrical target
+    noisy = judged(10e-6, 20000.0)
+    noisy.failed.append("nef")
+    assert preamp.better(over, noisy) and not preamp.better(noisy, over)

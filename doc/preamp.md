@@ -42,7 +42,11 @@ Each output sink is a stack of three sink units from the MB line (about 1.7 uA) 
 
 RL comes in whole units. The sizer counts them from the target first, then takes the count, two either side of it, whose worst-corner chopped gain lies closest to 34 dB, and judges the point again with that count. The gain target applies to the chopped gain. M1, M5 and M7 are described in fingers of at most 25 um (16, 2 and 1), and the schematic carries the fingers, so its drain and source junctions are those of a fingered device.
 
-The chopper frequency is taken from the specification and never searched. The search starts from the plan's starting point, runs through every combination of the reference stack (Ib + If), RS, the input device and the common-mode tail, and then varies the sink and source units, the input device, M5, M and RS one at a time until no change helps. It keeps the smallest worst-corner current among the points that meet every target at its worst corner, picked by `vitrik.corners.worst`. Where no point meets them, `make size` names the failed targets and records the best point it found.
+The chopper frequency is taken from the specification and never searched. The search starts from the plan's starting point, runs through every combination of the reference stack (Ib + If), RS, the input device and the common-mode tail, and then varies the sink and source units as a pair, the input device, M5, M and RS one at a time until no change helps. The two units move together because the longer of their rows sets the width of the cell. It keeps the smallest worst-corner current among the points that meet every target at its worst corner, picked by `vitrik.corners.worst`. Where no point meets them, `make size` names the failed targets and records the best point it found.
+
+The sizer also estimates the outline of every candidate from its cell sizes (`vitrik/size/area.py`) on the floorplan of the layout (Layout): the two rows of fingered devices of each block with their dummies and gaps, a channel of one track a net between them and the block's ring, the blocks of a column stacked on their shared rings, the resistor row as long as its segments or its MIM units, whichever is longer, the bus between the columns and the cell's ring. A generated transistor of n fingers of length L is n*(L + 0.29 um) wide plus 0.66 um as a bare nfet or 2.29 um as a pfet in its ring, and its finger width plus 0.645 um or 2.62 um high (`vitrik/layout/pitches.py`). `tests/test_area.py` holds these pitches to every thick-oxide device, resistor segment and MIM unit that Magic drew in `build/gds/devices` within 6 nm. The gaps and rings are the layout's own constants, while the count of nets in each channel and in the bus and the shift of the quad's upper row were read from the layout of commit b8f929e, so they must be read again when the floorplan changes. A point whose input device cannot be halved into the quad, or whose M5 and M7 fingers differ so that they cannot abut, is refused as undrawable.
+
+The estimate and the target go into `build/sized/POINT.json` as `area_um2` and `area_target_um2`, with each block's outline under `outline`. A point over the area target ranks below every point that meets all targets and above every point that misses another one. The layout has to close the area, so `make size` fails on the other targets only, and where the area alone is missed it records the point and prints the estimate against the target.
 
 | target (specification file) | value | held at the worst corner of |
 | --- | --- | --- |
@@ -54,6 +58,7 @@ The chopper frequency is taken from the specification and never searched. The se
 | settling to 0.1 % of a differential step | at most 4 us | largest |
 | common-mode feedback crossover over its gate pole | at most 0.5 | largest |
 | steered current off the pair's balance | at most a quarter of the tail | largest |
+| estimated outline of the cell | at most 22,000 um2 | the same at every corner |
 
 ## Sizes
 
@@ -96,6 +101,8 @@ Each block holds one or two rows facing a routing channel inside a p-tap ring, a
 | `preamp_output` | right | MCSP1-3 and MLOAD1, MDUMP1-2, MLOAD2 and MCSN3-1 as three devices; M5P and M7P as one device, MSENSE, MREFIN, M7N and M5N as one device | 61.8 x 44.3 |
 
 The cell is 215.8 x 111.3 um (24,018 um2), of which the blocks take 18,500 um2 and the bus, the rings and the gaps between the columns the rest. The widest row, the fold sources between two dummies of 3/20 um, sets the width of the left column, and the two rows of 25 um fingers of the quad and the output block set the height of the right one. Neighbouring pfets of one body net outside the quad share one well, joined across the gap between their generator rings with n-well and the thick-oxide marker, since their rings cannot lie closer than the gate risers allow and the kit asks 2 um between separate thick-oxide wells.
+
+The sizer's estimate (Sizing) gives the sized point an outline of 215.84 x 111.275 um, that of the drawn cell, and every block but the quad its drawn size (the quad 55.64 um wide against 56.28 um, which the output block hides). For the layout test's case (`tests/cases/cells/preamp_sized.json`, M1 of 600/2 um, RS of two units and RL of 2x25) it gives 279.45 x 111.275 um (31,096 um2) against the 274.70 x 111.275 um (30,567 um2) drawn, 1.7 % high, because the quad's upper row moves by 5.75 um there against 15.25 um here and the estimate takes 10.5 um. `tests/test_area.py` holds both within 10 %.
 
 Each input device is split into two quarters of 8 fingers. The quarters lie crosswise in two rows (M1P, M1N below and M1N, M1P above), and the upper row repeats the lower row's places moved as a whole by the least step that leaves the channel's tracks an order (15.25 um), so the two devices share one centroid. Each quarter sits in its own n-well, 12.61 x 27.62 um, tied to its source X through the generator's n-tap ring, and both quarters of a device join at X in the channel. Every row of a matched array ends in a shorted dummy of its end device's finger and length on the row's body net: the input quad, M5 and M7 with the common-mode pair, each fixed output stack with its MB, MP with the bias diodes, and the steered sinks with the pair loads. The two rows of `preamp_sinks` are alike, so MBP and MBN lie one above the other at the same end. The stacks of the reference and the replica have no dummies.
 
@@ -301,7 +308,7 @@ The sizes and predictions come from `make size` at commit 19bc8bf, the same poin
 
 ## Misses and limits
 
-- The cell is 24,018 um2 (first layout 47,600 um2), against the target of 22,000 um2. The rows of 3/20 um units are 127 to 133 um long with their dummies and set the width of the left column, the bus takes 17.4 um of the width, and the right column is 6 um taller than the left. Shorter rows of the long units, a bus that runs over the blocks on metal 4, or the MIM units over a sink array would be needed for the rest.
+- The cell is 24,018 um2 (first layout 47,600 um2), against the target of 22,000 um2, and the sizer finds no point inside the target that meets the others (Runs). The rows of 3/20 um units are 127 to 133 um long with their dummies and set the width of the left column, the bus takes 17.4 um of the width, and the right column is 6 um taller than the left. Shorter rows of the long units, a bus that runs over the blocks on metal 4, or the MIM units over a sink array would be needed for the rest.
 - Every cell is signed off with capacitance only. `make extract` writes the R and C netlists, but the preamplifier's holds 12,765 resistors on the first layout and 16,781 on the dense one, and slowed `step` thirteenfold, and `clkgen` lacks the labels that the clock bench needs (Extraction).
 - The sizer's gm and VDSAT come from tables at W = 6 um; every device of the cell is drawn at 3 um or wider, where the kit's current per width is within 6 % of the table's, except the divider (0.42 um), whose current the sizer reads 25 % low.
 - The flicker coefficients of MB (about 36 uA per square) are extrapolated beyond the extraction's 10 uA per square along the last decade's slope.
