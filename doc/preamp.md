@@ -42,7 +42,11 @@ Each output sink is a stack of three sink units from the MB line (about 1.7 uA) 
 
 RL comes in whole units. The sizer counts them from the target first, then takes the count, two either side of it, whose worst-corner chopped gain lies closest to 34 dB, and judges the point again with that count. The gain target applies to the chopped gain. M1, M5 and M7 are described in fingers of at most 25 um (16, 2 and 1), and the schematic carries the fingers, so its drain and source junctions are those of a fingered device.
 
-The chopper frequency is taken from the specification and never searched. The search starts from the plan's starting point, runs through every combination of the reference stack (Ib + If), RS, the input device and the common-mode tail, and then varies the sink and source units, the input device, M5, M and RS one at a time until no change helps. It keeps the smallest worst-corner current among the points that meet every target at its worst corner, picked by `vitrik.corners.worst`. Where no point meets them, `make size` names the failed targets and records the best point it found.
+The chopper frequency is taken from the specification and never searched. The search starts from the plan's starting point, runs through every combination of the reference stack (Ib + If), RS, the input device and the common-mode tail, and then varies the sink and source units as a pair, the input device, M5, M and RS one at a time until no change helps. The two units move together because the longer of their rows sets the width of the cell. It keeps the smallest worst-corner current among the points that meet every target at its worst corner, picked by `vitrik.corners.worst`. Where no point meets them, `make size` names the failed targets and records the best point it found.
+
+The sizer also estimates the outline of every candidate from its cell sizes (`vitrik/size/area.py`) on the floorplan of the layout (Layout): the two rows of fingered devices of each block with their dummies and gaps, a channel of one track a net between them and the block's ring, the blocks of a column stacked on their shared rings, the resistor row as long as its segments or its MIM units, whichever is longer, the bus between the columns and the cell's ring. A generated transistor of n fingers of length L is n*(L + 0.29 um) wide plus 0.66 um as a bare nfet or 2.29 um as a pfet in its ring, and its finger width plus 0.645 um or 2.62 um high (`vitrik/layout/pitches.py`). `tests/test_area.py` holds these pitches to every thick-oxide device, resistor segment and MIM unit that Magic drew in `build/gds/devices` within 6 nm. The gaps and rings are the layout's own constants, while the count of nets in each channel and in the bus and the shift of the quad's upper row were read from the layout of commit b8f929e, so they must be read again when the floorplan changes. A point whose input device cannot be halved into the quad, or whose M5 and M7 fingers differ so that they cannot abut, is refused as undrawable.
+
+The estimate and the target go into `build/sized/POINT.json` as `area_um2` and `area_target_um2`, with each block's outline under `outline`. A point over the area target ranks below every point that meets all targets and above every point that misses another one. The layout has to close the area, so `make size` fails on the other targets only, and where the area alone is missed it records the point and prints the estimate against the target.
 
 | target (specification file) | value | held at the worst corner of |
 | --- | --- | --- |
@@ -54,6 +58,7 @@ The chopper frequency is taken from the specification and never searched. The se
 | settling to 0.1 % of a differential step | at most 4 us | largest |
 | common-mode feedback crossover over its gate pole | at most 0.5 | largest |
 | steered current off the pair's balance | at most a quarter of the tail | largest |
+| estimated outline of the cell | at most 22,000 um2 | the same at every corner |
 
 ## Sizes
 
@@ -97,6 +102,8 @@ Each block holds one or two rows facing a routing channel inside a p-tap ring, a
 | `preamp_output` | right | M5P and M7P as one device, MSENSE, MREFIN, M7N and M5N as one device, channel below | 61.3 x 38.5 |
 
 The cell is 208.2 x 100.3 um (20,873 um2, `preamp.area_um2` of `signoff run signoff/chopamp.toml --only drc,lvs,pex,lef` on the tree of this layout), of which the blocks take 17,700 um2 and the bus and the free area beside the shorter blocks the rest. The widest row, the fold sources between two dummies of 3/20 um, sets the width of the left column (132.6 um), and the bus takes 14.3 um with its gaps. The steered sinks have a block of their own atop the left column, which takes their row and its clearance off the right column, so the two columns differ by 0.5 um in height. The free area lies beside the resistor row (31 x 35 um), beside the steered sinks (71 x 9 um), beside the quad (5 x 62 um) and in the two corners that the shift of the quad's upper row leaves (15 x 28 um each). Neighbouring pfets of one body net outside the quad share one well, joined across the gap between their generator rings with n-well and the thick-oxide marker, since their rings cannot lie closer than the gate risers allow and the kit asks 2 um between separate thick-oxide wells.
+
+The sizer's estimate (Sizing) gives the sized point an outline of 215.84 x 111.275 um, that of the drawn cell, and every block but the quad its drawn size (the quad 55.64 um wide against 56.28 um, which the output block hides). For the layout test's case (`tests/cases/cells/preamp_sized.json`, M1 of 600/2 um, RS of two units and RL of 2x25) it gives 279.45 x 111.275 um (31,096 um2) against the 274.70 x 111.275 um (30,567 um2) drawn, 1.7 % high, because the quad's upper row moves by 5.75 um there against 15.25 um here and the estimate takes 10.5 um. `tests/test_area.py` holds both within 10 %.
 
 Each input device is split into two quarters of 8 fingers. The quarters lie crosswise in two rows (M1P, M1N below and M1N, M1P above), and the upper row repeats the lower row's places moved as a whole by the least step that leaves the channel's tracks an order (15.25 um), so the two devices share one centroid. Each quarter sits in its own n-well, 12.61 x 27.62 um, tied to its source X through the generator's n-tap ring, and both quarters of a device join at X in the channel. Every row of a matched array ends in a shorted dummy of its end device's finger and length on the row's body net: the input quad, M5 and M7 with the common-mode pair, each fixed output stack with its MB, MP with the bias diodes, and the steered sinks with the pair loads. The two rows of `preamp_sinks` are alike, so MBP and MBN lie one above the other at the same end. The stacks of the reference and the replica have no dummies.
 
@@ -299,9 +306,9 @@ The low band holds about 235 degrees of freedom (0.40 dB) and the high band abou
 
 ## Runs
 
-The layout of 20,873 um2 was built with `make all` and `make devices layout views` and checked with `signoff run signoff/chopamp.toml --only drc,lvs,pex,lef` (DRC, LVS, PEX and LEF passed on all five cells) and `signoff sim signoff/chopamp.toml step -j 3`, all on its own tree. The `tone` and `noise_static` benches, the faults and the lock were not run on it. The clock cells come out of `make layout` byte for byte as before, since their placer options did not change. The sizes and predictions come from `make size` at commit 19bc8bf, the same point as at commit 7f37bd4: the noise target of 1.2 uVrms moved nothing, since NEF binds first. The extracted figures of the dense layout come from `signoff run signoff/chopamp.toml`, run by hand on eight cores on the tree of commit 973a13d after `make all`. It ended SIGNOFF OPEN, with lock, DRC, LVS, PEX, LEF and the three faults passed and the spec open on pending rows only, in 11.2 min. The first layout's figures and the CI times in the README come from `taskset -c 0,1 bash .ci/run` on a clean clone of commit 19bc8bf with an empty HOME and the shared folder beside it, which ended SIGNOFF OPEN in 26.8 min on two cores (`make all` 135 s, `signoff run` 1296 s, tests 175 s); in that run the nine `tone` runs took 94 to 134 s each and the nine `noise_static` runs 70 to 88 s, two at a time. The short `tone` deck at `trtol=3` was also run by hand over 8.25 ms at the nine corners on the dense layout's netlist and stayed within the rails at every one. The reductions, recipes and costs of the chopped run and the comparisons of extractions, integration settings and compensation variants are hand runs outside CI, as stated where they appear.
+The layout of 20,873 um2 was built with `make all` and `make devices layout views` and checked with `signoff run signoff/chopamp.toml --only drc,lvs,pex,lef` (DRC, LVS, PEX and LEF passed on all five cells) and `signoff sim signoff/chopamp.toml step -j 3`, all on its own tree. The `tone` and `noise_static` benches, the faults and the lock were not run on it. The clock cells come out of `make layout` byte for byte as before, since their placer options did not change. The sizes and predictions come from `make size` at commit 19bc8bf, the same point as at commit 7f37bd4: the noise target of 1.2 uVrms moved nothing, since NEF binds first. The area target of 22,000 um2 moved nothing either: `make size` at commit 4e8c946 recorded the design, sizes, predictions and worst corners of commit b8f929e unchanged, with an estimate of 24,018 um2, because no point that the search reaches meets the other targets inside 22,000 um2. A hand judgement at that commit (`vitrik.size.preamp.judge` on the recorded design with sink and source units of 3/12 um) shows what fitting would cost: the shorter rows fit the cell in an estimated 20,579 um2, but NEF rises from 3.89 to 4.58 at ss_cold, the chopped noise from 0.726 to 0.823 uVrms at ss_hot and the least margin falls from 118 to 99 mV at sf_cold, so it misses NEF and headroom. The extracted figures of the dense layout come from `signoff run signoff/chopamp.toml`, run by hand on eight cores on the tree of commit 973a13d after `make all`. It ended SIGNOFF OPEN, with lock, DRC, LVS, PEX, LEF and the three faults passed and the spec open on pending rows only, in 11.2 min. The first layout's figures and the CI times in the README come from `taskset -c 0,1 bash .ci/run` on a clean clone of commit 19bc8bf with an empty HOME and the shared folder beside it, which ended SIGNOFF OPEN in 26.8 min on two cores (`make all` 135 s, `signoff run` 1296 s, tests 175 s); in that run the nine `tone` runs took 94 to 134 s each and the nine `noise_static` runs 70 to 88 s, two at a time. The short `tone` deck at `trtol=3` was also run by hand over 8.25 ms at the nine corners on the dense layout's netlist and stayed within the rails at every one. The reductions, recipes and costs of the chopped run and the comparisons of extractions, integration settings and compensation variants are hand runs outside CI, as stated where they appear.
 
-`tests/test_size_preamp.py` holds the static gain expression to an AC run of the sized schematic at 100 Hz within 0.3 dB at tt, fs_hot and ss_cold (design review, O1), the loss of the chopped gain to a hand figure, the count of RL units to the worse corner in either order, and the noise expression against `.noise` of the plan's starting point at tt within 1 dB. `tests/test_preamp_layout.py` builds the layout from a sized case and holds the quad's common centroid and wells, the resistor strings, the stacks drawn as abutted units, the bare nfets inside a tied p-tap ring, the MIM units over whole segments with no straddle, the ports, the substrate ring's ties, the cell ring's clearance of the block rings just inside and just past each limit, the quiet nets between the two sides of X, Z and the output in the bus, between the top-plate tracks and between the outputs of the steered sinks, the mirrored output block and the well estimate. `tests/test_waveform.py` and `tests/test_tone_step_benches.py` hold the tone reading to a sine fitted by least squares on the same samples, and the step readings to second-order responses of known overshoot and settling, with cases just past each row's limit and garbled records.
+`tests/test_size_preamp.py` holds the static gain expression to an AC run of the sized schematic at 100 Hz within 0.3 dB at tt, fs_hot and ss_cold (design review, O1), the loss of the chopped gain to a hand figure, the count of RL units to the worse corner in either order, and the noise expression against `.noise` of the plan's starting point at tt within 1 dB. `tests/test_area.py` holds the pitches to the generated devices, the area estimate of the sized point and of the layout test's case to their drawn cells within 10 %, the sinks block and the resistor row to hand figures from the pitches, and the growth of each block with its sizes. It fails a point 22 um2 over the target and keeps one 22 um2 under it, ranks a point over the target below one that meets it in either order, and fails a missing or garbled pitch, size or device GDS. `tests/test_preamp_layout.py` builds the layout from a sized case and holds the quad's common centroid and wells, the resistor strings, the stacks drawn as abutted units, the bare nfets inside a tied p-tap ring, the MIM units over whole segments with no straddle, the ports, the substrate ring's ties, the cell ring's clearance of the block rings just inside and just past each limit, the quiet nets between the two sides of X, Z and the output in the bus, between the top-plate tracks and between the outputs of the steered sinks, the mirrored output block and the well estimate. `tests/test_waveform.py` and `tests/test_tone_step_benches.py` hold the tone reading to a sine fitted by least squares on the same samples, and the step readings to second-order responses of known overshoot and settling, with cases just past each row's limit and garbled records.
 
 ## Misses and limits
 
