@@ -84,10 +84,12 @@ def resistor_cards(found, ports):
     return shapes, probes, elements, control
 
 
-def circuit(header, netlist, ports, vdd, drive):
+def circuit(header, netlist, ports, vdd, drive, noise=False):
     instance = " ".join(TOP_NETS[port] for port in ports)
     return [
         f".include {header}",
+        # ngspice runs .noise only with its Sparse solver, while the sign-off header asks for KLU
+        *([".option sparse"] if noise else []),
         f".include {netlist}",
         f"vdd vdd 0 dc {vdd}",
         "iref vdd ibias dc 1u",
@@ -107,7 +109,7 @@ def deck(header, netlist, ports, found, vdd, points):
     shapes, probes, elements, control = resistor_cards(found, ports)
     text = "\n".join([
         "* noise_static: .noise of the unchopped preamplifier",
-        *circuit(header, netlist, ports, vdd, "dc 0 ac 1"),
+        *circuit(header, netlist, ports, vdd, "dc 0 ac 1", noise=True),
         *probes,
         *elements,
         ".control",
@@ -134,7 +136,7 @@ def current_deck(header, netlist, ports, found, vdd, points):
     first, second = (top_net(node, ports) for node in X_NODES)
     text = "\n".join([
         "* noise_static: .noise of the unchopped preamplifier, current across RS as the input",
-        *circuit(header, netlist, ports, vdd, "dc 0"),
+        *circuit(header, netlist, ports, vdd, "dc 0", noise=True),
         f"iacross {first} {second} dc 0 ac 1",
         *probes,
         *elements,

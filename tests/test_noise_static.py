@@ -139,7 +139,8 @@ def preamp(tmp_path_factory):
     netlist = folder / "preamp.spice"
     netlist.write_text(f"* preamp\n{cells.spice_subckt(cell)}\n")
     header = folder / "header.spice"
-    header.write_text(f"* tt\n{ngspice.corner_header(tt())}\n")
+    # the sign-off header asks for KLU, which ngspice's .noise refuses
+    header.write_text(f"* tt\n{ngspice.corner_header(tt())}\n.option klu\n")
 
     def environment(name):
         (folder / name).mkdir()
