@@ -319,9 +319,12 @@ def bands(low_record=LOW_RECORD, high_record=HIGH_RECORD):
 def x_nodes(netlist, cell=CELL):
     try:
         _, instances = ngspice.kit_instances(netlist, cell)
+        _, lines = ngspice.subckt_lines(netlist, cell)
     except ngspice.SimulationError as error:
         raise BenchError(str(error)) from None
     nets = {node for item in instances for node in item["nodes"]}
+    # a resistive extraction leaves the net's own name on a wiring node
+    nets |= {node for line in lines if line[0] in "rR" for node in line.split()[1:3]}
     missing = [node for node in X_NODES if node not in nets]
     if missing:
         raise BenchError(f"{netlist}: {cell} has no net {' or '.join(missing)}, so no current can be put across RS")

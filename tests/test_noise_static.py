@@ -374,6 +374,17 @@ def test_netlist_without_x_nodes_fails():
         module.x_nodes(CASES / "no_x_nodes.spice")
 
 
+def test_x_nodes_on_wiring_of_a_resistive_extraction_are_found(tmp_path):
+    module = bench()
+    module.x_nodes(CASES / "wired_x_nodes.spice")
+    text = (CASES / "wired_x_nodes.spice").read_text()
+    # the same netlist with the capacitor alone naming xp still lacks xn
+    lacking = tmp_path / "lacking.spice"
+    lacking.write_text("\n".join(line for line in text.splitlines() if not line.startswith(("R2", "R3"))) + "\n")
+    with pytest.raises(module.BenchError, match="no net xn"):
+        module.x_nodes(lacking)
+
+
 def test_short_low_record_fails(tmp_path):
     environment = dict(os.environ, SIGNOFF_DIR=str(tmp_path), SIGNOFF_HEADER="header.spice",
                        SIGNOFF_NETLIST="preamp.spice", SIGNOFF_CORNER="tt", SIGNOFF_VDD="3.3")
