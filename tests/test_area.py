@@ -8,8 +8,8 @@ from pathlib import Path
 import klayout.db as db
 import pytest
 
-from vitrik import cells, spec as specification
-from vitrik.layout import cell, devices, pitches
+from vitrik import cells, cli, spec as specification
+from vitrik.layout import cell, devices, pitches, preamp as drawn
 from vitrik.size import area, preamp
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -25,13 +25,27 @@ def case_sizes():
     return sized
 
 
-def drawn_area(path):
+def drawn_outlines(path):
+    """Width and height (um) of the drawn cell and of each of its blocks, by block name."""
     if not path.is_file():
         pytest.fail(f"{path} is missing: run make all first")
     layout = db.Layout()
     layout.read(str(path))
-    outline = layout.cell("preamp").bbox()
-    return outline.width() * layout.dbu * outline.height() * layout.dbu
+    top = layout.cell("preamp")
+    found = {"preamp": (top.bbox().width() * layout.dbu, top.bbox().height() * layout.dbu)}
+    for instance in top.each_inst():
+        box = instance.bbox()
+        found[instance.cell.name.removeprefix("preamp_")] = (box.width() * layout.dbu, box.height() * layout.dbu)
+    return found
+
+
+def compare(estimate, drawn):
+    width, height = drawn["preamp"]
+    assert abs(estimate["area_um2"] / (width * height) - 1) <= 0.10, (estimate["area_um2"], width * height)
+    assert set(estimate["blocks"]) == set(drawn) - {"preamp"}
+    for name, outline in estimate["blocks"].items():
+        for side, found in zip(("width_um", "height_um"), drawn[name]):
+            assert abs(outline[side] / found - 1) <= 0.10, (name, side, outline[side], found)
 
 
 # pitches against Magic's generators
@@ -79,10 +93,10 @@ def test_estimate_of_the_sized_point_against_the_drawn_cell():
         pytest.fail(f"{path} is missing: run make size first")
     sized = json.loads(path.read_text())["preamp"]
     estimate = area.estimate(sized["cell"])["area_um2"]
+    assert sized["met"] and estimate <= sized["area_target_um2"], estimate
     assert sized["area_um2"] == pytest.approx(estimate, rel=1e-12)
     assert sized["area_target_um2"] == SPEC.value("preamp.area_target") == 22000
-    drawn = drawn_area(BUILD / "gds" / "preamp.gds")
-    assert abs(estimate / drawn - 1) <= 0.10, (estimate, drawn)
+    compare(area.estimate(sized["cell"]), drawn_outlines(BUILD / "gds" / "preamp.gds"))
 
 
 def test_estimate_of_a_second_point_against_its_drawn_cell(tmp_path):
@@ -92,9 +106,7 @@ def test_estimate_of_a_second_point_against_its_drawn_cell(tmp_path):
     description = cells.preamp(sized)
     devices.build([description], tmp_path)
     cell.build([description], tmp_path)
-    estimate = area.estimate(sized)["area_um2"]
-    drawn = drawn_area(tmp_path / "gds" / "preamp.gds")
-    assert abs(estimate / drawn - 1) <= 0.10, (estimate, drawn)
+    compare(area.estimate(sized), drawn_outlines(tmp_path / "gds" / "preamp.gds"))
 
 
 # hand figures of single blocks
@@ -106,9 +118,9 @@ def test_sinks_block_against_a_hand_figure():
     unit = 20 + nfet["stripe"]
     devices_width = 2 * (unit + nfet["side"]) + 4 * unit + nfet["side"]
     width = 2 * plan["block_ring"] + plan["strap"] + devices_width + 2 * (plan["clearance"] + plan["strap"])
-    height = 2 * plan["block_ring"] + 2 * (3 + nfet["end"]) + 2 * plan["channel_margin"] + 5 * plan["track_pitch"]
+    height = 2 * plan["block_ring"] + 2 * (3 + nfet["end"]) + 2 * plan["channel_margin"] + 5 * plan["channel_pitch"]
     assert sized["sink_fixed_stack"] == 3 and sized["sink_unit"] == {"w": 3.0, "l": 20.0}
-    assert width == pytest.approx(128.70, abs=1e-9) and height == pytest.approx(14.77, abs=1e-9)
+    assert width == pytest.approx(128.70, abs=1e-9) and height == pytest.approx(13.27, abs=1e-9)
     found = area.estimate(sized)["blocks"]["sinks"]
     assert found["width_um"] == pytest.approx(width, abs=1e-9)
     assert found["height_um"] == pytest.approx(height, abs=1e-9)
@@ -124,11 +136,53 @@ def test_passive_block_against_a_hand_figure():
     overhang = plan["segment_space"] - plan["mim_margin"] + 0.2
     width = 2 * plan["block_ring"] + overhang + (segments - 1) * pitch + 1.41 + pitches.RESISTOR["side"]
     tracks = 10
-    height = 2 * plan["block_ring"] + side + pitches.MIM["along"] + 2 * (plan["plate_clearance"] + 0.6) \
-        + (tracks - 2) * plan["track_pitch"]
+    # the channel below keeps the wide-metal space from the bottom plates, whose contact strips face it, and
+    # the one above keeps the MIM clearance from the plate 0.2 um inside the bottom plate's top edge
+    assert plan["plate_clearance"] - (pitches.MIM["along"] - 0.2) < plan["wide_space"]
+    below, above = plan["wide_space"], plan["plate_clearance"] - 0.2
+    height = 2 * plan["block_ring"] + side + pitches.MIM["along"] + below + above + 3 * plan["track_width"] \
+        + (tracks - 2) * plan["channel_pitch"]
+    assert width == pytest.approx(170.12, abs=1e-9) and height == pytest.approx(34.75, abs=1e-9)
     found = area.estimate(sized)["blocks"]["passives"]
     assert found["width_um"] == pytest.approx(width, abs=1e-9)
     assert found["height_um"] == pytest.approx(height, abs=1e-9)
+
+
+def test_steer_block_against_a_hand_figure():
+    nfet, plan = pitches.TRANSISTORS[("nfet_g5v0d10v5", 0)], pitches.FLOORPLAN
+    sized = case_sizes()
+    # three steer units and one load from outp, three dumps, two loads, then three steer units to cmfb, the
+    # last run broken where a load leaves the shared stripe; 3/4 um units with a dummy at each end
+    assert sized["cmfb"]["load"] == {"w": 3.0, "l": 4.0}
+    assert (sized["cmfb"]["load_units"], sized["cmfb"]["steer_units"]) == (3, 3)
+    runs = [1, 4, 3, 2, 3, 1]
+    devices_width = sum(runs) * (4 + nfet["stripe"]) + len(runs) * nfet["side"]
+    step = max(plan["nfet_gap"], plan["clearance"] + plan["strap"])
+    width = 2 * plan["block_ring"] + plan["strap"] + devices_width + (len(runs) - 1) * step
+    # one row below its channel of five tracks, the riser of the top track standing out of it
+    height = 2 * plan["block_ring"] + 3 + nfet["end"] + 2 * plan["channel_margin"] + 4 * plan["channel_pitch"] \
+        + plan["track_width"] / 2 - plan["channel_margin"]
+    assert width == pytest.approx(72.0, abs=1e-9) and height == pytest.approx(9.025, abs=1e-9)
+    found = area.estimate(sized)["blocks"]["steer"]
+    assert found["width_um"] == pytest.approx(width, abs=1e-9)
+    assert found["height_um"] == pytest.approx(height, abs=1e-9)
+
+
+def sized_point():
+    path = BUILD / "sized" / f"{SPEC.point}.json"
+    if not path.is_file():
+        pytest.fail(f"{path} is missing: run make size first")
+    return json.loads(path.read_text())["preamp"]["cell"]
+
+
+@pytest.mark.parametrize("point", ["sized", "case"])
+def test_channel_nets_are_those_of_the_layout_plan(point):
+    sized = sized_point() if point == "sized" else case_sizes()
+    for block in drawn.plan(cells.preamp(sized)).blocks:
+        rows = devices.rows(block)
+        name = block["name"].removeprefix("preamp_")
+        assert pitches.FLOORPLAN["channel_nets"][name] == len(cell.usage(rows).keys() | set(block["ports"])), name
+        assert (len(rows) == 1) == (name in pitches.FLOORPLAN["edge_riser"]), name
 
 
 # the estimate follows the sizes
@@ -191,7 +245,12 @@ def broken(path, value):
     (("resistor", "end"), None),
     (("mim", "along"), "1.86"),
     (("floorplan", "channel_nets", "quad"), None),
-    (("floorplan", "bus_nets"), "eighteen"),
+    (("floorplan", "channel_nets", "steer"), None),
+    (("floorplan", "edge_riser", "output"), None),
+    (("floorplan", "edge_riser"), None),
+    (("floorplan", "bus_nets"), "twenty"),
+    (("floorplan", "bus_width"), None),
+    (("floorplan", "wide_space"), float("inf")),
     (("floorplan", "block_ring"), None),
     (("floorplan",), None),
     (("transistors",), None),
@@ -249,3 +308,37 @@ def test_point_over_the_area_ranks_below_one_that_meets_it(first):
     noisy = judged(10e-6, 20000.0)
     noisy.failed.append("nef")
     assert preamp.better(over, noisy) and not preamp.better(noisy, over)
+
+
+# make size fails on the area alone
+
+def clock_figures():
+    switch = {"wn": 2.0, "wp": 1.0, "worst_resistance": 600.0, "worst_corner": "tt"}
+    return {"shifter": {"wn": 2.0, "wp": 0.42, "worst_ratio": 3.0, "worst_corner": "tt"}, "switch_in": switch,
+            "switch_out": switch, "delay": {"cap_w": 3.75, "gap_ns_at_tt": {}}}
+
+
+@pytest.mark.parametrize("outline, failed, code", [
+    (22022.0, ["area_um2"], 1),
+    (21978.0, [], 0),
+    # a record that lists no miss but holds an outline over the target still fails
+    (22022.0, [], 1),
+])
+def test_size_command_fails_over_the_area_target(tmp_path, monkeypatch, capsys, outline, failed, code):
+    amplifier = {"met": not failed, "failed": failed, "area_um2": outline, "area_target_um2": 22000.0}
+    monkeypatch.setattr(cli.clock, "size", lambda spec, build: clock_figures())
+    monkeypatch.setattr(cli.preamp, "size", lambda spec, build: amplifier)
+    monkeypatch.setattr(cli.preamp, "summary", lambda sized: "preamplifier")
+    assert cli.main(["--build", str(tmp_path), "size", str(ROOT / "specs" / "sensor_3v3.yaml")]) == code
+    recorded = json.loads((tmp_path / "sized" / f"{SPEC.point}.json").read_text())
+    assert recorded["preamp"]["area_um2"] == outline
+    message = capsys.readouterr().err
+    assert ("22022 um2 against a target of at most 22000 um2" in message) is bool(code), message
+
+
+def test_size_command_fails_without_an_estimate(tmp_path, monkeypatch, capsys):
+    monkeypatch.setattr(cli.clock, "size", lambda spec, build: clock_figures())
+    monkeypatch.setattr(cli.preamp, "size", lambda spec, build: {"met": True, "failed": [], "area_target_um2": 22000.0})
+    monkeypatch.setattr(cli.preamp, "summary", lambda sized: "preamplifier")
+    assert cli.main(["--build", str(tmp_path), "size", str(ROOT / "specs" / "sensor_3v3.yaml")]) == 1
+    assert "area_um2" in capsys.readouterr().err

@@ -34,11 +34,11 @@ def command_size(arguments):
         print(f"vitrik: no point met the preamplifier targets {', '.join(amplifier['failed'])}; "
               f"the best point found is recorded", file=sys.stderr)
         return 1
-    if not amplifier["met"]:
-        # the layout, not the sizer, has to close the area; the miss is recorded and printed
-        print(f"vitrik: no point that meets the other targets fits the preamplifier's area target; the estimate of "
-              f"the recorded point is {amplifier['area_um2']:.0f} um2 against {amplifier['area_target_um2']:g} um2",
+    if "area_um2" in amplifier["failed"] or amplifier["area_um2"] > amplifier["area_target_um2"]:
+        print(f"vitrik: no point met the preamplifier's area target; the estimated outline of the recorded point is "
+              f"{amplifier['area_um2']:.0f} um2 against a target of at most {amplifier['area_target_um2']:g} um2",
               file=sys.stderr)
+        return 1
     return 0
 
 

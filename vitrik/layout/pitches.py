@@ -32,11 +32,10 @@ def um(value):
 
 # floorplan of the preamplifier (um), from the layout's own constants where it has them
 FLOORPLAN = {
-    # p-tap ring of a block and of the whole cell, each side
+    # p-tap ring of a block, each side (the cell ring lies on the block rings)
     "block_ring": um(drawn.RING_GAP + placer.RING_WIDTH + placer.IMPLANT),
-    "cell_ring": um(placer.RING_GAP + placer.RING_WIDTH + placer.IMPLANT),
     "channel_margin": um(drawn.CHANNEL_MARGIN),
-    "track_pitch": um(placer.TRACK_PITCH),
+    "channel_pitch": um(drawn.CHANNEL_PITCH),
     "track_width": um(placer.TRACK_WIDTH),
     # the gate strap left of a device's ring, and the room between one device's metal and the next strap
     "strap": um(placer.STRAP_GAP + placer.RISER),
@@ -46,14 +45,20 @@ FLOORPLAN = {
     "block_step": um(drawn.BLOCK_STEP),
     "bus_gap": um(drawn.BUS_GAP),
     "bus_pitch": um(drawn.BUS_PITCH),
+    "bus_width": um(drawn.BUS_WIDTH),
     "segment_space": um(drawn.SEGMENT_SPACE),
     "mim_margin": um(drawn.EDGE_MARGIN),
     "plate_clearance": um(drawn.PLATE_CLEARANCE),
+    "wide_space": um(drawn.WIDE_SPACE),
     # nets of each block's channel, of the bus and of the resistor row's two channels, counted on the layout of
-    # commit b8f929e
-    "channel_nets": {"sinks": 6, "sources": 8, "bias1": 8, "bias2": 6, "quad": 7, "output": 13},
-    "bus_nets": 18,
+    # commit 13bee30
+    "channel_nets": {"sinks": 6, "sources": 8, "bias1": 8, "bias2": 6, "quad": 7, "output": 13, "steer": 5},
+    "bus_nets": 20,
     "passive_tracks": 10,
+    # a riser pad reaches half a track width past its track, so it stands out of a one-row block's channel
+    # where the outermost track is a device net, as in steer but not in output, whose outermost track is vss
+    "riser_reach": um(placer.TRACK_WIDTH // 2),
+    "edge_riser": {"output": 0, "steer": 1},
     # the placer's shift of the quad's upper row, 15.25 um at 400/1 and 5.75 um at 600/2 as drawn
     "quad_shift": 10.5,
     # the rise of the right column over the left one; the port strip finds room over a block and adds nothing

@@ -88,12 +88,19 @@ def with_dummies(row):
 
 
 def block(name, lower, upper, pitches, shift=0.0, joined=True):
-    """Outline (width, height in um) of a block: two rows facing one channel inside a p-tap ring."""
+    """Outline (width, height in um) of a block inside its p-tap ring: two rows facing one channel, or one row
+    beside its channel where upper is None."""
     ring = floorplan(pitches, "block_ring")
-    nets = floorplan(pitches, name, pitch_table.entry(pitch_table.section(pitches, "floorplan"), "channel_nets", "floorplan"))
-    channel = 2 * floorplan(pitches, "channel_margin") + (nets - 1) * floorplan(pitches, "track_pitch")
-    width = max(row_width(lower, joined, pitches), shift + row_width(upper, joined, pitches))
-    height = row_height(lower, pitches) + channel + row_height(upper, pitches)
+    plan = pitch_table.section(pitches, "floorplan")
+    nets = floorplan(pitches, name, pitch_table.entry(plan, "channel_nets", "floorplan"))
+    channel = 2 * floorplan(pitches, "channel_margin") + (nets - 1) * floorplan(pitches, "channel_pitch")
+    if upper is None:
+        edge = floorplan(pitches, name, pitch_table.entry(plan, "edge_riser", "floorplan"))
+        reach = max(floorplan(pitches, "riser_reach") - floorplan(pitches, "channel_margin"), 0.0)
+        width, height = row_width(lower, joined, pitches), row_height(lower, pitches) + channel + edge * reach
+    else:
+        width = max(row_width(lower, joined, pitches), shift + row_width(upper, joined, pitches))
+        height = row_height(lower, pitches) + channel + row_height(upper, pitches)
     return width + 2 * ring, height + 2 * ring
 
 
@@ -154,10 +161,13 @@ def transistor_blocks(sizes, pitches):
     quarters = with_dummies([Piece(P, finger, length, fingers, "xp"), Piece(P, finger, length, fingers, "xn")])
     blocks["quad"] = block("quad", quarters, quarters, pitches, floorplan(pitches, "quad_shift"), False), 1
 
-    # steered sinks and loads below the shunt and output devices
+    # steered sinks and loads in a row of their own atop the left column
     # a run of units breaks where the next unit does not share the last stripe
     half = loads // 2
     steered = runs(load, [steers, half]) + [Piece(N, *load, loads)] + runs(load, [loads - half, steers])
+    blocks["steer"] = block("steer", with_dummies(steered), None, pitches), 0
+
+    # shunt and output devices with the common-mode pair in one row over the quad
     shunt, output = fingered(sizes, "shunt"), fingered(sizes, "output")
     # M5 and M7 abut as the fingers of one device, so their fingers must be alike
     if abs(shunt[0] - output[0]) > 1e-9 or shunt[1] != output[1]:
@@ -165,8 +175,7 @@ def transistor_blocks(sizes, pitches):
                          f"cannot abut")
     follower = [Piece(P, shunt[0], shunt[1], shunt[2] + output[2], "vdd")]
     sensing = [Piece(P, *pair, 1, "tail"), Piece(P, *pair, 1, "tail")]
-    blocks["output"] = block("output", with_dummies(steered), with_dummies(follower + sensing + follower[::-1]),
-                             pitches), 1
+    blocks["output"] = block("output", with_dummies(follower + sensing + follower[::-1]), None, pitches), 1
     return blocks
 
 
@@ -190,9 +199,16 @@ def passive_block(sizes, pitches):
     plates = (units - 1) * span * pitch + plate_width - overhang
     tracks = floorplan(pitches, "passive_tracks")
     ring = floorplan(pitches, "block_ring")
+    # the bottom plate reaches past the MIM by half of across on three sides and by the rest of along on the
+    # side of its contact strip, which faces the channel below
+    mim_pitches = pitch_table.section(pitches, "mim")
+    across = pitch_table.number(pitch_table.entry(mim_pitches, "across", "MIM pitches"), "MIM pitches.across")
+    along = pitch_table.number(pitch_table.entry(mim_pitches, "along", "MIM pitches"), "MIM pitches.along")
+    clearance, wide = floorplan(pitches, "plate_clearance"), floorplan(pitches, "wide_space")
+    below = max(clearance - (along - across / 2), wide)
+    above = max(clearance - across / 2, wide)
     # a track's centre lies half a track past the clearance, and the outermost track keeps a track width inside
-    channels = 2 * (floorplan(pitches, "plate_clearance") + 1.5 * floorplan(pitches, "track_width")) \
-        + (tracks - 2) * floorplan(pitches, "track_pitch")
+    channels = below + above + 3 * floorplan(pitches, "track_width") + (tracks - 2) * floorplan(pitches, "channel_pitch")
     return overhang + max(row, plates) + 2 * ring, max(plate_height, segment_height) + channels + 2 * ring
 
 
@@ -208,9 +224,10 @@ def estimate(sizes, pitches=None):
     for number in (0, 1):
         chosen = [outline for outline, column in blocks.values() if column == number]
         columns.append((max(width for width, _ in chosen), sum(height for _, height in chosen) + (len(chosen) - 1) * step))
-    ring = floorplan(pitches, "cell_ring")
-    bus = 2 * floorplan(pitches, "bus_gap") + floorplan(pitches, "bus_nets") * floorplan(pitches, "bus_pitch")
-    width = columns[0][0] + bus + columns[1][0] + 2 * ring
-    height = max(columns[0][1], columns[1][1] + floorplan(pitches, "foot")) + 2 * ring
+    # the cell ring lies on the rings of the blocks at the cell's edge
+    bus = 2 * floorplan(pitches, "bus_gap") + (floorplan(pitches, "bus_nets") - 1) * floorplan(pitches, "bus_pitch") \
+        + floorplan(pitches, "bus_width")
+    width = columns[0][0] + bus + columns[1][0]
+    height = max(columns[0][1], columns[1][1] + floorplan(pitches, "foot"))
     return {"area_um2": width * height, "width_um": width, "height_um": height,
             "blocks": {name: {"width_um": outline[0], "height_um": outline[1]} for name, (outline, _) in blocks.items()}}

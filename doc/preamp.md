@@ -44,9 +44,9 @@ RL comes in whole units. The sizer counts them from the target first, then takes
 
 The chopper frequency is taken from the specification and never searched. The search starts from the plan's starting point, runs through every combination of the reference stack (Ib + If), RS, the input device and the common-mode tail, and then varies the sink and source units as a pair, the input device, M5, M and RS one at a time until no change helps. The two units move together because the longer of their rows sets the width of the cell. It keeps the smallest worst-corner current among the points that meet every target at its worst corner, picked by `vitrik.corners.worst`. Where no point meets them, `make size` names the failed targets and records the best point it found.
 
-The sizer also estimates the outline of every candidate from its cell sizes (`vitrik/size/area.py`) on the floorplan of the layout (Layout): the two rows of fingered devices of each block with their dummies and gaps, a channel of one track a net between them and the block's ring, the blocks of a column stacked on their shared rings, the resistor row as long as its segments or its MIM units, whichever is longer, the bus between the columns and the cell's ring. A generated transistor of n fingers of length L is n*(L + 0.29 um) wide plus 0.66 um as a bare nfet or 2.29 um as a pfet in its ring, and its finger width plus 0.645 um or 2.62 um high (`vitrik/layout/pitches.py`). `tests/test_area.py` holds these pitches to every thick-oxide device, resistor segment and MIM unit that Magic drew in `build/gds/devices` within 6 nm. The gaps and rings are the layout's own constants, while the count of nets in each channel and in the bus and the shift of the quad's upper row were read from the layout of commit b8f929e, so they must be read again when the floorplan changes. A point whose input device cannot be halved into the quad, or whose M5 and M7 fingers differ so that they cannot abut, is refused as undrawable.
+The sizer also estimates the outline of every candidate from its cell sizes (`vitrik/size/area.py`) on the floorplan of the layout (Layout): the one or two rows of fingered devices of each block with their dummies and gaps, a channel of one track a net beside them and the block's ring, the blocks of a column stacked on their shared rings, the resistor row as long as its segments or its MIM units, whichever is longer, with a channel below and above the plates, and the bus between the columns. The cell ring adds nothing, since it lies on the block rings. A block of one row also takes the 0.1 um by which a riser pad stands out of its channel where the outermost track is a device net, as in `preamp_steer`. A generated transistor of n fingers of length L is n*(L + 0.29 um) wide plus 0.66 um as a bare nfet or 2.29 um as a pfet in its ring, and its finger width plus 0.645 um or 2.62 um high (`vitrik/layout/pitches.py`). `tests/test_area.py` holds these pitches to every thick-oxide device, resistor segment and MIM unit that Magic drew in `build/gds/devices` within 6 nm. The gaps, rings, margins and pitches are the layout's own constants, imported from its code. The count of nets in each channel and in the bus and the shift of the quad's upper row were read from the layout of commit 13bee30. The test holds the channel counts to the layout's own plan of the sized point and of the layout test's case, but the bus count and the shift must be read again when the floorplan changes. A point whose input device cannot be halved into the quad, or whose M5 and M7 fingers differ so that they cannot abut, is refused as undrawable.
 
-The estimate and the target go into `build/sized/POINT.json` as `area_um2` and `area_target_um2`, with each block's outline under `outline`. A point over the area target ranks below every point that meets all targets and above every point that misses another one. The layout has to close the area, so `make size` fails on the other targets only, and where the area alone is missed it records the point and prints the estimate against the target.
+The estimate and the target go into `build/sized/POINT.json` as `area_um2` and `area_target_um2`, with each block's outline under `outline`. A point over the area target ranks below every point that meets all targets and above every point that misses another one. `make size` records the best point found and fails where its estimate is over the target, printing the estimate against the target, just as it fails where an electrical target is missed.
 
 | target (specification file) | value | held at the worst corner of |
 | --- | --- | --- |
@@ -103,7 +103,7 @@ Each block holds one or two rows facing a routing channel inside a p-tap ring, a
 
 The cell is 208.2 x 100.3 um (20,873 um2, `preamp.area_um2` of `signoff run signoff/chopamp.toml --only drc,lvs,pex,lef` on the tree of this layout), of which the blocks take 17,700 um2 and the bus and the free area beside the shorter blocks the rest. The widest row, the fold sources between two dummies of 3/20 um, sets the width of the left column (132.6 um), and the bus takes 14.3 um with its gaps. The steered sinks have a block of their own atop the left column, which takes their row and its clearance off the right column, so the two columns differ by 0.5 um in height. The free area lies beside the resistor row (31 x 35 um), beside the steered sinks (71 x 9 um), beside the quad (5 x 62 um) and in the two corners that the shift of the quad's upper row leaves (15 x 28 um each). Neighbouring pfets of one body net outside the quad share one well, joined across the gap between their generator rings with n-well and the thick-oxide marker, since their rings cannot lie closer than the gate risers allow and the kit asks 2 um between separate thick-oxide wells.
 
-The sizer's estimate (Sizing) gives the sized point an outline of 215.84 x 111.275 um, that of the drawn cell, and every block but the quad its drawn size (the quad 55.64 um wide against 56.28 um, which the output block hides). For the layout test's case (`tests/cases/cells/preamp_sized.json`, M1 of 600/2 um, RS of two units and RL of 2x25) it gives 279.45 x 111.275 um (31,096 um2) against the 274.70 x 111.275 um (30,567 um2) drawn, 1.7 % high, because the quad's upper row moves by 5.75 um there against 15.25 um here and the estimate takes 10.5 um. `tests/test_area.py` holds both within 10 %.
+The sizer's estimate (Sizing) gives the sized point the outline of the drawn cell, 208.2 x 100.255 um (20,873 um2, `area_um2` of `make size` against the GDS of `make all`, both on the tree of this branch), and every block its drawn size but the quad, which it takes as 51.53 um wide against 56.28 um. The output block is wider, so the quad's error does not reach the cell. For the layout test's case (`tests/cases/cells/preamp_sized.json`, M1 of 600/2 um, RS of two units and RL of 2x25) the estimate is 272.27 x 100.255 um (27,296 um2) against the 267.52 x 100.255 um (26,820 um2) drawn, 1.8 % high. There the quad sets the width of the right column, and its upper row moves by 5.75 um against the 10.5 um that the estimate takes, so the quad is estimated 87.85 um wide against 83.10 um. Every other block of the case is estimated at its drawn size. The case's figures come from `vitrik.size.area.estimate` and from the cell that `vitrik.layout.devices.build` and `vitrik.layout.cell.build` draw from the case as `tests/test_area.py` does, on the tree of this branch. The test holds both cells and each of their blocks within 10 % in width and height.
 
 Each input device is split into two quarters of 8 fingers. The quarters lie crosswise in two rows (M1P, M1N below and M1N, M1P above), and the upper row repeats the lower row's places moved as a whole by the least step that leaves the channel's tracks an order (15.25 um), so the two devices share one centroid. Each quarter sits in its own n-well, 12.61 x 27.62 um, tied to its source X through the generator's n-tap ring, and both quarters of a device join at X in the channel. Every row of a matched array ends in a shorted dummy of its end device's finger and length on the row's body net: the input quad, M5 and M7 with the common-mode pair, each fixed output stack with its MB, MP with the bias diodes, and the steered sinks with the pair loads. The two rows of `preamp_sinks` are alike, so MBP and MBN lie one above the other at the same end. The stacks of the reference and the replica have no dummies.
 
@@ -306,12 +306,13 @@ The low band holds about 235 degrees of freedom (0.40 dB) and the high band abou
 
 ## Runs
 
-The layout of 20,873 um2 was built with `make all` and `make devices layout views` and checked with `signoff run signoff/chopamp.toml --only drc,lvs,pex,lef` (DRC, LVS, PEX and LEF passed on all five cells) and `signoff sim signoff/chopamp.toml step -j 3`, all on its own tree. The `tone` and `noise_static` benches, the faults and the lock were not run on it. The clock cells come out of `make layout` byte for byte as before, since their placer options did not change. The sizes and predictions come from `make size` at commit 19bc8bf, the same point as at commit 7f37bd4: the noise target of 1.2 uVrms moved nothing, since NEF binds first. The area target of 22,000 um2 moved nothing either: `make size` at commit 4e8c946 recorded the design, sizes, predictions and worst corners of commit b8f929e unchanged, with an estimate of 24,018 um2, because no point that the search reaches meets the other targets inside 22,000 um2. A hand judgement at that commit (`vitrik.size.preamp.judge` on the recorded design with sink and source units of 3/12 um) shows what fitting would cost: the shorter rows fit the cell in an estimated 20,579 um2, but NEF rises from 3.89 to 4.58 at ss_cold, the chopped noise from 0.726 to 0.823 uVrms at ss_hot and the least margin falls from 118 to 99 mV at sf_cold, so it misses NEF and headroom. The extracted figures of the dense layout come from `signoff run signoff/chopamp.toml`, run by hand on eight cores on the tree of commit 973a13d after `make all`. It ended SIGNOFF OPEN, with lock, DRC, LVS, PEX, LEF and the three faults passed and the spec open on pending rows only, in 11.2 min. The first layout's figures and the CI times in the README come from `taskset -c 0,1 bash .ci/run` on a clean clone of commit 19bc8bf with an empty HOME and the shared folder beside it, which ended SIGNOFF OPEN in 26.8 min on two cores (`make all` 135 s, `signoff run` 1296 s, tests 175 s); in that run the nine `tone` runs took 94 to 134 s each and the nine `noise_static` runs 70 to 88 s, two at a time. The short `tone` deck at `trtol=3` was also run by hand over 8.25 ms at the nine corners on the dense layout's netlist and stayed within the rails at every one. The reductions, recipes and costs of the chopped run and the comparisons of extractions, integration settings and compensation variants are hand runs outside CI, as stated where they appear.
+The layout of 20,873 um2 was built with `make all` and `make devices layout views` and checked with `signoff run signoff/chopamp.toml --only drc,lvs,pex,lef` (DRC, LVS, PEX and LEF passed on all five cells) and `signoff sim signoff/chopamp.toml step -j 3`, all on its own tree. The `tone` and `noise_static` benches, the faults and the lock were not run on it. The clock cells come out of `make layout` byte for byte as before, since their placer options did not change. The sizes and predictions come from `make size` at commit 19bc8bf, the same point as at commit 7f37bd4: the noise target of 1.2 uVrms moved nothing, since NEF binds first. The area target of 22,000 um2 moved nothing either. `make size` on the tree of this branch, with the estimate on the floorplan of the layout of 20,873 um2, meets every target and records the same design, sizes, predictions and worst corners as the `make size` of `make all` at commit 961fbdd, which had estimated the same point at 23,127 um2 and recorded the area as missed. Its estimate is 20,873 um2, 1,127 um2 under the target. The same search with the target lifted (`vitrik.size.preamp.size` with `preamp.area_target` read as 10^12 um2, on the tree of this branch) returns the same design, sizes and predictions, so the target does not bind. With a copy of the specification file whose target is 20,000 um2, `python3 -m vitrik size` on the tree of this branch recorded the same point and exited 1 with its estimate of 20,873 um2 against the target. On the dense layout's floorplan, `make size` at commit 4e8c946 recorded the design of commit b8f929e unchanged with an estimate of 24,018 um2, because no point that the search reached met the other targets inside 22,000 um2. A hand judgement at that commit (`vitrik.size.preamp.judge` on the recorded design with sink and source units of 3/12 um) shows what fitting would cost: the shorter rows fit the cell in an estimated 20,579 um2, but NEF rises from 3.89 to 4.58 at ss_cold, the chopped noise from 0.726 to 0.823 uVrms at ss_hot and the least margin falls from 118 to 99 mV at sf_cold, so it misses NEF and headroom. The extracted figures of the dense layout come from `signoff run signoff/chopamp.toml`, run by hand on eight cores on the tree of commit 973a13d after `make all`. It ended SIGNOFF OPEN, with lock, DRC, LVS, PEX, LEF and the three faults passed and the spec open on pending rows only, in 11.2 min. The first layout's figures and the CI times in the README come from `taskset -c 0,1 bash .ci/run` on a clean clone of commit 19bc8bf with an empty HOME and the shared folder beside it, which ended SIGNOFF OPEN in 26.8 min on two cores (`make all` 135 s, `signoff run` 1296 s, tests 175 s); in that run the nine `tone` runs took 94 to 134 s each and the nine `noise_static` runs 70 to 88 s, two at a time. The short `tone` deck at `trtol=3` was also run by hand over 8.25 ms at the nine corners on the dense layout's netlist and stayed within the rails at every one. The reductions, recipes and costs of the chopped run and the comparisons of extractions, integration settings and compensation variants are hand runs outside CI, as stated where they appear.
 
-`tests/test_size_preamp.py` holds the static gain expression to an AC run of the sized schematic at 100 Hz within 0.3 dB at tt, fs_hot and ss_cold (design review, O1), the loss of the chopped gain to a hand figure, the count of RL units to the worse corner in either order, and the noise expression against `.noise` of the plan's starting point at tt within 1 dB. `tests/test_area.py` holds the pitches to the generated devices, the area estimate of the sized point and of the layout test's case to their drawn cells within 10 %, the sinks block and the resistor row to hand figures from the pitches, and the growth of each block with its sizes. It fails a point 22 um2 over the target and keeps one 22 um2 under it, ranks a point over the target below one that meets it in either order, and fails a missing or garbled pitch, size or device GDS. `tests/test_preamp_layout.py` builds the layout from a sized case and holds the quad's common centroid and wells, the resistor strings, the stacks drawn as abutted units, the bare nfets inside a tied p-tap ring, the MIM units over whole segments with no straddle, the ports, the substrate ring's ties, the cell ring's clearance of the block rings just inside and just past each limit, the quiet nets between the two sides of X, Z and the output in the bus, between the top-plate tracks and between the outputs of the steered sinks, the mirrored output block and the well estimate. `tests/test_waveform.py` and `tests/test_tone_step_benches.py` hold the tone reading to a sine fitted by least squares on the same samples, and the step readings to second-order responses of known overshoot and settling, with cases just past each row's limit and garbled records.
+`tests/test_size_preamp.py` holds the static gain expression to an AC run of the sized schematic at 100 Hz within 0.3 dB at tt, fs_hot and ss_cold (design review, O1), the loss of the chopped gain to a hand figure, the count of RL units to the worse corner in either order, and the noise expression against `.noise` of the plan's starting point at tt within 1 dB. `tests/test_area.py` holds the pitches to the generated devices, the area estimate of the sized point and of the layout test's case to their drawn cells within 10 %, in total and block by block, the channel net counts to the layout's own plan of both, the sinks block, the steered sinks' block of one row and the resistor row to hand figures from the pitches, and the growth of each block with its sizes. It fails a point 22 um2 over the target and keeps one 22 um2 under it, ranks a point over the target below one that meets it in either order, and fails a missing or garbled pitch, size or device GDS. It runs the `size` command with the sizers replaced by stubs that return a point 22 um2 over the target, which must exit 1 with the estimate and the target, also where the point lists no miss, a point 22 um2 under it, which must exit 0, and a point without an estimate, which must fail. `tests/test_preamp_layout.py` builds the layout from a sized case and holds the quad's common centroid and wells, the resistor strings, the stacks drawn as abutted units, the bare nfets inside a tied p-tap ring, the MIM units over whole segments with no straddle, the ports, the substrate ring's ties, the cell ring's clearance of the block rings just inside and just past each limit, the quiet nets between the two sides of X, Z and the output in the bus, between the top-plate tracks and between the outputs of the steered sinks, the mirrored output block and the well estimate. `tests/test_waveform.py` and `tests/test_tone_step_benches.py` hold the tone reading to a sine fitted by least squares on the same samples, and the step readings to second-order responses of known overshoot and settling, with cases just past each row's limit and garbled records.
 
 ## Misses and limits
 
+- The sizer's estimate takes the shift of the quad's upper row as 10.5 um, where the placer finds 15.25 um at M1 of 400/1 um and 5.75 um at 600/2 um, so a quad that sets the width of the right column is estimated up to about 5 um off in width (Layout).
 - The cell is 20,873 um2 (first layout 47,600 um2, dense layout 24,018 um2), within the target of 22,000 um2. About 2,900 um2 of it stays free beside the resistor row, beside the steered sinks and the quad and in the quad's corners (Layout), since no block is narrow enough to fill those places without a column of its own.
 - The layout of 20,873 um2 settles in 4.45 us at ss_hot, 0.06 us slower than the dense layout, against the limit of 5 us. The chopped `tone` and `noise_static` benches were not run on it, so its chopped gain and the soundness of the chopped recipe on its netlist are not shown yet.
 - Every cell is signed off with capacitance only. `make extract` writes the R and C netlists, but the preamplifier's holds 12,765 resistors on the first layout, 16,781 on the dense one and 16,783 on the layout of 20,873 um2, and slowed `step` thirteenfold, and `clkgen` lacks the labels that the clock bench needs (Extraction).
