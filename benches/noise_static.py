@@ -102,6 +102,8 @@ def circuit(header, netlist, ports, vdd, drive, noise=False):
         "cloadp outp 0 2p",
         "cloadn outn 0 2p",
         f"xdut {instance} {CELL}",
+        # the resistive extraction's first operating-point guess overflows in a body of RL without this
+        ".nodeset v(outp)=1.65 v(outn)=1.65 v(xdut.cm)=1.65",
     ]
 
 

@@ -49,21 +49,34 @@ Per corner, from `build/sized/sensor_3v3.json` of the run named below. The worst
 
 The worst shifter corner is fs_cold and the best is sf_hot, because the kit's section named sf has the faster NMOS. The best corner depends on the bias point: with half the supply across both devices, sf_cold leads sf_hot by under 1 %.
 
+## Layout
+
+`make devices` draws every transistor variant with Magic's generators and `make layout` places each cell with the row placer of `vitrik/layout/cell.py`: NMOS devices in the lower row and PMOS devices in the upper row, mirrored to face one routing channel of metal 3 tracks between them, each row ending in a dummy, inside a p-tap ring on `vss`. Ports run on metal 3 from edge to edge and carry pins, and every inner track carries a label on metal 3, so the extracted nets keep the names that the benches use. Neighbouring pfets of one body net share one n-well across the gap between their generator rings.
+
+| cell | lower row (NMOS) | upper row (PMOS) | size (um) | area (um2) |
+| --- | --- | --- | --- | --- |
+| `clkgen` | the divider's and latch's pull-downs, the delay chains with their capacitors, the output inverters | the pull-ups in the same order | 107.7 x 37.0 | 3988.3 |
+| `levelshift` | MNI, MN1, MN2, MNA, MNB | MPI, MP1, MP2, MPA, MPB | 35.5 x 26.0 | 923.2 |
+| `chopper_in` | MN1 to MN4 | MP1, MP3, MP2, MP4 | 36.1 x 27.1 | 977.0 |
+| `chopper_out` | MN1 to MN4 | MP1, MP3, MP2, MP4 | 32.9 x 21.4 | 704.4 |
+
+The clock side takes 7,516 um2 with its two level shifters. The sizes are the `area_um2` figures of the sign-off run named below. The placement has not changed since the first layout. The labels of the inner tracks were added for the R and C extraction and change no shape.
+
 ## Signed-off figures
 
-`signoff run signoff/chopamp.toml` on the extracted layouts. The gap is the least non-overlap at the switch gates over every hand-over of four chopper periods, measured at half of `vdd` on both gates of both phases (row `clock_gap`, at least 2 ns). The duty error is the difference of the two phases' conduction times over twice the chopper period, with `clk` at 30 % duty cycle (the project's own row `duty`, at most 0.1 %).
+`signoff run signoff/chopamp.toml` on the R and C netlists of the project's own extraction (*Preamplifier*, Extraction). The gap is the least non-overlap at the switch gates over every hand-over of four chopper periods, measured at half of `vdd` on both gates of both phases (row `clock_gap`, at least 2 ns). The duty error is the difference of the two phases' conduction times over twice the chopper period, with `clk` at 30 % duty cycle (the project's own row `duty`, at most 0.1 %).
 
-| corner | gap, extracted (ns) | duty error, extracted (%) |
+| corner | gap, R and C (ns) | duty error, R and C (%) |
 | --- | --- | --- |
-| tt | 13.80 | 0.00062 |
-| ss_cold | 14.37 | 0.00082 |
-| ss_hot | 18.83 | 0.00086 |
-| ff_cold | **10.61** | 0.00050 |
-| ff_hot | 14.08 | 0.00051 |
-| sf_cold | 12.11 | 0.00054 |
-| sf_hot | 15.72 | 0.00056 |
-| fs_cold | 12.37 | 0.00073 |
-| fs_hot | 16.51 | 0.00072 |
+| tt | 13.83 | 0.00063 |
+| ss_cold | 14.41 | 0.00081 |
+| ss_hot | 18.85 | **0.00088** |
+| ff_cold | **10.63** | 0.00050 |
+| ff_hot | 14.10 | 0.00052 |
+| sf_cold | 12.14 | 0.00056 |
+| sf_hot | 15.74 | 0.00057 |
+| fs_cold | 12.41 | 0.00070 |
+| fs_hot | 16.54 | 0.00070 |
 
 The gap after extraction is about 4 ns longer than on the schematic (9.86 ns at tt in the sizer's run), because the wiring of the delay chains adds to the capacitors. The sizer works from the schematic, so the extracted gap is not held to 10 ns.
 
@@ -80,38 +93,29 @@ The clock benches set `.option trtol=1`, because with the default, large time st
 
 ### Extraction with resistance
 
-The cells are signed off with capacitance only. Magic's resistance extraction (`parasitics = "rc"`) works on all four, and the cells pass DRC, LVS, PEX and LEF with it, but each `clock` run then took 92 to 162 s against 11 to 12 s with capacitance only, and the chopped `tone` bench, which carries the clock cells, took 1.7 times as long at tt. CI could not hold the benches at the nine corners and in the fault copies in its budget. The two extractions give the same figures within 0.2 ns, the resistive one slightly wider gaps:
+The cells are signed off on the project's own R and C extraction since the layout of 20,873 um2 of the preamplifier. Until then they were signed off with capacitance only, and a hand run with signoff's own resistance extraction (`parasitics = "rc"`) gave gaps within 0.2 ns of the capacitance-only ones, at eight to fourteen times the CPU of each `clock` run (92 to 162 s against 11 to 12 s). The project's extraction keeps 177 of Magic's 321 resistors in `clkgen`, 31 of 163 in `levelshift`, 112 of 624 in `chopper_in` and all 40 in `chopper_out` (*Preamplifier*, Extraction), and every inner track of the clock cells carries a label, so the divider's nets keep the names that the benches set in `.nodeset`. The gaps on it lie within 0.04 ns of the capacitance-only gaps of the earlier sign-off, slightly wider:
 
-| corner | gap, R and C (ns) | gap, C only (ns) | duty error, R and C (%) |
-| --- | --- | --- | --- |
-| tt | 14.00 | 13.80 | 0.00067 |
-| ss_cold | 14.59 | 14.37 | 0.00084 |
-| ss_hot | 19.00 | 18.83 | 0.00090 |
-| ff_cold | **10.80** | **10.61** | 0.00053 |
-| ff_hot | 14.24 | 14.08 | 0.00054 |
-| sf_cold | 12.33 | 12.11 | 0.00059 |
-| sf_hot | 15.86 | 15.72 | 0.00061 |
-| fs_cold | 12.59 | 12.37 | 0.00075 |
-| fs_hot | 16.68 | 16.51 | 0.00074 |
+| corner | gap, R and C (ns) | gap, C only (ns) |
+| --- | --- | --- |
+| tt | 13.83 | 13.80 |
+| ss_cold | 14.41 | 14.37 |
+| ss_hot | 18.85 | 18.83 |
+| ff_cold | **10.63** | **10.61** |
+| ff_hot | 14.10 | 14.08 |
+| sf_cold | 12.14 | 12.11 |
+| sf_hot | 15.74 | 15.72 |
+| fs_cold | 12.41 | 12.37 |
+| fs_hot | 16.54 | 16.51 |
 
-The R and C figures are hand runs of `signoff sim signoff/chopamp.toml clock` and `clock_uneven` at each corner with `parasitics = "rc"` set for the four cells, on the cells of commit 0983058, outside CI. The C-only gaps are those of the same runs with the configuration as committed.
+The R and C gaps come from the sign-off run named below, the C-only gaps from the sign-off at commit 0983058.
 
 ## Faults
 
 | fault | patch | result |
 | --- | --- | --- |
-| `weak_shifter_pulldown` | pull-downs at the load width and twice the length, about half the load's drive | gap 0 at tt and at every cold corner (the shifters never flip), 269 to 1303 ns at the hot corners, so `clock_gap` fails |
+| `weak_shifter_pulldown` | pull-downs at the load width and twice the length, about half the load's drive | gap 0 at tt and at every cold corner (the shifters never flip), 229 to 1064 ns at the hot corners, so `clock_gap` fails |
 | `swapped_worst_corner` | the corner pick takes the best corner | `tests/test_size_clock.py` fails with "level shifter held at sf_hot, expected fs_cold" |
 
-## CI time
+## Runs
 
-`taskset -c 0,1 bash .ci/run` on a clean clone with an empty HOME, 4 min 3 s in all.
-
-| step | wall (s) | CPU (s) |
-| --- | --- | --- |
-| python packages | 1.3 | 1.2 |
-| `make all` | 58.5 | 105.5 |
-| `signoff run signoff/chopamp.toml` | 174.2 | 267.3 |
-| `make size test` | 9.2 | 12.9 |
-
-Every figure on this page comes from that run, at commit e4f4b23.
+The sizing tables match `build/sized/sensor_3v3.json` of `make size` at commit 1dae0fc, the same sizes and figures as at commit e4f4b23. The layout sizes, the signed-off gaps and duty errors and the fault results come from `signoff run signoff/chopamp.toml -j 6`, run by hand on the build of commit 1dae0fc with eight cores shared with other work. Its lock, DRC, LVS, PEX, LEF and the three faults passed, and its clock rows were met at every corner. Its one failure was `noise_static` at tt, whose operating point overflowed in a resistor body before the bench set a first guess, which the clock rows do not touch (*Preamplifier*, Runs). The two-core CI time of the whole flow is in the README.

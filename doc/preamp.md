@@ -113,21 +113,36 @@ The guard rings and block rings are thin in contacts: the generator places tap c
 
 ### Extraction
 
-`preamp` is extracted with capacitance only (`parasitics = "c"`), while the specification asks for R and C. The resistance extraction of the first layout held 5,611 resistors, 4,504 of them the substrate mesh on `vss` with values from 3 kOhm to 1e14 Ohm, and the step bench at tt took 119 s on it against 12 s with capacitance only, with the same readings: 9.2229 against 9.2209 % of common-mode overshoot and 3.3486 against 3.3624 us of settling (hand runs of `signoff sim signoff/chopamp.toml step --corner tt` at this layout's first floorplan, with the 400 fF allowance still at X). KLU (`.option klu`) brought the resistive run to 40 s. The chopped `tone` bench, which takes minutes a corner with capacitance only, would not fit CI ten times slower, so the preamplifier is kept at "c" and the comparison stands as the evidence that its wiring resistance does not move the figures.
+Every cell is signed off on the project's own R and C extraction, which `signoff/chopamp.toml` names with `extracted`, and signoff holds each netlist to the schematic and to at least half of its own extraction's capacitance. `make extract` (`vitrik/extract.py`, `templates/magic/extract.tcl.j2`) runs one Magic process a cell on a flattened copy of its GDS: `extract all`, `extresist` on every net but `vss`, `vdd` and `vddl`, and `ext2spice` with the resistances, into `build/rc/CELL.spice` with the schematic's port order. The supply nets stay lumped, since at about 20 uA they drop well under 1 mV. Magic 8.3.629's `extresist` moves coupling capacitance to ground and drops the ground capacitance of unlabelled nets, so the capacitors come from the capacitance-only netlist of the same extraction: a capacitor to a lumped net is spread over the subnodes of a split net by their area, and a coupling between two split nets sits between their nearest subnodes. Each cell keeps exactly the wiring capacitance of Magic's capacitance-only extraction.
 
-`make extract` runs the project's own R and C extraction (`vitrik/extract.py`, `templates/magic/extract.tcl.j2`), one Magic process a cell on a flattened copy of its GDS: `extract all`, `extresist` on every net but `vss`, `vdd` and `vddl`, and `ext2spice` with the resistances, into `build/rc/CELL.spice` with the schematic's port order. Magic 8.3.629's `extresist` moves coupling capacitance to ground and drops the ground capacitance of unlabelled nets, so the capacitors come from the capacitance-only netlist of the same extraction: a capacitor to a lumped net is spread over the subnodes of a split net by their area, and a coupling between two split nets sits between their nearest subnodes. Each cell keeps exactly the wiring capacitance of signoff's own extraction. `tests/test_extract.py` holds the metal 1 resistance of a drawn wire to its hand figure (0.125 Ohm a square from Magic's tech file, times 400 squares, 50.0 Ohm; read 50.000 Ohm) and fails a missing layout, a Magic error and a port that differs from the schematic.
+Magic splits every net into many small pieces, 16,783 resistors in the preamplifier, most of them on the bias lines and on X, and on the first layout's mesh `step` at tt took 201.6 s of CPU against 15.4 s with capacitance only. The extraction therefore takes out each subnode that no device terminal, port or label uses by the star-mesh transform, fewest neighbours first, as long as the resistors that the transform puts between the subnode's neighbours are no more than those that it takes away. The transform is exact at DC, so every resistance between the nodes that remain is kept, and the network stays as sparse as Magic wrote it. A subnode that is taken out hands its capacitors whole to the neighbour that it is most strongly joined to, so the total capacitance is unchanged. A piece of wire that reaches no device or port fails the extraction. The clock cells label every inner track on metal 3, so the nets that the clock benches name in `.nodeset` keep their names, and the `step` deck sets the outputs and `cm` to the input common mode as its first guess, without which the operating point of the resistive netlist overflowed in a body of RL at tt. The resistive matrices are larger, so the sign-off asks ngspice for KLU (`options = "klu"` in `signoff/chopamp.toml`), and the `.noise` decks of `noise_static` ask for the Sparse solver again, since ngspice runs `.noise` with no other.
 
-| cell | devices | resistors | capacitors | wiring capacitance (fF) |
-| --- | --- | --- | --- | --- |
-| `chopper_in` | 24 | 624 | 937 | 112.4 |
-| `chopper_out` | 12 | 40 | 117 | 70.1 |
-| `clkgen` | 58 | 298 | 664 | 302.9 |
-| `levelshift` | 14 | 160 | 378 | 64.2 |
-| `preamp`, first layout | 141 | 12,765 | 16,613 | 2961.8 |
-| `preamp`, dense layout | 141 | 16,781 | 22,549 | |
-| `preamp`, layout of 20,873 um2 | 141 | 16,783 | 22,612 | |
+| cell | devices | Magic's resistors | nodes | resistors kept | nodes kept | capacitors | wiring capacitance (fF) |
+| --- | --- | --- | --- | --- | --- | --- | --- |
+| `chopper_in` | 24 | 624 | 458 | 112 | 92 | 205 | 112.4 |
+| `chopper_out` | 12 | 40 | 50 | 40 | 38 | 94 | 70.1 |
+| `clkgen` | 58 | 321 | 301 | 177 | 172 | 443 | 302.9 |
+| `levelshift` | 14 | 163 | 126 | 31 | 33 | 108 | 64.2 |
+| `preamp` | 141 | 16,783 | 11,300 | 1,015 | 600 | 1,438 | 2446.2 |
 
-The first four rows and the first layout's row come from `make extract` at commit 7731690, the dense layout's row from `make extract` on the dense layout, and the last row from `make extract` on the tree of the layout of 20,873 um2. With LVS, PEX, DRC and LEF passed on the first layout's netlists (a trial configuration naming them with `extracted`, run with `--only lvs,pex,drc,lef` at commit 7731690), `step` at tt read 34.1747 dB of static gain against 34.3156 dB with capacitance only, 1.647 against 1.6414 % of overshoot and 3.3536 against 3.361 us of settling, and took 201.6 s of CPU against 15.4 s. The gain falls by 0.14 dB because the wiring between the RS units and the sources of the input pair adds 160 Ohm on average to RS. Most of the preamplifier's resistors lie on the bias lines (4,784 on `ibias`, 1,433 on `vbp`) and on X (1,247 each), so the chopped `tone` bench on this netlist would not fit the CI budget, and signoff still holds every cell with capacitance only. The `clock` bench also needs the inner nets of `clkgen` labelled in its layout, since its `.nodeset` names them and the resistive netlist gives them Magic's names (a hand run with those two nets renamed read 13.8247 ns of gap against 13.8025 ns, 36.9 s of CPU against 15.5 s). The dense layout (Layout) does not cut that count: its netlist holds 16,781 resistors, since each stack drawn as one device splits its nets into more pieces. The R and C sign-off therefore waits for a reduced network with fewer subnodes a net.
+The table comes from `make extract` on the build of commit 1dae0fc. `tests/test_extract.py` holds the metal 1 resistance of a drawn wire to its hand figure (0.125 Ohm a square from Magic's tech file, times 400 squares, 50.0 Ohm; read 50.000 Ohm), a series pair to its sum, a star of three resistors to its delta by hand, the resistances of a mesh between three of its nodes to those of the whole mesh, a hub that would add resistors and stays, and the move of a capacitor to the nearer end with the two resistors in either order, and it fails a missing layout, a Magic error, a port that differs from the schematic and a wire that reaches nothing.
+
+The two `step` and `tone` decks at tt were run side by side with `signoff sim` on the build of commit 1dae0fc, one with the R and C netlists and KLU as signed off, the other from a configuration without `extracted` and KLU, which simulates signoff's capacitance-only extraction with the default solver. Each run had a core of its own (`taskset`) while two fault copies of the sign-off ran on the machine, so the two saw the same load:
+
+| reading at tt | C only | R and C |
+| --- | --- | --- |
+| static gain, `step` (dB) | 34.316 | 34.203 |
+| common-mode overshoot at X (%) | 1.374 | 1.380 |
+| differential settling (us) | 3.509 | 3.502 |
+| `step` CPU (s) | 12.8 | 17.9 |
+| chopped gain at 1 mVpp, `tone` (dB) | 34.027 | 33.917 |
+| chopped gain at 4 mVpp (dB) | 34.027 | 33.916 |
+| THD at 4 mVpp (%) | 0.0031 | 0.0043 |
+| `tone` time points in 2.25 ms | 15,857 | 15,187 |
+| `tone` CPU (s) | 116.4 | 162.2 |
+| CPU per chopped ms (s) | 51.7 | 72.1 |
+
+The wiring resistance lowers the gain by 0.11 dB, static and chopped alike, because the wiring between the RS units and the sources of the input pair adds to RS. It leaves the step response as it was. The resistive netlists cost 1.4 times as much CPU in both benches. Both tone runs cost more per chopped millisecond than the 39.6 s of the C-only deck under Cost of the chopped run, which was measured on a less loaded machine.
 
 In the layout of 20,873 um2 the extracted capacitance from X to `vss` is 118.6 fF at `xp` and 123.3 fF at `xn`, and 236.7 and 237.5 fF from X to every other net, against 234 and 237 fF in the dense layout and 296 and 304 fF in the first layout. In the dense layout the top-plate tracks of the two sides ran side by side above the resistor row and their bus columns were neighbours, which put 39.1 fF between `zp` and `zn`. With `vss` and `vdd` between them, 24.7 fF remain. Each output holds about 44 fF more than in the dense layout (166 against 123 fF), from the channel of the steered sinks and the tighter channels and bus. These figures are sums over signoff's capacitance-only netlist of `preamp` from the run named in Layout. The n-well of the two quarters at each X, estimated by hand from the generator's well (the quarter's diffusion, 8 fingers of 1 um with nine stripes of 0.29 um, plus 1.0 um at each side and 1.31 um at each end, at Magic's 120 aF/um2), is 83.6 fF (`vitrik.size.preamp.well_capacitance`, held to the drawn wells by `tests/test_preamp_layout.py`). The rest is wiring. The sizer's compensation rule keeps its allowance of 400 fF of n-well and wiring at X, above what the extraction holds.
 
@@ -165,21 +180,21 @@ The least margin is that of MK at the cold corners, where Z sits lowest because 
 
 ## Extracted figures
 
-`signoff run signoff/chopamp.toml` holds the extracted netlist of `preamp` (Magic, capacitance only, see Extraction) at the nine corners with five benches, and the chopped bench carries the extracted clock cells and modulators too. The figures below hold the dense layout and come from the hand run of the sign-off named under Runs. Each worst corner is in bold.
+`signoff run signoff/chopamp.toml` holds the R and C netlist of `preamp` (Extraction) at the nine corners with five benches, and the chopped bench carries the R and C netlists of the clock cells and modulators too. The figures below hold the layout of 20,873 um2 and come from the hand run of the sign-off named under Runs. Each worst corner is in bold.
 
 `devices` runs `.op` in `benches/fixtures/preamp.spice` and holds gm/ID of every device biased in saturation with IC from 0.01 to 10 against the all-region fit at its own current and size (row `gmid_prediction`, at most 10 %). MB and the output stacks run above IC = 10 and the lower devices of each stack are in triode, so the row does not hold them. `noise_static` runs `.noise` with a 4kT/R element across every kit resistor that carries current, sized from a probe of its geometry at the corner, and compares the input-referred density with the sizer's prediction at 100 Hz, 1 kHz, 20 kHz and the white floor at 100 kHz (row `noise_prediction`, at most 2 dB). The dummy segments of the resistor row have both heads on `vss` and take no element. The densities are simulated / predicted in nV/rtHz.
 
 | corner | gm/ID error, worst device (%) | density error, worst check (dB) | 100 Hz | 1 kHz | 20 kHz | white floor (100 kHz) |
 | --- | --- | --- | --- | --- | --- | --- |
-| tt | 7.40 | 0.51 | 104.3 / 110.6 | 40.7 / 42.8 | 19.5 / 19.6 | 17.5 / 17.4 |
-| ss_cold | 7.35 | **0.67** | 100.4 / 108.4 | 38.6 / 41.3 | 17.2 / 17.5 | 15.1 / 15.1 |
-| ss_hot | **8.70** | 0.57 | 116.0 / 123.9 | 46.5 / 49.0 | 24.4 / 24.6 | 22.5 / 22.4 |
-| ff_cold | 7.66 | 0.54 | 94.6 / 100.7 | 36.3 / 38.2 | 16.0 / 16.1 | 14.0 / 13.8 |
-| ff_hot | 8.41 | 0.52 | 113.3 / 120.3 | 45.3 / 47.4 | 23.4 / 23.5 | 21.5 / 21.3 |
-| sf_cold | 7.13 | 0.58 | 97.8 / 104.5 | 37.5 / 39.7 | 16.6 / 16.8 | 14.6 / 14.4 |
-| sf_hot | 8.51 | 0.51 | 115.2 / 122.2 | 46.0 / 48.2 | 23.9 / 24.1 | 22.0 / 21.9 |
-| fs_cold | 7.17 | 0.58 | 97.0 / 103.7 | 37.3 / 39.4 | 16.6 / 16.7 | 14.5 / 14.4 |
-| fs_hot | 8.59 | 0.56 | 114.1 / 121.7 | 45.7 / 48.1 | 23.9 / 24.0 | 22.0 / 21.8 |
+| tt | 7.40 | 0.48 | 104.7 / 110.6 | 40.9 / 42.8 | 19.6 / 19.6 | 17.7 / 17.4 |
+| ss_cold | 7.35 | **0.63** | 100.8 / 108.4 | 38.8 / 41.3 | 17.4 / 17.5 | 15.3 / 15.1 |
+| ss_hot | **8.70** | 0.55 | 116.3 / 123.9 | 46.7 / 49.0 | 24.6 / 24.6 | 22.7 / 22.4 |
+| ff_cold | 7.66 | 0.50 | 95.0 / 100.7 | 36.5 / 38.2 | 16.2 / 16.1 | 14.2 / 13.8 |
+| ff_hot | 8.41 | 0.50 | 113.6 / 120.3 | 45.4 / 47.4 | 23.6 / 23.5 | 21.7 / 21.3 |
+| sf_cold | 7.13 | 0.54 | 98.2 / 104.5 | 37.7 / 39.7 | 16.8 / 16.8 | 14.7 / 14.4 |
+| sf_hot | 8.51 | 0.49 | 115.4 / 122.2 | 46.2 / 48.2 | 24.1 / 24.1 | 22.2 / 21.9 |
+| fs_cold | 7.17 | 0.54 | 97.5 / 103.7 | 37.5 / 39.4 | 16.7 / 16.7 | 14.7 / 14.4 |
+| fs_hot | 8.59 | 0.54 | 114.3 / 121.7 | 45.9 / 48.1 | 24.1 / 24.0 | 22.2 / 21.8 |
 
 The prediction reads high at low frequency at every corner, where flicker dominates. The largest gm/ID errors are the tops of the reference stacks (3 um wide, against the 6 um of the tables) and M7 in moderate inversion.
 
@@ -189,17 +204,17 @@ The prediction reads high at low frequency at every corner, where flicker domina
 
 | corner | predicted chopped (dB) | chopped gain (dB) | error (dB) | phase (degrees) | gain at 4 mVpp (dB) | THD at 4 mVpp (%) | THD at 1 mVpp (%) |
 | --- | --- | --- | --- | --- | --- | --- | --- |
-| tt | 34.18 | 34.03 | 0.14 | -0.28 | 34.03 | 0.0039 | 0.0082 |
-| ss_cold | 34.27 | 34.15 | 0.12 | -0.26 | 34.15 | 0.0021 | 0.0056 |
-| ss_hot | 34.05 | 33.83 | **0.23** | -0.37 | 33.83 | 0.0041 | 0.0052 |
-| ff_cold | 34.26 | 34.16 | 0.10 | -0.22 | 34.16 | 0.0054 | 0.0195 |
-| ff_hot | 33.99 | **33.79** | 0.19 | -0.34 | 33.79 | **0.0060** | 0.0036 |
-| sf_cold | 34.29 | **34.18** | 0.11 | -0.24 | 34.18 | 0.0026 | 0.0060 |
-| sf_hot | 34.04 | 33.83 | 0.21 | -0.35 | 33.83 | 0.0047 | 0.0081 |
-| fs_cold | 34.25 | 34.14 | 0.11 | -0.24 | 34.14 | 0.0020 | 0.0024 |
-| fs_hot | 34.01 | 33.80 | 0.22 | -0.35 | 33.80 | 0.0049 | 0.0018 |
+| tt | 34.18 | 33.92 | 0.26 | -0.28 | 33.92 | 0.0043 | 0.0120 |
+| ss_cold | 34.27 | 34.05 | 0.22 | -0.27 | 34.05 | 0.0040 | 0.0057 |
+| ss_hot | 34.05 | 33.73 | 0.33 | -0.37 | 33.73 | 0.0034 | 0.0046 |
+| ff_cold | 34.26 | 34.02 | 0.23 | -0.23 | 34.02 | 0.0028 | 0.0134 |
+| ff_hot | 33.99 | **33.66** | 0.32 | -0.34 | 33.66 | **0.0057** | 0.0066 |
+| sf_cold | 34.29 | **34.06** | 0.22 | -0.24 | 34.06 | 0.0028 | 0.0054 |
+| sf_hot | 34.04 | 33.72 | 0.32 | -0.35 | 33.72 | 0.0051 | 0.0050 |
+| fs_cold | 34.25 | 34.02 | 0.23 | -0.24 | 34.02 | 0.0027 | 0.0065 |
+| fs_hot | 34.01 | 33.68 | **0.33** | -0.35 | 33.68 | 0.0046 | 0.0051 |
 
-The extracted gain lies 0.10 to 0.23 dB below the sizer's chopped prediction, most at the hot corners, and 0.20 to 0.45 dB below the static gain of the same netlist (`step`, below), which is the loss of the follower loop's settling in each half period. The 4 mVpp period reads the same gain within 0.002 dB. The first layout read 33.77 to 34.16 dB in CI at commit 19bc8bf.
+On the R and C netlists the gain lies 0.22 to 0.33 dB below the sizer's chopped prediction, most at the hot corners, and 0.21 to 0.45 dB below the static gain of the same netlist (`step`, below), which is the loss of the follower loop's settling in each half period. The 4 mVpp period reads the same gain within 0.002 dB. The wiring resistance takes about 0.11 dB (Extraction): the dense layout with capacitance only read 33.79 to 34.18 dB, and the first layout 33.77 to 34.16 dB in CI at commit 19bc8bf.
 
 ### Soundness of the chopped run
 
@@ -242,29 +257,29 @@ A chopped millisecond is the unit of cost. The two `tone` decks at tt, as signof
 
 The short form costs 18 % less per chopped millisecond and 4.4 times less per run. The 8.25 ms deck with the points ahead of the edges and `trtol=3` (Soundness, above) took 60,791 points at fs_cold, against 60,932 with the 1 kHz tone, so the faster tone adds nothing, and part of what the looser tolerance saves is spent on the points ahead of the edges, about 23 a `clk` edge at `trtol=1` (21,600 against 17,543 points in 2.25 ms). The CPU per point on this machine (6.2 ms before, 5.6 ms after) is higher than in the runs behind the plan's cost table (4.5 ms), so the 25 s per chopped millisecond that the table needs is missed by either measure: 39.6 s here, or about 32 s at the table's 4.5 ms a point.
 
-Most of the cost lies in the clock driver's edges. On a rising `clk` edge the steps fall to 0.05 to 0.1 ns while the divider, the NAND latch and each level shifter switch, in two bursts about 15 ns apart, and the falling edge, which moves only the input stage of `clkgen`, takes a third as many points. With ideal phases in place of `clkgen` and the level shifters, the same deck at fs_cold took 59 s for 5 ms against 351 s for 4.76 ms with the extracted driver (Soundness, above, both on a loaded machine). A looser `trtol` removes points at the edges, but `trtol=7` was not sound over a longer record. One time point ahead of each edge and one in the middle of each flat part (a triangle source) cut the points at tt to 12,009, but the 1 mVpp period then read 0.096 % of THD against 0.004 %, so the time step in the flat parts had grown too coarse, and that setting is not used. A point 20 ns ahead in place of 50 ns saved 1 %. KLU took many small steps after every edge on this deck in the previous session, and the solver stays the default one.
+Most of the cost lies in the clock driver's edges. On a rising `clk` edge the steps fall to 0.05 to 0.1 ns while the divider, the NAND latch and each level shifter switch, in two bursts about 15 ns apart, and the falling edge, which moves only the input stage of `clkgen`, takes a third as many points. With ideal phases in place of `clkgen` and the level shifters, the same deck at fs_cold took 59 s for 5 ms against 351 s for 4.76 ms with the extracted driver (Soundness, above, both on a loaded machine). A looser `trtol` removes points at the edges, but `trtol=7` was not sound over a longer record. One time point ahead of each edge and one in the middle of each flat part (a triangle source) cut the points at tt to 12,009, but the 1 mVpp period then read 0.096 % of THD against 0.004 %, so the time step in the flat parts had grown too coarse, and that setting is not used. A point 20 ns ahead in place of 50 ns saved 1 %. The sign-off now runs KLU (Extraction). On the dense layout's R and C netlists the `tone` deck at tt took 18,077 time points with KLU against 18,093 with the default solver and 114 s of CPU against 154 s (hand runs of the deck that signoff wrote, side by side), so KLU takes no more steps at the edges and saves a quarter of the CPU there.
 
 ### Step response
 
 `step` (`build/benches/step.spice`, read by `benches/step.py`) runs `preamp` unchopped with the same sources and loads. A differential step of 1 mV at 5 us is read at X (xp - xn) for overshoot and at the outputs (outp - outn) for settling. An input common-mode step of 1 mV at 25 us is read at X ((xp + xn)/2) for overshoot. A current step of 100 nA into both outputs at 45 us is read at `cm`, the midpoint of RL, for overshoot and settling. Each step edge takes 1 ns and each reading a 20 us window. Overshoot is the peak past the final value, the mean of the window's last 2 us, over the step's own size. Settling is the time after the step at which the reading re-enters a band of 0.1 % of the step for the last time. A window whose last 2 us still move by more than the band counts as not settled and reads its whole 20 us. `overshoot_pct` is the worst of the three overshoots (row `overshoot`, at most 10 %) and `settle_us` the slower of the two settlings (row `settle`, at most 5 us). `static_gain_db` is the settled change of outp - outn over the change of the recorded differential source across the same window (row `static_gain`, 33 to 35 dB). It is taken signed, so an inverted output fails the run, and an input step more than 1 % off 1 mV or an output that has not settled in the window fails it too. The deck no longer adds 400 fF at each X, since the extraction carries the wells and wiring.
 
-The table holds the layout of 20,873 um2, from `signoff sim signoff/chopamp.toml step -j 3` on the extracted netlists of the run named in Layout.
+The table holds the layout of 20,873 um2 on its R and C netlists, from the sign-off run named under Runs.
 
 | corner | differential step at X (%) | common-mode step at X (%) | output step at `cm` (%) | differential settling (us) | output common-mode settling (us) | static gain (dB) |
 | --- | --- | --- | --- | --- | --- | --- |
-| tt | 0.00 | 1.37 | 0.06 | 3.51 | 1.25 | 34.32 |
-| ss_cold | 0.00 | 1.14 | 0.08 | 3.68 | 1.11 | 34.36 |
-| ss_hot | 0.00 | 1.47 | 0.36 | **4.45** | 2.19 | 34.25 |
-| ff_cold | 0.00 | 1.27 | 0.00 | 2.88 | 1.47 | 34.37 |
-| ff_hot | 0.00 | **1.67** | 0.01 | 4.16 | 1.58 | 34.25 |
-| sf_cold | 0.00 | 1.18 | 0.03 | 3.28 | 1.21 | **34.39** |
-| sf_hot | 0.00 | 1.56 | 0.22 | 4.24 | 2.09 | 34.27 |
-| fs_cold | 0.00 | 1.21 | 0.00 | 3.26 | 1.38 | 34.34 |
-| fs_hot | 0.00 | 1.53 | 0.05 | 4.24 | 1.45 | **34.23** |
+| tt | 0.00 | 1.38 | 0.06 | 3.50 | 1.26 | 34.20 |
+| ss_cold | 0.00 | 1.15 | 0.08 | 3.68 | 1.12 | 34.26 |
+| ss_hot | 0.00 | 1.48 | 0.35 | **4.43** | 2.19 | 34.15 |
+| ff_cold | 0.00 | 1.28 | 0.00 | 2.88 | 1.48 | 34.23 |
+| ff_hot | 0.00 | **1.68** | 0.01 | 4.11 | 1.59 | **34.11** |
+| sf_cold | 0.00 | 1.18 | 0.03 | 3.28 | 1.22 | **34.27** |
+| sf_hot | 0.00 | 1.56 | 0.21 | 4.21 | 2.08 | 34.15 |
+| fs_cold | 0.00 | 1.21 | 0.00 | 3.26 | 1.39 | 34.23 |
+| fs_hot | 0.00 | 1.53 | 0.05 | 4.21 | 1.46 | 34.11 |
 
-The first layout, in the CI run named under Runs, overshot by 2.00 % at most (ff_hot), settled in 4.14 us at the slowest (ss_hot) and read the same static gain within 0.01 dB. The dense layout of 24,018 um2 settled 0.25 to 0.34 us slower at the hot corners (4.39 us at ss_hot) and no longer overshot on the differential step, with 39.1 fF between the two Z nodes. The layout of 20,873 um2 settles another 0.03 to 0.07 us slower at every corner, though the coupling between the Z nodes fell to 24.7 fF. Its largest change at the nodes of the differential loop is the 44 fF more at each output (Extraction), about 2 % of the 2 pF load. No run has separated the two.
+The first layout, in the CI run named under Runs, overshot by 2.00 % at most (ff_hot), settled in 4.14 us at the slowest (ss_hot) and read the same static gain within 0.01 dB. The dense layout of 24,018 um2 settled 0.25 to 0.34 us slower at the hot corners (4.39 us at ss_hot) and no longer overshot on the differential step, with 39.1 fF between the two Z nodes. The layout of 20,873 um2 settled another 0.03 to 0.07 us slower at every corner with capacitance only (4.45 us at ss_hot, `signoff sim signoff/chopamp.toml step` on the tree of its layout), though the coupling between the Z nodes fell to 24.7 fF. Its largest change at the nodes of the differential loop is the 44 fF more at each output (Extraction), about 2 % of the 2 pF load. No run has separated the two. The R and C netlists settle up to 0.05 us faster than the capacitance-only ones, and never slower.
 
-On the schematic with the 400 fF allowance at each X the input common-mode step overshot by up to 9.6 % (ff_hot), and on the extracted cell it overshoots by 1.7 % at most, which is what the sizer's rule (crossover at a quarter of the pole at X) gives with two poles alone. The common-mode loop does not ring, so the compensation keeps its 2.0 pF, and the slowest settling is 4.45 us at ss_hot. The static gain lies 0.03 to 0.08 dB below the sizer's static prediction (34.30 to 34.42 dB). A hand run of the first layout's extracted netlist at tt read 34.3156 dB from this bench, 34.3156 dB from `.ac` at 1 Hz to 1 kHz and 34.3155 dB from `.op` at plus and minus 0.5 mV, so the reading agrees with two other simulations. Hand runs of the schematic deck at ff_hot, with the netlist edited, showed how the overshoot follows the capacitance at X:
+On the schematic with the 400 fF allowance at each X the input common-mode step overshot by up to 9.6 % (ff_hot), and on the extracted cell it overshoots by 1.7 % at most, which is what the sizer's rule (crossover at a quarter of the pole at X) gives with two poles alone. The common-mode loop does not ring, so the compensation keeps its 2.0 pF, and the slowest settling is 4.43 us at ss_hot. The static gain lies 0.13 to 0.21 dB below the sizer's static prediction (34.30 to 34.42 dB), of which about 0.11 dB is the wiring in series with RS. A hand run of the first layout's extracted netlist at tt read 34.3156 dB from this bench, 34.3156 dB from `.ac` at 1 Hz to 1 kHz and 34.3155 dB from `.op` at plus and minus 0.5 mV, so the reading agrees with two other simulations. Hand runs of the schematic deck at ff_hot, with the netlist edited, showed how the overshoot follows the capacitance at X:
 
 | change at ff_hot, schematic with 400 fF at X | common-mode overshoot (%) | differential settling (us) |
 | --- | --- | --- |
@@ -286,15 +301,15 @@ One trnoise current source across RS then carries the fit in two transients of t
 
 | corner | white (A2/Hz) | flicker at 1 Hz (A2/Hz) | exponent | 100 Hz to 1 kHz (dB) | 10 kHz to 60 kHz (dB) | trnoise_err_db | sigma (dB) |
 | --- | --- | --- | --- | --- | --- | --- | --- |
-| tt | 2.11e-23 | 4.7e-20 | 0.887 | +0.45 (0.40) | -0.21 (0.21) | 0.45 | 0.40 |
-| ss_cold | 1.17e-23 | 3.33e-20 | 0.887 | -0.06 (0.40) | -0.19 (0.21) | 0.19 | 0.21 |
-| ss_hot | 2.7e-23 | 4.35e-20 | 0.887 | -0.32 (0.40) | -0.16 (0.21) | 0.32 | 0.40 |
-| ff_cold | 1.83e-23 | 5.38e-20 | 0.887 | +0.03 (0.40) | -0.27 (0.21) | 0.27 | 0.21 |
-| ff_hot | 4.48e-23 | 7.55e-20 | 0.886 | -1.03 (0.40) | -0.37 (0.21) | **1.03** | 0.40 |
-| sf_cold | 1.44e-23 | 4.17e-20 | 0.887 | +0.17 (0.40) | +0.05 (0.21) | 0.17 | 0.40 |
-| sf_hot | 3.41e-23 | 5.66e-20 | 0.886 | +0.06 (0.40) | -0.27 (0.21) | 0.27 | 0.21 |
-| fs_cold | 1.43e-23 | 4.1e-20 | 0.887 | -0.02 (0.40) | -0.18 (0.21) | 0.18 | 0.21 |
-| fs_hot | 3.39e-23 | 5.53e-20 | 0.886 | -0.41 (0.40) | -0.22 (0.21) | 0.41 | 0.40 |
+| tt | 2.08e-23 | 4.57e-20 | 0.887 | +0.32 (0.40) | -0.28 (0.21) | 0.32 | 0.40 |
+| ss_cold | 1.17e-23 | 3.26e-20 | 0.887 | +0.20 (0.40) | +0.04 (0.21) | 0.20 | 0.40 |
+| ss_hot | 2.66e-23 | 4.24e-20 | 0.887 | -0.84 (0.40) | +0.13 (0.21) | **0.84** | 0.40 |
+| ff_cold | 1.8e-23 | 5.21e-20 | 0.887 | -0.30 (0.40) | -0.09 (0.21) | 0.30 | 0.40 |
+| ff_hot | 4.38e-23 | 7.29e-20 | 0.886 | +0.62 (0.40) | -0.15 (0.21) | 0.62 | 0.40 |
+| sf_cold | 1.42e-23 | 4.06e-20 | 0.887 | -0.21 (0.40) | -0.12 (0.21) | 0.21 | 0.40 |
+| sf_hot | 3.35e-23 | 5.5e-20 | 0.886 | +0.13 (0.40) | +0.10 (0.21) | 0.13 | 0.40 |
+| fs_cold | 1.42e-23 | 4e-20 | 0.887 | -0.26 (0.40) | -0.15 (0.21) | 0.26 | 0.40 |
+| fs_hot | 3.34e-23 | 5.37e-20 | 0.886 | -0.42 (0.40) | -0.50 (0.21) | 0.50 | 0.21 |
 
 The low band holds about 235 degrees of freedom (0.40 dB) and the high band about 840 (0.21 dB). trnoise does not repeat from run to run, so every figure is a fresh draw. Ten runs of the bench at tt outside CI at NT = 40 us, on the netlist and header of the CI run named under Runs, gave a figure of 0.43 dB on average with a standard deviation of 0.17 dB (0.21 to 0.75 dB); the low band read +0.09 dB on average (standard deviation 0.46 dB) and the high band -0.18 dB (0.29 dB). Ten earlier runs with the low band at NT = 20 us, on the extracted netlist of the same layout, gave a figure of 0.32 dB on average with a standard deviation of 0.20 dB (0.09 to 0.79 dB); the low band read -0.24 dB on average (standard deviation 0.21 dB) and the high band -0.17 dB (0.20 dB). The source's own droop at NT = 2 us, the sinc^4 of the linear interpolation, costs about 0.1 dB at 60 kHz, and nothing corrects it.
 
@@ -302,11 +317,11 @@ The low band holds about 235 degrees of freedom (0.40 dB) and the high band abou
 
 ### Fault
 
-`halved_degeneration` (`tests/faults/halved_degeneration.patch`) makes the sizer hand the cells twice its count of RS units, so the schematic and the layout have RS halved while RL keeps its units. `signoff run` builds the copy with `make size cells netlists devices layout views`, extracts it and runs `step` on it for the row `static_gain`, which nine short unchopped runs judge where nine chopped `tone` runs would lengthen the serial tail of the faults. In the run named under Runs the copy read 40.24 to 40.39 dB, 6.0 dB above the sound cell at every corner, and the fault was caught. The chopped gain row would fail too, but it is not run on the copy.
+`halved_degeneration` (`tests/faults/halved_degeneration.patch`) makes the sizer hand the cells twice its count of RS units, so the schematic and the layout have RS halved while RL keeps its units. `signoff run` builds the copy with `make size cells netlists devices layout views extract`, extracts it and runs `step` on it for the row `static_gain`, which nine short unchopped runs judge where nine chopped `tone` runs would lengthen the serial tail of the faults. In the run named under Runs the copy read 39.97 to 40.17 dB on its R and C netlists, 5.9 dB above the sound cell at every corner, and the fault was caught. The chopped gain row would fail too, but it is not run on the copy.
 
 ## Runs
 
-The layout of 20,873 um2 was built with `make all` and `make devices layout views` and checked with `signoff run signoff/chopamp.toml --only drc,lvs,pex,lef` (DRC, LVS, PEX and LEF passed on all five cells) and `signoff sim signoff/chopamp.toml step -j 3`, all on its own tree. The `tone` and `noise_static` benches, the faults and the lock were not run on it. The clock cells come out of `make layout` byte for byte as before, since their placer options did not change. The sizes and predictions come from `make size` at commit 19bc8bf, the same point as at commit 7f37bd4: the noise target of 1.2 uVrms moved nothing, since NEF binds first. The area target of 22,000 um2 moved nothing either. `make size` on the tree of this branch, with the estimate on the floorplan of the layout of 20,873 um2, meets every target and records the same design, sizes, predictions and worst corners as the `make size` of `make all` at commit 961fbdd, which had estimated the same point at 23,127 um2 and recorded the area as missed. Its estimate is 20,873 um2, 1,127 um2 under the target. The same search with the target lifted (`vitrik.size.preamp.size` with `preamp.area_target` read as 10^12 um2, on the tree of this branch) returns the same design, sizes and predictions, so the target does not bind. With a copy of the specification file whose target is 20,000 um2, `python3 -m vitrik size` on the tree of this branch recorded the same point and exited 1 with its estimate of 20,873 um2 against the target. On the dense layout's floorplan, `make size` at commit 4e8c946 recorded the design of commit b8f929e unchanged with an estimate of 24,018 um2, because no point that the search reached met the other targets inside 22,000 um2. A hand judgement at that commit (`vitrik.size.preamp.judge` on the recorded design with sink and source units of 3/12 um) shows what fitting would cost: the shorter rows fit the cell in an estimated 20,579 um2, but NEF rises from 3.89 to 4.58 at ss_cold, the chopped noise from 0.726 to 0.823 uVrms at ss_hot and the least margin falls from 118 to 99 mV at sf_cold, so it misses NEF and headroom. The extracted figures of the dense layout come from `signoff run signoff/chopamp.toml`, run by hand on eight cores on the tree of commit 973a13d after `make all`. It ended SIGNOFF OPEN, with lock, DRC, LVS, PEX, LEF and the three faults passed and the spec open on pending rows only, in 11.2 min. The first layout's figures and the CI times in the README come from `taskset -c 0,1 bash .ci/run` on a clean clone of commit 19bc8bf with an empty HOME and the shared folder beside it, which ended SIGNOFF OPEN in 26.8 min on two cores (`make all` 135 s, `signoff run` 1296 s, tests 175 s); in that run the nine `tone` runs took 94 to 134 s each and the nine `noise_static` runs 70 to 88 s, two at a time. The short `tone` deck at `trtol=3` was also run by hand over 8.25 ms at the nine corners on the dense layout's netlist and stayed within the rails at every one. The reductions, recipes and costs of the chopped run and the comparisons of extractions, integration settings and compensation variants are hand runs outside CI, as stated where they appear.
+The figures of the layout of 20,873 um2 on its R and C netlists come from `signoff run signoff/chopamp.toml -j 6`, run by hand on the build of commit 1dae0fc (`make all`) on eight cores shared with other work, in 12.8 min. Its lock, DRC, LVS, PEX, LEF and three faults passed, and every row that it ran was met except `noise_prediction` and `trnoise_check`, because the `noise_static` run at tt failed: the operating point of its low-band transient overflowed in a body of RL, an error that the bench refuses. The bench now gives the outputs and `cm` the common mode as a first guess, as `step` does, and `signoff sim signoff/chopamp.toml noise_static -j 6` at commit 5e1a000 ran it at the nine corners, met both rows and gave the density and trnoise tables. The layout itself was first checked on its own tree with `signoff run signoff/chopamp.toml --only drc,lvs,pex,lef` and `signoff sim signoff/chopamp.toml step -j 3`, with capacitance only. The clock cells come out of `make layout` as before except for the labels of their inner tracks. The sizes and predictions come from `make size` at commit 19bc8bf, the same point as at commit 7f37bd4: the noise target of 1.2 uVrms moved nothing, since NEF binds first. The area target of 22,000 um2 moved nothing either. `make size` at commit b415760, with the estimate on the floorplan of the layout of 20,873 um2, meets every target and records the same design, sizes, predictions and worst corners as the `make size` of `make all` at commit 961fbdd, which had estimated the same point at 23,127 um2 and recorded the area as missed. Its estimate is 20,873 um2, 1,127 um2 under the target. The same search with the target lifted (`vitrik.size.preamp.size` with `preamp.area_target` read as 10^12 um2, at commit b415760) returns the same design, sizes and predictions, so the target does not bind. With a copy of the specification file whose target is 20,000 um2, `python3 -m vitrik size` at commit b415760 recorded the same point and exited 1 with its estimate of 20,873 um2 against the target. On the dense layout's floorplan, `make size` at commit 4e8c946 recorded the design of commit b8f929e unchanged with an estimate of 24,018 um2, because no point that the search reached met the other targets inside 22,000 um2. A hand judgement at that commit (`vitrik.size.preamp.judge` on the recorded design with sink and source units of 3/12 um) shows what fitting would cost: the shorter rows fit the cell in an estimated 20,579 um2, but NEF rises from 3.89 to 4.58 at ss_cold, the chopped noise from 0.726 to 0.823 uVrms at ss_hot and the least margin falls from 118 to 99 mV at sf_cold, so it misses NEF and headroom. The extracted figures of the dense layout come from `signoff run signoff/chopamp.toml`, run by hand on eight cores on the tree of commit 973a13d after `make all`. It ended SIGNOFF OPEN, with lock, DRC, LVS, PEX, LEF and the three faults passed and the spec open on pending rows only, in 11.2 min. The first layout's figures and the CI times in the README come from `taskset -c 0,1 bash .ci/run` on a clean clone of commit 19bc8bf with an empty HOME and the shared folder beside it, which ended SIGNOFF OPEN in 26.8 min on two cores (`make all` 135 s, `signoff run` 1296 s, tests 175 s); in that run the nine `tone` runs took 94 to 134 s each and the nine `noise_static` runs 70 to 88 s, two at a time. The short `tone` deck at `trtol=3` was also run by hand over 8.25 ms at the nine corners on the dense layout's netlist and stayed within the rails at every one. The reductions, recipes and costs of the chopped run and the comparisons of extractions, integration settings and compensation variants are hand runs outside CI, as stated where they appear.
 
 `tests/test_size_preamp.py` holds the static gain expression to an AC run of the sized schematic at 100 Hz within 0.3 dB at tt, fs_hot and ss_cold (design review, O1), the loss of the chopped gain to a hand figure, the count of RL units to the worse corner in either order, and the noise expression against `.noise` of the plan's starting point at tt within 1 dB. `tests/test_area.py` holds the pitches to the generated devices, the area estimate of the sized point and of the layout test's case to their drawn cells within 10 %, in total and block by block, the channel net counts to the layout's own plan of both, the sinks block, the steered sinks' block of one row and the resistor row to hand figures from the pitches, and the growth of each block with its sizes. It fails a point 22 um2 over the target and keeps one 22 um2 under it, ranks a point over the target below one that meets it in either order, and fails a missing or garbled pitch, size or device GDS. It runs the `size` command with the sizers replaced by stubs that return a point 22 um2 over the target, which must exit 1 with the estimate and the target, also where the point lists no miss, a point 22 um2 under it, which must exit 0, and a point without an estimate, which must fail. `tests/test_preamp_layout.py` builds the layout from a sized case and holds the quad's common centroid and wells, the resistor strings, the stacks drawn as abutted units, the bare nfets inside a tied p-tap ring, the MIM units over whole segments with no straddle, the ports, the substrate ring's ties, the cell ring's clearance of the block rings just inside and just past each limit, the quiet nets between the two sides of X, Z and the output in the bus, between the top-plate tracks and between the outputs of the steered sinks, the mirrored output block and the well estimate. `tests/test_waveform.py` and `tests/test_tone_step_benches.py` hold the tone reading to a sine fitted by least squares on the same samples, and the step readings to second-order responses of known overshoot and settling, with cases just past each row's limit and garbled records.
 
@@ -314,14 +329,15 @@ The layout of 20,873 um2 was built with `make all` and `make devices layout view
 
 - The sizer's estimate takes the shift of the quad's upper row as 10.5 um, where the placer finds 15.25 um at M1 of 400/1 um and 5.75 um at 600/2 um, so a quad that sets the width of the right column is estimated up to about 5 um off in width (Layout).
 - The cell is 20,873 um2 (first layout 47,600 um2, dense layout 24,018 um2), within the target of 22,000 um2. About 2,900 um2 of it stays free beside the resistor row, beside the steered sinks and the quad and in the quad's corners (Layout), since no block is narrow enough to fill those places without a column of its own.
-- The layout of 20,873 um2 settles in 4.45 us at ss_hot, 0.06 us slower than the dense layout, against the limit of 5 us. The chopped `tone` and `noise_static` benches were not run on it, so its chopped gain and the soundness of the chopped recipe on its netlist are not shown yet.
-- Every cell is signed off with capacitance only. `make extract` writes the R and C netlists, but the preamplifier's holds 12,765 resistors on the first layout, 16,781 on the dense one and 16,783 on the layout of 20,873 um2, and slowed `step` thirteenfold, and `clkgen` lacks the labels that the clock bench needs (Extraction).
+- The layout of 20,873 um2 settles in 4.43 us at ss_hot on its R and C netlists, against the limit of 5 us. The cause of the 0.06 us that it lost to the dense layout with capacitance only is not separated.
+- The R and C netlists read 0.11 dB less gain than capacitance only, static and chopped, from the wiring in series with RS, which the sizer does not count. The chopped gain keeps 0.66 dB to the limit at ff_hot.
+- The extraction hands the capacitance of each subnode that it takes out whole to one neighbour, which keeps the total but moves it along the wire by up to one removed piece. No bench has been run on Magic's unreduced R and C netlists of this layout to bound what that moves.
 - The sizer's gm and VDSAT come from tables at W = 6 um; every device of the cell is drawn at 3 um or wider, where the kit's current per width is within 6 % of the table's, except the divider (0.42 um), whose current the sizer reads 25 % low.
 - The flicker coefficients of MB (about 36 uA per square) are extrapolated beyond the extraction's 10 uA per square along the last decade's slope.
 - The compensation rule keeps its 400 fF allowance at X, above the extracted 300 fF, and holds only the pole at X.
 - The prediction of the chopped gain reads up to 0.25 dB high at the hot corners.
 - THD at these levels is the floor that the time step leaves (up to 0.01 % at 1 mVpp), not the circuit's distortion.
 - The trnoise source reads about 0.1 dB low at 60 kHz from its own interpolation.
-- The chopped run is sound by measurement, not by construction. The kit's resistor body admits a false solution after a clock edge, `trtol=7` met it at fs_hot 2.46 ms into a longer record, and the rail bound is what keeps such a run from reading as a figure. A change of the netlist (the denser layout, R and C extraction) needs the recipe shown sound again.
-- A chopped millisecond of the `tone` deck at tt costs 39.6 s of CPU on this machine, above the 25 s that the plan's cost table needs for the top cell (Cost of the chopped run).
+- The chopped run is sound by measurement, not by construction. The kit's resistor body admits a false solution after a clock edge, `trtol=7` met it at fs_hot 2.46 ms into a longer record, and the rail bound is what keeps such a run from reading as a figure. On the R and C netlists of the layout of 20,873 um2 the recipe stayed within the rails at the nine corners over 2.25 ms in the sign-off run, but the record of 8.25 ms was not repeated on them.
+- A chopped millisecond of the `tone` deck at tt cost 39.6 s of CPU with capacitance only on a lightly loaded machine, and 72.1 s on the R and C netlists against 51.7 s with capacitance only side by side on a loaded one (Extraction), all above the 25 s that the plan's cost table needs for the top cell (Cost of the chopped run). The chopped benches of the top cell do not fit CI's budget at this cost.
 - The chopped noise is a prediction until the `chop` bench exists; `noise` and `supply_current` stay pending.
