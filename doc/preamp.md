@@ -321,7 +321,7 @@ The low band holds about 235 degrees of freedom (0.40 dB) and the high band abou
 
 ## Runs
 
-The figures of the layout of 20,873 um2 on its R and C netlists come from `signoff run signoff/chopamp.toml -j 6`, run by hand on the build of commit 1dae0fc (`make all`) on eight cores shared with other work, in 12.8 min. Its lock, DRC, LVS, PEX, LEF and three faults passed, and every row that it ran was met except `noise_prediction` and `trnoise_check`, because the `noise_static` run at tt failed: the operating point of its low-band transient overflowed in a body of RL, an error that the bench refuses. The bench now gives the outputs and `cm` the common mode as a first guess, as `step` does, and `signoff sim signoff/chopamp.toml noise_static -j 6` at commit 5e1a000 ran it at the nine corners, met both rows and gave the density and trnoise tables. The layout itself was first checked on its own tree with `signoff run signoff/chopamp.toml --only drc,lvs,pex,lef` and `signoff sim signoff/chopamp.toml step -j 3`, with capacitance only. The clock cells come out of `make layout` as before except for the labels of their inner tracks. The sizes and predictions come from `make size` at commit 19bc8bf, the same point as at commit 7f37bd4: the noise target of 1.2 uVrms moved nothing, since NEF binds first. The area target of 22,000 um2 moved nothing either. `make size` at commit b415760, with the estimate on the floorplan of the layout of 20,873 um2, meets every target and records the same design, sizes, predictions and worst corners as the `make size` of `make all` at commit 961fbdd, which had estimated the same point at 23,127 um2 and recorded the area as missed. Its estimate is 20,873 um2, 1,127 um2 under the target. The same search with the target lifted (`vitrik.size.preamp.size` with `preamp.area_target` read as 10^12 um2, at commit b415760) returns the same design, sizes and predictions, so the target does not bind. With a copy of the specification file whose target is 20,000 um2, `python3 -m vitrik size` at commit b415760 recorded the same point and exited 1 with its estimate of 20,873 um2 against the target. On the dense layout's floorplan, `make size` at commit 4e8c946 recorded the design of commit b8f929e unchanged with an estimate of 24,018 um2, because no point that the search reached met the other targets inside 22,000 um2. A hand judgement at that commit (`vitrik.size.preamp.judge` on the recorded design with sink and source units of 3/12 um) shows what fitting would cost: the shorter rows fit the cell in an estimated 20,579 um2, but NEF rises from 3.89 to 4.58 at ss_cold, the chopped noise from 0.726 to 0.823 uVrms at ss_hot and the least margin falls from 118 to 99 mV at sf_cold, so it misses NEF and headroom. The extracted figures of the dense layout come from `signoff run signoff/chopamp.toml`, run by hand on eight cores on the tree of commit 973a13d after `make all`. It ended SIGNOFF OPEN, with lock, DRC, LVS, PEX, LEF and the three faults passed and the spec open on pending rows only, in 11.2 min. The first layout's figures and the CI times in the README come from `taskset -c 0,1 bash .ci/run` on a clean clone of commit 19bc8bf with an empty HOME and the shared folder beside it, which ended SIGNOFF OPEN in 26.8 min on two cores (`make all` 135 s, `signoff run` 1296 s, tests 175 s); in that run the nine `tone` runs took 94 to 134 s each and the nine `noise_static` runs 70 to 88 s, two at a time. The short `tone` deck at `trtol=3` was also run by hand over 8.25 ms at the nine corners on the dense layout's netlist and stayed within the rails at every one. The reductions, recipes and costs of the chopped run and the comparisons of extractions, integration settings and compensation variants are hand runs outside CI, as stated where they appear.
+The figures of the layout of 20,873 um2 on its R and C netlists come from `signoff run signoff/chopamp.toml -j 6`, run by hand on the build of commit 1dae0fc (`make all`) on eight cores shared with other work, in 12.8 min. Its lock, DRC, LVS, PEX, LEF and three faults passed, and every row that it ran was met except `noise_prediction` and `trnoise_check`, because the `noise_static` run at tt failed: the operating point of its low-band transient overflowed in a body of RL, an error that the bench refuses. The bench now gives the outputs and `cm` the common mode as a first guess, as `step` does, and `signoff sim signoff/chopamp.toml noise_static -j 6` on the bench of commit 33b91f2 ran it at the nine corners, met both rows and gave the density and trnoise tables. The layout itself was first checked on its own tree with `signoff run signoff/chopamp.toml --only drc,lvs,pex,lef` and `signoff sim signoff/chopamp.toml step -j 3`, with capacitance only. The clock cells come out of `make layout` as before except for the labels of their inner tracks. The sizes and predictions come from `make size` at commit 19bc8bf, the same point as at commit 7f37bd4: the noise target of 1.2 uVrms moved nothing, since NEF binds first. The area target of 22,000 um2 moved nothing either. `make size` at commit b415760, with the estimate on the floorplan of the layout of 20,873 um2, meets every target and records the same design, sizes, predictions and worst corners as the `make size` of `make all` at commit 961fbdd, which had estimated the same point at 23,127 um2 and recorded the area as missed. Its estimate is 20,873 um2, 1,127 um2 under the target. The same search with the target lifted (`vitrik.size.preamp.size` with `preamp.area_target` read as 10^12 um2, at commit b415760) returns the same design, sizes and predictions, so the target does not bind. With a copy of the specification file whose target is 20,000 um2, `python3 -m vitrik size` at commit b415760 recorded the same point and exited 1 with its estimate of 20,873 um2 against the target. On the dense layout's floorplan, `make size` at commit 4e8c946 recorded the design of commit b8f929e unchanged with an estimate of 24,018 um2, because no point that the search reached met the other targets inside 22,000 um2. A hand judgement at that commit (`vitrik.size.preamp.judge` on the recorded design with sink and source units of 3/12 um) shows what fitting would cost: the shorter rows fit the cell in an estimated 20,579 um2, but NEF rises from 3.89 to 4.58 at ss_cold, the chopped noise from 0.726 to 0.823 uVrms at ss_hot and the least margin falls from 118 to 99 mV at sf_cold, so it misses NEF and headroom. The extracted figures of the dense layout come from `signoff run signoff/chopamp.toml`, run by hand on eight cores on the tree of commit 973a13d after `make all`. It ended SIGNOFF OPEN, with lock, DRC, LVS, PEX, LEF and the three faults passed and the spec open on pending rows only, in 11.2 min. The first layout's figures and the CI times in the README come from `taskset -c 0,1 bash .ci/run` on a clean clone of commit 19bc8bf with an empty HOME and the shared folder beside it, which ended SIGNOFF OPEN in 26.8 min on two cores (`make all` 135 s, `signoff run` 1296 s, tests 175 s); in that run the nine `tone` runs took 94 to 134 s each and the nine `noise_static` runs 70 to 88 s, two at a time. The short `tone` deck at `trtol=3` was also run by hand over 8.25 ms at the nine corners on the dense layout's netlist and stayed within the rails at every one. The reductions, recipes and costs of the chopped run and the comparisons of extractions, integration settings and compensation variants are hand runs outside CI, as stated where they appear.
 
 `tests/test_size_preamp.py` holds the static gain expression to an AC run of the sized schematic at 100 Hz within 0.3 dB at tt, fs_hot and ss_cold (design review, O1), the loss of the chopped gain to a hand figure, the count of RL units to the worse corner in either order, and the noise expression against `.noise` of the plan's starting point at tt within 1 dB. `tests/test_area.py` holds the pitches to the generated devices, the area estimate of the sized point and of the layout test's case to their drawn cells within 10 %, in total and block by block, the channel net counts to the layout's own plan of both, the sinks block, the steered sinks' block of one row and the resistor row to hand figures from the pitches, and the growth of each block with its sizes. It fails a point 22 um2 over the target and keeps one 22 um2 under it, ranks a point over the target below one that meets it in either order, and fails a missing or garbled pitch, size or device GDS. It runs the `size` command with the sizers replaced by stubs that return a point 22 um2 over the target, which must exit 1 with the estimate and the target, also where the point lists no miss, a point 22 um2 under it, which must exit 0, and a point without an estimate, which must fail. `tests/test_preamp_layout.py` builds the layout from a sized case and holds the quad's common centroid and wells, the resistor strings, the stacks drawn as abutted units, the bare nfets inside a tied p-tap ring, the MIM units over whole segments with no straddle, the ports, the substrate ring's ties, the cell ring's clearance of the block rings just inside and just past each limit, the quiet nets between the two sides of X, Z and the output in the bus, between the top-plate tracks and between the outputs of the steered sinks, the mirrored output block and the well estimate. `tests/test_waveform.py` and `tests/test_tone_step_benches.py` hold the tone reading to a sine fitted by least squares on the same samples, and the step readings to second-order responses of known overshoot and settling, with cases just past each row's limit and garbled records.
 
