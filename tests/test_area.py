@@ -69,14 +69,14 @@ def test_pitches_match_every_generated_device():
 
 
 def test_missing_device_gds_fails(tmp_path):
-    with pytest.raises(pitches.PitchError, match="no device GDS"):
+    with pytest.raises(pitches.PitchError, match="is missing or empty"):
         pitches.measure(tmp_path / "nfet_g5v0d10v5_w3_l20_nf1_ring20_bare.gds")
 
 
 def test_garbled_device_gds_fails(tmp_path):
     path = tmp_path / "nfet_g5v0d10v5_w3_l20_nf1_ring20_bare.gds"
     path.write_text("not a stream file\n")
-    with pytest.raises(pitches.PitchError, match="unreadable GDS"):
+    with pytest.raises(pitches.PitchError, match="cannot be read"):
         pitches.measure(path)
 
 

@@ -1,8 +1,9 @@
 import argparse
 import sys
-from pathlib import Path
 
 import klayout.db as db
+
+from . import devices
 
 CAPM = (89, 44)
 # the layers that a MIM may cover whole or clear, but never cross (rule capm.10)
@@ -15,14 +16,7 @@ class CheckError(RuntimeError):
 
 def straddles(path):
     """Every shape below a MIM that crosses its edge, as (layer, box in um), for the top cell of one GDS."""
-    path = Path(path)
-    if not path.is_file():
-        raise CheckError(f"{path} is missing")
-    layout = db.Layout()
-    try:
-        layout.read(str(path))
-    except RuntimeError as error:
-        raise CheckError(f"{path} cannot be read: {error}") from None
+    layout = devices.read_gds(path, CheckError)
     tops = layout.top_cells()
     if len(tops) != 1:
         raise CheckError(f"{path} holds {len(tops)} top cells, where one is expected")

@@ -256,6 +256,19 @@ def run_magic(script, run_folder, done, failure, what):
                            f"see {log}")
 
 
+def read_gds(path, error):
+    """The layout of a GDS file; a missing, empty or unreadable file raises error."""
+    path = Path(path)
+    if not path.is_file() or path.stat().st_size == 0:
+        raise error(f"{path} is missing or empty")
+    layout = db.Layout()
+    try:
+        layout.read(str(path))
+    except RuntimeError as problem:
+        raise error(f"{path} cannot be read: {problem}") from None
+    return layout
+
+
 def check_gds(path, name):
     if not path.is_file() or path.stat().st_size == 0:
         raise RuntimeError(f"Magic wrote no GDS for {name} ({path})")

@@ -5,6 +5,7 @@ from pathlib import Path
 import klayout.db as db
 
 from . import cell as placer
+from . import devices
 from . import preamp as drawn
 
 
@@ -121,13 +122,7 @@ def value(text):
 def measure(path):
     """Outline (width, height in um) and tap inset of the one cell in a generated device GDS."""
     path = Path(path)
-    if not path.is_file() or path.stat().st_size == 0:
-        raise PitchError(f"{path}: no device GDS")
-    layout = db.Layout()
-    try:
-        layout.read(str(path))
-    except RuntimeError as error:
-        raise PitchError(f"{path}: unreadable GDS ({error})") from None
+    layout = devices.read_gds(path, PitchError)
     if not layout.has_cell(path.stem):
         raise PitchError(f"{path}: no cell {path.stem}")
     cell = layout.cell(path.stem)
