@@ -207,3 +207,25 @@ def preamp(sized):
     return {"name": "preamp", "ports": ["vdd", "vss", "inp", "inn", "outp", "outn", "ibias"],
             "directions": {"inp": "in", "inn": "in", "outp": "out", "outn": "out", "ibias": "in"},
             "devices": devices}
+
+
+def chopamp():
+    """The top cell: the clock driver, both modulators and the preamplifier as instances of their cells."""
+    instances = [
+        ("xclkgen", "clkgen", {"vddl": "vddl", "vss": "vss", "clk": "clk", "phase1": "phase1", "phase2": "phase2"}),
+        ("xshift1", "levelshift", {"vdd": "vdd", "vddl": "vddl", "vss": "vss", "in": "phase1", "out": "phi1",
+                                   "outb": "phi1b"}),
+        ("xshift2", "levelshift", {"vdd": "vdd", "vddl": "vddl", "vss": "vss", "in": "phase2", "out": "phi2",
+                                   "outb": "phi2b"}),
+        ("xchopper_in", "chopper_in", {"vdd": "vdd", "vss": "vss", "inp": "inp", "inn": "inn", "outp": "gate_p",
+                                       "outn": "gate_n", "phi1": "phi1", "phi1b": "phi1b", "phi2": "phi2",
+                                       "phi2b": "phi2b"}),
+        ("xpreamp", "preamp", {"vdd": "vdd", "vss": "vss", "inp": "gate_p", "inn": "gate_n", "outp": "amplified_p",
+                               "outn": "amplified_n", "ibias": "ibias"}),
+        ("xchopper_out", "chopper_out", {"vdd": "vdd", "vss": "vss", "inp": "amplified_p", "inn": "amplified_n",
+                                         "outp": "outp", "outn": "outn", "phi1": "phi1", "phi1b": "phi1b",
+                                         "phi2": "phi2", "phi2b": "phi2b"}),
+    ]
+    return {"name": "chopamp", "ports": ["vdd", "vddl", "vss", "inp", "inn", "outp", "outn", "clk", "ibias"],
+            "directions": {"inp": "in", "inn": "in", "outp": "out", "outn": "out", "clk": "in", "ibias": "in"},
+            "instances": [{"name": name, "cell": cell, "nets": nets} for name, cell, nets in instances]}

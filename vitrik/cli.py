@@ -47,7 +47,7 @@ def command_cells(arguments):
     sized = json.loads(sized_path(arguments.build, spec.point).read_text())
     folder = Path(arguments.build) / "cells"
     folder.mkdir(parents=True, exist_ok=True)
-    drawn = clock.describe(sized["clock_driver"]) + [cells.preamp(sized["preamp"]["cell"])]
+    drawn = clock.describe(sized["clock_driver"]) + [cells.preamp(sized["preamp"]["cell"]), cells.chopamp()]
     described = drawn
     for path, chosen in ((folder / f"{spec.point}.json", described), (folder / f"{spec.point}.layout.json", drawn)):
         path.write_text(json.dumps({"generator": "vitrik cells", "cells": chosen}, indent=1) + "\n")

@@ -27,7 +27,8 @@ DIRECTIONS = ("in", "out", "inout")
 MODEL_PREFIX = "sky130_fd_pr__"
 KIT = "sky130A"
 TEMPLATES = Path(__file__).resolve().parents[1] / "templates"
-DRAWN = {"preamp": "xschem/preamp.sch.j2"}
+DRAWN = {"preamp": "xschem/preamp.sch.j2", "chopamp": "xschem/chopamp.sch.j2"}
+SUPPLY = re.compile(r"vdd\w*|vss\w*")
 
 # a hung xschem fails the run rather than stalling the build
 XSCHEM_TIMEOUT_S = 300
@@ -181,7 +182,7 @@ def kit_xschemrc():
     return rcfile
 
 
-def run_xschem(xschem, rcfile, schematic, run_dir):
+def run_xschem(xschem, rcfile, schematic, run_dir, library=None):
     name = schematic.stem
     run_dir = run_dir.resolve()
     if run_dir.exists():
@@ -191,6 +192,9 @@ def run_xschem(xschem, rcfile, schematic, run_dir):
     # so every run gets a fresh HOME of its own
     (run_dir / ".xschem").mkdir(parents=True)
     environment = {**os.environ, "HOME": str(run_dir), "PDK": KIT}
+    # the kit's xschemrc appends this folder, where the symbols of the cells are
+    if library is not None:
+        environment["XSCHEM_USER_LIBRARY_PATH"] = str(Path(library).resolve())
 
     # memory undo avoids the failures seen with many runs in the same second, and an
     # empty bespice port keeps parallel runs from competing for the same socket
@@ -375,8 +379,11 @@ def netlist_one(xschem, rcfile, cell, sch_dir, out_dir):
 
 
 def netlist(cells, sch_dir, out_dir, jobs=None):
-    cells = [check_cell(cell) for cell in cells]
-    names = [cell["name"] for cell in cells]
+    tops = [cell for cell in cells if is_top(cell)]
+    cells = [check_cell(cell) for cell in cells if not is_top(cell)]
+    known = {cell["name"]: cell for cell in cells}
+    tops = [check_top(cell, known) for cell in tops]
+    names = [cell["name"] for cell in cells + tops]
     if not cells:
         raise NetlistError("no cells to netlist")
     if len(set(names)) != len(names):
@@ -389,14 +396,16 @@ def netlist(cells, sch_dir, out_dir, jobs=None):
     sch_dir = Path(sch_dir)
     out_dir = Path(out_dir)
     out_dir.mkdir(parents=True, exist_ok=True)
-    for cell in cells:
+    for cell in cells + tops:
         (out_dir / f"{cell['name']}.spice").unlink(missing_ok=True)
 
     limit = len(os.sched_getaffinity(0)) or 1
-    workers = max(1, min(jobs or limit, limit, len(cells)))
+    workers = max(1, min(jobs or limit, limit, len(cells) + len(tops)))
     with ThreadPoolExecutor(max_workers=workers) as pool:
         futures = {cell["name"]: pool.submit(netlist_one, xschem, rcfile, cell, sch_dir, out_dir)
                    for cell in cells}
+        futures.update({cell["name"]: pool.submit(netlist_top, xschem, rcfile, cell, known, sch_dir, out_dir)
+                        for cell in tops})
     paths = {}
     errors = []
     for name, future in futures.items():
@@ -407,6 +416,203 @@ def netlist(cells, sch_dir, out_dir, jobs=None):
     if errors:
         raise NetlistError("\n".join(errors))
     return paths
+
+
+def is_top(cell):
+    return isinstance(cell, dict) and "instances" in cell
+
+
+def check_top(cell, known):
+    """A cell built from instances of other cells: {name, ports, directions, instances: [{name, cell, nets}]}."""
+    name = cell.get("name")
+    if not isinstance(name, str) or not NAME.match(name):
+        raise NetlistError(f"cell name {name!r} is missing or not a plain identifier")
+
+    def fail(message):
+        raise NetlistError(f"cell {name}: {message}")
+
+    ports = cell.get("ports")
+    if not isinstance(ports, list) or not ports or not all(isinstance(port, str) and NAME.match(port) for port in ports):
+        fail("has no list of plain port names")
+    if len({port.lower() for port in ports}) != len(ports):
+        fail("has a port listed twice (ngspice ignores case)")
+    directions = cell.get("directions", {})
+    for port, direction in directions.items():
+        if port not in ports or direction not in DIRECTIONS:
+            fail(f"direction {direction!r} given for {port!r}")
+    instances = cell.get("instances")
+    if not isinstance(instances, list) or not instances:
+        fail("has no list of instances")
+    seen, used = set(), set()
+    for instance in instances:
+        label = instance.get("name") if isinstance(instance, dict) else None
+        if not isinstance(label, str) or not NAME.match(label) or not label.lower().startswith("x"):
+            fail(f"instance {label!r} needs a plain name that starts with x")
+        if label.lower() in seen:
+            fail(f"has two instances named {label}")
+        seen.add(label.lower())
+        child = known.get(instance.get("cell"))
+        if child is None:
+            fail(f"instance {label} is of cell {instance.get('cell')!r}, which is not described")
+        nets = instance.get("nets")
+        if not isinstance(nets, dict) or set(nets) != set(child["ports"]):
+            fail(f"instance {label} must name a net for exactly the ports {' '.join(child['ports'])}")
+        for port, net in nets.items():
+            if not isinstance(net, str) or not NAME.match(net) or AUTOMATIC_NET.match(net):
+                fail(f"instance {label} port {port} is on {net!r}, not a plain net name")
+            used.add(net)
+    if unused := [port for port in ports if port not in used]:
+        fail(f"the port {', '.join(unused)} reaches no instance")
+    return {"name": name, "ports": list(ports), "directions": dict(directions),
+            "instances": [dict(instance, order=list(known[instance["cell"]]["ports"])) for instance in instances]}
+
+
+def symbol_pins(cell):
+    """Pin ends of a cell's symbol: supplies at the top and the bottom, outputs right, the rest left."""
+    sides = {"left": [], "right": [], "top": [], "bottom": []}
+    for port in cell["ports"]:
+        direction = cell.get("directions", {}).get(port)
+        if SUPPLY.fullmatch(port):
+            sides["bottom" if port.startswith("vss") else "top"].append(port)
+        elif direction == "out" or (direction is None and port.startswith(("out", "phase"))):
+            sides["right"].append(port)
+        else:
+            sides["left"].append(port)
+    rows = max(len(sides["left"]), len(sides["right"]), 1)
+    half_height = 20 * rows + 20
+    half_width = max(80, 20 * max(len(sides["top"]), len(sides["bottom"])) + 20)
+    pins = {}
+    for side, found in sides.items():
+        for index, port in enumerate(found):
+            if side in ("left", "right"):
+                x = -half_width - 20 if side == "left" else half_width + 20
+                pins[port] = (x, -half_height + 40 * index + 40, side)
+            else:
+                y = -half_height - 20 if side == "top" else half_height + 20
+                pins[port] = (-20 * (len(found) - 1) + 40 * index, y, side)
+    return {"pins": pins, "half_width": half_width, "half_height": half_height}
+
+
+def environment():
+    return jinja2.Environment(loader=jinja2.FileSystemLoader(TEMPLATES), undefined=jinja2.StrictUndefined,
+                              keep_trailing_newline=True)
+
+
+def write_symbol(cell, out_dir):
+    cell = check_cell(cell)
+    text = environment().get_template("xschem/symbol.sym.j2").render(cell=cell, shape=symbol_pins(cell))
+    out_dir = Path(out_dir)
+    out_dir.mkdir(parents=True, exist_ok=True)
+    path = out_dir / f"{cell['name']}.sym"
+    path.write_text(text)
+    return path
+
+
+def write_top(cell, known, out_dir):
+    cell = check_top(cell, known)
+    template = DRAWN.get(cell["name"])
+    if template is None:
+        raise NetlistError(f"cell {cell['name']}: no drawing of its instances")
+    shapes = {name: symbol_pins(child) for name, child in known.items()}
+    try:
+        text = environment().get_template(template).render(
+            cell=cell, instance={one["name"]: one for one in cell["instances"]}, shape=shapes)
+    except jinja2.UndefinedError as error:
+        raise NetlistError(f"cell {cell['name']}: the drawing {template} does not fit the description "
+                           f"({error.message})")
+    out_dir = Path(out_dir)
+    out_dir.mkdir(parents=True, exist_ok=True)
+    path = out_dir / f"{cell['name']}.sch"
+    path.write_text(text)
+    return path
+
+
+def subcircuits(text, name):
+    """Every subcircuit of a netlist: {name: (header words, body lines)}."""
+    found, current = {}, None
+    for line in logical_lines(text):
+        if "IS MISSING" in line:
+            raise NetlistError(f"cell {name}: xschem left out a device: {line}")
+        if not line or (line.startswith("*") and not line.startswith("*.")):
+            continue
+        word = line.split()[0].lower()
+        if word == ".subckt":
+            if current is not None:
+                raise NetlistError(f"cell {name}: a subcircuit starts inside {current}")
+            current = line.split()[1]
+            if current in found:
+                raise NetlistError(f"cell {name}: subcircuit {current} is written twice")
+            found[current] = (line.split(), [])
+        elif word == ".ends":
+            if current is None:
+                raise NetlistError(f"cell {name}: netlist has a stray .ends")
+            current = None
+        elif word == ".end":
+            continue
+        elif current is None:
+            raise NetlistError(f"cell {name}: netlist line outside a subcircuit: {line}")
+        else:
+            found[current][1].append(line)
+    if current is not None:
+        raise NetlistError(f"cell {name}: subcircuit {current} has no .ends, so it is cut off")
+    return found
+
+
+def check_top_netlist(cell, known, text):
+    """The top subcircuit of a hierarchical netlist, held to the description instance by instance."""
+    cell = check_top(cell, known)
+    name = cell["name"]
+
+    def fail(message):
+        raise NetlistError(f"cell {name}: {message}")
+
+    found = subcircuits(text, name)
+    if name not in found:
+        fail("netlist holds no subcircuit of the cell")
+    header, body = found[name]
+    if header[2:] != cell["ports"]:
+        fail(f"subcircuit ports are {' '.join(header[2:])}, not {' '.join(cell['ports'])} as described")
+    lines = {}
+    for line in body:
+        if line.startswith("*"):
+            continue
+        words = line.split()
+        if not words[0].lower().startswith("x"):
+            fail(f"unexpected netlist line: {line}")
+        if words[0] in lines:
+            fail(f"instance {words[0]} appears twice")
+        lines[words[0]] = words
+    if len(lines) != len(cell["instances"]):
+        fail(f"netlist has {len(lines)} instances, the description {len(cell['instances'])}")
+    written = []
+    for instance in cell["instances"]:
+        words = lines.get(instance["name"])
+        if words is None:
+            fail(f"instance {instance['name']} is missing from the netlist")
+        expected = [instance["nets"][port] for port in instance["order"]]
+        if words[1:] != expected + [instance["cell"]]:
+            fail(f"instance {instance['name']} is {' '.join(words[1:])}, not {' '.join(expected)} {instance['cell']}")
+        child = found.get(instance["cell"])
+        if child is None or child[0][2:] != instance["order"]:
+            fail(f"the subcircuit {instance['cell']} that xschem wrote does not have the ports "
+                 f"{' '.join(instance['order'])}")
+        written.append(" ".join(words))
+    comments = [line for line in body if line.startswith("*.")]
+    return " ".join(header), comments + written
+
+
+def netlist_top(xschem, rcfile, cell, known, sch_dir, out_dir):
+    """The top cell's subcircuit alone, since every cell that it instantiates has a netlist of its own."""
+    name = cell["name"]
+    schematic = sch_dir / f"{name}.sch"
+    if not schematic.is_file():
+        raise NetlistError(f"cell {name}: schematic {schematic.name} is missing from {sch_dir}")
+    text = run_xschem(xschem, rcfile, schematic, sch_dir / "run" / name, library=sch_dir)
+    header, body = check_top_netlist(cell, known, text)
+    path = out_dir / f"{name}.spice"
+    lines = [f"* generated by vitrik.netlist with xschem from {schematic.name}", header, *body, ".ends"]
+    path.write_text("\n".join(lines) + "\n")
+    return path
 
 
 def load_cells(path):
@@ -435,8 +641,13 @@ def main(argv=None):
     try:
         cells = [cell for path in arguments.descriptions for cell in load_cells(path)]
         sch_dir = arguments.out / "xschem"
+        known = {cell["name"]: check_cell(cell) for cell in cells if not is_top(cell)}
         for cell in cells:
-            write_schematic(cell, sch_dir)
+            if is_top(cell):
+                write_top(cell, known, sch_dir)
+            else:
+                write_schematic(cell, sch_dir)
+                write_symbol(cell, sch_dir)
         paths = netlist(cells, sch_dir, arguments.out / "netlist", jobs=arguments.jobs)
     except NetlistError as error:
         print(f"vitrik.netlist: {error}", file=sys.stderr)

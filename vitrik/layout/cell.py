@@ -536,14 +536,17 @@ def build_cell(cell, gds_folder, out_path=None, layout=None, pins=True, sparse_r
 
 
 def build(cells, out):
-    from . import preamp
+    from . import chopamp, preamp
 
     out = Path(out)
     written = {}
-    for cell in cells:
+    # a cell of instances is built last, from the GDS of the cells just written
+    for cell in sorted(cells, key=lambda one: "instances" in one):
         path = out / "gds" / f"{cell['name']}.gds"
         path.unlink(missing_ok=True)
-        if preamp.passives(cell):
+        if "instances" in cell:
+            chopamp.build_top(cell, out)
+        elif preamp.passives(cell):
             preamp.build_preamp(cell, out / "gds" / "devices", path)
         else:
             build_cell(cell, out / "gds" / "devices", path)
@@ -552,7 +555,10 @@ def build(cells, out):
 
 
 def main(argv=None):
-    return devices.command(argv, "python3 -m vitrik.layout.cell", "place and wire each cell", build, (LayoutError,))
+    from .chopamp import TopError
+
+    return devices.command(argv, "python3 -m vitrik.layout.cell", "place and wire each cell", build,
+                           (LayoutError, TopError))
 
 
 if __name__ == "__main__":

@@ -65,6 +65,8 @@ def variant(device):
 
 
 def check_cell(cell):
+    if "instances" in cell:
+        return check_top(cell)
     for key in ("name", "ports", "devices"):
         if key not in cell:
             raise DescriptionError(f"cell description lacks '{key}'")
@@ -104,6 +106,23 @@ def check_cell(cell):
         if any(not isinstance(device[key], str) or not device[key] for key in TERMINALS):
             raise DescriptionError(f"{label}: every terminal needs a net name")
     return cell
+
+
+def check_top(cell):
+    """A cell of instances of other cells, which the device step leaves to them."""
+    for key in ("name", "ports", "instances"):
+        if key not in cell:
+            raise DescriptionError(f"cell description lacks '{key}'")
+    if "vss" not in cell["ports"]:
+        raise DescriptionError(f"{cell['name']}: vss must be a port")
+    for instance in cell["instances"]:
+        if not all(key in instance for key in ("name", "cell", "nets")):
+            raise DescriptionError(f"{cell['name']}: an instance needs a name, a cell and its nets")
+    return cell
+
+
+def leaves(cells):
+    return [cell for cell in cells if "instances" not in cell]
 
 
 def check_passive(device, label):
@@ -269,6 +288,7 @@ def build(cells, out):
     from . import preamp
 
     out = Path(out)
+    cells = leaves(cells)
     items = transistor_items(variants(preamp.placed_cells(cells))) + preamp.passive_items(cells)
     folder, gds_folder = out / "devices", out / "gds" / "devices"
     run_folder = folder / "run"
