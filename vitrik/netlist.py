@@ -45,7 +45,8 @@ class NetlistError(Exception):
     pass
 
 
-def check_cell(cell):
+def check_outside(cell):
+    """Name, ports and directions of a cell description: (name, ports, directions, fail)."""
     if not isinstance(cell, dict):
         raise NetlistError(f"a cell description must be a mapping, not {type(cell).__name__}")
     name = cell.get("name")
@@ -72,6 +73,11 @@ def check_cell(cell):
             fail(f"direction given for {port!r}, which is no port")
         if direction not in DIRECTIONS:
             fail(f"port {port} has direction {direction!r}, not one of {', '.join(DIRECTIONS)}")
+    return name, ports, directions, fail
+
+
+def check_cell(cell):
+    name, ports, directions, fail = check_outside(cell)
 
     devices = cell.get("devices")
     if not isinstance(devices, list) or not devices:
@@ -424,22 +430,7 @@ def is_top(cell):
 
 def check_top(cell, known):
     """A cell built from instances of other cells: {name, ports, directions, instances: [{name, cell, nets}]}."""
-    name = cell.get("name")
-    if not isinstance(name, str) or not NAME.match(name):
-        raise NetlistError(f"cell name {name!r} is missing or not a plain identifier")
-
-    def fail(message):
-        raise NetlistError(f"cell {name}: {message}")
-
-    ports = cell.get("ports")
-    if not isinstance(ports, list) or not ports or not all(isinstance(port, str) and NAME.match(port) for port in ports):
-        fail("has no list of plain port names")
-    if len({port.lower() for port in ports}) != len(ports):
-        fail("has a port listed twice (ngspice ignores case)")
-    directions = cell.get("directions", {})
-    for port, direction in directions.items():
-        if port not in ports or direction not in DIRECTIONS:
-            fail(f"direction {direction!r} given for {port!r}")
+    name, ports, directions, fail = check_outside(cell)
     instances = cell.get("instances")
     if not isinstance(instances, list) or not instances:
         fail("has no list of instances")

@@ -61,6 +61,11 @@ def square(x, y, size):
     return db.Box(x - size // 2, y - size // 2, x + size // 2, y + size // 2)
 
 
+def boundary_of(layout, top):
+    index = layout.find_layer(*LAYERS["boundary"])
+    return db.Region(top.shapes(index)).bbox() if index is not None else db.Box()
+
+
 def read_child(layout, path, name, keep_labels):
     """A built cell copied into the top layout, with its port tracks by height.
 
@@ -73,8 +78,7 @@ def read_child(layout, path, name, keep_labels):
     if not source.has_cell(name):
         raise TopError(f"{path} holds no cell {name}")
     top = source.cell(name)
-    boundary = source.find_layer(*LAYERS["boundary"])
-    outline = db.Region(top.shapes(boundary)).bbox() if boundary is not None else db.Box()
+    outline = boundary_of(source, top)
     if outline.empty() or outline.left != 0 or outline.bottom != 0:
         raise TopError(f"{name}: expected a boundary with its corner at the origin")
     pin = source.find_layer(*PINS["met3"])
@@ -187,8 +191,7 @@ def port_labels(path, name, ports):
     if not layout.has_cell(name):
         raise TopError(f"{path} holds no cell {name}")
     top = layout.cell(name)
-    boundary = layout.find_layer(*LAYERS["boundary"])
-    outline = db.Region(top.shapes(boundary)).bbox() if boundary is not None else db.Box()
+    outline = boundary_of(layout, top)
     if outline.empty():
         raise TopError(f"{name} has no boundary")
     edge = db.Region(outline) - db.Region(outline.enlarged(-1, -1))

@@ -2,7 +2,7 @@
 
 Vitrik sizes a chopper-stabilised preamplifier and its chopper clock driver from a specification file and carries them to layout on SKY130. The preamplifier side runs from 3.3 V on the thick-oxide devices nfet_g5v0d10v5 and pfet_g5v0d10v5 with res_xhigh_po resistors. The clock side runs from 1.8 V on nfet_01v8 and pfet_01v8 logic, and level shifters drive the 3.3 V transmission gates. The first specification point is `specs/sensor_3v3.yaml`, a sensor front end with 34 dB of gain and at most 2 uVrms of chopped input-referred noise from 100 Hz to 1 kHz.
 
-The clock driver and both modulators are built (`clkgen`, `levelshift`, `chopper_in` and `chopper_out`), and so are the device tables, the all-region fit and the noise extraction. The preamplifier `preamp`, a folded flipped voltage follower, is sized from them, drawn as an xschem schematic and laid out in 20,873 um2, within a target of 22,000 um2. Its extracted netlist is held by the `devices` bench, `noise_static` (`.noise` against the sizer, and the trnoise source that the chopped bench will use against `.noise`), the `step` bench, which also reads the static gain, and the chopped `tone` bench in its short form of 2.25 ms, which runs it between the modulators clocked by the clock driver and fails any run in which a node leaves the rails. The chopped noise, offset and rejection benches and the top cell `chopamp` are not built yet, and every row of the specification that waits for them stands in `signoff/pending`.
+The clock driver and both modulators are built (`clkgen`, `levelshift`, `chopper_in` and `chopper_out`), and so are the device tables, the all-region fit and the noise extraction. The preamplifier `preamp`, a folded flipped voltage follower, is sized from them, drawn as an xschem schematic and laid out in 20,873 um2, within a target of 22,000 um2. Its extracted netlist is held by the `devices` bench, `noise_static` (`.noise` against the sizer, and the trnoise source that the chopped bench will use against `.noise`), the `step` bench, which also reads the static gain, and the chopped `tone` bench in its short form of 2.25 ms, which runs it between the modulators clocked by the clock driver and fails any run in which a node leaves the rails. The top cell `chopamp` places the five cells with the slot of the ripple filter and routes between them in 54,490 um2 (`doc/chopamp.md`), and is signed off in DRC, LVS, extraction and LEF as a sixth cell. No bench runs on it yet. The chopped noise, offset and rejection benches are not built yet, and every row of the specification that waits for them stands in `signoff/pending`.
 
 ## Set-up
 
@@ -42,10 +42,10 @@ The project signs off with `signoff`, a tool that the project needs and does not
 | `make models` | all-region fit of gm/ID, the kit's thermal factor and flicker coefficients from `.noise` | `models/CORNER.json`, `noise/CORNER.json`, reports, `plots/` |
 | `make size` | sizes the level shifter, the switches and the non-overlap delay from per-corner ngspice runs, then the preamplifier from the tables, the fit and the noise extraction | `sized/POINT.json` |
 | `make cells` | describes the cells from the sizes, for the schematics and for the layout | `cells/POINT.json`, `cells/POINT.layout.json` |
-| `make netlists` | xschem schematics from jinja2 templates, netlisted in batch with the kit's xschemrc | `xschem/*.sch`, `netlist/*.spice` |
+| `make netlists` | xschem schematics and symbols from jinja2 templates, netlisted in batch with the kit's xschemrc; the top's schematic holds the other cells as symbols | `xschem/*.sch`, `xschem/*.sym`, `netlist/*.spice` |
 | `make benches` | the benches of the point | `benches/*.spice` |
 | `make devices` | every transistor, resistor and MIM variant of the drawn cells by Magic's generators from a Tcl script | `gds/devices/*.gds` |
-| `make layout` | each drawn cell placed and wired with klayout.db, then every built layout checked against rule capm.10 (`vitrik/layout/capm.py`), which neither the kit's deck nor Magic checks | `gds/CELL.gds` |
+| `make layout` | each drawn cell placed and wired with klayout.db, and the top placed from the built cells and routed, then every built layout checked against rule capm.10 (`vitrik/layout/capm.py`), which neither the kit's deck nor Magic checks | `gds/CELL.gds` |
 | `make views` | LEF abstracts of the drawn cells | `lef/CELL.lef` |
 | `make extract` | R and C extraction of every cell by Magic, with `extresist` on every net but the supplies; not yet signed off (`doc/preamp.md`, Extraction) | `rc/CELL.spice` |
 | `make test` | the project's own tests | |
@@ -56,6 +56,7 @@ Every ngspice run has a run folder of its own and one thread (`OMP_NUM_THREADS=1
 
 | document | contents |
 | --- | --- |
+| `doc/chopamp.md` | the top cell, its ports, floorplan, routing, area and checks |
 | `doc/clock_driver.md` | the clock driver and modulators, their sizes and signed-off figures |
 | `doc/preamp.md` | the preamplifier, its bias and common-mode feedback, the sizer, its sizes and predictions, its layout and extraction, its extracted, chopped, step and transient-noise figures, and its fault |
 | `doc/device_models.md` | device tables, the all-region fit, thermal and flicker noise, and their misses |
