@@ -78,6 +78,15 @@ def test_label_away_from_the_edge_fails(built, tmp_path):
         chopamp.port_labels(path, "chopamp", top["ports"])
 
 
+def test_inner_nets_are_labelled(built):
+    _, _, result = built
+    layout, top = result["layout"], result["top"]
+    labels = {text.string for index in layout.layer_indexes() if layout.get_info(index).datatype == 5
+              for text in db.Texts(top.shapes(index)).each()}
+    assert labels == {"gate_p", "gate_n", "amplified_p", "amplified_n", "phi1", "phi1b", "phi2", "phi2b",
+                      "phase1", "phase2"}
+
+
 def test_slot_is_kept_empty(built):
     _, _, result = built
     slot = result["slot"]

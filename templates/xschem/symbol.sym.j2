@@ -9,7 +9,10 @@ S {}
 E {}
 {%- set w = shape.half_width %}
 {%- set h = shape.half_height %}
-B 4 {{ -w }} {{ -h }} {{ w }} {{ h }} {}
+L 4 {{ -w }} {{ -h }} {{ w }} {{ -h }} {}
+L 4 {{ w }} {{ -h }} {{ w }} {{ h }} {}
+L 4 {{ w }} {{ h }} {{ -w }} {{ h }} {}
+L 4 {{ -w }} {{ h }} {{ -w }} {{ -h }} {}
 T {@symname} {{ -w + 10 }} {{ -h - 30 }} 0 0 0.3 0.3 {}
 T {@name} {{ w - 10 }} {{ h + 10 }} 0 1 0.2 0.2 {}
 {%- for port in cell.ports %}

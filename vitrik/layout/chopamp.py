@@ -507,6 +507,11 @@ def build_top(cell, out, gds_folder=None):
             if not (merged & db.Region(slot)).is_empty():
                 raise TopError(f"{name}: {layer} wiring enters the slot of the ripple filter")
             top.shapes(index).insert(merged)
+    # inner nets keep their names through the flat extraction
+    for net_name in sorted({one for by_net in drawing.shapes.values() for one in by_net} - set(pins)):
+        layer = next(layer for layer in ("met3", "met2", "met1", "met4") if drawing.shapes[layer][net_name])
+        spot = drawing.shapes[layer][net_name][0].center()
+        top.shapes(layout.layer(LAYERS[layer][0], 5)).insert(db.Text(net_name, db.Trans(spot.x, spot.y)))
     for port, (layer, shape) in pins.items():
         index = layout.layer(*PINS[layer])
         top.shapes(index).insert(shape)

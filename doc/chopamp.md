@@ -23,7 +23,7 @@
 | `clk` | input | 1.8 V | 40 kHz clock, any duty cycle | metal 4, bottom edge at the right |
 | `ibias` | input | 3.3 V | 1 uA reference current | metal 2, top edge |
 
-Every port is labelled on its metal in the top cell, on a pin shape that reaches the cell's edge. The instances' own port labels are taken out of their copies in `chopamp.gds`, because a port of one cell names another net of the top (the modulator's `outp` is `gate_p`) and two level shifters would label two nets `out`. The preamplifier keeps its inner labels (X, Y, Z and the resistor nodes), which no other cell repeats.
+Every port is labelled on its metal in the top cell, on a pin shape that reaches the cell's edge. The instances' own port labels are taken out of their copies in `chopamp.gds`, because a port of one cell names another net of the top (the modulator's `outp` is `gate_p`) and two level shifters would label two nets `out`. The preamplifier keeps its inner labels (X, Y, Z and the resistor nodes), which no other cell repeats, and the top labels its own inner nets (`gate_p`, `gate_n`, `amplified_p`, `amplified_n`, the phases and the switch gates) on one of their wires, so that they keep their names in the flat extraction.
 
 ## Schematic
 
@@ -77,7 +77,17 @@ The rest above the plan is mostly free area that the shapes of the cells leave. 
     PASS  pex          6 of 6 items passed
     PASS  lvs          6 of 6 items passed
 
-The five cells' layouts come out of `make layout` byte for byte as before (compared with `cmp` against a build of the parent commit), and so do their netlists. `make extract` writes `build/rc/chopamp.spice` by the project's own R and C extraction of the flattened block, with the supplies lumped. `make layout` runs the capm.10 check on the top as well, which finds the preamplifier's four MIM plates and no straddle.
+The five cells' layouts come out of `make layout` byte for byte as before (compared with `cmp` against a build of the parent commit), and so do their netlists. `make extract` writes `build/rc/chopamp.spice` by the project's own R and C extraction of the flattened block, with the supplies lumped. It holds 1,368 resistors and 3,451 fF of wiring capacitance (`chopamp.wiring_fF` of the signoff run above), of which the cells bring 3,060 fF on their own.
+
+The capacitance from every clock net to the input nets, summed over the capacitors of `build/rc/chopamp.spice` and of `build/rc/chopper_in.spice` from the same `make extract`, shows what the top's wiring adds to the input modulator's own coupling:
+
+| input net | in `chopamp` (fF) | in `chopper_in` alone (fF) |
+| --- | --- | --- |
+| `inp` | 3.477 | 3.310 |
+| `inn` | 3.353 | 3.280 |
+| `gate_p` (`outp` of `chopper_in`) | 5.692 | 5.690 |
+| `gate_n` (`outn` of `chopper_in`) | 2.366 | 2.361 |
+| sum | 14.889 | 14.642 | `make layout` runs the capm.10 check on the top as well, which finds the preamplifier's four MIM plates and no straddle.
 
 `tests/test_chopamp.py` builds the six cells from the sized point and holds:
 
