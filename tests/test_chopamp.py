@@ -213,6 +213,16 @@ def test_schematic_is_drawn_with_wires_and_symbols(schematic):
     assert places["p_inp"] < places["xchopper_in"] < places["xpreamp"] < places["xchopper_out"] < places["p_outp"]
 
 
+def test_block_symbol_keeps_the_port_order(tmp_path):
+    top = cells.chopamp()
+    text = netlist.write_symbol(top, tmp_path).read_text()
+    pins = re.findall(r"^B 5 .*\{name=(\w+) dir=(\w+)\}", text, re.MULTILINE)
+    assert [name for name, _ in pins] == top["ports"]
+    assert dict(pins)["outp"] == "out" and dict(pins)["vss"] == "inout"
+    shape = netlist.symbol_pins(top)["pins"]
+    assert shape["inp"][2] == "left" and shape["outn"][2] == "right" and shape["vddl"][2] == "top"
+
+
 def test_swapped_instance_net_fails(schematic):
     found, text, _ = schematic
     known = {one["name"]: netlist.check_cell(one) for one in found[:-1]}

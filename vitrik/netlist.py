@@ -490,7 +490,11 @@ def environment():
 
 
 def write_symbol(cell, out_dir):
-    cell = check_cell(cell)
+    if is_top(cell):
+        name, ports, directions, _ = check_outside(cell)
+        cell = {"name": name, "ports": ports, "directions": directions}
+    else:
+        cell = check_cell(cell)
     text = environment().get_template("xschem/symbol.sym.j2").render(cell=cell, shape=symbol_pins(cell))
     out_dir = Path(out_dir)
     out_dir.mkdir(parents=True, exist_ok=True)
@@ -636,6 +640,7 @@ def main(argv=None):
         for cell in cells:
             if is_top(cell):
                 write_top(cell, known, sch_dir)
+                write_symbol(cell, sch_dir)
             else:
                 write_schematic(cell, sch_dir)
                 write_symbol(cell, sch_dir)

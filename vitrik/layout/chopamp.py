@@ -256,7 +256,6 @@ def build_top(cell, out, gds_folder=None):
     wanted = {"clkgen": 1, "levelshift": 2, "chopper_in": 1, "preamp": 1, "chopper_out": 1}
     if {key: len(found) for key, found in by_cell.items()} != wanted:
         raise TopError(f"{name}: expected one clkgen, two levelshift, one of each modulator and one preamp")
-    nets = {instance["name"]: instance["nets"] for instance in cell["instances"]}
     shifters = sorted(by_cell["levelshift"], key=lambda one: one["name"])
 
     layout = db.Layout()
@@ -339,7 +338,6 @@ def build_top(cell, out, gds_folder=None):
     width = divider_x + divider.height + 600
 
     # channel tracks
-    clock_nets = {instance_net for instance in shifters for instance_net in (net(instance, "out"), net(instance, "outb"))}
     ends = defaultdict(list)
     for net_name in LEFT_COLUMNS:
         ends[net_name] += [left_columns[net_name], right_columns[net_name]]
@@ -378,7 +376,7 @@ def build_top(cell, out, gds_folder=None):
     for y in shield_vias(low, high, modulator_tracks["vss"]):
         drawing.add("via1", "vss", square(ring, y, VIAS["via1"]))
 
-    # phases from the divider to the level shifters
+    # phases from the divider to the level shifters, in the columns of the upper turns but far below them
     for instance, column in zip(shifters, ("vdd", "gate_n")):
         phase = net(instance, "in")
         x = inner[column]

@@ -27,7 +27,7 @@ Every port is labelled on its metal in the top cell, on a pin shape that reaches
 
 ## Schematic
 
-`make netlists` writes an xschem symbol for every cell (`templates/xschem/symbol.sym.j2`: supplies at the top and bottom, outputs right, the other ports left) and the top's schematic from its own template (`templates/xschem/chopamp.sch.j2`). The signal path runs left to right: input pins, `xchopper_in`, `xpreamp`, `xchopper_out`, output pins, joined by wires, with the preamplifier's inputs in line with the modulator's outputs. The clock driver lies below, with wires from the phases of `xclkgen` to the inputs of the two shifters and net labels on the switch gates of both modulators. The bias pin sits below the preamplifier, apart from the path. xschem netlists the top with the cells' symbols found through `XSCHEM_USER_LIBRARY_PATH`, and `vitrik.netlist` keeps only the top subcircuit (`build/netlist/chopamp.spice`), after it holds every instance line to the description and each cell's subcircuit that xschem wrote to the cell's port order. Signoff takes the cells' subcircuits from their own netlists.
+`make netlists` writes an xschem symbol for every cell and for the block (`templates/xschem/symbol.sym.j2`: supplies at the top and bottom, outputs right, the other ports left, pins in the port order) and the top's schematic from its own template (`templates/xschem/chopamp.sch.j2`). The signal path runs left to right: input pins, `xchopper_in`, `xpreamp`, `xchopper_out`, output pins, joined by wires, with the preamplifier's inputs in line with the modulator's outputs. The clock driver lies below, with wires from the phases of `xclkgen` to the inputs of the two shifters and net labels on the switch gates of both modulators. The bias pin sits below the preamplifier, apart from the path. xschem netlists the top with the cells' symbols found through `XSCHEM_USER_LIBRARY_PATH`, and `vitrik.netlist` keeps only the top subcircuit (`build/netlist/chopamp.spice`), after it holds every instance line to the description and each cell's subcircuit that xschem wrote to the cell's port order. Signoff takes the cells' subcircuits from their own netlists.
 
 ## Layout
 
