@@ -78,6 +78,16 @@ def test_label_away_from_the_edge_fails(built, tmp_path):
         chopamp.port_labels(path, "chopamp", top["ports"])
 
 
+@pytest.mark.parametrize("check", [lambda path: chopamp.port_labels(path, "chopamp", ["vss"]),
+                                   lambda path: chopamp.slot_contents(path, "chopamp", db.Box(0, 0, 10, 10))])
+def test_missing_or_empty_layout_fails(tmp_path, check):
+    with pytest.raises(chopamp.TopError, match="missing or empty"):
+        check(tmp_path / "none.gds")
+    (tmp_path / "empty.gds").write_bytes(b"")
+    with pytest.raises(chopamp.TopError, match="missing or empty"):
+        check(tmp_path / "empty.gds")
+
+
 def test_inner_nets_are_labelled(built):
     _, _, result = built
     layout, top = result["layout"], result["top"]

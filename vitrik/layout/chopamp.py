@@ -184,13 +184,19 @@ def shield_gaps(drawing, clocks=CLOCKS, inputs=INPUTS, distance=CLOCK_DISTANCE):
     return found
 
 
-def port_labels(path, name, ports):
-    """Metal of each port's label in the top cell, which must sit on a pin shape that reaches the outline."""
+def read_top(path, name):
+    if not Path(path).is_file() or Path(path).stat().st_size == 0:
+        raise TopError(f"{path} is missing or empty")
     layout = db.Layout()
     layout.read(str(path))
     if not layout.has_cell(name):
         raise TopError(f"{path} holds no cell {name}")
-    top = layout.cell(name)
+    return layout, layout.cell(name)
+
+
+def port_labels(path, name, ports):
+    """Metal of each port's label in the top cell, which must sit on a pin shape that reaches the outline."""
+    layout, top = read_top(path, name)
     outline = boundary_of(layout, top)
     if outline.empty():
         raise TopError(f"{name} has no boundary")
@@ -220,9 +226,7 @@ def port_labels(path, name, ports):
 
 def slot_contents(path, name, slot):
     """Every shape of the cell, its instances included, that enters the slot, as (layer, box)."""
-    layout = db.Layout()
-    layout.read(str(path))
-    top = layout.cell(name)
+    layout, top = read_top(path, name)
     found = []
     for index in layout.layer_indexes():
         info = layout.get_info(index)
