@@ -77,7 +77,7 @@ The rest above the plan is mostly free area that the shapes of the cells leave. 
     PASS  pex          6 of 6 items passed
     PASS  lvs          6 of 6 items passed
 
-The five cells' layouts come out of `make layout` byte for byte as before (compared with `cmp` against a build of the parent commit), and so do their netlists. `make extract` writes `build/rc/chopamp.spice` by the project's own R and C extraction of the flattened block, with the supplies lumped. It holds 1,368 resistors and 3,451 fF of wiring capacitance (`chopamp.wiring_fF` of the signoff run above), of which the cells bring 3,060 fF on their own.
+The five cells' layouts come out of `make layout` byte for byte as before (compared with `cmp` against a build of the parent commit), and so do their netlists and LEFs. `make extract` writes `build/rc/chopamp.spice` by the project's own R and C extraction of the flattened block, with the supplies lumped. It holds 1,368 resistors and 3,451 fF of wiring capacitance (`chopamp.wiring_fF` of the signoff run above), of which the cells bring 3,060 fF on their own.
 
 The capacitance from every clock net to the input nets, summed over the capacitors of `build/rc/chopamp.spice` and of `build/rc/chopper_in.spice` from the same `make extract`, shows what the top's wiring adds to the input modulator's own coupling:
 
@@ -91,11 +91,13 @@ The capacitance from every clock net to the input nets, summed over the capacito
 
 `tests/test_chopamp.py` builds the six cells from the sized point and holds:
 
-- every port labelled on metal at the edge, and fails a missing label and a pin that stops 1 nm short of the edge,
+- every port labelled on metal at the edge, and fails a missing label, a pin that stops 1 nm short of the edge and a missing or empty layout,
+- the inner nets of the top labelled,
 - the slot empty and at least 15,000 um2, and finds a shape 10 nm inside its edge but not one 10 nm outside,
 - the routing that the check reads equal to the top cell's own shapes,
 - no clock wire within 1 um of an input wire without a shield, and finds the crossings once the shields are taken away, a wire at 0.99 um (not at 1.0 or 1.01 um), a crossing with its plate on metal 4 or none, and a plate 10 nm short of the reach,
-- the schematic's instance lines equal to the tone bench's, and fails a swapped net and an instance with a port left out.
+- the schematic's instance lines equal to the tone bench's, and fails a swapped net and an instance with a port left out,
+- the block's symbol with its pins in the port order.
 
 ## Known limits
 
