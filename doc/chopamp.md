@@ -77,7 +77,7 @@ The rest above the plan is mostly free area that the shapes of the cells leave. 
     PASS  pex          6 of 6 items passed
     PASS  lvs          6 of 6 items passed
 
-The five cells' layouts come out of `make layout` byte for byte as before (compared with `cmp` against a build of the parent commit), and so do their netlists and LEFs. `make extract` writes `build/rc/chopamp.spice` by the project's own R and C extraction of the flattened block, with the supplies lumped. It holds 1,368 resistors and 3,451 fF of wiring capacitance (`chopamp.wiring_fF` of the signoff run above), of which the cells bring 3,060 fF on their own.
+The five cells' layouts come out of `make layout` byte for byte as before (compared with `cmp` against a build of the parent commit), and so do their netlists and LEFs. `make extract` writes `build/rc/chopamp.spice` by the project's own R and C extraction of the flattened block, with the supplies lumped. It holds 1,378 resistors and 3,451 fF of wiring capacitance (`chopamp.wiring_fF` of the signoff run above), of which the cells bring 3,060 fF on their own.
 
 The capacitance from every clock net to the input nets, summed over the capacitors of `build/rc/chopamp.spice` and of `build/rc/chopper_in.spice` from the same `make extract`, shows what the top's wiring adds to the input modulator's own coupling:
 
