@@ -7,11 +7,12 @@ covers it. The second table lists the cases of a second review of the plan. The
 figures in a failing case are the reviewer's own unless the cover column names a
 project run. The clock driver (``chopper_in``, ``chopper_out``, ``clkgen``,
 ``levelshift``) with its sizer and benches, the device tables and fits, and the
-preamplifier with its sizer, schematic and layout are built; every cell is
-signed off on the project's own R and C extraction, and the preamplifier is held
-by the ``devices``, ``tone``, ``step`` and ``noise_static`` benches. The chopped noise, offset and rejection benches and the top cell are
-not built yet, so their covers are work to come and their rows remain in the
-pending list. The last table lists the findings of the review of the cost,
+preamplifier with its sizer, schematic and layout are built, and so is the
+layout of the top cell ``chopamp``; every cell is signed off on the project's
+own R and C extraction, and the preamplifier is held by the ``devices``,
+``tone``, ``step`` and ``noise_static`` benches. The chopped noise, offset and
+rejection benches on the top cell are not built yet, so their covers are work
+to come and their rows remain in the pending list. The last table lists the findings of the review of the cost,
 area and extraction plan.
 
 .. list-table::

@@ -16,17 +16,17 @@ Tests:
 
     python3 -m pip install numpy PyYAML Jinja2 klayout matplotlib pytest && make size test
 
-`bash .ci/run` does both from a clean clone, installs what is missing and prints the wall and CPU time of each step. Run as `taskset -c 0,1 bash .ci/run` on a clean clone at commit 19bc8bf with an empty HOME and the shared folder beside it, it took 26.8 min on two cores and ended SIGNOFF OPEN, with every failed row on the pending list:
+`bash .ci/run` does both from a clean clone, installs what is missing and prints the wall and CPU time of each step. Run as `taskset -c 0,1 bash .ci/run` on a clean clone at commit 4de42a2 with an empty HOME and the shared folder beside it, it took 33.4 min on two cores and ended SIGNOFF OPEN, with every failed row on the pending list:
 
 | step | wall (s) | CPU (s) |
 | --- | --- | --- |
 | python packages | 2 | 2 |
-| `make all` | 135 | 211 |
-| `signoff run` | 1296 | 2476 |
-| `make size test` (555 passed, 2 expected failures) | 175 | 180 |
-| CI in all | 1608 | 2869 |
+| `make all` | 197 | 249 |
+| `signoff run` | 1670 | 2934 |
+| `make size test` (675 passed, 2 expected failures) | 137 | 141 |
+| CI in all | 2006 | 3326 |
 
-Inside `signoff run`, the spec benches took 1051 s and the three faults 244 s.
+Inside `signoff run`, the spec benches took 1453 s and the three faults 216 s. That commit signs off every cell on the R and C extraction, which costs about 1.4 times the CPU of the capacitance-only netlists in the chopped and step benches (`doc/preamp.md`, Extraction); at commit 19bc8bf, with capacitance only, CI took 26.8 min. The top cell `chopamp` came after it and adds its DRC, LVS, extraction and LEF, and no bench.
 
 ## Sign-off
 

@@ -56,7 +56,7 @@ The slot of the ripple filter lies right after `chopper_out`, from the top of th
 
 ## Area
 
-The block is 474.22 x 114.905 um (54,490 um2, `chopamp.area_um2` of `signoff run signoff/chopamp.toml --only drc,lvs,pex,lef -j 3` on the tree of this branch), under the specification's 60,000 um2 and above the 49,500 um2 of the plan.
+The block is 474.22 x 114.905 um (54,490 um2, `chopamp.area_um2` of `signoff run signoff/chopamp.toml --only drc,lvs,pex,lef -j 3` at commit c9d1986), under the specification's 60,000 um2 and above the 49,500 um2 of the plan.
 
 | part | plan (um2) | drawn (um2) |
 | --- | --- | --- |
@@ -70,7 +70,7 @@ The rest above the plan is mostly free area that the shapes of the cells leave. 
 
 ## Checks
 
-`signoff run signoff/chopamp.toml --only drc,lvs,pex,lef -j 3` on the tree of this branch, after `make all`:
+`signoff run signoff/chopamp.toml --only drc,lvs,pex,lef -j 3` at commit c9d1986, after `make all`:
 
     PASS  lef          18 of 18 items passed
     PASS  drc          6 of 6 items passed

@@ -101,9 +101,9 @@ Each block holds one or two rows facing a routing channel inside a p-tap ring, a
 | `preamp_quad` | right | M1P M1N; M1N M1P (quarters) | 56.3 x 61.9 |
 | `preamp_output` | right | M5P and M7P as one device, MSENSE, MREFIN, M7N and M5N as one device, channel below | 61.3 x 38.5 |
 
-The cell is 208.2 x 100.3 um (20,873 um2, `preamp.area_um2` of `signoff run signoff/chopamp.toml --only drc,lvs,pex,lef` on the tree of this layout), of which the blocks take 17,700 um2 and the bus and the free area beside the shorter blocks the rest. The widest row, the fold sources between two dummies of 3/20 um, sets the width of the left column (132.6 um), and the bus takes 14.3 um with its gaps. The steered sinks have a block of their own atop the left column, which takes their row and its clearance off the right column, so the two columns differ by 0.5 um in height. The free area lies beside the resistor row (31 x 35 um), beside the steered sinks (71 x 9 um), beside the quad (5 x 62 um) and in the two corners that the shift of the quad's upper row leaves (15 x 28 um each). Neighbouring pfets of one body net outside the quad share one well, joined across the gap between their generator rings with n-well and the thick-oxide marker, since their rings cannot lie closer than the gate risers allow and the kit asks 2 um between separate thick-oxide wells.
+The cell is 208.2 x 100.3 um (20,873 um2, `preamp.area_um2` of `signoff run signoff/chopamp.toml --only drc,lvs,pex,lef` at commit ed0cacd), of which the blocks take 17,700 um2 and the bus and the free area beside the shorter blocks the rest. The widest row, the fold sources between two dummies of 3/20 um, sets the width of the left column (132.6 um), and the bus takes 14.3 um with its gaps. The steered sinks have a block of their own atop the left column, which takes their row and its clearance off the right column, so the two columns differ by 0.5 um in height. The free area lies beside the resistor row (31 x 35 um), beside the steered sinks (71 x 9 um), beside the quad (5 x 62 um) and in the two corners that the shift of the quad's upper row leaves (15 x 28 um each). Neighbouring pfets of one body net outside the quad share one well, joined across the gap between their generator rings with n-well and the thick-oxide marker, since their rings cannot lie closer than the gate risers allow and the kit asks 2 um between separate thick-oxide wells.
 
-The sizer's estimate (Sizing) gives the sized point the outline of the drawn cell, 208.2 x 100.255 um (20,873 um2, `area_um2` of `make size` against the GDS of `make all`, both on the tree of this branch), and every block its drawn size but the quad, which it takes as 51.53 um wide against 56.28 um. The output block is wider, so the quad's error does not reach the cell. For the layout test's case (`tests/cases/cells/preamp_sized.json`, M1 of 600/2 um, RS of two units and RL of 2x25) the estimate is 272.27 x 100.255 um (27,296 um2) against the 267.52 x 100.255 um (26,820 um2) drawn, 1.8 % high. There the quad sets the width of the right column, and its upper row moves by 5.75 um against the 10.5 um that the estimate takes, so the quad is estimated 87.85 um wide against 83.10 um. Every other block of the case is estimated at its drawn size. The case's figures come from `vitrik.size.area.estimate` and from the cell that `vitrik.layout.devices.build` and `vitrik.layout.cell.build` draw from the case as `tests/test_area.py` does, on the tree of this branch. The test holds both cells and each of their blocks within 10 % in width and height.
+The sizer's estimate (Sizing) gives the sized point the outline of the drawn cell, 208.2 x 100.255 um (20,873 um2, `area_um2` of `make size` against the GDS of `make all`, both at commit b415760), and every block its drawn size but the quad, which it takes as 51.53 um wide against 56.28 um. The output block is wider, so the quad's error does not reach the cell. For the layout test's case (`tests/cases/cells/preamp_sized.json`, M1 of 600/2 um, RS of two units and RL of 2x25) the estimate is 272.27 x 100.255 um (27,296 um2) against the 267.52 x 100.255 um (26,820 um2) drawn, 1.8 % high. There the quad sets the width of the right column, and its upper row moves by 5.75 um against the 10.5 um that the estimate takes, so the quad is estimated 87.85 um wide against 83.10 um. Every other block of the case is estimated at its drawn size. The case's figures come from `vitrik.size.area.estimate` and from the cell that `vitrik.layout.devices.build` and `vitrik.layout.cell.build` draw from the case as `tests/test_area.py` does, at commit b415760. The test holds both cells and each of their blocks within 10 % in width and height.
 
 Each input device is split into two quarters of 8 fingers. The quarters lie crosswise in two rows (M1P, M1N below and M1N, M1P above), and the upper row repeats the lower row's places moved as a whole by the least step that leaves the channel's tracks an order (15.25 um), so the two devices share one centroid. Each quarter sits in its own n-well, 12.61 x 27.62 um, tied to its source X through the generator's n-tap ring, and both quarters of a device join at X in the channel. Every row of a matched array ends in a shorted dummy of its end device's finger and length on the row's body net: the input quad, M5 and M7 with the common-mode pair, each fixed output stack with its MB, MP with the bias diodes, and the steered sinks with the pair loads. The two rows of `preamp_sinks` are alike, so MBP and MBN lie one above the other at the same end. The stacks of the reference and the replica have no dummies.
 
@@ -277,7 +277,7 @@ The table holds the layout of 20,873 um2 on its R and C netlists, from the sign-
 | fs_cold | 0.00 | 1.21 | 0.00 | 3.26 | 1.39 | 34.23 |
 | fs_hot | 0.00 | 1.53 | 0.05 | 4.21 | 1.46 | 34.11 |
 
-The first layout, in the CI run named under Runs, overshot by 2.00 % at most (ff_hot), settled in 4.14 us at the slowest (ss_hot) and read the same static gain within 0.01 dB. The dense layout of 24,018 um2 settled 0.25 to 0.34 us slower at the hot corners (4.39 us at ss_hot) and no longer overshot on the differential step, with 39.1 fF between the two Z nodes. The layout of 20,873 um2 settled another 0.03 to 0.07 us slower at every corner with capacitance only (4.45 us at ss_hot, `signoff sim signoff/chopamp.toml step` on the tree of its layout), though the coupling between the Z nodes fell to 24.7 fF. Its largest change at the nodes of the differential loop is the 44 fF more at each output (Extraction), about 2 % of the 2 pF load. No run has separated the two. The R and C netlists settle up to 0.05 us faster than the capacitance-only ones, and never slower.
+The first layout, in the CI run named under Runs, overshot by 2.00 % at most (ff_hot), settled in 4.14 us at the slowest (ss_hot) and read the same static gain within 0.01 dB. The dense layout of 24,018 um2 settled 0.25 to 0.34 us slower at the hot corners (4.39 us at ss_hot) and no longer overshot on the differential step, with 39.1 fF between the two Z nodes. The layout of 20,873 um2 settled another 0.03 to 0.07 us slower at every corner with capacitance only (4.45 us at ss_hot, `signoff sim signoff/chopamp.toml step` at commit ed0cacd), though the coupling between the Z nodes fell to 24.7 fF. Its largest change at the nodes of the differential loop is the 44 fF more at each output (Extraction), about 2 % of the 2 pF load. No run has separated the two. The R and C netlists settle up to 0.05 us faster than the capacitance-only ones, and never slower.
 
 On the schematic with the 400 fF allowance at each X the input common-mode step overshot by up to 9.6 % (ff_hot), and on the extracted cell it overshoots by 1.7 % at most, which is what the sizer's rule (crossover at a quarter of the pole at X) gives with two poles alone. The common-mode loop does not ring, so the compensation keeps its 2.0 pF, and the slowest settling is 4.43 us at ss_hot. The static gain lies 0.13 to 0.21 dB below the sizer's static prediction (34.30 to 34.42 dB), of which about 0.11 dB is the wiring in series with RS. A hand run of the first layout's extracted netlist at tt read 34.3156 dB from this bench, 34.3156 dB from `.ac` at 1 Hz to 1 kHz and 34.3155 dB from `.op` at plus and minus 0.5 mV, so the reading agrees with two other simulations. Hand runs of the schematic deck at ff_hot, with the netlist edited, showed how the overshoot follows the capacitance at X:
 
