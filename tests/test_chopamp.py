@@ -43,12 +43,15 @@ def test_every_port_is_labelled_on_metal_at_the_edge(built):
     assert found["vss"] == "met5" and found["inp"] == "met3"
 
 
-def test_missing_port_label_fails(built, tmp_path):
-    _, top, result = built
+def pin_shapes(result, metal):
     layout = db.Layout()
     layout.read(str(result["path"]))
-    index = layout.find_layer(*chopamp.PINS["met2"])
-    shapes = layout.cell("chopamp").shapes(index)
+    return layout, layout.cell("chopamp").shapes(layout.find_layer(*chopamp.PINS[metal]))
+
+
+def test_missing_port_label_fails(built, tmp_path):
+    _, top, result = built
+    layout, shapes = pin_shapes(result, "met2")
     for shape in list(shapes.each()):
         if shape.is_text() and shape.text.string == "ibias":
             shapes.erase(shape)
@@ -60,10 +63,7 @@ def test_missing_port_label_fails(built, tmp_path):
 
 def test_label_away_from_the_edge_fails(built, tmp_path):
     _, top, result = built
-    layout = db.Layout()
-    layout.read(str(result["path"]))
-    index = layout.find_layer(*chopamp.PINS["met3"])
-    shapes = layout.cell("chopamp").shapes(index)
+    layout, shapes = pin_shapes(result, "met3")
     label = next(shape for shape in shapes.each() if shape.is_text() and shape.text.string == "inp")
     spot = label.text.trans.disp
     for shape in list(shapes.each()):

@@ -153,29 +153,26 @@ def unit_counts(devices):
     return counts
 
 
-def write_schematic(cell, out_dir):
-    cell = check_cell(cell)
-    environment = jinja2.Environment(
-        loader=jinja2.FileSystemLoader(TEMPLATES),
-        undefined=jinja2.StrictUndefined,
-        keep_trailing_newline=True,
-    )
-    devices = [{**device, **{size: number(device[size]) for size in ("w", "l") if size in device}}
-               for device in cell["devices"]]
-    columns = math.ceil(math.sqrt(len(devices)))
-    template = DRAWN.get(cell["name"], "xschem/cell.sch.j2")
+def draw(name, template, out_dir, **values):
+    """Render one schematic template into out_dir/NAME.sch."""
     try:
-        text = environment.get_template(template).render(
-            cell={**cell, "devices": devices}, columns=columns,
-            device={device["name"]: device for device in devices}, count=unit_counts(devices))
+        text = environment().get_template(template).render(**values)
     except jinja2.UndefinedError as error:
-        raise NetlistError(f"cell {cell['name']}: the drawing {template} does not fit "
-                           f"the description ({error.message})")
+        raise NetlistError(f"cell {name}: the drawing {template} does not fit the description ({error.message})")
     out_dir = Path(out_dir)
     out_dir.mkdir(parents=True, exist_ok=True)
-    path = out_dir / f"{cell['name']}.sch"
+    path = out_dir / f"{name}.sch"
     path.write_text(text)
     return path
+
+
+def write_schematic(cell, out_dir):
+    cell = check_cell(cell)
+    devices = [{**device, **{size: number(device[size]) for size in ("w", "l") if size in device}}
+               for device in cell["devices"]]
+    return draw(cell["name"], DRAWN.get(cell["name"], "xschem/cell.sch.j2"), out_dir,
+                cell={**cell, "devices": devices}, columns=math.ceil(math.sqrt(len(devices))),
+                device={device["name"]: device for device in devices}, count=unit_counts(devices))
 
 
 def kit_xschemrc():
@@ -278,6 +275,21 @@ def read_subckt(text, name):
     return header, body
 
 
+def instance_lines(body, fail, what, least_words=1):
+    """Instance lines of a subcircuit body by name; a line of another kind or a name used twice fails."""
+    found = {}
+    for line in body:
+        if line.startswith("*"):
+            continue
+        words = line.split()
+        if not words[0].upper().startswith("X") or len(words) < least_words:
+            fail(f"unexpected netlist line: {line}")
+        if words[0] in found:
+            fail(f"{what} {words[0]} appears twice")
+        found[words[0]] = line
+    return found
+
+
 def check_netlist(cell, text):
     cell = check_cell(cell)
     name = cell["name"]
@@ -293,16 +305,7 @@ def check_netlist(cell, text):
         fail(f"subcircuit ports are {' '.join(words[2:])}, "
              f"not {' '.join(cell['ports'])} as described")
 
-    found = {}
-    for line in body:
-        if line.startswith("*"):
-            continue
-        words = line.split()
-        if not words[0].upper().startswith("X") or len(words) < 4:
-            fail(f"unexpected netlist line: {line}")
-        if words[0] in found:
-            fail(f"device {words[0]} appears twice")
-        found[words[0]] = line
+    found = instance_lines(body, fail, "device", 4)
     if len(found) != len(cell["devices"]):
         fail(f"netlist has {len(found)} devices, the description {len(cell['devices'])}")
 
@@ -509,17 +512,8 @@ def write_top(cell, known, out_dir):
     if template is None:
         raise NetlistError(f"cell {cell['name']}: no drawing of its instances")
     shapes = {name: symbol_pins(child) for name, child in known.items()}
-    try:
-        text = environment().get_template(template).render(
-            cell=cell, instance={one["name"]: one for one in cell["instances"]}, shape=shapes)
-    except jinja2.UndefinedError as error:
-        raise NetlistError(f"cell {cell['name']}: the drawing {template} does not fit the description "
-                           f"({error.message})")
-    out_dir = Path(out_dir)
-    out_dir.mkdir(parents=True, exist_ok=True)
-    path = out_dir / f"{cell['name']}.sch"
-    path.write_text(text)
-    return path
+    return draw(cell["name"], template, out_dir, cell=cell,
+                instance={one["name"]: one for one in cell["instances"]}, shape=shapes)
 
 
 def subcircuits(text, name):
@@ -567,16 +561,7 @@ def check_top_netlist(cell, known, text):
     header, body = found[name]
     if header[2:] != cell["ports"]:
         fail(f"subcircuit ports are {' '.join(header[2:])}, not {' '.join(cell['ports'])} as described")
-    lines = {}
-    for line in body:
-        if line.startswith("*"):
-            continue
-        words = line.split()
-        if not words[0].lower().startswith("x"):
-            fail(f"unexpected netlist line: {line}")
-        if words[0] in lines:
-            fail(f"instance {words[0]} appears twice")
-        lines[words[0]] = words
+    lines = {name: line.split() for name, line in instance_lines(body, fail, "instance").items()}
     if len(lines) != len(cell["instances"]):
         fail(f"netlist has {len(lines)} instances, the description {len(cell['instances'])}")
     written = []
