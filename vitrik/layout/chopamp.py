@@ -6,6 +6,8 @@ from pathlib import Path
 import klayout.db as db
 
 from . import cell as placer
+from . import devices
+from .cell import box, square
 
 LAYERS = {
     "met1": (68, 20), "via1": (68, 44), "met2": (69, 20), "via2": (69, 44), "met3": (70, 20), "via3": (70, 44),
@@ -53,14 +55,6 @@ class Child:
     tracks: dict
 
 
-def box(x0, y0, x1, y1):
-    return db.Box(min(x0, x1), min(y0, y1), max(x0, x1), max(y0, y1))
-
-
-def square(x, y, size):
-    return db.Box(x - size // 2, y - size // 2, x + size // 2, y + size // 2)
-
-
 def boundary_of(layout, top):
     index = layout.find_layer(*LAYERS["boundary"])
     return db.Region(top.shapes(index)).bbox() if index is not None else db.Box()
@@ -71,13 +65,7 @@ def read_child(layout, path, name, keep_labels):
 
     Its port labels go, since in the flattened top a port of one instance names a net of the top by another
     name (the modulator's outp is gate_p). Inner labels stay only where no other instance repeats them."""
-    if not Path(path).is_file():
-        raise TopError(f"{path} is missing; build the cell first")
-    source = db.Layout()
-    source.read(str(path))
-    if not source.has_cell(name):
-        raise TopError(f"{path} holds no cell {name}")
-    top = source.cell(name)
+    source, top = read_top(path, name)
     outline = boundary_of(source, top)
     if outline.empty() or outline.left != 0 or outline.bottom != 0:
         raise TopError(f"{name}: expected a boundary with its corner at the origin")
@@ -185,10 +173,7 @@ def shield_gaps(drawing, clocks=CLOCKS, inputs=INPUTS, distance=CLOCK_DISTANCE):
 
 
 def read_top(path, name):
-    if not Path(path).is_file() or Path(path).stat().st_size == 0:
-        raise TopError(f"{path} is missing or empty")
-    layout = db.Layout()
-    layout.read(str(path))
+    layout = devices.read_gds(path, TopError)
     if not layout.has_cell(name):
         raise TopError(f"{path} holds no cell {name}")
     return layout, layout.cell(name)
