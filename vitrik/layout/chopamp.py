@@ -106,14 +106,8 @@ def read_child(layout, path, name, keep_labels):
     return Child(name, target, outline.width(), outline.height(), tracks)
 
 
-class Drawing:
-    """Shapes of the top cell's own wiring by layer and net."""
-
-    def __init__(self):
-        self.shapes = defaultdict(lambda: defaultdict(list))
-
-    def add(self, layer, net, shape):
-        self.shapes[layer][net].append(shape)
+class Drawing(placer.Sheet):
+    """Shapes of the top cell's own wiring by layer and net, on every metal up to metal 5."""
 
     def wire(self, layer, net, x0, y0, x1, y1, width=WIDTH):
         half = width // 2
@@ -129,10 +123,7 @@ class Drawing:
             self.add(lower, net, square(x, y, DROP if upper == "met5" else PAD))
             self.add(upper, net, square(x, y, RAIL if upper == "met5" else PAD))
 
-    def region(self, layer, net):
-        return db.Region(self.shapes[layer][net]).merged()
-
-    def clashes(self):
+    def clashes_between_nets(self):
         found = []
         for layer, space in SPACE.items():
             nets = sorted(self.shapes[layer])
@@ -482,7 +473,7 @@ def build_top(cell, out, gds_folder=None):
     if set(pins) != set(cell["ports"]):
         raise TopError(f"{name}: pins {sorted(pins)} do not match the ports {sorted(cell['ports'])}")
 
-    if clashes := drawing.clashes():
+    if clashes := drawing.clashes_between_nets():
         raise TopError(f"{name}: wiring of different nets too close: {clashes[:3]}")
     if gaps := shield_gaps(drawing):
         raise TopError(f"{name}: a clock wire comes near an input wire without a shield: {gaps[:3]}")
