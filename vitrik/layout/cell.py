@@ -329,6 +329,17 @@ def gap(one, other):
     return WELL_GAP
 
 
+def ring_spots(inner, outer, pitch):
+    """Contact places along the middle of a ring between inner and outer, at pitch."""
+    middle = RING_WIDTH // 2
+    spots = []
+    for y in (inner.bottom - middle, inner.top + middle):
+        spots += [(x, y) for x in range(outer.left + middle + 50, outer.right - middle - 50, pitch)]
+    for x in (inner.left - middle, inner.right + middle):
+        spots += [(x, y) for y in range(inner.bottom + middle + 200, inner.top - middle - 200, pitch)]
+    return spots
+
+
 def substrate_ring(top, index, inner, sheet, ties=None):
     """A p-tap ring with li1 around everything, on vss. Returns the outline of the cell.
 
@@ -345,14 +356,7 @@ def substrate_ring(top, index, inner, sheet, ties=None):
         for side in (box(outer.left, outer.bottom, outer.right, inner.bottom), box(outer.left, inner.top, outer.right, outer.top),
                      box(outer.left, inner.bottom, inner.left, inner.top), box(inner.right, inner.bottom, outer.right, inner.top)):
             sheet.add("met1", "vss", side)
-    pitch = CONTACT_PITCH if ties is None else SPARSE_PITCH
-    middle = RING_WIDTH // 2
-    spots = []
-    for y in (inner.bottom - middle, inner.top + middle):
-        spots += [(x, y) for x in range(outer.left + middle + 50, outer.right - middle - 50, pitch)]
-    for x in (inner.left - middle, inner.right + middle):
-        spots += [(x, y) for y in range(inner.bottom + middle + 200, inner.top - middle - 200, pitch)]
-    for x, y in spots:
+    for x, y in ring_spots(inner, outer, CONTACT_PITCH if ties is None else SPARSE_PITCH):
         top.shapes(index["licon"]).insert(square(x, y, CONTACT))
         if ties is None:
             top.shapes(index["mcon"]).insert(square(x, y, CONTACT))

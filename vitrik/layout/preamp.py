@@ -597,13 +597,7 @@ def cell_ring(top, index, outline, blocks, sheet, ties):
     implant = db.Region(outline) - db.Region(inner.enlarged(-placer.IMPLANT, -placer.IMPLANT))
     closed = (implant + covered).sized(IMPLANT_SPACE // 2).sized(-IMPLANT_SPACE // 2) & db.Region(outline)
     top.shapes(index["psdm"]).insert((closed - covered) + implant)
-    middle = placer.RING_WIDTH // 2
-    spots = []
-    for y in (inner.bottom - middle, inner.top + middle):
-        spots += [(x, y) for x in range(outer.left + middle + 50, outer.right - middle - 50, placer.SPARSE_PITCH)]
-    for x in (inner.left - middle, inner.right + middle):
-        spots += [(x, y) for y in range(inner.bottom + middle + 200, inner.top - middle - 200, placer.SPARSE_PITCH)]
-    for x, y in spots:
+    for x, y in placer.ring_spots(inner, outer, placer.SPARSE_PITCH):
         near = placer.square(x, y, placer.CONTACT + 2 * placer.CONTACT)
         if covered.interacting(db.Region(near)).is_empty() and all(
                 max(abs(x - tie_x), abs(y - tie_y)) > 2 * placer.CONTACT for tie_x, tie_y in ties):
