@@ -7,6 +7,7 @@ from pathlib import Path
 # signoff runs this script by its path, so the package is taken from the project root
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
+from vitrik import benches, waveform  # noqa: E402
 from vitrik.gap import GapError, duty_error, measure, read_wrdata  # noqa: E402
 
 DATA = "clock_gates.txt"
@@ -40,15 +41,20 @@ def main(argv=None):
     parser.add_argument("--settle", type=int, default=0, help="leading hand-overs left out")
     parser.add_argument("--handovers", type=int, help="least count of hand-overs after settling")
     parser.add_argument("--duty", action="store_true", help="also print the duty error of the two phases")
+    parser.add_argument("--prefix", default="", help="instance path of the phase nets, such as xdut.")
+    parser.add_argument("--bound", action="append", default=[], metavar="NODE",
+                        help="a node held within the rails, as the chopped benches hold it")
     arguments = parser.parse_args(argv)
 
     try:
         vdd = supply(arguments.vdd)
-        columns = read_wrdata(data_file(arguments.file))
+        columns, bounded = read_wrdata(data_file(arguments.file), arguments.prefix, arguments.bound)
         time = columns.pop("time")
+        if bounded:
+            waveform.within_rails(time, bounded, 0.0, vdd, benches.RAIL_MARGIN)
         result = measure(time, columns, vdd, arguments.settle, arguments.handovers)
         duty = duty_error(result) if arguments.duty else None
-    except GapError as error:
+    except (GapError, waveform.WaveformError) as error:
         print(f"clock_gap: {error}", file=sys.stderr)
         return 1
 

@@ -38,13 +38,13 @@ class BenchError(RuntimeError):
     pass
 
 
-def resistors(netlist, cell=CELL):
+def resistors(netlist, cell=CELL, nets=TOP_NETS):
     try:
         ports, instances = ngspice.kit_instances(netlist, cell)
     except ngspice.SimulationError as error:
         raise BenchError(str(error)) from None
-    if sorted(ports) != sorted(TOP_NETS):
-        raise BenchError(f"{netlist}: {cell} has ports {' '.join(ports)}, expected {' '.join(TOP_NETS)}")
+    if sorted(ports) != sorted(nets):
+        raise BenchError(f"{netlist}: {cell} has ports {' '.join(ports)}, expected {' '.join(nets)}")
     # a dummy segment with both ends on one net carries no current, so its noise reaches nothing
     found = [item for item in instances if item["group"] == "resistor" and item["nodes"][0] != item["nodes"][1]]
     if not found:
@@ -52,9 +52,9 @@ def resistors(netlist, cell=CELL):
     return ports, found
 
 
-def top_net(node, ports):
+def top_net(node, ports, nets=TOP_NETS):
     if node in ports:
-        return TOP_NETS[node]
+        return nets[node]
     return "0" if node == "0" else f"xdut.{node}"
 
 
@@ -68,7 +68,7 @@ def sizes_text(sizes):
 
 # the kit's body drops its temperature coefficient, so every element takes the resistance that a probe
 # of its geometry shows at the corner
-def resistor_cards(found, ports):
+def resistor_cards(found, ports, nets=TOP_NETS):
     shapes = list(dict.fromkeys(geometry(item) for item in found))
     probes, elements, control = [], [], []
     for index, (kind, sizes) in enumerate(shapes, 1):
@@ -77,7 +77,7 @@ def resistor_cards(found, ports):
         control += [f"let r_probe_{index} = 1/abs(i(vprobe_{index}))", f"print r_probe_{index}"]
     for item in found:
         index = shapes.index(geometry(item)) + 1
-        first, second = (top_net(node, ports) for node in item["nodes"][:2])
+        first, second = (top_net(node, ports, nets) for node in item["nodes"][:2])
         # placeholder of 1 Ohm until alter, so an element that alter missed shows as a gross error
         elements.append(noise.noise_only(item["name"], first, second, 1.0))
         control += [f"alter rnoise_{item['name']} = r_probe_{index}", f"print @rnoise_{item['name']}[resistance]"]
@@ -260,14 +260,14 @@ def spice_init(folder):
         path.write_text(text + ("" if not text or text.endswith("\n") else "\n") + "set num_threads=1\n")
 
 
-def spice(folder, name, output):
+def spice(folder, name, output, cell=CELL):
     stale = folder / output
     if stale.exists():
         stale.unlink()
     result = subprocess.run(["ngspice", "-b", "-o", f"{name}.log", f"{name}.spice"], cwd=folder,
                             env=dict(os.environ, OMP_NUM_THREADS="1"), capture_output=True, text=True)
     if result.returncode != 0:
-        raise BenchError(f"{name} of {CELL} failed, see {folder / (name + '.log')}")
+        raise BenchError(f"{name} of {cell} failed, see {folder / (name + '.log')}")
     return ngspice.check_log(folder / f"{name}.log")
 
 
@@ -318,7 +318,7 @@ def bands(low_record=LOW_RECORD, high_record=HIGH_RECORD):
             Band("high", "10 kHz to 60 kHz", 1e4, 6e4, trnoise.CHOP_STEP, high_record)]
 
 
-def x_nodes(netlist, cell=CELL):
+def x_nodes(netlist, cell=CELL, wanted=X_NODES):
     try:
         _, instances = ngspice.kit_instances(netlist, cell)
         _, lines = ngspice.subckt_lines(netlist, cell)
@@ -327,7 +327,7 @@ def x_nodes(netlist, cell=CELL):
     nets = {node for item in instances for node in item["nodes"]}
     # a resistive extraction leaves the net's own name on a wiring node
     nets |= {node for line in lines if line[0] in "rR" for node in line.split()[1:3]}
-    missing = [node for node in X_NODES if node not in nets]
+    missing = [node for node in wanted if node not in nets]
     if missing:
         raise BenchError(f"{netlist}: {cell} has no net {' or '.join(missing)}, so no current can be put across RS")
 

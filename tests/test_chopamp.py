@@ -14,9 +14,6 @@ from vitrik.spec import load
 ROOT = Path(__file__).resolve().parents[1]
 BUILD = ROOT / "build"
 SPEC = load(ROOT / "specs" / "sensor_3v3.yaml")
-TONE = ROOT / "templates" / "benches" / "tone.spice.j2"
-# the tone bench's names for the ports of the block
-BENCH_NAMES = {"0": "vss", "input_p": "inp", "input_n": "inn", "output_p": "outp", "output_n": "outn"}
 
 
 def described():
@@ -180,13 +177,16 @@ def test_partial_shield_is_found():
     assert chopamp.shield_gaps(drawing)
 
 
-def bench_instances():
-    found = {}
-    for line in TONE.read_text().splitlines():
-        words = line.split()
-        if words and re.fullmatch(r"x(clkgen|shift\d|chopper_in|preamp|chopper_out)", words[0]):
-            found[words[0]] = [BENCH_NAMES.get(word, word) for word in words[1:]]
-    return found
+# the block's connections as the tone bench wired the five cells before the top existed
+CONNECTIONS = {
+    "xclkgen": ["vddl", "vss", "clk", "phase1", "phase2", "clkgen"],
+    "xshift1": ["vdd", "vddl", "vss", "phase1", "phi1", "phi1b", "levelshift"],
+    "xshift2": ["vdd", "vddl", "vss", "phase2", "phi2", "phi2b", "levelshift"],
+    "xchopper_in": ["vdd", "vss", "inp", "inn", "gate_p", "gate_n", "phi1", "phi1b", "phi2", "phi2b", "chopper_in"],
+    "xpreamp": ["vdd", "vss", "gate_p", "gate_n", "amplified_p", "amplified_n", "ibias", "preamp"],
+    "xchopper_out": ["vdd", "vss", "amplified_p", "amplified_n", "outp", "outn", "phi1", "phi1b", "phi2", "phi2b",
+                     "chopper_out"],
+}
 
 
 @pytest.fixture(scope="module")
@@ -202,11 +202,11 @@ def schematic(tmp_path_factory):
     return found, paths["chopamp"].read_text(), folder
 
 
-def test_schematic_connects_the_cells_as_the_tone_bench(schematic):
+def test_schematic_connects_the_cells_as_the_block_is_wired(schematic):
     _, text, _ = schematic
     lines = [line.split() for line in text.splitlines() if line.startswith("x")]
     written = {words[0]: words[1:] for words in lines}
-    assert written == bench_instances()
+    assert written == CONNECTIONS
     assert ".subckt chopamp vdd vddl vss inp inn outp outn clk ibias" in text.splitlines()
 
 

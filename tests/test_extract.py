@@ -285,3 +285,13 @@ def test_hub_that_would_add_resistors_stays():
     reduced, pieces = extract.reduce_network(resistors, {("x.n0", "vss"): 1e-15}, set(legs) | {"vss"})
     assert sorted(reduced) == sorted((*sorted(pair), value) for *pair, value in resistors)
     assert pieces == {("vss", "x.n0"): pytest.approx(1e-15)}
+
+
+def test_shorted_dummy_goes_and_a_dummy_across_subnodes_stays():
+    parts = [("X0", ["vss", "vss", "vss", "vss"], ["nmos"]), ("X1", ["a", "g", "vss", "vss"], ["nmos"]),
+             ("X2", ["a.t1", "a", "a", "a"], ["pmos"])]
+    netlist = (["a", "g", "vss"], parts, [("a", "a.t1", 5.0)], [("a", "vss", 1e-15)])
+    split = {"a": [("a", 1.0, 0, 0), ("a.t1", 1.0, 1, 0)]}
+    text = extract.assemble("cell", ["a", "g", "vss"], netlist, netlist, split)
+    names = [line.split()[0] for line in text.splitlines() if line.startswith("X")]
+    assert names == ["X1", "X2"]

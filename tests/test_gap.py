@@ -465,7 +465,7 @@ def test_ngspice_against_hand_crossings(tmp_path):
     )
     assert done.returncode == 0, done.stdout + done.stderr
 
-    columns = script_module().read_wrdata(tmp_path / "clock_gates.txt")
+    columns, _ = script_module().read_wrdata(tmp_path / "clock_gates.txt")
     time = columns.pop("time")
     result = gap.measure(time, columns, VDD)
     assert len(result.handovers) == len(HAND)
@@ -525,3 +525,37 @@ def test_post_script_duty_fails_on_a_stalled_phase(tmp_path):
     result = run(write(tmp_path / "clock_gates.txt", time, signals), "--vdd", VDD, "--duty")
     assert result.returncode != 0
     assert "duty_error_pct" not in result.stdout
+
+
+# phases of the block, read through its instance, with the rail bound
+
+def write_block(path, time, signals, bounded):
+    names = ["time"] + [f"v(xdut.{name})" for name in gap.SIGNALS] + [f"v({name})" for name in bounded]
+    lines = [" " + "".join(f"{name:<24}" for name in names)]
+    columns = [time] + [signals[name] for name in gap.SIGNALS] + list(bounded.values())
+    for row in zip(*columns):
+        lines.append(" " + " ".join(f"{value: .15e}" for value in row))
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+@pytest.mark.parametrize("reading, passes", [(3.59, True), (3.61, False), (-0.29, True), (-0.31, False)])
+def test_block_phases_and_rail_bound(tmp_path, reading, passes):
+    time, signals = clock()
+    held = np.full_like(time, 1.65)
+    held[len(time) // 2] = reading
+    path = write_block(tmp_path / "clock_gates.txt", time, signals, {"output_p": held, "xdut.xpreamp.xp": held[::-1]})
+    result = run(path, "--vdd", VDD, "--prefix", "xdut.", "--bound", "output_p", "--bound", "xdut.xpreamp_xp")
+    if passes:
+        assert result.returncode == 0, result.stderr
+        assert figures(result.stdout)["gap_ns"] > 0
+    else:
+        assert result.returncode == 1
+        assert "false solution" in result.stderr
+
+
+def test_block_phases_without_the_prefix_fail(tmp_path):
+    time, signals = clock()
+    path = write_block(tmp_path / "clock_gates.txt", time, signals, {})
+    result = run(path, "--vdd", VDD)
+    assert result.returncode == 1 and "phi1" in result.stderr

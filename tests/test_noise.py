@@ -195,3 +195,19 @@ def test_noise_only_element_adds_no_current_and_no_signal(resistor_run):
     kit, added = resistor_run["noise"]["kit"], resistor_run["noise"]["added"]
     assert added["onoise_spectrum"] / added["inoise_spectrum"] == \
         pytest.approx(kit["onoise_spectrum"] / kit["inoise_spectrum"], rel=1e-6)
+
+
+def test_nef_by_hand():
+    # 1 uVrms over 900 Hz with 20 uA at 27 C: UT = 25.85 mV and 4kT = 1.657e-20 J
+    ut = 1.38064852e-23 * 300.15 / 1.602176634e-19
+    hand = 1e-6 * math.sqrt(2 * 20e-6 / (math.pi * ut * 4 * 1.38064852e-23 * 300.15 * 900))
+    assert hand == pytest.approx(5.76, rel=0.01)
+    assert noise.nef(1e-6, 20e-6, 27.0, 900.0) == pytest.approx(hand, rel=1e-12)
+    assert noise.nef(1e-6, 80e-6, 27.0, 900.0) == pytest.approx(2 * hand, rel=1e-12)
+
+
+@pytest.mark.parametrize("rms, current, band", [(0.0, 20e-6, 900.0), (1e-6, -1e-6, 900.0),
+                                                (1e-6, 20e-6, float("nan")), ("1e-6", 20e-6, 900.0)])
+def test_nef_needs_positive_figures(rms, current, band):
+    with pytest.raises(noise.NoiseError):
+        noise.nef(rms, current, 27.0, band)

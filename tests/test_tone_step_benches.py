@@ -25,7 +25,7 @@ STEP = script("step")
 
 
 def write(path, time, columns):
-    lines = [" time            " + "".join(f"v({name})".ljust(16) for name in columns)]
+    lines = [" time            " + "".join(f"v({name}) ".ljust(16) for name in columns)]
     for row in zip(time, *columns.values()):
         lines.append(" " + " ".join(f"{value:.10e}" for value in row))
     path.write_text("\n".join(lines) + "\n")
@@ -65,9 +65,9 @@ def tone_record(path, sign=1.0, lag=3.0, middle=None):
     middle = np.full(time.size, 1.66) if middle is None else middle(time)
     return write(path, time, {"source_p": 1.65 + source / 2, "source_n": 1.65 - source / 2,
                               "output_p": 1.5 + output / 2, "output_n": 1.5 - output / 2,
-                              "amplified_p": 1.5 + chopped / 2, "amplified_n": 1.5 - chopped / 2,
-                              "xpreamp.xp": np.full(time.size, 2.56), "xpreamp.xn": np.full(time.size, 2.56),
-                              "xpreamp.cm": middle, "vdd": np.full(time.size, 3.3)})
+                              "xdut.amplified_p": 1.5 + chopped / 2, "xdut.amplified_n": 1.5 - chopped / 2,
+                              "xdut.xpreamp_xp": np.full(time.size, 2.56), "xdut.xpreamp_xn": np.full(time.size, 2.56),
+                              "xdut.xpreamp_cm": middle, "vdd": np.full(time.size, 3.3)})
 
 
 def sized(path, corners):
@@ -137,17 +137,17 @@ def test_tone_rail_bound(tmp_path, capsys, value, passes):
     else:
         assert code == 1
         assert "gain_db" not in figures
-        assert "xpreamp.cm reads" in error and "1300.0" in error
+        assert "xdut.xpreamp.cm reads" in error and "1300.0" in error
 
 
 def test_tone_rail_column_missing(tmp_path, capsys):
     record = tone_record(tmp_path / "tone.txt")
     lines = record.read_text().splitlines()
-    lines[0] = lines[0].replace("v(xpreamp.cm)", "v(xpreamp.cmfb)")
+    lines[0] = lines[0].replace("v(xdut.xpreamp_cm)", "v(xdut.xpreamp_cmfb)")
     record.write_text("\n".join(lines) + "\n")
     code, _, error = run(TONE, capsys, record, "--corner", "tt", "--sized", sized(tmp_path / "sized.json", {"tt": 34.0}))
     assert code == 1
-    assert "xpreamp.cm is missing" in error
+    assert "xdut.xpreamp_cm is missing" in error
 
 
 @pytest.mark.parametrize("prediction", ["other corner", "no file", "not a number", "number as text", "true"])
@@ -323,3 +323,20 @@ def test_garbled_input_fails(tmp_path, capsys, damage, message):
     assert code == 1
     assert "static_gain_db" not in figures
     assert message in error
+
+
+# one time point ahead of every clk edge
+
+@pytest.mark.parametrize("duty", [0.5, 0.3])
+def test_ahead_source_has_one_corner_before_each_edge(duty):
+    period, stop = 25e-6, 0.2e-3
+    text = benches.ahead_source(period, duty, stop)
+    body = " ".join(line.lstrip("+") for line in text.splitlines()[:-1])
+    numbers = [float(word) for word in body.split("pwl(")[1].rstrip(")").split()]
+    times, levels = numbers[0::2], numbers[1::2]
+    edges = benches.edges(period, duty, stop)
+    assert edges[:3] == pytest.approx([6.25e-6, 6.25e-6 + duty * period, 31.25e-6])
+    assert times[1:] == pytest.approx([edge - benches.EDGE_LEAD for edge in edges], abs=1e-15)
+    assert all(one != other for one, other in zip(levels, levels[1:]))
+    assert all(later > earlier for earlier, later in zip(times, times[1:]))
+    assert text.splitlines()[-1] == "rahead ahead 0 1k"

@@ -6,7 +6,10 @@ import jinja2
 from vitrik.size import preamp
 
 TEMPLATES = Path(__file__).resolve().parents[1] / "templates" / "benches"
-CHOPPER_PERIODS = 4
+# the post script leaves out the first two hand-overs, which can glitch after the operating point (sf_hot
+# at 30 % duty), so five periods leave at least eight to judge
+CHOPPER_PERIODS = 5
+MEASURED_EDGES = 4
 # clk at 30 % duty shows that the divider keeps the phases even
 CLOCK_DUTY = {"clock": 0.5, "clock_uneven": 0.3}
 
@@ -16,10 +19,11 @@ TONE_AMPLITUDES = (1e-3, 4e-3)
 TONE_SETTLE = 250e-6
 # a node of a chopped run beyond a rail by more than this holds a false solution
 RAIL_MARGIN = 0.3
-# time points are forced this far ahead of every clk edge, so that no long step runs into an edge
-EDGE_LEAD = 50e-9
+# a time point is forced this far ahead of every clk edge, so that no long step runs into an edge
+EDGE_LEAD = 20e-9
 # trtol=7 left the rails at fs_hot 2.46 ms into a longer record, where 3 held every corner over 8.25 ms
 TONE_TRTOL = 3
+CLOCK_TRTOL = 3
 
 # a differential step, an input common-mode step and a current into both outputs, each with 20 us to settle
 STEP_TIMES = {"differential": 5e-6, "common": 25e-6, "output": 45e-6}
@@ -52,6 +56,32 @@ def tone_windows():
     return {amplitude: TONE_SETTLE + index * period for index, amplitude in enumerate(TONE_AMPLITUDES)}
 
 
+def edges(clock_period, duty, stop, first=None):
+    """Times of the clk edges up to stop, rising at a quarter period and falling duty periods later."""
+    first = clock_period / 4 if first is None else first
+    times, start = [], first
+    while start <= stop:
+        times += [start, start + duty * clock_period]
+        start += clock_period
+    return [time for time in times if time <= stop]
+
+
+# A pulse source puts its breakpoints only where its own chain of corners lands, and where a corner fell on a
+# clk breakpoint the chain broke and most edges went without a point ahead (fs_cold left the rails). A
+# triangle through a point just ahead of each edge gives one breakpoint there and nowhere else.
+def ahead_source(clock_period, duty, stop, lead=EDGE_LEAD, width=100):
+    points = [(0.0, 0)] + [(time - lead, index % 2 ^ 1) for index, time in enumerate(edges(clock_period, duty, stop))]
+    words = ["vahead", "ahead", "0", "pwl("] + [f"{time:.12g} {level}" for time, level in points]
+    lines, line = [], ""
+    for word in words:
+        if line and len(line) + len(word) + 1 > width:
+            lines.append(line)
+            line = "+"
+        line = f"{line} {word}" if line else word
+    lines.append(line + ")")
+    return "\n".join(lines + ["rahead ahead 0 1k"])
+
+
 def values(spec):
     return {
         "clock_period": 1 / spec.value("operating.clock_frequency"),
@@ -70,14 +100,16 @@ def render(spec):
     decks = {}
     for name, duty in CLOCK_DUTY.items():
         decks[name] = environment.get_template("clock.spice.j2").render(
-            common, name=name, duty=duty, step=50e-9, stop=chopper_period * (CHOPPER_PERIODS + 0.25),
-            edges=CHOPPER_PERIODS)
+            common, name=name, duty=duty, step=1e-6, stop=chopper_period * (CHOPPER_PERIODS + 0.25),
+            edges=MEASURED_EDGES, trtol=CLOCK_TRTOL,
+            ahead=ahead_source(common["clock_period"], duty, chopper_period * (CHOPPER_PERIODS + 0.25)))
     period = 1 / TONE_FREQUENCY
     windows = tone_windows()
     decks["tone"] = environment.get_template("tone.spice.j2").render(
         common, frequency=TONE_FREQUENCY, small=TONE_AMPLITUDES[0], large=TONE_AMPLITUDES[1],
         small_start=windows[TONE_AMPLITUDES[0]], large_start=windows[TONE_AMPLITUDES[1]], step=1e-6,
-        stop=windows[TONE_AMPLITUDES[1]] + period, lead=EDGE_LEAD, trtol=TONE_TRTOL)
+        stop=windows[TONE_AMPLITUDES[1]] + period, trtol=TONE_TRTOL,
+        ahead=ahead_source(common["clock_period"], 0.5, windows[TONE_AMPLITUDES[1]] + period))
     decks["step"] = environment.get_template("step.spice.j2").render(
         common, times=STEP_TIMES, voltage=STEP_VOLTAGE, current=STEP_CURRENT, rise=STEP_RISE, step=10e-9,
         stop=max(STEP_TIMES.values()) + STEP_WINDOW)

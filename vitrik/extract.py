@@ -270,6 +270,8 @@ def assemble(cell, schematic_ports, resistive, lumped_netlist, split, lumped=SUP
     unknown = sorted(used - subnodes - whole)
     if unknown:
         raise ExtractionError(f"{cell}: the resistive netlist names nodes of no net: {', '.join(unknown[:5])}")
+    # a dummy with every terminal on one node carries no current and no charge, and only costs solver time
+    parts = [part for part in parts if len(set(part[1])) > 1]
     terminals = {node for _, nodes, _ in parts for node in nodes}
     resistors, pieces = reduce_network(resistors, spread(capacitors, split), terminals | set(ports) | set(split))
     used = terminals | {node for one, other, _ in resistors for node in (one, other)}

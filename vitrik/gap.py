@@ -229,8 +229,11 @@ def duty_error(result):
     return abs(difference) / (2 * period) * 100
 
 
-def read_wrdata(path):
+def read_wrdata(path, prefix="", bounded=()):
+    """The four phases, read as prefix + name, and the nodes that the rail bound holds, by their own names."""
     try:
-        return waveform.read_wrdata(path, SIGNALS)
+        columns = waveform.read_wrdata(path, tuple(prefix + name for name in SIGNALS) + tuple(bounded))
     except waveform.WaveformError as error:
         raise GapError(str(error)) from None
+    phases = {"time": columns["time"], **{name: columns[prefix + name] for name in SIGNALS}}
+    return phases, {name: columns[name] for name in bounded}

@@ -9,6 +9,7 @@ from vitrik import ngspice
 BOLTZMANN = 1.38064852e-23
 KELVIN = 273.15
 EPSILON0 = 8.85418e-12
+ELEMENTARY_CHARGE = 1.602176634e-19
 ELEMENT_NAME = re.compile(r"^[A-Za-z0-9_]+$")
 NODE_NAME = re.compile(r"^[A-Za-z0-9_.]+$")
 
@@ -19,6 +20,15 @@ class NoiseError(ValueError):
 
 def kelvin(temp):
     return temp + KELVIN
+
+
+# noise efficiency factor of an input-referred rms noise over a band, with the whole supply current
+def nef(rms, current, temp, band):
+    for value, what in ((rms, "rms noise"), (current, "supply current"), (band, "band")):
+        if isinstance(value, bool) or not isinstance(value, (int, float)) or not (math.isfinite(value) and value > 0):
+            raise NoiseError(f"{what} must be a positive number, got {value!r}")
+    thermal = BOLTZMANN * kelvin(temp) / ELEMENTARY_CHARGE
+    return rms * math.sqrt(2 * current / (math.pi * thermal * 4 * BOLTZMANN * kelvin(temp) * band))
 
 
 def resistor_current_density(resistance, temp):

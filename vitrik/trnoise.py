@@ -128,6 +128,7 @@ class Spectrum:
     segment: int
     segments: int
     step: float
+    window: object = np.hanning
 
 
 def uniform(time, value, step, start, stop):
@@ -150,8 +151,9 @@ def uniform(time, value, step, start, stop):
     return np.interp(grid, time, value)
 
 
-# Welch average of Hann segments that overlap by half, one-sided, in units^2/Hz
-def welch(samples, step, segments=SEGMENTS):
+# Welch average of windowed segments that overlap by half, one-sided, in units^2/Hz; a single plain
+# segment keeps every bin independent where the record holds nothing but noise and whole periods
+def welch(samples, step, segments=SEGMENTS, window=np.hanning):
     samples = np.asarray(samples, dtype=float)
     step = _positive(step, "sample step")
     if isinstance(segments, bool) or not isinstance(segments, int) or segments < 1:
@@ -160,7 +162,8 @@ def welch(samples, step, segments=SEGMENTS):
     length -= length % 2
     if length < 16:
         raise TrnoiseError(f"{samples.size} samples are too few for {segments} segments")
-    window = np.hanning(length)
+    shape = window
+    window = shape(length)
     total = np.zeros(length // 2 + 1)
     for index in range(segments):
         piece = samples[index * length // 2: index * length // 2 + length]
@@ -169,7 +172,7 @@ def welch(samples, step, segments=SEGMENTS):
     density = 2 * step * total / segments / np.sum(window ** 2)
     density[[0, -1]] /= 2
     resolution = 1 / (length * step)
-    return Spectrum(np.arange(density.size) * resolution, density, resolution, length, segments, step)
+    return Spectrum(np.arange(density.size) * resolution, density, resolution, length, segments, step, shape)
 
 
 def band(spectrum, low, high):
@@ -191,9 +194,9 @@ def band_power(spectrum, low, high):
 
 # spread of a band power from the degrees of freedom of the Welch estimate
 
-def _correlations(length, segments):
-    # squared correlation of two Hann periodogram bins, by their bin and segment distance, for a flat density
-    window = np.hanning(length)
+def _correlations(length, segments, shape=np.hanning):
+    # squared correlation of two periodogram bins, by their bin and segment distance, for a flat density
+    window = shape(length)
     power = np.sum(window ** 2)
     phase = np.exp(-2j * np.pi * np.outer(np.arange(-SPREAD_BINS, SPREAD_BINS + 1), np.arange(length)) / length)
     shifted = np.zeros(length)
@@ -209,7 +212,7 @@ def _correlations(length, segments):
 def spread(spectrum, low, high, density):
     inside = band(spectrum, low, high)
     densities = expected_densities(spectrum.frequency[inside], density)
-    same, overlap = _correlations(spectrum.segment, spectrum.segments)
+    same, overlap = _correlations(spectrum.segment, spectrum.segments, spectrum.window)
     count = spectrum.segments
     weight = count * same + 2 * (count - 1) * overlap
     total = 0.0

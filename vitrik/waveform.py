@@ -13,7 +13,9 @@ def column_name(header):
     name = header.lower()
     if name.startswith("v(") and name.endswith(")"):
         name = name[2:-1]
-    return name
+    # a flat extracted netlist names xdut.x1.n as xdut.x1_n
+    top, dot, inner = name.partition(".")
+    return top + dot + inner.replace(".", "_")
 
 
 def read_wrdata(path, signals):
@@ -29,7 +31,8 @@ def read_wrdata(path, signals):
 
     _, header = lines[0]
     names = [column_name(field) for field in header]
-    for name in ("time",) + tuple(signals):
+    wanted = {name: column_name(name) for name in ("time",) + tuple(signals)}
+    for name in wanted.values():
         if names.count(name) != 1:
             state = "missing" if name not in names else "repeated"
             raise WaveformError(f"{path}: column {name} is {state} in the header {' '.join(header)}")
@@ -49,7 +52,7 @@ def read_wrdata(path, signals):
         raise WaveformError(f"{path} holds {len(rows)} data lines, at least 2 are needed")
 
     data = np.array(rows)
-    return {name: data[:, names.index(name)] for name in ("time",) + tuple(signals)}
+    return {name: data[:, names.index(column)] for name, column in wanted.items()}
 
 
 def window(time, value, start, stop):

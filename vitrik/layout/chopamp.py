@@ -60,11 +60,12 @@ def boundary_of(layout, top):
     return db.Region(top.shapes(index)).bbox() if index is not None else db.Box()
 
 
-def read_child(layout, path, name, keep_labels):
+def read_child(layout, path, name, instance=None):
     """A built cell copied into the top layout, with its port tracks by height.
 
     Its port labels go, since in the flattened top a port of one instance names a net of the top by another
-    name (the modulator's outp is gate_p). Inner labels stay only where no other instance repeats them."""
+    name (the modulator's outp is gate_p). Inner labels stay only for a cell placed once, renamed to the
+    schematic's flat name of the net (xp of xpreamp becomes xpreamp_xp), so that benches reach them."""
     source, top = read_top(path, name)
     outline = boundary_of(source, top)
     if outline.empty() or outline.left != 0 or outline.bottom != 0:
@@ -74,23 +75,34 @@ def read_child(layout, path, name, keep_labels):
     for shape in top.shapes(pin).each() if pin is not None else ():
         if shape.is_text():
             tracks[shape.text.string] = shape.text.trans.disp.y
+    wanted = {top.cell_index(), *top.called_cells()}
+    labelled = set()
     for index in source.layer_indexes():
         info = source.get_info(index)
-        if info.datatype == 16 or not keep_labels:
-            for shape in list(top.shapes(index).each()):
-                if shape.is_text():
-                    top.shapes(index).erase(shape)
+        for cell_index in wanted:
+            shapes = source.cell(cell_index).shapes(index)
+            for shape in list(shapes.each()):
+                if not shape.is_text():
+                    continue
+                labelled.add(cell_index)
+                if info.datatype == 16 or instance is None:
+                    shapes.erase(shape)
+                else:
+                    text = shape.text
+                    text.string = f"{instance}_{text.string}"
+                    shape.text = text
     if layout.has_cell(name):
         raise TopError(f"cell {name} read twice")
     layers = {index: layout.layer(source.get_info(index)) for index in source.layer_indexes()}
     copied = {}
-    wanted = {top.cell_index(), *top.called_cells()}
     for index in source.each_cell_bottom_up():
         if index not in wanted:
             continue
         one = source.cell(index)
         # device cells of one name come from one generator file, so a second copy is dropped
         if index != top.cell_index() and layout.has_cell(one.name):
+            if index in labelled:
+                raise TopError(f"{name}: the shared cell {one.name} holds labels")
             copied[index] = layout.cell(one.name).cell_index()
             continue
         target = layout.create_cell(one.name)
@@ -241,7 +253,8 @@ def build_top(cell, out, gds_folder=None):
     layout = db.Layout()
     layout.dbu = 0.001
     top = layout.create_cell(name)
-    children = {key: read_child(layout, gds_folder / f"{key}.gds", key, key == "preamp") for key in wanted}
+    children = {key: read_child(layout, gds_folder / f"{key}.gds", key,
+                                by_cell[key][0]["name"] if count == 1 else None) for key, count in wanted.items()}
     for key, child in children.items():
         described = set(by_cell[key][0]["nets"])
         if set(child.tracks) != described:

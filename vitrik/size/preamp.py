@@ -508,8 +508,7 @@ def evaluate(design, spec, corner, device_tables, coefficients, fixed_current):
     divider = tables_.at_gate(P, design.divider["w"], design.divider["l"], vdd / 2, vdd / 2).id
     block = ibias + leg + replica + tail + divider + 2 * sink_device.id + 2 * m7.id
     total = block + fixed_current
-    ut = noise.BOLTZMANN * noise.kelvin(corner.temp) / 1.602176634e-19
-    nef = rms * math.sqrt(2 * total / (math.pi * ut * kt4 * (high - low)))
+    nef = noise.nef(rms, total, corner.temp, high - low)
 
     # compensation on the common-mode follower loop: crossover gm5/Cz at half the pole gm1/CX
     node_x = m1.cgg + WELL_ALLOWANCE

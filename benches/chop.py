@@ -1,0 +1,296 @@
+import argparse
+import math
+import os
+import sys
+from dataclasses import dataclass
+from pathlib import Path
+
+import numpy as np
+
+# signoff runs this script by its path, so the package and the static bench are taken from the project root
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+sys.path.insert(0, str(ROOT / "benches"))
+
+import noise_static  # noqa: E402
+from vitrik import benches, noise, spec, trnoise, waveform  # noqa: E402
+
+CELL = "chopamp"
+NETS = {"vdd": "vdd", "vddl": "vddl", "vss": "0", "inp": "inp", "inn": "inn", "outp": "outp", "outn": "outn",
+        "clk": "clk", "ibias": "ibias"}
+ENVIRONMENT = ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_CORNER", "SIGNOFF_VDD",
+               "SIGNOFF_TEMP", "SIGNOFF_VDDL")
+# the flat extracted block names xpreamp/xp as xpreamp_xp
+X_NODES = ("xpreamp_xp", "xpreamp_xn")
+BOUNDED = ("outp", "outn", "xdut.amplified_p", "xdut.amplified_n", "xdut.xpreamp_xp", "xdut.xpreamp_xn",
+           "xdut.xpreamp_cm")
+
+# the clock held for .noise: every NMOS switch off and the PMOS of phase 1 on, so each input gate conducts
+# through its PMOS alone, since the kit gives a fully-on nfet_g5v0d10v5 negative thermal noise
+HELD_PHASES = {"phi1": "0", "phi1b": "0", "phi2": "0", "phi2b": "{vdd}"}
+
+SETTLE = 250e-6
+RECORD = 4e-3
+# the mean density over this band, where chopping leaves it flat, stands for the band of the row
+READ_BAND = (500.0, 4000.0)
+BAND = (100.0, 1000.0)
+# a differential pilot tone of 1 mVpp, away from the read band and from every fold of the chopper, gives the gain
+PILOT_FREQUENCY = 5000.0
+PILOT_AMPLITUDE = 0.5e-3
+TIME_STEP = 1e-6
+
+
+class BenchError(RuntimeError):
+    pass
+
+
+def circuit(environment, values, clock, noise_run=False):
+    instance = " ".join(NETS[port] for port in NETS)
+    common, vddl = values["common_mode"], environment["SIGNOFF_VDDL"]
+    return [
+        f".include {environment['SIGNOFF_HEADER']}",
+        # ngspice runs .noise only with its Sparse solver, while the sign-off header asks for KLU
+        *([".option sparse"] if noise_run else []),
+        f".include {environment['SIGNOFF_NETLIST']}",
+        f"vdd vdd 0 dc {environment['SIGNOFF_VDD']}",
+        f"vddl vddl 0 dc {vddl}",
+        f"iref vdd ibias dc {values['reference_current']:g}",
+        f"vcm common 0 dc {common:g}",
+        "ep srcp common drive 0 0.5",
+        "en srcn common drive 0 -0.5",
+        f"rsp srcp inp {values['source_resistance']:g} noisy=0",
+        f"rsn srcn inn {values['source_resistance']:g} noisy=0",
+        f"cloadp outp 0 {values['load_capacitance']:g}",
+        f"cloadn outn 0 {values['load_capacitance']:g}",
+        *clock,
+        f"xdut {instance} {CELL}",
+        # the resistor bodies of RL can throw the first guess of the operating point out of range
+        f".nodeset v(outp)={common:g} v(outn)={common:g} v(xdut.amplified_p)={common:g} v(xdut.amplified_n)={common:g}",
+        f".nodeset v(xdut.xpreamp_cm)={common:g} v(xdut.xclkgen_select1)=0 v(xdut.xclkgen_select2)={vddl}",
+    ]
+
+
+def held_clock(vdd):
+    lines = ["vclk clk 0 dc 0"]
+    for phase, level in HELD_PHASES.items():
+        lines.append(f"vheld_{phase} xdut.{phase} 0 dc {level.replace('{vdd}', str(vdd))}")
+    return lines
+
+
+def running_clock(vddl, period, stop):
+    return [f"vclk clk 0 pulse(0 {vddl} {period / 4:.9g} 1n 1n {period / 2 - 1e-9:.9g} {period:.9g})",
+            benches.ahead_source(period, 0.5, stop)]
+
+
+def noise_deck(environment, values, ports, found, points):
+    vdd = environment["SIGNOFF_VDD"]
+    shapes, probes, elements, control = noise_static.resistor_cards(found, ports, NETS)
+    first, second = (f"xdut.{node}" for node in X_NODES)
+    text = "\n".join([
+        "* chop: .noise of the block with the clock held, current across RS as the input",
+        *circuit(environment, values, held_clock(vdd), noise_run=True),
+        "vdrive drive 0 dc 0",
+        f"iacross {first} {second} dc 0 ac 1",
+        *probes,
+        *elements,
+        ".control",
+        "pre_set num_threads=1",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        "op",
+        *control,
+        f"noise v(outp,outn) iacross dec {points} {noise_static.LOW:g} {noise_static.HIGH:g}",
+        "setplot noise1",
+        "wrdata chop_noise.txt inoise_spectrum onoise_spectrum",
+        "quit",
+        ".endc",
+        ".end",
+        "",
+    ])
+    return shapes, text
+
+
+def transient_deck(environment, values, fit, stop):
+    first, second = (f"xdut.{node}" for node in X_NODES)
+    saved = " ".join(f"v({node})" for node in ("srcp", "srcn") + BOUNDED)
+    return "\n".join([
+        "* chop: chopped block with the fitted trnoise current across RS and a pilot tone for the gain",
+        f".option trtol={benches.TONE_TRTOL}",
+        *circuit(environment, values,
+                 running_clock(environment["SIGNOFF_VDDL"], values["clock_period"], stop)),
+        f"vdrive drive 0 dc 0 sin(0 {PILOT_AMPLITUDE:g} {PILOT_FREQUENCY:g})",
+        f"itrnoise {first} {second} dc 0 {fit.source(trnoise.CHOP_STEP)}",
+        ".control",
+        "pre_set num_threads=1",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        f"save {saved} i(vdd) i(vddl)",
+        f"tran {TIME_STEP:g} {stop:.9g}",
+        f"wrdata chop.txt {saved} i(vdd) i(vddl)",
+        "quit",
+        ".endc",
+        ".end",
+        "",
+    ])
+
+
+@dataclass
+class Reading:
+    gain: float
+    phase: float
+    density: float
+    rms: float
+    sigma_db: float
+    freedom: float
+    current: float
+    nef: float
+
+
+def read_record(path, vdd):
+    try:
+        columns = waveform.read_wrdata(path, ("srcp", "srcn") + BOUNDED + ("i(vdd)", "i(vddl)"))
+        waveform.within_rails(columns["time"], {node: columns[node] for node in BOUNDED}, 0.0, vdd,
+                              benches.RAIL_MARGIN)
+    except waveform.WaveformError as error:
+        raise BenchError(str(error)) from None
+    return columns
+
+
+def mean_current(time, current, start, stop):
+    # time-weighted mean over whole chopper periods of the simulator's uneven points
+    inside = (time >= start) & (time <= stop)
+    if inside.sum() < 2 or time[inside][0] - start > 1e-3 * (stop - start) or stop - time[inside][-1] > 1e-3 * (stop - start):
+        raise BenchError(f"the record does not reach over {start * 1e6:.2f} to {stop * 1e6:.2f} us")
+    return float(np.trapezoid(current[inside], time[inside]) / (time[inside][-1] - time[inside][0]))
+
+
+def pilot(grid, samples):
+    # least-squares in-phase and quadrature parts at the pilot frequency
+    angle = 2 * np.pi * PILOT_FREQUENCY * grid
+    # the mean and a slow drift go too, since a plain window would leak the drift into the band
+    drift = (grid - grid.mean()) / (grid[-1] - grid[0])
+    basis = np.stack([np.sin(angle), np.cos(angle), np.ones_like(grid), drift], axis=1)
+    (sine, cosine, *_), *_ = np.linalg.lstsq(basis, samples, rcond=None)
+    return float(sine), float(cosine), basis
+
+
+def measure(columns, temp, start=SETTLE, record=RECORD):
+    time = columns["time"]
+    stop = start + record
+    periods = record * PILOT_FREQUENCY
+    if abs(periods - round(periods)) > 1e-6:
+        raise BenchError(f"the record of {record * 1e3:g} ms holds no whole number of pilot periods")
+    try:
+        grid_source = trnoise.uniform(time, columns["srcp"] - columns["srcn"], TIME_STEP, start, stop)
+        grid_output = trnoise.uniform(time, columns["outp"] - columns["outn"], TIME_STEP, start, stop)
+    except trnoise.TrnoiseError as error:
+        raise BenchError(str(error)) from None
+    grid = start + TIME_STEP * np.arange(grid_output.size)
+
+    # gain from the pilot, in phase with the source
+    source_sine, source_cosine, _ = pilot(grid, grid_source)
+    output_sine, output_cosine, basis = pilot(grid, grid_output)
+    source = complex(source_sine, source_cosine)
+    if abs(source) < 0.5 * PILOT_AMPLITUDE:
+        raise BenchError(f"the pilot reads {abs(source) * 1e3:.4g} mV at the inputs, not {1e3 * PILOT_AMPLITUDE:g} mV")
+    ratio = complex(output_sine, output_cosine) / source
+    gain = ratio.real
+    if not gain > 0:
+        raise BenchError(f"the output holds no part in phase with the pilot (gain {ratio.real:.4g}, "
+                         f"quadrature {ratio.imag:.4g})")
+
+    # noise left after the pilot and the mean are taken out
+    fitted, *_ = np.linalg.lstsq(basis, grid_output, rcond=None)
+    residual = grid_output - basis @ fitted
+    try:
+        spectrum = trnoise.welch(residual, TIME_STEP, segments=1, window=np.ones)
+        power = trnoise.band_power(spectrum, *READ_BAND)
+        freedom, sigma = trnoise.spread(spectrum, *READ_BAND, lambda frequency: np.ones_like(frequency))
+    except trnoise.TrnoiseError as error:
+        raise BenchError(str(error)) from None
+    density = power / (READ_BAND[1] - READ_BAND[0]) / gain**2
+    rms = math.sqrt(density * (BAND[1] - BAND[0]))
+
+    current = -mean_current(time, columns["i(vdd)"] + columns["i(vddl)"], start, stop)
+    if not current > 0:
+        raise BenchError(f"the block draws {current * 1e6:.4g} uA, no positive supply current")
+    try:
+        efficiency = noise.nef(rms, current, temp, BAND[1] - BAND[0])
+    except noise.NoiseError as error:
+        raise BenchError(str(error)) from None
+    return Reading(gain, math.degrees(math.atan2(ratio.imag, ratio.real)), density, rms, sigma / 2, freedom,
+                   current, efficiency)
+
+
+def environment_of(source=os.environ):
+    missing = [name for name in ENVIRONMENT if name not in source]
+    if missing:
+        raise BenchError(f"{', '.join(missing)} not set; signoff sets them for a command bench")
+    return {name: source[name] for name in ENVIRONMENT}
+
+
+def run(arguments, environment):
+    folder = Path(environment["SIGNOFF_DIR"])
+    try:
+        values = benches.values(spec.load(arguments.spec))
+    except (OSError, spec.SpecError) as error:
+        raise BenchError(f"{arguments.spec}: {error}") from None
+    netlist = environment["SIGNOFF_NETLIST"]
+    try:
+        vdd, temp = float(environment["SIGNOFF_VDD"]), float(environment["SIGNOFF_TEMP"])
+        float(environment["SIGNOFF_VDDL"])
+    except ValueError:
+        raise BenchError("SIGNOFF_VDD, SIGNOFF_TEMP and SIGNOFF_VDDL must be numbers") from None
+    try:
+        ports, found = noise_static.resistors(netlist, CELL, NETS)
+        noise_static.x_nodes(netlist, CELL, X_NODES)
+        shapes, text = noise_deck(environment, values, ports, found, arguments.points)
+        (folder / "chop_noise.spice").write_text(text)
+        noise_static.spice_init(folder)
+        noise_static.simulated_resistances(noise_static.spice(folder, "chop_noise", "chop_noise.txt", CELL),
+                                           shapes, found)
+        fit, _ = noise_static.current_densities(folder / "chop_noise.txt")
+    except noise_static.BenchError as error:
+        raise BenchError(str(error)) from None
+
+    (folder / "chop.spice").write_text(transient_deck(environment, values, fit, SETTLE + arguments.record))
+    try:
+        noise_static.spice(folder, "chop", "chop.txt", CELL)
+    except noise_static.BenchError as error:
+        raise BenchError(str(error)) from None
+    return fit, measure(read_record(folder / "chop.txt", vdd), temp, SETTLE, arguments.record)
+
+
+def report(fit, reading, record):
+    return [
+        f"fit {fit.low:g} to {fit.high:g} Hz of the current across RS with the clock held: white "
+        f"{fit.white:.4e} A2/Hz, flicker {fit.coefficient:.4e} A2/Hz at 1 Hz, exponent {fit.exponent:.4f}",
+        f"record {record * 1e3:g} ms after {SETTLE * 1e3:g} ms, gain from the {PILOT_FREQUENCY:g} Hz pilot "
+        f"{20 * math.log10(reading.gain):.3f} dB at {reading.phase:.2f} degrees",
+        f"mean input density {READ_BAND[0]:g} to {READ_BAND[1]:g} Hz: {math.sqrt(reading.density) * 1e9:.3f} "
+        f"nV/rtHz, {reading.freedom:.1f} degrees of freedom",
+        f"vn_uvrms = {reading.rms * 1e6:.5f}",
+        f"vn_sigma_db = {reading.sigma_db:.4f}",
+        f"itotal_ua = {reading.current * 1e6:.4f}",
+        f"nef = {reading.nef:.4f}",
+    ]
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="Chopped input-referred noise, supply current and NEF of the block.")
+    parser.add_argument("--spec", default=str(ROOT / "specs" / "sensor_3v3.yaml"))
+    parser.add_argument("--points", type=int, default=20, help=".noise points per decade")
+    parser.add_argument("--record", type=float, default=RECORD, help="record after settling, in seconds")
+    arguments = parser.parse_args(argv)
+    try:
+        environment = environment_of()
+        fit, reading = run(arguments, environment)
+    except BenchError as error:
+        print(f"chop: {error}", file=sys.stderr)
+        return 1
+    print("\n".join(report(fit, reading, arguments.record)))
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

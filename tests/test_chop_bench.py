@@ -1,0 +1,165 @@
+import importlib.util
+import math
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+SPEC = importlib.util.spec_from_file_location("chop", ROOT / "benches" / "chop.py")
+chop = importlib.util.module_from_spec(SPEC)
+SPEC.loader.exec_module(chop)
+
+STEP = 1e-6
+STOP = chop.SETTLE + chop.RECORD
+GAIN = 50.0
+# 20 nV/rtHz at the input
+INPUT_DENSITY = 4e-16
+CURRENT = 20e-6
+
+
+def record(gain=GAIN, density=INPUT_DENSITY, current=CURRENT, seed=1, stop=STOP, extra=None):
+    time = np.arange(0.0, stop + STEP / 2, STEP)
+    rng = np.random.default_rng(seed)
+    source = chop.PILOT_AMPLITUDE * np.sin(2 * np.pi * chop.PILOT_FREQUENCY * time)
+    # white samples of variance S/(2 dt) have the one-sided density S
+    noise = rng.normal(0.0, math.sqrt(density * gain**2 / (2 * STEP)), time.size)
+    output = gain * source + noise
+    columns = {"time": time, "srcp": 1.65 + source / 2, "srcn": 1.65 - source / 2,
+               "outp": 1.6 + output / 2, "outn": 1.6 - output / 2,
+               "xdut.amplified_p": np.full(time.size, 1.6), "xdut.amplified_n": np.full(time.size, 1.6),
+               "xdut.xpreamp_xp": np.full(time.size, 2.5), "xdut.xpreamp_xn": np.full(time.size, 2.5),
+               "xdut.xpreamp_cm": np.full(time.size, 1.6),
+               "i(vdd)": np.full(time.size, -0.9 * current), "i(vddl)": np.full(time.size, -0.1 * current)}
+    columns.update(extra or {})
+    return columns
+
+
+def write(path, columns):
+    names = list(columns)
+    headers = ["time"] + [name if name.startswith("i(") else f"v({name})" for name in names[1:]]
+    lines = [" " + " ".join(f"{name:<22}" for name in headers)]
+    for row in zip(*columns.values()):
+        lines.append(" " + " ".join(f"{value: .12e}" for value in row))
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+def test_hand_figures_of_a_white_record():
+    reading = chop.measure(record(), 27.0)
+    assert reading.gain == pytest.approx(GAIN, rel=5e-3)
+    assert reading.phase == pytest.approx(0.0, abs=0.1)
+    hand = math.sqrt(INPUT_DENSITY * 900.0)
+    assert hand == pytest.approx(0.6e-6)
+    # 30 independent degrees of freedom, 0.56 dB on the rms figure
+    assert 20 * abs(math.log10(reading.rms / hand)) < 3 * 2 * reading.sigma_db
+    assert reading.freedom == pytest.approx(30.0, rel=1e-6)
+    assert reading.sigma_db == pytest.approx(0.5 * 10 / math.log(10) * math.sqrt(2 / reading.freedom), rel=1e-9)
+    assert reading.current == pytest.approx(CURRENT, rel=1e-9)
+
+
+def test_spread_holds_over_seeds():
+    readings = [chop.measure(record(seed=seed), 27.0) for seed in range(12)]
+    levels = np.array([20 * math.log10(reading.rms / math.sqrt(INPUT_DENSITY * 900.0)) for reading in readings])
+    assert abs(np.mean(levels)) < 0.6
+    assert np.std(levels) == pytest.approx(readings[0].sigma_db, rel=0.5)
+
+
+@pytest.mark.parametrize("gain", [25.0, 100.0])
+def test_gain_refers_the_noise_to_the_input(gain):
+    # the same input density at half or twice the gain reads the same, so a factor of 2 cannot hide
+    base = chop.measure(record(), 27.0)
+    other = chop.measure(record(gain=gain), 27.0)
+    assert other.gain == pytest.approx(gain, rel=5e-3)
+    assert other.rms == pytest.approx(base.rms, rel=5e-3)
+
+
+def test_nef_from_the_same_run():
+    reading = chop.measure(record(), 125.0)
+    assert reading.nef == pytest.approx(chop.noise.nef(reading.rms, CURRENT, 125.0, 900.0), rel=1e-12)
+    assert reading.nef > chop.measure(record(current=CURRENT / 4), 125.0).nef
+
+
+def test_inverted_output_fails():
+    columns = record()
+    columns["outp"], columns["outn"] = columns["outn"], columns["outp"]
+    with pytest.raises(chop.BenchError, match="in phase"):
+        chop.measure(columns, 27.0)
+
+
+def test_missing_pilot_fails():
+    columns = record()
+    columns["srcp"] = columns["srcn"] = np.full(columns["time"].size, 1.65)
+    with pytest.raises(chop.BenchError, match="pilot reads"):
+        chop.measure(columns, 27.0)
+
+
+def test_record_without_whole_pilot_periods_fails():
+    with pytest.raises(chop.BenchError, match="whole number"):
+        chop.measure(record(), 27.0, record=chop.RECORD + 1e-4)
+
+
+def test_short_record_fails():
+    with pytest.raises(chop.BenchError, match="outside the record"):
+        chop.measure(record(stop=STOP - 1e-4), 27.0)
+
+
+def test_supply_that_delivers_no_current_fails():
+    columns = record(current=-CURRENT)
+    with pytest.raises(chop.BenchError, match="no positive supply current"):
+        chop.measure(columns, 27.0)
+
+
+@pytest.mark.parametrize("value, passes", [(3.59, True), (3.61, False), (-0.29, True), (-0.31, False)])
+def test_rail_bound(tmp_path, value, passes):
+    middle = np.full(record()["time"].size, 1.6)
+    middle[1000] = value
+    path = write(tmp_path / "chop.txt", record(extra={"xdut.xpreamp_cm": middle}))
+    if passes:
+        chop.read_record(path, 3.3)
+    else:
+        with pytest.raises(chop.BenchError, match="false solution"):
+            chop.read_record(path, 3.3)
+
+
+def test_missing_and_garbled_columns_fail(tmp_path):
+    columns = record(stop=1e-5)
+    del columns["i(vddl)"]
+    with pytest.raises(chop.BenchError, match="i\\(vddl\\) is missing"):
+        chop.read_record(write(tmp_path / "chop.txt", columns), 3.3)
+    path = write(tmp_path / "chop.txt", record(stop=1e-5))
+    path.write_text(path.read_text().replace("e-0", "x-0", 1))
+    with pytest.raises(chop.BenchError, match="not a number"):
+        chop.read_record(path, 3.3)
+
+
+def test_environment_must_be_complete():
+    with pytest.raises(chop.BenchError, match="SIGNOFF_VDDL"):
+        chop.environment_of({name: "1" for name in chop.ENVIRONMENT if name != "SIGNOFF_VDDL"})
+
+
+def test_script_without_environment_fails(monkeypatch, capsys):
+    for name in chop.ENVIRONMENT:
+        monkeypatch.delenv(name, raising=False)
+    assert chop.main([]) == 1
+    assert "not set" in capsys.readouterr().err
+
+
+def test_held_clock_turns_every_nmos_off_and_phase_one_pmos_on():
+    lines = chop.held_clock(3.3)
+    levels = {line.split()[1]: float(line.split()[-1]) for line in lines[1:]}
+    assert levels == {"xdut.phi1": 0.0, "xdut.phi2": 0.0, "xdut.phi1b": 0.0, "xdut.phi2b": 3.3}
+
+
+def test_decks_put_the_current_across_rs():
+    environment = {"SIGNOFF_HEADER": "header.spice", "SIGNOFF_NETLIST": "cells.spice", "SIGNOFF_VDD": "3.3",
+                   "SIGNOFF_VDDL": "1.8"}
+    values = {"common_mode": 1.65, "reference_current": 1e-6, "source_resistance": 1e3, "load_capacitance": 2e-12,
+              "clock_period": 25e-6}
+    fit = chop.trnoise.Fit(1e-22, 1e-18, 1.0, 50.0, 1e5, 0.01, 0.02, 100.0)
+    text = chop.transient_deck(environment, values, fit, STOP)
+    assert "itrnoise xdut.xpreamp_xp xdut.xpreamp_xn dc 0 trnoise(" in text
+    assert "2e-06" in text.split("itrnoise")[1].splitlines()[0]
+    assert "xdut vdd vddl 0 inp inn outp outn clk ibias chopamp" in text
+    assert "vahead ahead 0 pwl( 0 0 6.23e-06 1 1.873e-05 0 3.123e-05 1" in text
