@@ -9,7 +9,7 @@ MODELS := $(BUILD)/models/fit_report.txt
 PYTHON ?= python3
 export OMP_NUM_THREADS := 1
 
-.PHONY: all tables models size cells netlists benches devices layout views extract signoff test clean
+.PHONY: all tables models size cells netlists benches devices layout views extract signoff characterise test clean
 
 all: tables models size cells netlists benches devices layout views extract
 
@@ -54,6 +54,12 @@ extract:
 
 signoff:
 	signoff run signoff/chopamp.toml
+
+# the long form of the chopped noise bench and the spread of its CI form, outside CI (about three core-hours)
+JOBS ?= 4
+characterise:
+	$(PYTHON) -m vitrik.characterise --config signoff/characterise.toml --jobs $(JOBS) \
+		--name "make characterise at $$(git rev-parse --short HEAD)"
 
 test:
 	$(PYTHON) -m pytest -q tests

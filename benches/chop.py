@@ -144,6 +144,7 @@ class Reading:
     freedom: float
     current: float
     nef: float
+    direct_rms: object = None
 
 
 def read_record(path, vdd):
@@ -174,7 +175,20 @@ def pilot(grid, samples):
     return float(sine), float(cosine), basis
 
 
-def measure(columns, temp, start=SETTLE, record=RECORD):
+def mean_density(spectrum, low, high):
+    # bins from low up to but not including high, so the bins add up to exactly the band; a plain window
+    # leaves them independent, two degrees of freedom each
+    inside = (spectrum.frequency >= low) & (spectrum.frequency < high)
+    count = int(inside.sum())
+    if count < trnoise.LEAST_BINS:
+        raise BenchError(f"{count} bins of {spectrum.resolution:g} Hz from {low:g} to {high:g} Hz, "
+                         f"at least {trnoise.LEAST_BINS} needed")
+    if abs(count * spectrum.resolution - (high - low)) > 1e-6 * (high - low):
+        raise BenchError(f"the bins of {spectrum.resolution:g} Hz do not tile {low:g} to {high:g} Hz")
+    return float(np.mean(spectrum.density[inside])), 2.0 * count
+
+
+def measure(columns, temp, start=SETTLE, record=RECORD, direct=False):
     time = columns["time"]
     stop = start + record
     periods = record * PILOT_FREQUENCY
@@ -199,17 +213,20 @@ def measure(columns, temp, start=SETTLE, record=RECORD):
         raise BenchError(f"the output holds no part in phase with the pilot (gain {ratio.real:.4g}, "
                          f"quadrature {ratio.imag:.4g})")
 
-    # noise left after the pilot and the mean are taken out
+    # noise left after the pilot, the mean and the drift are taken out
     fitted, *_ = np.linalg.lstsq(basis, grid_output, rcond=None)
     residual = grid_output - basis @ fitted
     try:
         spectrum = trnoise.welch(residual, TIME_STEP, segments=1, window=np.ones)
-        power = trnoise.band_power(spectrum, *READ_BAND)
-        freedom, sigma = trnoise.spread(spectrum, *READ_BAND, lambda frequency: np.ones_like(frequency))
     except trnoise.TrnoiseError as error:
         raise BenchError(str(error)) from None
-    density = power / (READ_BAND[1] - READ_BAND[0]) / gain**2
+    density, freedom = mean_density(spectrum, *READ_BAND)
+    density /= gain**2
     rms = math.sqrt(density * (BAND[1] - BAND[0]))
+    direct_rms = None
+    if direct:
+        power, _ = mean_density(spectrum, *BAND)
+        direct_rms = math.sqrt(power / gain**2 * (BAND[1] - BAND[0]))
 
     current = -mean_current(time, columns["i(vdd)"] + columns["i(vddl)"], start, stop)
     if not current > 0:
@@ -218,8 +235,9 @@ def measure(columns, temp, start=SETTLE, record=RECORD):
         efficiency = noise.nef(rms, current, temp, BAND[1] - BAND[0])
     except noise.NoiseError as error:
         raise BenchError(str(error)) from None
-    return Reading(gain, math.degrees(math.atan2(ratio.imag, ratio.real)), density, rms, sigma / 2, freedom,
-                   current, efficiency)
+    sigma = 10 / math.log(10) * math.sqrt(2 / freedom) / 2
+    return Reading(gain, math.degrees(math.atan2(ratio.imag, ratio.real)), density, rms, sigma, freedom,
+                   current, efficiency, direct_rms)
 
 
 def environment_of(source=os.environ):
@@ -258,7 +276,7 @@ def run(arguments, environment):
         noise_static.spice(folder, "chop", "chop.txt", CELL)
     except noise_static.BenchError as error:
         raise BenchError(str(error)) from None
-    return fit, measure(read_record(folder / "chop.txt", vdd), temp, SETTLE, arguments.record)
+    return fit, measure(read_record(folder / "chop.txt", vdd), temp, SETTLE, arguments.record, arguments.direct)
 
 
 def report(fit, reading, record):
@@ -273,7 +291,10 @@ def report(fit, reading, record):
         f"vn_sigma_db = {reading.sigma_db:.4f}",
         f"itotal_ua = {reading.current * 1e6:.4f}",
         f"nef = {reading.nef:.4f}",
-    ]
+    ] + ([] if reading.direct_rms is None else [
+        f"vn_direct_uvrms = {reading.direct_rms * 1e6:.5f}",
+        f"flat_to_direct = {reading.rms / reading.direct_rms:.5f}",
+    ])
 
 
 def main(argv=None):
@@ -281,6 +302,8 @@ def main(argv=None):
     parser.add_argument("--spec", default=str(ROOT / "specs" / "sensor_3v3.yaml"))
     parser.add_argument("--points", type=int, default=20, help=".noise points per decade")
     parser.add_argument("--record", type=float, default=RECORD, help="record after settling, in seconds")
+    parser.add_argument("--direct", action="store_true",
+                        help="also integrate the band itself, which a long record resolves")
     arguments = parser.parse_args(argv)
     try:
         environment = environment_of()

@@ -52,9 +52,9 @@ def test_hand_figures_of_a_white_record():
     assert reading.phase == pytest.approx(0.0, abs=0.1)
     hand = math.sqrt(INPUT_DENSITY * 900.0)
     assert hand == pytest.approx(0.6e-6)
-    # 30 independent degrees of freedom, 0.56 dB on the rms figure
+    # 28 independent degrees of freedom, 0.58 dB on the rms figure
     assert 20 * abs(math.log10(reading.rms / hand)) < 3 * 2 * reading.sigma_db
-    assert reading.freedom == pytest.approx(30.0, rel=1e-6)
+    assert reading.freedom == 28.0
     assert reading.sigma_db == pytest.approx(0.5 * 10 / math.log(10) * math.sqrt(2 / reading.freedom), rel=1e-9)
     assert reading.current == pytest.approx(CURRENT, rel=1e-9)
 
@@ -163,3 +163,29 @@ def test_decks_put_the_current_across_rs():
     assert "2e-06" in text.split("itrnoise")[1].splitlines()[0]
     assert "xdut vdd vddl 0 inp inn outp outn clk ibias chopamp" in text
     assert "vahead ahead 0 pwl( 0 0 6.23e-06 1 1.873e-05 0 3.123e-05 1" in text
+
+
+def test_band_density_by_hand():
+    # one sine on every bin from 500 Hz up to 4 kHz: the mean density is one sine's power over one bin
+    columns = record(density=1e-30)
+    time = columns["time"]
+    amplitude = 20e-6
+    tones = sum(amplitude * np.sin(2 * np.pi * frequency * time) for frequency in np.arange(500.0, 4000.0, 250.0))
+    columns["outp"] = columns["outp"] + tones / 2
+    columns["outn"] = columns["outn"] - tones / 2
+    reading = chop.measure(columns, 27.0)
+    hand = (amplitude**2 / 2) / 250.0 / GAIN**2
+    assert reading.density == pytest.approx(hand, rel=2e-3)
+    assert reading.rms == pytest.approx(math.sqrt(hand * 900.0), rel=2e-3)
+    assert reading.freedom == 28.0
+
+
+def test_direct_band_of_a_long_record():
+    columns = record(stop=chop.SETTLE + 0.08)
+    reading = chop.measure(columns, 27.0, record=0.08, direct=True)
+    hand = math.sqrt(INPUT_DENSITY * 900.0)
+    # 144 and 140 degrees of freedom, about 0.26 dB each on the rms figure
+    assert 20 * abs(math.log10(reading.direct_rms / hand)) < 1.0
+    assert 20 * abs(math.log10(reading.rms / hand)) < 1.0
+    with pytest.raises(chop.BenchError, match="3 bins of 250 Hz from 100 to 1000 Hz"):
+        chop.measure(record(), 27.0, direct=True)

@@ -21,9 +21,11 @@ TONE_SETTLE = 250e-6
 RAIL_MARGIN = 0.3
 # a time point is forced this far ahead of every clk edge, so that no long step runs into an edge
 EDGE_LEAD = 20e-9
-# trtol=7 left the rails at fs_hot 2.46 ms into a longer record, where 3 held every corner over 8.25 ms
-TONE_TRTOL = 3
-CLOCK_TRTOL = 3
+# trtol=5 held every corner within the rails over 8.25 ms of the tone deck on the block and moved the gain by
+# under 0.001 dB from trtol=3 at fs_cold; trtol=7 had left the rails at fs_hot 2.46 ms into such a record
+# on the separate cells
+TONE_TRTOL = 5
+CLOCK_TRTOL = 5
 
 # a differential step, an input common-mode step and a current into both outputs, each with 20 us to settle
 STEP_TIMES = {"differential": 5e-6, "common": 25e-6, "output": 45e-6}

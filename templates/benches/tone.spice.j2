@@ -30,6 +30,8 @@ cload_n output_n 0 {{ load_capacitance }}
 .tran {{ step }} {{ stop }}
 
 .control
+* only the vectors read, since the whole flat block would hold some 3,500 of them a time point
+save v(source_p) v(source_n) v(output_p) v(output_n) v(xdut.amplified_p) v(xdut.amplified_n) v(xdut.xpreamp.xp) v(xdut.xpreamp.xn) v(xdut.xpreamp.cm) v(vdd)
 run
 set wr_singlescale
 set wr_vecnames
