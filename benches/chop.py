@@ -13,7 +13,7 @@ sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches"))
 
 import noise_static  # noqa: E402
-from vitrik import benches, noise, spec, trnoise, waveform  # noqa: E402
+from vitrik import benches, ngspice, noise, spec, trnoise, waveform  # noqa: E402
 
 CELL = "chopamp"
 NETS = {"vdd": "vdd", "vddl": "vddl", "vss": "0", "inp": "inp", "inn": "inn", "outp": "outp", "outn": "outn",
@@ -67,6 +67,7 @@ def circuit(environment, values, clock, noise_run=False):
         # the resistor bodies of RL can throw the first guess of the operating point out of range
         f".nodeset v(outp)={common:g} v(outn)={common:g} v(xdut.amplified_p)={common:g} v(xdut.amplified_n)={common:g}",
         f".nodeset v(xdut.xpreamp_cm)={common:g} v(xdut.xclkgen_select1)=0 v(xdut.xclkgen_select2)={vddl}",
+        benches.held_taps(values["half_series"], common, separator="_"),
     ]
 
 
@@ -251,8 +252,9 @@ def run(arguments, environment):
     folder = Path(environment["SIGNOFF_DIR"])
     try:
         values = benches.values(spec.load(arguments.spec))
-    except (OSError, spec.SpecError) as error:
-        raise BenchError(f"{arguments.spec}: {error}") from None
+        values["half_series"] = benches.rl_half_series(arguments.sized)
+    except (OSError, spec.SpecError, ValueError, KeyError, TypeError) as error:
+        raise BenchError(f"{arguments.spec} or {arguments.sized}: {error}") from None
     netlist = environment["SIGNOFF_NETLIST"]
     try:
         vdd, temp = float(environment["SIGNOFF_VDD"]), float(environment["SIGNOFF_TEMP"])
@@ -268,13 +270,13 @@ def run(arguments, environment):
         noise_static.simulated_resistances(noise_static.spice(folder, "chop_noise", "chop_noise.txt", CELL),
                                            shapes, found)
         fit, _ = noise_static.current_densities(folder / "chop_noise.txt")
-    except noise_static.BenchError as error:
+    except (noise_static.BenchError, ngspice.SimulationError) as error:
         raise BenchError(str(error)) from None
 
     (folder / "chop.spice").write_text(transient_deck(environment, values, fit, SETTLE + arguments.record))
     try:
         noise_static.spice(folder, "chop", "chop.txt", CELL)
-    except noise_static.BenchError as error:
+    except (noise_static.BenchError, ngspice.SimulationError) as error:
         raise BenchError(str(error)) from None
     return fit, measure(read_record(folder / "chop.txt", vdd), temp, SETTLE, arguments.record, arguments.direct)
 
@@ -300,6 +302,7 @@ def report(fit, reading, record):
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Chopped input-referred noise, supply current and NEF of the block.")
     parser.add_argument("--spec", default=str(ROOT / "specs" / "sensor_3v3.yaml"))
+    parser.add_argument("--sized", default=str(ROOT / "build" / "sized" / "sensor_3v3.json"))
     parser.add_argument("--points", type=int, default=20, help=".noise points per decade")
     parser.add_argument("--record", type=float, default=RECORD, help="record after settling, in seconds")
     parser.add_argument("--direct", action="store_true",

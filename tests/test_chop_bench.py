@@ -156,13 +156,15 @@ def test_decks_put_the_current_across_rs():
     environment = {"SIGNOFF_HEADER": "header.spice", "SIGNOFF_NETLIST": "cells.spice", "SIGNOFF_VDD": "3.3",
                    "SIGNOFF_VDDL": "1.8"}
     values = {"common_mode": 1.65, "reference_current": 1e-6, "source_resistance": 1e3, "load_capacitance": 2e-12,
-              "clock_period": 25e-6}
+              "clock_period": 25e-6, "half_series": 13}
     fit = chop.trnoise.Fit(1e-22, 1e-18, 1.0, 50.0, 1e5, 0.01, 0.02, 100.0)
     text = chop.transient_deck(environment, values, fit, STOP)
     assert "itrnoise xdut.xpreamp_xp xdut.xpreamp_xn dc 0 trnoise(" in text
     assert "2e-06" in text.split("itrnoise")[1].splitlines()[0]
     assert "xdut vdd vddl 0 inp inn outp outn clk ibias chopamp" in text
     assert "vahead ahead 0 pwl( 0 0 6.23e-06 1 1.873e-05 0 3.123e-05 1" in text
+    assert "v(xdut.xpreamp_rlp_12)=1.65" in text and "v(xdut.xpreamp_rln_1)=1.65" in text
+    assert "rlp_13" not in text
 
 
 def test_band_density_by_hand():

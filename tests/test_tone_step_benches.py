@@ -340,3 +340,15 @@ def test_ahead_source_has_one_corner_before_each_edge(duty):
     assert all(one != other for one, other in zip(levels, levels[1:]))
     assert all(later > earlier for earlier, later in zip(times, times[1:]))
     assert text.splitlines()[-1] == "rahead ahead 0 1k"
+
+
+def test_taps_of_rl_held_at_the_common_mode():
+    text = benches.held_taps(13, 1.65)
+    words = " ".join(line.lstrip("+") for line in text.splitlines()).split()
+    assert words[0] == ".nodeset"
+    assert words[1:] == [f"v(xdut.xpreamp.rl{side}_{index})=1.65" for side in "pn" for index in range(1, 13)]
+    assert all(len(line) <= 100 for line in text.splitlines())
+    assert "v(xdut.xpreamp_rlp_1)=1.65" in benches.held_taps(2, 1.65, separator="_")
+    for count in (1, 13.0, True):
+        with pytest.raises(ValueError):
+            benches.held_taps(count, 1.65)

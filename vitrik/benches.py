@@ -84,6 +84,26 @@ def ahead_source(clock_period, duty, stop, lead=EDGE_LEAD, width=100):
     return "\n".join(lines + ["rahead ahead 0 1k"])
 
 
+def held_taps(half_series, common_mode, width=100, separator="."):
+    """A .nodeset of every tap of RL at the common mode, without which the first guess of the operating point
+    can throw a resistor body of RL out of range (chop at tt)."""
+    if isinstance(half_series, bool) or not isinstance(half_series, int) or half_series < 2:
+        raise ValueError(f"RL needs at least two units a half, got {half_series!r}")
+    words = [".nodeset"] + [f"v(xdut.xpreamp{separator}rl{side}_{index})={common_mode:g}"
+                            for side in "pn" for index in range(1, half_series)]
+    lines, line = [], ""
+    for word in words:
+        if line and len(line) + len(word) + 1 > width:
+            lines.append(line)
+            line = "+"
+        line = f"{line} {word}" if line else word
+    return "\n".join(lines + [line])
+
+
+def rl_half_series(sized):
+    return json.loads(Path(sized).read_text())["preamp"]["cell"]["rl_half_series"]
+
+
 def values(spec):
     return {
         "clock_period": 1 / spec.value("operating.clock_frequency"),
@@ -94,10 +114,11 @@ def values(spec):
     }
 
 
-def render(spec):
+def render(spec, half_series):
     environment = jinja2.Environment(loader=jinja2.FileSystemLoader(TEMPLATES),
                                      undefined=jinja2.StrictUndefined, keep_trailing_newline=True)
     common = values(spec)
+    common["taps"] = held_taps(half_series, common["common_mode"])
     chopper_period = 2 * common["clock_period"]
     decks = {}
     for name, duty in CLOCK_DUTY.items():
@@ -118,11 +139,11 @@ def render(spec):
     return decks
 
 
-def write(spec, folder):
+def write(spec, folder, half_series):
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     paths = []
-    for name, text in render(spec).items():
+    for name, text in render(spec, half_series).items():
         path = folder / f"{name}.spice"
         path.write_text(text)
         paths.append(path)

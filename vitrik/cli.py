@@ -56,7 +56,8 @@ def command_cells(arguments):
 
 def command_benches(arguments):
     spec = specification.load(arguments.spec)
-    for path in benches.write(spec, Path(arguments.build) / "benches"):
+    half_series = benches.rl_half_series(Path(arguments.build) / "sized" / f"{spec.point}.json")
+    for path in benches.write(spec, Path(arguments.build) / "benches", half_series):
         print(path)
 
 

@@ -13,6 +13,7 @@ vclk clk 0 pulse(0 {vddl} {{ clock_period / 4 }} 1n 1n {{ clock_period / 2 - 1e-
 .nodeset v(xdut.xclkgen.select1)=0 v(xdut.xclkgen.select2)={vddl}
 .nodeset v(output_p)={{ common_mode }} v(output_n)={{ common_mode }} v(xdut.amplified_p)={{ common_mode }}
 .nodeset v(xdut.amplified_n)={{ common_mode }} v(xdut.xpreamp.cm)={{ common_mode }}
+{{ taps }}
 
 * differential tone, each amplitude starting at its own period, the larger one added in phase
 vcommon common 0 {{ common_mode }}
