@@ -27,12 +27,9 @@ class BenchError(RuntimeError):
 
 def prediction(path, corner):
     try:
-        value = benches.prediction(path, corner, "chopped_gain_db")
+        return benches.finite_prediction(path, corner, "chopped_gain_db")
     except benches.PredictionError as error:
         raise BenchError(str(error)) from None
-    if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
-        raise BenchError(f"{path}: corner {corner}: chopped_gain_db is {value!r}, not a finite number")
-    return float(value)
 
 
 def measure(path):

@@ -1,4 +1,5 @@
 import json
+import math
 from pathlib import Path
 
 import jinja2
@@ -32,6 +33,21 @@ STEP_VOLTAGE = 1e-3
 STEP_CURRENT = 100e-9
 STEP_RISE = 1e-9
 
+# offset and rejection: the block chopped with its inputs at the common mode, read over whole chopper periods
+READ_PERIODS = 2
+# clk at 30 % duty shows that no duty error of clk reaches the offset
+OFFSET_DUTY = 0.3
+OFFSET_PERIODS = 7
+OFFSET_TRTOL = 3
+# starts of the reads in chopper periods; each step comes one period before the read after it
+REJECTION_READS = {"before": 4, "supply": 7, "common": 10}
+# the two periods ahead of the first read enter no figure, they only show how far the period means of a still
+# record wander
+REJECTION_QUIET = 2
+REJECTION_STEP = 10e-3
+REJECTION_RISE = 100e-9
+REJECTION_TRTOL = 3
+
 
 class PredictionError(ValueError):
     pass
@@ -51,9 +67,31 @@ def prediction(path, corner, key):
         raise PredictionError(f"{path}: no preamp prediction of {key} at corner {corner}") from None
 
 
+def finite_prediction(path, corner, key):
+    value = prediction(path, corner, key)
+    if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+        raise PredictionError(f"{path}: corner {corner}: {key} is {value!r}, not a finite number")
+    return float(value)
+
+
 def tone_windows():
     period = 1 / TONE_FREQUENCY
     return {amplitude: TONE_SETTLE + index * period for index, amplitude in enumerate(TONE_AMPLITUDES)}
+
+
+def offset_window(chopper_period):
+    stop = OFFSET_PERIODS * chopper_period
+    return stop - READ_PERIODS * chopper_period, stop
+
+
+def rejection_windows(chopper_period):
+    return {name: (start * chopper_period, (start + READ_PERIODS) * chopper_period)
+            for name, start in REJECTION_READS.items()}
+
+
+def rejection_steps(chopper_period):
+    windows = rejection_windows(chopper_period)
+    return {name: windows[name][0] - chopper_period for name in ("supply", "common")}
 
 
 def edges(clock_period, duty, stop, first=None):
@@ -113,6 +151,16 @@ def render(spec):
     decks["step"] = environment.get_template("step.spice.j2").render(
         common, times=STEP_TIMES, voltage=STEP_VOLTAGE, current=STEP_CURRENT, rise=STEP_RISE, step=10e-9,
         stop=max(STEP_TIMES.values()) + STEP_WINDOW)
+
+    offset_stop = offset_window(chopper_period)[1]
+    decks["offset"] = environment.get_template("offset.spice.j2").render(
+        common, name="offset", duty=OFFSET_DUTY, steps=None, step=1e-6, stop=offset_stop, trtol=OFFSET_TRTOL,
+        ahead=ahead_source(common["clock_period"], OFFSET_DUTY, offset_stop))
+    rejection_stop = max(stop for _, stop in rejection_windows(chopper_period).values())
+    steps = dict(rejection_steps(chopper_period), size=REJECTION_STEP, rise=REJECTION_RISE)
+    decks["rejection"] = environment.get_template("offset.spice.j2").render(
+        common, name="rejection", duty=0.5, steps=steps, step=1e-6, stop=rejection_stop, trtol=REJECTION_TRTOL,
+        ahead=ahead_source(common["clock_period"], 0.5, rejection_stop))
     return decks
 
 

@@ -115,6 +115,35 @@ def tone(time, source, output, start, period, amplitude, count=10):
     return Tone(gain, phase, thd)
 
 
+# whole periods of a chopped record
+
+@dataclass
+class Periods:
+    mean: float
+    fundamental: float
+    means: list
+
+
+def whole_periods(time, value, start, stop, period):
+    # mean and fundamental amplitude over the window, and the mean of each period in it
+    count = (stop - start) / period
+    if not count > 0.5 or abs(count - round(count)) > 1e-6:
+        raise WaveformError(f"window {start * 1e6:.6g} to {stop * 1e6:.6g} us holds {count:.6g} periods of "
+                            f"{period * 1e6:.6g} us, not a whole number")
+    count = round(count)
+    whole = harmonics(time, value, start, stop - start, count)
+    means = [float(harmonics(time, value, start + index * period, period, 0)[0].real) for index in range(count)]
+    return Periods(float(whole[0].real), float(abs(whole[count])), means)
+
+
+def rising_edges(time, value, level):
+    # crossings of the level upwards, interpolated between samples
+    time, value = np.asarray(time, dtype=float), np.asarray(value, dtype=float)
+    index = np.nonzero((value[:-1] <= level) & (value[1:] > level))[0]
+    share = (level - value[index]) / (value[index + 1] - value[index])
+    return time[index] + share * (time[index + 1] - time[index])
+
+
 # step response
 
 @dataclass

@@ -1,0 +1,43 @@
+* {{ name }}: chopped block without noise, inputs at the common mode, clk duty cycle {{ duty }}{% if steps %}, a {{ '%g' % (steps.size * 1e3) }} mV step of vdd at {{ '%g' % (steps.supply * 1e6) }} us and of the input common mode at {{ '%g' % (steps.common * 1e6) }} us{% endif %}
+.option trtol={{ trtol }}
+
+{% if steps -%}
+* each step rises over {{ '%g' % (steps.rise * 1e9) }} ns
+vdd vdd 0 pwl(0 {vdd} {{ steps.supply }} {vdd} {{ steps.supply + steps.rise }} {vdd+{{ steps.size }}})
+{%- else -%}
+vdd vdd 0 {vdd}
+{%- endif %}
+vddl vddl 0 {vddl}
+ibias vdd ibias {{ reference_current }}
+vclk clk 0 pulse(0 {vddl} {{ clock_period / 4 }} 1n 1n {{ clock_period * duty - 1e-9 }} {{ clock_period }})
+* one time point ahead of every clk edge, since a long step into an edge could throw the
+* resistor bodies of RL onto a false solution
+{{ ahead }}
+
+* the divider can rest between its two states at the operating point, so start it in one, and the
+* resistor bodies of RL can throw the first guess of the operating point out of range without the outputs held
+.nodeset v(xdut.xclkgen.select1)=0 v(xdut.xclkgen.select2)={vddl}
+.nodeset v(output_p)={{ common_mode }} v(output_n)={{ common_mode }} v(xdut.amplified_p)={{ common_mode }}
+.nodeset v(xdut.amplified_n)={{ common_mode }} v(xdut.xpreamp.cm)={{ common_mode }}
+
+* inputs at the common mode through the source resistors
+{% if steps -%}
+vcommon common 0 pwl(0 {{ common_mode }} {{ steps.common }} {{ common_mode }} {{ steps.common + steps.rise }} {{ common_mode + steps.size }})
+{%- else -%}
+vcommon common 0 {{ common_mode }}
+{%- endif %}
+rsource_p common input_p {{ source_resistance }}
+rsource_n common input_n {{ source_resistance }}
+xdut vdd vddl 0 input_p input_n output_p output_n clk ibias chopamp
+cload_p output_p 0 {{ load_capacitance }}
+cload_n output_n 0 {{ load_capacitance }}
+
+.tran {{ step }} {{ stop }}
+
+.control
+run
+set wr_singlescale
+set wr_vecnames
+wrdata {{ name }}.txt v(clk) v(common) v(output_p) v(output_n) v(xdut.amplified_p) v(xdut.amplified_n) v(xdut.xpreamp.xp) v(xdut.xpreamp.xn) v(xdut.xpreamp.cm) v(vdd)
+.endc
+.end
