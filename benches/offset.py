@@ -13,8 +13,8 @@ def measure(path, clock_period, gain):
     columns = chopped.record(path)
     chopper = 2 * clock_period
     start, stop = benches.offset_window(chopper)
-    chopped.clocked(columns, clock_period, start, stop)
     reading = waveform.whole_periods(columns["time"], columns["output_p"] - columns["output_n"], start, stop, chopper)
+    chopped.clocked(columns, clock_period, start, stop)
     return [
         f"read {start * 1e6:g} to {stop * 1e6:g} us, {len(reading.means)} chopper periods of {chopper * 1e6:g} us",
         f"output_mean_uv = {reading.mean * 1e6:.4f}",

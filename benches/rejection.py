@@ -12,6 +12,9 @@ DATA = "rejection.txt"
 FIGURES = {"psrr": ("vdd", "before", "supply"), "cmrr": ("common", "supply", "common")}
 # the recorded step must hold the deck's nominal size within this share, and the other input must stay still
 STEP_TOLERANCE = 0.01
+# eleven printed digits of a 1.65 V output resolve about 3 pV at the input, so a record that does not wander
+# at all still bounds its figures
+LEAST_RESOLUTION = 10e-12
 
 
 def still_stretches(chopper):
@@ -26,8 +29,6 @@ def measure(path, clock_period, gain):
     chopper = 2 * clock_period
     windows = benches.rejection_windows(chopper)
     stretches = still_stretches(chopper)
-    chopped.clocked(columns, clock_period, min(start for start, _ in stretches.values()),
-                    max(stop for _, stop in stretches.values()))
     time = columns["time"]
     output = columns["output_p"] - columns["output_n"]
 
@@ -35,11 +36,13 @@ def measure(path, clock_period, gain):
         return {name: waveform.whole_periods(time, value, start, stop, chopper) for name, (start, stop) in spans.items()}
 
     means = read(output, windows)
+    chopped.clocked(columns, clock_period, min(start for start, _ in stretches.values()),
+                    max(stop for _, stop in stretches.values()))
     driven = {column: read(columns[column], windows) for column in ("vdd", "common")}
     # a still record's period means wander by discrete jumps of the time step pattern (about 20 nV at the
     # input with the default tolerances), and a change is the difference of two such means
     wander = {name: max(reading.means) - min(reading.means) for name, reading in read(output, stretches).items()}
-    resolution = 2 * max(wander.values()) / gain
+    resolution = max(2 * max(wander.values()) / gain, LEAST_RESOLUTION)
     lines = [f"largest wander of the period means over a still stretch: {max(wander.values()) / gain * 1e6:.6f} uV "
              f"at the input, in the {max(wander, key=wander.get)} read",
              f"resolution_uv = {resolution * 1e6:.6f}"]
@@ -54,9 +57,6 @@ def measure(path, clock_period, gain):
             if other != column and abs(moved) > STEP_TOLERANCE * benches.REJECTION_STEP:
                 raise chopped.BenchError(f"{other} moves by {moved * 1e3:.5g} mV across the {column} step")
         change = (means[after].mean - means[before].mean) / gain
-        if abs(change) + resolution == 0:
-            raise chopped.BenchError(f"the output mean neither moves across the {column} step nor wanders, so the "
-                                     f"record bounds no {name}")
         if abs(change) <= resolution:
             lines.append(f"the {name} change lies within the resolution, so {name}_db is a bound only")
         lines += [f"{name}_change_uv = {change * 1e6:.6f}",

@@ -1,4 +1,3 @@
-import importlib.util
 import json
 import math
 from pathlib import Path
@@ -8,28 +7,14 @@ import pytest
 
 from vitrik import benches
 
+from bench_records import script, write
 from second_order import damping, hand_settle, response
 
 ROOT = Path(__file__).resolve().parents[1]
 
 
-def script(name):
-    spec = importlib.util.spec_from_file_location(f"{name}_bench", ROOT / "benches" / f"{name}.py")
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-    return module
-
-
 TONE = script("tone")
 STEP = script("step")
-
-
-def write(path, time, columns):
-    lines = [" time            " + "".join(f"v({name}) ".ljust(16) for name in columns)]
-    for row in zip(time, *columns.values()):
-        lines.append(" " + " ".join(f"{value:.10e}" for value in row))
-    path.write_text("\n".join(lines) + "\n")
-    return path
 
 
 def run(module, capsys, *arguments):
