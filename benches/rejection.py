@@ -39,8 +39,8 @@ def measure(path, clock_period, gain):
     chopped.clocked(columns, clock_period, min(start for start, _ in stretches.values()),
                     max(stop for _, stop in stretches.values()))
     driven = {column: read(columns[column], windows) for column in ("vdd", "common")}
-    # a still record's period means wander by discrete jumps of the time step pattern (about 20 nV at the
-    # input with the default tolerances), and a change is the difference of two such means
+    # a still record's period means wander by discrete jumps that tighter tolerances remove, and a change is
+    # the difference of two such means
     wander = {name: max(reading.means) - min(reading.means) for name, reading in read(output, stretches).items()}
     resolution = max(2 * max(wander.values()) / gain, LEAST_RESOLUTION)
     lines = [f"largest wander of the period means over a still stretch: {max(wander.values()) / gain * 1e6:.6f} uV "

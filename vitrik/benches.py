@@ -47,6 +47,9 @@ REJECTION_QUIET = 2
 REJECTION_STEP = 10e-3
 REJECTION_RISE = 100e-9
 REJECTION_TRTOL = 3
+# at the default reltol the period means of a still record jumped by up to 0.12 uV at the input, which hides
+# rejection above about 95 dB; 1e-4 keeps the jumps under 2 nV for twice the CPU
+REJECTION_RELTOL = 1e-4
 
 
 class PredictionError(ValueError):
@@ -155,11 +158,13 @@ def render(spec):
     offset_stop = offset_window(chopper_period)[1]
     decks["offset"] = environment.get_template("offset.spice.j2").render(
         common, name="offset", duty=OFFSET_DUTY, steps=None, step=1e-6, stop=offset_stop, trtol=OFFSET_TRTOL,
+        reltol=None,
         ahead=ahead_source(common["clock_period"], OFFSET_DUTY, offset_stop))
     rejection_stop = max(stop for _, stop in rejection_windows(chopper_period).values())
     steps = dict(rejection_steps(chopper_period), size=REJECTION_STEP, rise=REJECTION_RISE)
     decks["rejection"] = environment.get_template("offset.spice.j2").render(
         common, name="rejection", duty=0.5, steps=steps, step=1e-6, stop=rejection_stop, trtol=REJECTION_TRTOL,
+        reltol=REJECTION_RELTOL,
         ahead=ahead_source(common["clock_period"], 0.5, rejection_stop))
     return decks
 

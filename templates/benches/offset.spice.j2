@@ -2,7 +2,7 @@
 * with mismatch the operating point's direct Newton start failed in every sample, and in some it first threw
 * a resistor body of RL out of range, which ngspice prints as an error before gmin stepping finds the same
 * point, so the run goes to gmin stepping at once
-.option trtol={{ trtol }} noopiter
+.option trtol={{ trtol }} noopiter{% if reltol %} reltol={{ reltol }}{% endif %}
 
 {% if steps -%}
 * each step rises over {{ '%g' % (steps.rise * 1e9) }} ns
