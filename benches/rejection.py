@@ -12,9 +12,9 @@ DATA = "rejection.txt"
 FIGURES = {"psrr": ("vdd", "before", "supply"), "cmrr": ("common", "supply", "common")}
 # the recorded step must hold the deck's nominal size within this share, and the other input must stay still
 STEP_TOLERANCE = 0.01
-# eleven printed digits of a 1.65 V output resolve about 3 pV at the input, so a record that does not wander
-# at all still bounds its figures
-LEAST_RESOLUTION = 10e-12
+# at reltol=1e-4 a change read up to 0.45 nV off a run at reltol=1e-5 where the record itself barely wandered,
+# so the resolution is never taken below four times that
+LEAST_RESOLUTION = 2e-9
 
 
 def still_stretches(chopper):

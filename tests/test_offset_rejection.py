@@ -223,12 +223,12 @@ def test_rejection_figures(tmp_path, capsys):
     changes = [(STEPS["supply"], 1e-6), (STEPS["common"], -0.1e-6)]
     code, figures, out, error = run(REJECTION, capsys, rejection_record(tmp_path / "rejection.txt", changes=changes))
     assert code == 0, error
-    # a record without wander takes the least resolution of 10 pV
-    assert figures["resolution_uv"] == pytest.approx(1e-5, abs=1e-9)
+    # a record without wander takes the least resolution of 2 nV
+    assert figures["resolution_uv"] == pytest.approx(0.002, abs=1e-9)
     assert figures["psrr_change_uv"] == pytest.approx(1.0, abs=1e-5)
     assert figures["cmrr_change_uv"] == pytest.approx(-0.1, abs=1e-5)
-    assert figures["psrr_db"] == pytest.approx(80.0, abs=1e-3)
-    assert figures["cmrr_db"] == pytest.approx(20 * math.log10(10e-3 / 0.10001e-6), abs=1e-3)
+    assert figures["psrr_db"] == pytest.approx(20 * math.log10(10e-3 / 1.002e-6), abs=1e-3)
+    assert figures["cmrr_db"] == pytest.approx(20 * math.log10(10e-3 / 0.102e-6), abs=1e-3)
     assert "bound only" not in out
 
 
@@ -237,8 +237,8 @@ def test_rejection_ignores_the_ripple_and_the_offset(tmp_path, capsys):
     path = rejection_record(tmp_path / "rejection.txt", changes=changes, offset=-3e-3, ripple=3e-3)
     code, figures, _, error = run(REJECTION, capsys, path)
     assert code == 0, error
-    assert figures["psrr_db"] == pytest.approx(80.0, abs=1e-3)
-    assert figures["cmrr_db"] == pytest.approx(100.0, abs=2e-3)
+    assert figures["psrr_db"] == pytest.approx(20 * math.log10(10e-3 / 1.002e-6), abs=1e-3)
+    assert figures["cmrr_db"] == pytest.approx(20 * math.log10(10e-3 / 0.102e-6), abs=2e-3)
 
 
 # the larger wander sets the resolution whichever stretch holds it; a jump in a read also moves its mean by half
@@ -269,13 +269,22 @@ def test_rejection_unresolved_change_gives_a_bound(tmp_path, capsys):
 
 
 def test_rejection_still_record_gives_the_least_resolution(tmp_path, capsys):
-    # no change and no wander: the figure is the bound of the printed digits, never an infinite number
+    # no change and no wander: the figure is the bound of the least resolution, never an infinite number
     changes = [(STEPS["common"], -0.1e-6)]
     code, figures, out, error = run(REJECTION, capsys, rejection_record(tmp_path / "rejection.txt", changes=changes))
     assert code == 0, error
     assert "psrr_db is a bound only" in out
-    assert figures["resolution_uv"] == pytest.approx(1e-5, abs=1e-9)
-    assert figures["psrr_db"] == pytest.approx(180.0, abs=0.01)
+    assert figures["resolution_uv"] == pytest.approx(0.002, abs=1e-9)
+    assert figures["psrr_db"] == pytest.approx(20 * math.log10(10e-3 / 2e-9), abs=0.01)
+
+
+# twice a wander of 0.95 nV stays at the least resolution, twice 1.05 nV lies above it
+@pytest.mark.parametrize("wander, resolution", [(0.95e-9, 2e-9), (1.05e-9, 2.1e-9)])
+def test_rejection_least_resolution(tmp_path, capsys, wander, resolution):
+    changes = [(STEPS["supply"], 1e-6), (STEPS["common"], -0.1e-6), (150e-6, wander)]
+    code, figures, _, error = run(REJECTION, capsys, rejection_record(tmp_path / "rejection.txt", changes=changes))
+    assert code == 0, error
+    assert figures["resolution_uv"] == pytest.approx(resolution * 1e6, abs=2e-6)
 
 
 @pytest.mark.parametrize("steps, message", [
