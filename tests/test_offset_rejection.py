@@ -98,7 +98,7 @@ def run(module, capsys, path, *extra, prediction=None):
 # decks
 
 def test_decks():
-    decks = benches.render(spec.load(ROOT / "specs" / "sensor_3v3.yaml"))
+    decks = benches.render(spec.load(ROOT / "specs" / "sensor_3v3.yaml"), 13)
     offset, rejection = decks["offset"], decks["rejection"]
     assert offset.splitlines()[0].startswith("* offset: ")
     assert "vclk clk 0 pulse(0 {vddl} 6.25e-06 1n 1n 7.499" in offset

@@ -22,6 +22,7 @@ vclk clk 0 pulse(0 {vddl} {{ clock_period / 4 }} 1n 1n {{ clock_period * duty - 
 .nodeset v(xdut.xclkgen.select1)=0 v(xdut.xclkgen.select2)={vddl}
 .nodeset v(output_p)={{ common_mode }} v(output_n)={{ common_mode }} v(xdut.amplified_p)={{ common_mode }}
 .nodeset v(xdut.amplified_n)={{ common_mode }} v(xdut.xpreamp.cm)={{ common_mode }}
+{{ taps }}
 
 * inputs at the common mode through the source resistors
 {% if steps -%}
@@ -38,6 +39,8 @@ cload_n output_n 0 {{ load_capacitance }}
 .tran {{ step }} {{ stop }}
 
 .control
+* only the vectors read, since the whole flat block would hold some 3,500 of them a time point
+save v(clk) v(common) v(output_p) v(output_n) v(xdut.amplified_p) v(xdut.amplified_n) v(xdut.xpreamp.xp) v(xdut.xpreamp.xn) v(xdut.xpreamp.cm) v(vdd)
 run
 set wr_singlescale
 set wr_vecnames
