@@ -223,7 +223,7 @@ def delay_gaps(spec, corner, widths, switches, folder):
     folders = ngspice.simulate_all(runs)
     gaps = {}
     for width, run in zip(widths, runs):
-        columns = gap.read_wrdata(Path(folders[run.name]) / "clock_gates.txt")
+        columns, _ = gap.read_wrdata(Path(folders[run.name]) / "clock_gates.txt")
         result = gap.measure(columns.pop("time"), columns, corner.vdd, expected=HANDOVERS)
         missing = result.missing_lines()
         if missing:
