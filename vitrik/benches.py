@@ -158,14 +158,12 @@ def render(spec):
     offset_stop = offset_window(chopper_period)[1]
     decks["offset"] = environment.get_template("offset.spice.j2").render(
         common, name="offset", duty=OFFSET_DUTY, steps=None, step=1e-6, stop=offset_stop, trtol=OFFSET_TRTOL,
-        reltol=None,
-        ahead=ahead_source(common["clock_period"], OFFSET_DUTY, offset_stop))
+        reltol=None, ahead=ahead_source(common["clock_period"], OFFSET_DUTY, offset_stop))
     rejection_stop = max(stop for _, stop in rejection_windows(chopper_period).values())
     steps = dict(rejection_steps(chopper_period), size=REJECTION_STEP, rise=REJECTION_RISE)
     decks["rejection"] = environment.get_template("offset.spice.j2").render(
         common, name="rejection", duty=0.5, steps=steps, step=1e-6, stop=rejection_stop, trtol=REJECTION_TRTOL,
-        reltol=REJECTION_RELTOL,
-        ahead=ahead_source(common["clock_period"], 0.5, rejection_stop))
+        reltol=REJECTION_RELTOL, ahead=ahead_source(common["clock_period"], 0.5, rejection_stop))
     return decks
 
 

@@ -99,10 +99,106 @@ The capacitance from every clock net to the input nets, summed over the capacito
 - the schematic's instance lines equal to the tone bench's, and fails a swapped net and an instance with a port left out,
 - the block's symbol with its pins in the port order.
 
+## Offset and rejection
+
+The `offset` and `rejection` benches run the whole extracted block (`build/rc/chopamp.spice`) chopped and without noise, from one template (`templates/benches/offset.spice.j2`). The inputs sit at the common mode of 1.65 V through the 1 kOhm source resistors, 1 uA flows into `ibias`, each output carries 2 pF, and `clk` runs at 40 kHz. As in the `tone` deck, a piecewise-linear source puts one time point 20 ns ahead of every `clk` edge, built for the deck's own duty cycle and stop time. Every read spans whole chopper periods of 50 us. The output is referred to the input by the sizer's predicted chopped gain at the corner (34.18 dB at tt), which both scripts print as `gain_used_db`.
+
+| bench | `clk` duty cycle | record | stimulus | reads | tolerances | figures |
+| --- | --- | --- | --- | --- | --- | --- |
+| `offset` | 30 % | 0.35 ms | none | 250 to 350 us | `trtol=3` | `vos_uv`, `ripple_uv` |
+| `rejection` | 50 % | 0.6 ms | `vdd` +10 mV at 300 us, then the input common mode +10 mV at 450 us, each rising over 100 ns | 200 to 300, 350 to 450 and 500 to 600 us | `trtol=3`, `reltol=1e-4` | `psrr_db`, `cmrr_db` |
+
+`benches/offset.py` divides the mean of the differential output over the read by the gain for `vos_uv`, and the amplitude of the output's 20 kHz fundamental over the same read by the gain for `ripple_uv` (a square of amplitude a gives 4a/pi). It also prints the difference between the means of the two periods (`vos_drift_uv`). Both integrals are taken by the trapezoid rule on the simulator's own time points.
+
+`benches/rejection.py` takes each step as recorded, as the change of the mean of `vdd` or of the common-mode source between the reads on either side of it. The step must lie within 1 % of 10 mV, and the other source must not move by more than 0.1 mV across it. The change of the input-referred output mean across the step is printed as `psrr_change_uv` or `cmrr_change_uv`, and each figure is 20 log10(step / (|change| + resolution)), with the resolution of the record as described below.
+
+### Resolution of the rejection figures
+
+The mean of one chopper period in a still record does not stay constant. Now and then it jumps by a fixed amount and keeps the new value, at the preamplifier's outputs as well as after the demodulator. The jumps shrink with the tolerances, so they belong to the simulator, not to the circuit. Hand runs of the rejection deck of the first mismatch sample (seed 1), as signoff wrote it at commit 0eb674a, give:
+
+| setting | largest jump of a period mean at the input (nV) | change across the `vdd` step (nV) | change across the common-mode step (nV) | CPU (s) |
+| --- | --- | --- | --- | --- |
+| `trtol=3`, as the other chopped benches | 27.3 | -14.1 | -30.2 | 42 |
+| `trtol=1` | 16.0 | 24.2 | -15.2 | 53 |
+| `trtol=3`, `reltol=1e-4` (chosen) | 1.6 | 0.7 | -15.4 | 83 |
+| `trtol=1`, `reltol=1e-4` | 0.06 | 2.2 | -15.4 | 111 |
+| `trtol=1`, `reltol=1e-5`, `vntol=1e-8`, `abstol=1e-14` (reference) | 0.03 | 1.6 | -14.8 | 209 |
+
+The CPU times come from runs three at a time on a loaded machine and compare only with each other. The first row's CPU is that of the same deck without the steps. With the default tolerances the ten samples of `signoff sim signoff/chopamp.toml rejection --corner tt --samples 10 -j 3` at commit 185824e showed jumps of up to 119 nV (sample 8), the figures were bounds of 90 to 105 dB, and the three-sigma figures of 83.0 and 80.8 dB sat within 3 dB of the rows, though the changes themselves lie near 2 and 15 nV. The rejection deck therefore runs at `reltol=1e-4`, where the jumps of sample 8 fell to 1.1 nV, for about twice the CPU. The offset bench keeps the default tolerances, since its jumps of about 0.1 uV lie 500 times below its limit.
+
+The script takes the resolution of a record as twice the largest spread of the single period means within a still stretch, and at least 2 nV. The still stretches are the first read together with the two periods ahead of it (100 to 300 us) and each of the two later reads. A change is the difference of two means, each of which can be off by one jump, hence twice the spread. At `reltol=1e-4` the change also read up to 0.45 nV off the reference in samples whose records barely wandered, and 2 nV keeps four times that. Adding the resolution makes each figure a lower bound, and where the change lies within the resolution the script prints that the figure is a bound only. The reference setting was run by hand on the decks of all ten samples of the sign-off run below, and every printed figure lies under the reference's figure:
+
+| sample | resolution (nV) | `vdd` change, bench / reference (nV) | `psrr_db`, bench / reference | common-mode change, bench / reference (nV) | `cmrr_db`, bench / reference |
+| --- | --- | --- | --- | --- | --- |
+| 1 | 3.27 | 0.67 / 1.62 | 128.08 / 135.80 | -15.37 / -14.79 | 114.59 / 116.60 |
+| 2 | 5.19 | 3.91 / 1.97 | 120.82 / 134.12 | -14.28 / -14.18 | 114.22 / 116.97 |
+| 3 | 2.00 | 1.46 / 1.91 | 129.23 / 134.39 | -15.10 / -15.01 | 115.34 / 116.47 |
+| 4 | 6.30 | -1.15 / 2.66 | 122.56 / 131.51 | -14.91 / -14.83 | 113.47 / 116.58 |
+| 5 | 2.00 | 1.99 / 2.37 | 127.99 / 132.51 | -15.32 / -15.47 | 115.23 / 116.21 |
+| 6 | 2.00 | 1.91 / 1.62 | 128.16 / 135.78 | -15.84 / -14.42 | 114.97 / 116.82 |
+| 7 | 2.00 | 1.21 / 1.78 | 129.88 / 135.00 | -14.53 / -14.58 | 115.63 / 116.72 |
+| 8 | 2.18 | 0.76 / 1.99 | 130.62 / 134.03 | -14.97 / -14.76 | 115.31 / 116.62 |
+| 9 | 2.32 | 2.40 / 2.09 | 126.51 / 133.60 | -14.78 / -15.02 | 115.34 / 116.47 |
+| 10 | 2.00 | 2.85 / 2.69 | 126.28 / 131.42 | -15.95 / -15.74 | 114.92 / 116.06 |
+
+The least resolution of 2 nV was chosen from these ten samples, so they do not test it independently. A second draw, `signoff sim signoff/chopamp.toml rejection --corner tt --samples 10 --seed 2 -j 3` at commit 33a8b1f, gave 123.5 dB for `psrr` and 113.8 dB for `cmrr`, and the reference setting run by hand on its ten decks again lies above every printed figure:
+
+| sample | resolution (nV) | `vdd` change, bench / reference (nV) | `psrr_db`, bench / reference | common-mode change, bench / reference (nV) | `cmrr_db`, bench / reference |
+| --- | --- | --- | --- | --- | --- |
+| 20001 | 2.10 | 2.48 / 2.36 | 126.79 / 132.53 | -16.06 / -15.10 | 114.81 / 116.42 |
+| 20002 | 2.00 | 1.98 / 2.51 | 128.01 / 131.99 | -16.24 / -16.22 | 114.78 / 115.80 |
+| 20003 | 4.03 | 0.47 / 2.47 | 126.93 / 132.16 | -15.66 / -15.48 | 114.12 / 116.20 |
+| 20004 | 2.00 | 1.35 / 2.71 | 129.49 / 131.34 | -15.28 / -15.73 | 115.25 / 116.06 |
+| 20005 | 2.00 | 2.00 / 1.93 | 127.96 / 134.28 | -16.46 / -15.85 | 114.68 / 116.00 |
+| 20006 | 2.00 | 3.52 / 2.26 | 125.16 / 132.92 | -15.30 / -14.90 | 115.24 / 116.53 |
+| 20007 | 2.00 | 2.08 / 2.60 | 127.80 / 131.71 | -15.55 / -15.65 | 115.11 / 116.11 |
+| 20008 | 2.00 | 2.58 / 2.61 | 126.78 / 131.68 | -15.55 / -15.17 | 115.12 / 116.38 |
+| 20009 | 2.00 | 2.93 / 2.28 | 126.15 / 132.85 | -14.89 / -15.44 | 115.45 / 116.23 |
+| 20010 | 2.00 | 2.86 / 2.31 | 126.26 / 132.72 | -15.90 / -15.33 | 114.94 / 116.29 |
+
+In the second draw the largest error took 1.36 of its 2 nV of resolution (sample 20004, supply step). This is a check on 20 samples at tt, not a proof that holds for every record.
+
+### Soundness of the runs
+
+Every run fails when `outp`, `outn`, `amplified_p`, `amplified_n`, either X or `cm` leaves the rails by more than 0.3 V, as in `tone`. The upper rail is the largest recorded `vdd`, 3.31 V after the supply step. The record's own `clk` must keep each period within 1e-4 of 25 us and rise as often as due within each read, so that a read spans whole chopper periods of the clock that ran. A read that is not a whole number of periods, a record that ends before the last read does, a missing, repeated, garbled or non-finite column and a missing or non-numeric prediction fail the run.
+
+With mismatch the direct Newton start of the operating point failed in all 40 samples of the offset bench. In 15 of them it first drove a resistor body of RL out of range (`Error: 2.92483e+241, 2 out of range for ^` at sample 3), ngspice printed that error and then found the operating point by gmin stepping, and signoff voided those runs. Both decks therefore go to gmin stepping at once (`.option noopiter`). Hand runs of `.op` with it printed no error in those 15 samples, and in the three compared (samples 3, 4 and 9) gave the outputs, `cm` and the divider's nodes of the voided runs to every printed digit. Gmin stepping does not keep out the error in every case. The reference run of sample 20003 (`reltol=1e-5`) printed the same overflow during true gmin stepping and then completed, and such a run of the bench would be voided and leave its row unmeasured, never met. Gmin stepping does not keep the `.nodeset` of the divider, so in several samples the divider starts between its states (about 0.9 V on both select nodes) or in the other one. The clock settles it within the first periods, four chopper periods ahead of the first read, and the figures of those samples lie among the others.
+
+### Figures
+
+`signoff sim signoff/chopamp.toml offset --corner tt --samples 40 -j 3` at commit 185824e and `signoff sim signoff/chopamp.toml rejection --corner tt --samples 10 -j 3` at commit 33a8b1f gave the figures below, each after `make benches`, on the build of the block that was present at commit 446ee96 and was not rebuilt:
+
+| figure | row | samples | mean | sigma | least | greatest | row's figure | result |
+| --- | --- | --- | --- | --- | --- | --- | --- | --- |
+| `vos_uv` | -50 to 50 uV | 40 | -3.07 | 0.14 | -3.34 | -2.77 | -3.48 and -2.65 (mean and three sigma) | met |
+| `ripple_uv` | at most 50 uV, stretch | 40 | 977 | 687 | 54 | 2861 | 3037 | missed |
+| `psrr_db` | at least 80 dB, stretch | 10 | 127.0 | 3.1 | 120.8 | 130.6 | 117.6 | met |
+| `cmrr_db` | at least 80 dB, stretch | 10 | 114.9 | 0.65 | 113.5 | 115.6 | 112.9 | met |
+
+The preamplifier's own offset, read as the mean of its outputs over the same periods divided by the gain, spreads from -1549 to 2187 uV over the 40 samples (sigma 903 uV), and chopping leaves 0.14 uV of it as spread in `vos_uv`. The residual offset of about -3.1 uV is therefore common to all samples. With `clk` at 50 % duty the first read of the rejection deck of sample 1 gives -3.20 uV at the reference setting, against -3.16 uV in the offset bench at 30 %, a difference within the offset bench's own jumps, so the duty cycle of `clk` does not reach the offset. The ripple is the preamplifier's offset chopped up to 20 kHz. `ripple_uv` over 4/pi times the preamplifier's offset lies within 0.965 to 1.089 in all 40 samples, and the ripple row stays pending until the ripple filter is built. The change across the common-mode step lies within -14.3 to -16.0 nV in every sample, so the common-mode rejection of about 116 dB is common to all samples, while the change across the supply step spreads from -1.1 to 3.9 nV.
+
+Two hand runs of the sample 1 decks hold each figure kind to a known input. With +10 uV and -10 uV in series with the two source resistors (20 uV differential), `vos_uv` moved from -3.160 to 16.325 uV, by 19.48 uV. That is 20 uV times the chopped gain of 33.95 dB over the predicted 34.18 dB, and `tone` measured 33.92 dB at tt. With a differential input step of 1 uV added at the `vdd` step, `psrr_change_uv` read 0.975 uV and `psrr_db` 80.19 dB, where 1 uV at the same gain ratio (0.974) plus the 0.7 nV of the supply gives 0.975 uV and 80.22 dB. A swapped sign or a factor of two would show in either run. `tests/test_offset_rejection.py` holds the scripts to synthetic records with a known offset, a square ripple whose fundamental is 4a/pi, known changes across each step and known jumps in the still stretches, in either order for the larger jump, and fails reads that are not whole periods, a `clk` 2 % off, a stopped `clk`, a record that is too short, a missing or garbled column, a node 10 mV past the rail bound (not one 10 mV inside), a recorded step 1.1 % off and a missing prediction.
+
+### Cost
+
+| bench | command | runs | record | time points a run | time a run (s) | whole command |
+| --- | --- | --- | --- | --- | --- | --- |
+| `offset` | as under Figures, commit 185824e | 40 | 0.35 ms | 2,100 | 14 to 26, median 17 | 4 min 14 s, 720 s of CPU |
+| `rejection` | as under Figures, commit 3958d5f (the same deck) | 10 | 0.6 ms | 7,575 | 51 to 83, median 60 | 4 min 6 s, 646 s of CPU |
+| `rejection` | as under Figures, commit 33a8b1f | 10 | 0.6 ms | 7,575 | 58 to 108, median 73 | 5 min 1 s |
+
+The time a run is measured from the writing of the deck to that of the record, three runs at a time on a machine with six to seven of its eight cores busy, and is close to the run's CPU. The CPU of the whole command includes signoff's extraction of the block and the scripts. A chopped millisecond takes about 50 s in the offset bench and 100 to 120 s in the rejection bench at `reltol=1e-4`, against the 38 s of the plan's cost table, which gives the two benches 12 and 5 core-minutes. They took 12 and 11 core-minutes here.
+
 ## Known limits
 
 - The block is 5,000 um2 above the plan's estimate, though under the limit.
 - Antenna rules are not run by the sign-off, and the long metal 1 clock columns (about 90 um at the left edge) and the metal 3 channel have not been checked for them.
 - The 1 um distance and the shields cover the top's own wiring. The clock and signal tracks inside `chopper_in` keep their drawn pitch of 0.8 um.
 - The top has no substrate ring of its own. Each cell keeps its own ring tied to `vss`.
-- No bench runs on the top cell yet. The benches still connect the cells in their decks.
+- The rejection figures are lower bounds, shown to hold against a tighter setting on 20 samples at tt, not proved for every record. The least resolution of 2 nV belongs to `reltol=1e-4` and must be measured again if the deck's tolerances change. The three-sigma statistic over bounds is not itself a bound on the statistic of the true figures.
+- With mismatch the operating point is found by gmin stepping, which overflowed a resistor body of RL once in 20 reference runs. A bench run that meets it is voided and its row reads as not measured.
+- Only `vdd` is stepped. `vddl` and the 1 uA into `ibias` are held.
+- The rejection deck runs at `reltol=1e-4` and its ten runs cost about 11 core-minutes, against the 5 of the plan's cost table.
+- The input-referred figures use the predicted chopped gain, which lies 0.26 dB above the gain that `tone` measured at tt, so `vos_uv` and `ripple_uv` read 3 % low and the rejection figures 0.26 dB high.
+- The offset and rejection benches run at tt only, as their rows ask.
+- The ripple row is missed by a factor of 60 until the ripple filter is built.
