@@ -1,6 +1,6 @@
 # Top cell
 
-`chopamp` is the whole block: the chopper clock driver (`clkgen` and two `levelshift`), the input modulator `chopper_in`, the preamplifier `preamp` and the output demodulator `chopper_out`. Its cells are connected as in the chopped `tone` bench. Each cell is drawn, extracted and checked on its own, and again inside the top, where signoff extracts the whole block flat.
+`chopamp` is the whole block: the chopper clock driver (`clkgen` and two `levelshift`), the input modulator `chopper_in`, the preamplifier `preamp` and the output demodulator `chopper_out`. Each cell is drawn, extracted and checked on its own, and again inside the top, where signoff extracts the whole block flat. The chopped benches (`clock`, `clock_uneven`, `tone`, `chop`, `offset` and `rejection`) run on the block's flat R and C netlist.
 
 | instance | cell | connections, in the cell's port order |
 | --- | --- | --- |
@@ -23,7 +23,7 @@
 | `clk` | input | 1.8 V | 40 kHz clock, any duty cycle | metal 4, bottom edge at the right |
 | `ibias` | input | 3.3 V | 1 uA reference current | metal 2, top edge |
 
-Every port is labelled on its metal in the top cell, on a pin shape that reaches the cell's edge. The instances' own port labels are taken out of their copies in `chopamp.gds`, because a port of one cell names another net of the top (the modulator's `outp` is `gate_p`) and two level shifters would label two nets `out`. The preamplifier keeps its inner labels (X, Y, Z and the resistor nodes), which no other cell repeats, and the top labels its own inner nets (`gate_p`, `gate_n`, `amplified_p`, `amplified_n`, the phases and the switch gates) on one of their wires, so that they keep their names in the flat extraction.
+Every port is labelled on its metal in the top cell, on a pin shape that reaches the cell's edge. The instances' own port labels are taken out of their copies in `chopamp.gds`, because a port of one cell names another net of the top (the modulator's `outp` is `gate_p`) and two level shifters would label two nets `out`. A cell placed once keeps its inner labels, renamed to the net's flat name in the schematic (`xp` of `xpreamp` becomes `xpreamp_xp`, `select1` of `xclkgen` becomes `xclkgen_select1`), so that a bench probes `v(xdut.xpreamp.xp)` and sets the divider's state with `.nodeset` on the extracted block as on the schematic. The level shifters, placed twice, lose theirs. The top labels its own inner nets (`gate_p`, `gate_n`, `amplified_p`, `amplified_n`, the phases and the switch gates) on one of their wires.
 
 ## Schematic
 
@@ -96,7 +96,7 @@ The capacitance from every clock net to the input nets, summed over the capacito
 - the slot empty and at least 15,000 um2, and finds a shape 10 nm inside its edge but not one 10 nm outside,
 - the routing that the check reads equal to the top cell's own shapes,
 - no clock wire within 1 um of an input wire without a shield, and finds the crossings once the shields are taken away, a wire at 0.99 um (not at 1.0 or 1.01 um), a crossing with its plate on metal 4 or none, and a plate 10 nm short of the reach,
-- the schematic's instance lines equal to the tone bench's, and fails a swapped net and an instance with a port left out,
+- the schematic's instance lines equal to the block's connection table above, and fails a swapped net and an instance with a port left out,
 - the block's symbol with its pins in the port order.
 
 ## Offset and rejection
