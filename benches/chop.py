@@ -92,21 +92,8 @@ def noise_deck(environment, values, ports, found, points):
         *circuit(environment, values, held_clock(vdd), noise_run=True),
         "vdrive drive 0 dc 0",
         f"iacross {first} {second} dc 0 ac 1",
-        *probes,
-        *elements,
-        ".control",
-        "pre_set num_threads=1",
-        "set wr_singlescale",
-        "set wr_vecnames",
-        "op",
-        *control,
-        f"noise v(outp,outn) iacross dec {points} {noise_static.LOW:g} {noise_static.HIGH:g}",
-        "setplot noise1",
-        "wrdata chop_noise.txt inoise_spectrum onoise_spectrum",
-        "quit",
-        ".endc",
-        ".end",
-        "",
+        *noise_static.noise_lines(probes, elements, control, "iacross", points,
+                                  "chop_noise.txt inoise_spectrum onoise_spectrum"),
     ])
     return shapes, text
 

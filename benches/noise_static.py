@@ -107,26 +107,19 @@ def circuit(header, netlist, ports, vdd, drive, noise=False):
     ]
 
 
+def noise_lines(probes, elements, control, source, points, written):
+    """The resistor probes and noise elements, then .noise of the differential output over the sweep."""
+    return [*probes, *elements, ".control", "pre_set num_threads=1", "set wr_singlescale", "set wr_vecnames", "op",
+            *control, f"noise v(outp,outn) {source} dec {points} {LOW:g} {HIGH:g}", "setplot noise1",
+            f"wrdata {written}", "quit", ".endc", ".end", ""]
+
+
 def deck(header, netlist, ports, found, vdd, points):
     shapes, probes, elements, control = resistor_cards(found, ports)
     text = "\n".join([
         "* noise_static: .noise of the unchopped preamplifier",
         *circuit(header, netlist, ports, vdd, "dc 0 ac 1", noise=True),
-        *probes,
-        *elements,
-        ".control",
-        "pre_set num_threads=1",
-        "set wr_singlescale",
-        "set wr_vecnames",
-        "op",
-        *control,
-        f"noise v(outp,outn) vdiff dec {points} {LOW:g} {HIGH:g}",
-        "setplot noise1",
-        "wrdata noise.txt inoise_spectrum",
-        "quit",
-        ".endc",
-        ".end",
-        "",
+        *noise_lines(probes, elements, control, "vdiff", points, "noise.txt inoise_spectrum"),
     ])
     return shapes, text
 
@@ -140,21 +133,8 @@ def current_deck(header, netlist, ports, found, vdd, points):
         "* noise_static: .noise of the unchopped preamplifier, current across RS as the input",
         *circuit(header, netlist, ports, vdd, "dc 0", noise=True),
         f"iacross {first} {second} dc 0 ac 1",
-        *probes,
-        *elements,
-        ".control",
-        "pre_set num_threads=1",
-        "set wr_singlescale",
-        "set wr_vecnames",
-        "op",
-        *control,
-        f"noise v(outp,outn) iacross dec {points} {LOW:g} {HIGH:g}",
-        "setplot noise1",
-        "wrdata noise_current.txt inoise_spectrum onoise_spectrum",
-        "quit",
-        ".endc",
-        ".end",
-        "",
+        *noise_lines(probes, elements, control, "iacross", points,
+                     "noise_current.txt inoise_spectrum onoise_spectrum"),
     ])
     return shapes, text
 

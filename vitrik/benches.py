@@ -115,14 +115,18 @@ def edges(clock_period, duty, stop, first=None):
 def ahead_source(clock_period, duty, stop, lead=EDGE_LEAD, width=100):
     points = [(0.0, 0)] + [(time - lead, index % 2 ^ 1) for index, time in enumerate(edges(clock_period, duty, stop))]
     words = ["vahead", "ahead", "0", "pwl("] + [f"{time:.12g} {level}" for time, level in points]
+    return "\n".join([wrapped(words, width) + ")", "rahead ahead 0 1k"])
+
+
+def wrapped(words, width):
+    """One SPICE card of words, continued on lines of at most width characters."""
     lines, line = [], ""
     for word in words:
         if line and len(line) + len(word) + 1 > width:
             lines.append(line)
             line = "+"
         line = f"{line} {word}" if line else word
-    lines.append(line + ")")
-    return "\n".join(lines + ["rahead ahead 0 1k"])
+    return "\n".join(lines + [line])
 
 
 def held_taps(half_series, common_mode, width=100, separator="."):
@@ -132,13 +136,7 @@ def held_taps(half_series, common_mode, width=100, separator="."):
         raise ValueError(f"RL needs at least two units a half, got {half_series!r}")
     words = [".nodeset"] + [f"v(xdut.xpreamp{separator}rl{side}_{index})={common_mode:g}"
                             for side in "pn" for index in range(1, half_series)]
-    lines, line = [], ""
-    for word in words:
-        if line and len(line) + len(word) + 1 > width:
-            lines.append(line)
-            line = "+"
-        line = f"{line} {word}" if line else word
-    return "\n".join(lines + [line])
+    return wrapped(words, width)
 
 
 def rl_half_series(sized):

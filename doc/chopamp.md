@@ -99,6 +99,37 @@ The capacitance from every clock net to the input nets, summed over the capacito
 - the schematic's instance lines equal to the block's connection table above, and fails a swapped net and an instance with a port left out,
 - the block's symbol with its pins in the port order.
 
+## Benches on the block
+
+Every chopped bench instantiates `chopamp` as `xdut` and runs the block's flat R and C netlist (`build/rc/chopamp.spice`), fed from `vdd`, `vddl` and 1 uA into `ibias`, with the inputs at 1.65 V through the 1 kOhm source resistors and 2 pF on each output. The decks share these settings:
+
+| setting | value | reason |
+| --- | --- | --- |
+| point ahead of each `clk` edge | a piecewise-linear source with one corner 20 ns before every edge (`benches.ahead_source`) | a long step into an edge can throw the resistor bodies of RL onto a false solution; pulse sources whose corners fell on the clock's own breakpoints left 173 of 180 edges without a point ahead, and the tone run at fs_cold then left the rails at 2156.25 us |
+| `trtol` | 5 (`offset` and `rejection`: 3) | 5 held all nine corners within the rails over 8.25 ms of the tone deck and moved the gain by under 0.001 dB from 3 at fs_cold |
+| `.nodeset` | divider state, outputs, `amplified_p/n`, `cm` and every tap of RL at the common mode | the first guess of the operating point otherwise threw a resistor body of RL out of range (chop at tt) |
+| saved vectors | only those that the post script reads | the flat block has some 3,500 nodes |
+| rail bound | both outputs, `amplified_p/n`, X and `cm` within the rails by 0.3 V, over the whole record | a false solution fails the run |
+
+The project's extraction drops devices whose terminals all lie on one node (the shorted dummies, 32 of the block's 263), which carry no current and no charge. LVS and PEX pass without them. With the point ahead of each edge and `trtol=5`, the tone deck at fs_cold took 63 s of transient analysis for 2.25 ms on an idle core, against 107 s with the earlier pulse source of four corners ahead of each edge and `trtol=3` (hand runs of the same deck without the dummies, ngspice `rusage`, all vectors saved).
+
+`clock` and `clock_uneven` record five chopper periods with the preamplifier running and judge the hand-overs after the first two. At sf_hot with `clk` at 30 % duty the first edge after the operating point makes a glitch of 1.5 ns on `phi1` and `phi1b`, with `trtol=1` as well as 3, so the start-up hand-overs are left out. `tone` is unchanged but for the block and the settings above.
+
+`chop` is a command bench (`benches/chop.py`). It first runs `.noise` of the block with `clk` held low and the switch gates forced by sources on the phase nets, `phi1`, `phi1b` and `phi2` low and `phi2b` high, so that every NMOS switch is off and each input gate conducts through the PMOS of phase 1. The input of `.noise` is an AC current across RS between `xpreamp_xp` and `xpreamp_xn`, with a noise-only element of 4kT/R across every kit resistor, and the density of that current is fitted with a white and a 1/f part from 50 Hz to 100 kHz. The chopped transient then carries that fit as one trnoise current across RS (NT 2 us) and a differential pilot of 1 mVpp at 5 kHz, which lies outside the read band and off every fold of the chopper. After 0.25 ms the record of 4 ms (20 pilot periods, 80 chopper periods) is resampled at 1 us. The pilot gives the gain (the part in phase with the source), the pilot, mean and a linear drift are taken out, and a plain window keeps the bins of 250 Hz independent. The mean density of the 14 bins from 500 Hz up to 4 kHz, divided by the gain squared and multiplied by 900 Hz, is `vn_uvrms`. `vn_sigma_db` is its one-sigma spread from 28 degrees of freedom, `itotal_ua` the mean of the `vdd` and `vddl` currents over the whole record (the 1 uA into `ibias` is drawn from `vdd`), and `nef` follows from both at the corner's temperature. `--direct` also integrates 100 Hz to 1 kHz itself, which a long record resolves.
+
+### Chopped noise, long form and spread
+
+`make characterise` (outside CI, about three core-hours) writes the report *Chopped noise, long form*, from which these figures come (`make characterise` at 4080ae6):
+
+| corner | long form, 100 Hz to 1 kHz (uVrms) | long form, flat estimate (uVrms) | flat over direct | sizer's prediction (uVrms) | CI form, mean of 10 (uVrms) | measured one sigma (dB) |
+| --- | --- | --- | --- | --- | --- | --- |
+| tt | 0.7146 | 0.7077 | 0.990 | 0.5768 | 0.6989 | 1.47 |
+| fs_hot, the largest CI figure | 0.7774 | 0.8087 | 1.040 | 0.7088 | 0.7750 | 0.95 |
+
+The flat estimate of the CI form agrees with the direct integral within 4 %. The block reads 1.8 dB above the sizer's folded prediction at tt and 0.8 dB above it at fs_hot. The largest CI figure lies 7.8 dB below the 2 uVrms limit, which is more than 3.5 times the largest measured spread (5.1 dB), so the sizer's noise target is not tightened.
+
+The measured spread is 1.6 to 2.5 times the 0.58 dB that the bench prints. Twenty consecutive 4 ms pieces of the 80 ms record at tt, read the same way, spread by 1.23 dB, so the excess lies in the noise of one run and not between runs. A run without the trnoise source read 0.7 nV/rtHz against about 20 nV/rtHz with it, so the simulator's own error is not the cause, and each bin alone scatters as a chi-squared figure of two degrees of freedom should. The bins of one piece therefore move together, and the printed spread, which assumes independent bins, is too small. The cause is not found.
+
 ## Offset and rejection
 
 The `offset` and `rejection` benches run the whole extracted block (`build/rc/chopamp.spice`) chopped and without noise, from one template (`templates/benches/offset.spice.j2`). The inputs sit at the common mode of 1.65 V through the 1 kOhm source resistors, 1 uA flows into `ibias`, each output carries 2 pF, and `clk` runs at 40 kHz. As in the `tone` deck, a piecewise-linear source puts one time point 20 ns ahead of every `clk` edge, built for the deck's own duty cycle and stop time. Every read spans whole chopper periods of 50 us. The output is referred to the input by the sizer's predicted chopped gain at the corner (34.18 dB at tt), which both scripts print as `gain_used_db`.
