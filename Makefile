@@ -61,8 +61,9 @@ characterise:
 	$(PYTHON) -m vitrik.characterise --config signoff/characterise.toml --jobs $(JOBS) \
 		--name "make characterise at $$(git rev-parse --short HEAD)"
 
+# the tests run in one worker a core
 test:
-	$(PYTHON) -m pytest -q tests
+	$(PYTHON) -m pytest -q -n $$(nproc) tests
 
 clean:
 	rm -rf $(BUILD)

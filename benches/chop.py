@@ -1,6 +1,7 @@
 import argparse
 import math
 import os
+import re
 import sys
 from dataclasses import dataclass
 from pathlib import Path
@@ -24,6 +25,11 @@ ENVIRONMENT = ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_CORN
 X_NODES = ("xpreamp_xp", "xpreamp_xn")
 BOUNDED = ("outp", "outn", "xdut.amplified_p", "xdut.amplified_n", "xdut.xpreamp_xp", "xdut.xpreamp_xn",
            "xdut.xpreamp_cm")
+
+OPERATING_POINT = "chop_op.raw"
+PLAIN_NODE = re.compile(r"v\(([a-z0-9_.]+)\)", re.IGNORECASE)
+PRINTED_NODE = re.compile(r"^v\(([a-z0-9_.]+)\)\s*=\s*(\S+)$", re.IGNORECASE)
+OPERATING_POINT_TOLERANCE = 1e-3
 
 # the clock held for .noise: every NMOS switch off and the PMOS of phase 1 on, so each input gate conducts
 # through its PMOS alone, since the kit gives a fully-on nfet_g5v0d10v5 negative thermal noise
@@ -83,19 +89,91 @@ def running_clock(vddl, period, stop):
             benches.ahead_source(period, 0.5, stop)]
 
 
-def noise_deck(environment, values, ports, found, points):
+# Sparse, which .noise needs, found a false operating point at ff_hot (cm at -469 V) where KLU found the
+# true one, so KLU solves it first and every node of the .noise run starts from that solution.
+def operating_point_deck(environment, values):
+    vdd = environment["SIGNOFF_VDD"]
+    first, second = (f"xdut.{node}" for node in X_NODES)
+    return "\n".join([
+        "* chop: operating point of the block with the clock held, by the sign-off header's solver",
+        *circuit(environment, values, held_clock(vdd)),
+        "vdrive drive 0 dc 0",
+        f"iacross {first} {second} dc 0",
+        ".control",
+        "pre_set num_threads=1",
+        "op",
+        "set filetype=ascii",
+        f"write {OPERATING_POINT} all",
+        "quit",
+        ".endc",
+        ".end",
+        "",
+    ])
+
+
+def read_operating_point(path):
+    """Node voltages of an ascii raw file of one operating point."""
+    path = Path(path)
+    try:
+        lines = path.read_text().splitlines()
+        count = int(next(line for line in lines if line.startswith("No. Variables:")).split(":")[1])
+        start, values = lines.index("Variables:"), lines.index("Values:")
+        names = [lines[start + 1 + index].split()[1] for index in range(count)]
+        numbers = [float(lines[values + 1].split()[1])] + [float(lines[values + 1 + index].split()[0])
+                                                          for index in range(1, count)]
+    except (OSError, StopIteration, ValueError, IndexError) as error:
+        raise BenchError(f"{path}: no operating point can be read ({error})") from None
+    voltages = {}
+    for name, value in zip(names, numbers):
+        match = PLAIN_NODE.fullmatch(name)
+        if match:
+            voltages[match.group(1)] = value
+    if not voltages or not all(math.isfinite(value) for value in voltages.values()):
+        raise BenchError(f"{path}: the operating point holds no finite node voltages")
+    return voltages
+
+
+def check_operating_point(voltages, vdd, margin=benches.RAIL_MARGIN):
+    missing = [node for node in BOUNDED if node not in voltages]
+    if missing:
+        raise BenchError(f"the operating point has no {', '.join(missing)}")
+    outside = [f"{node} at {voltages[node]:.4g} V" for node in BOUNDED
+               if not -margin <= voltages[node] <= vdd + margin]
+    if outside:
+        raise BenchError(f"the operating point with the clock held is false: {', '.join(outside)}")
+
+
+def noise_deck(environment, values, ports, found, points, voltages):
     vdd = environment["SIGNOFF_VDD"]
     shapes, probes, elements, control = noise_static.resistor_cards(found, ports, NETS)
     first, second = (f"xdut.{node}" for node in X_NODES)
+    start = benches.wrapped([".nodeset"] + [f"v({node})={value:.9g}" for node, value in voltages.items()], 100)
+    printed = [f"print {' '.join(f'v({node})' for node in BOUNDED)}"]
     text = "\n".join([
         "* chop: .noise of the block with the clock held, current across RS as the input",
         *circuit(environment, values, held_clock(vdd), noise_run=True),
+        start,
         "vdrive drive 0 dc 0",
         f"iacross {first} {second} dc 0 ac 1",
-        *noise_static.noise_lines(probes, elements, control, "iacross", points,
+        *noise_static.noise_lines(probes, elements, printed + control, "iacross", points,
                                   "chop_noise.txt inoise_spectrum onoise_spectrum"),
     ])
     return shapes, text
+
+
+def same_operating_point(log, voltages, tolerance=OPERATING_POINT_TOLERANCE):
+    """The bounded nodes as the .noise run printed them, held to the checked operating point."""
+    printed = {}
+    for line in log.splitlines():
+        match = PRINTED_NODE.match(line.strip())
+        if match:
+            printed[match.group(1).lower()] = float(match.group(2))
+    for node in BOUNDED:
+        if node not in printed:
+            raise BenchError(f"the .noise run printed no operating point of {node}")
+        if abs(printed[node] - voltages[node]) > tolerance:
+            raise BenchError(f"the .noise run found {node} at {printed[node]:.4g} V, not at the checked "
+                             f"{voltages[node]:.4g} V")
 
 
 def transient_deck(environment, values, fit, stop):
@@ -251,11 +329,16 @@ def run(arguments, environment):
     try:
         ports, found = noise_static.resistors(netlist, CELL, NETS)
         noise_static.x_nodes(netlist, CELL, X_NODES)
-        shapes, text = noise_deck(environment, values, ports, found, arguments.points)
-        (folder / "chop_noise.spice").write_text(text)
         noise_static.spice_init(folder)
-        noise_static.simulated_resistances(noise_static.spice(folder, "chop_noise", "chop_noise.txt", CELL),
-                                           shapes, found)
+        (folder / "chop_op.spice").write_text(operating_point_deck(environment, values))
+        noise_static.spice(folder, "chop_op", OPERATING_POINT, CELL)
+        voltages = read_operating_point(folder / OPERATING_POINT)
+        check_operating_point(voltages, vdd)
+        shapes, text = noise_deck(environment, values, ports, found, arguments.points, voltages)
+        (folder / "chop_noise.spice").write_text(text)
+        log = noise_static.spice(folder, "chop_noise", "chop_noise.txt", CELL)
+        same_operating_point(log, voltages)
+        noise_static.simulated_resistances(log, shapes, found)
         fit, _ = noise_static.current_densities(folder / "chop_noise.txt")
     except (noise_static.BenchError, ngspice.SimulationError) as error:
         raise BenchError(str(error)) from None

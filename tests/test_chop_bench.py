@@ -191,3 +191,66 @@ def test_direct_band_of_a_long_record():
     assert 20 * abs(math.log10(reading.rms / hand)) < 1.0
     with pytest.raises(chop.BenchError, match="3 bins of 250 Hz from 100 to 1000 Hz"):
         chop.measure(record(), 27.0, direct=True)
+
+
+# operating point with the clock held
+
+def raw(path, voltages):
+    names = list(voltages) + ["i(vdd)"]
+    lines = ["Title: op", "Plotname: Operating Point", "Flags: real", f"No. Variables: {len(names)}",
+             "No. Points: 1", "Variables:"]
+    lines += [f"\t{index}\t{name if name.startswith('i(') else f'v({name})'}\t{'current' if name.startswith('i(') else 'voltage'}"
+              for index, name in enumerate(names)]
+    values = list(voltages.values()) + [-2e-5]
+    lines += ["Values:", f" 0\t{values[0]:.9e}"] + [f"\t{value:.9e}" for value in values[1:]]
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+SANE = {node: 1.65 for node in chop.BOUNDED} | {"vdd": 3.3, "xdut.x0.x0.t1": 1.6}
+
+
+def test_operating_point_is_read_and_held_to_the_rails(tmp_path):
+    voltages = chop.read_operating_point(raw(tmp_path / "op.raw", SANE))
+    assert voltages == pytest.approx(SANE)
+    chop.check_operating_point(voltages, 3.3)
+    for value, passes in ((3.59, True), (3.61, False), (-0.29, True), (-0.31, False), (-469.4, False)):
+        trial = dict(voltages, **{"xdut.xpreamp_cm": value})
+        if passes:
+            chop.check_operating_point(trial, 3.3)
+        else:
+            with pytest.raises(chop.BenchError, match="false: xdut.xpreamp_cm"):
+                chop.check_operating_point(trial, 3.3)
+    with pytest.raises(chop.BenchError, match="has no outp"):
+        chop.check_operating_point({key: value for key, value in voltages.items() if key != "outp"}, 3.3)
+
+
+def test_garbled_operating_point_fails(tmp_path):
+    path = raw(tmp_path / "op.raw", SANE)
+    path.write_text(path.read_text().replace("Values:", "Valeurs:"))
+    with pytest.raises(chop.BenchError, match="no operating point"):
+        chop.read_operating_point(path)
+    with pytest.raises(chop.BenchError, match="no operating point"):
+        chop.read_operating_point(tmp_path / "none.raw")
+
+
+def test_noise_run_must_find_the_checked_point():
+    log = "\n".join(f"v({node}) = {value:.6e}" for node, value in SANE.items() if node in chop.BOUNDED)
+    chop.same_operating_point(log, SANE)
+    moved = log.replace("v(outn) = 1.650000e+00", "v(outn) = 1.652000e+00")
+    with pytest.raises(chop.BenchError, match="found outn at 1.652"):
+        chop.same_operating_point(moved, SANE)
+    with pytest.raises(chop.BenchError, match="printed no operating point of outp"):
+        chop.same_operating_point("\n".join(line for line in log.splitlines() if "outp" not in line), SANE)
+
+
+def test_noise_deck_starts_every_node_from_the_checked_point():
+    environment = {"SIGNOFF_HEADER": "header.spice", "SIGNOFF_NETLIST": "cells.spice", "SIGNOFF_VDD": "3.3",
+                   "SIGNOFF_VDDL": "1.8"}
+    values = {"common_mode": 1.65, "reference_current": 1e-6, "source_resistance": 1e3, "load_capacitance": 2e-12,
+              "clock_period": 25e-6, "half_series": 13}
+    found = [{"name": "x0", "kind": "res_xhigh_po_1p41", "sizes": {"l": 9.83}, "nodes": ["a", "b", "vss"],
+              "group": "resistor"}]
+    _, text = chop.noise_deck(environment, values, list(chop.NETS), found, 20, SANE)
+    assert "v(xdut.x0.x0.t1)=1.6" in text and ".option sparse" in text
+    assert text.index("print v(outp)") > text.index("\nop\n")

@@ -10,11 +10,11 @@ The flow needs ngspice, Magic, netgen, xschem and KLayout on PATH, the SKY130 ki
 
 Main job, from the specification to a sign-off run:
 
-    python3 -m pip install numpy PyYAML Jinja2 klayout matplotlib pytest && make all && signoff run signoff/chopamp.toml
+    python3 -m pip install numpy PyYAML Jinja2 klayout matplotlib pytest pytest-xdist && make all && signoff run signoff/chopamp.toml
 
 Tests:
 
-    python3 -m pip install numpy PyYAML Jinja2 klayout matplotlib pytest && make size test
+    python3 -m pip install numpy PyYAML Jinja2 klayout matplotlib pytest pytest-xdist && make size test
 
 `bash .ci/run` does both from a clean clone, installs what is missing and prints the wall and CPU time of each step. Run as `taskset -c 0,1 bash .ci/run` on a clean clone at commit 4de42a2 with an empty HOME and the shared folder beside it, it took 33.4 min on two cores and ended SIGNOFF OPEN, with every failed row on the pending list:
 
