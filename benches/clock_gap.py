@@ -53,10 +53,20 @@ def main(argv=None):
         if bounded:
             waveform.within_rails(time, bounded, 0.0, vdd, benches.RAIL_MARGIN)
         result = measure(time, columns, vdd, arguments.settle, arguments.handovers)
-        duty = duty_error(result) if arguments.duty else None
     except (GapError, waveform.WaveformError) as error:
         print(f"clock_gap: {error}", file=sys.stderr)
         return 1
+    # a stalled phase leaves the duty error without a value, so its row fails as not measured while the gap
+    # of 0 still fails the gap row
+    duty = None
+    if arguments.duty:
+        try:
+            duty = duty_error(result)
+        except GapError as error:
+            if not result.missing_lines():
+                print(f"clock_gap: {error}", file=sys.stderr)
+                return 1
+            print(f"duty error not measured: {error}")
 
     for line in result.missing_lines():
         print(f"missing edge: {line}")

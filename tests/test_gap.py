@@ -520,11 +520,20 @@ def test_post_script_prints_the_duty_error(tmp_path):
     assert figures(result.stdout)["duty_error_pct"] == pytest.approx(0.1, abs=1e-5)
 
 
-def test_post_script_duty_fails_on_a_stalled_phase(tmp_path):
+def test_post_script_gives_no_duty_error_but_a_gap_of_zero_on_a_stalled_phase(tmp_path):
     time, signals = clock(stalled=("phi2",))
     result = run(write(tmp_path / "clock_gates.txt", time, signals), "--vdd", VDD, "--duty")
-    assert result.returncode != 0
+    assert result.returncode == 0, result.stderr
     assert "duty_error_pct" not in result.stdout
+    assert "duty error not measured" in result.stdout
+    assert figures(result.stdout)["gap_ns"] == 0
+
+
+def test_post_script_duty_fails_on_too_few_handovers(tmp_path):
+    time, signals = clock(count=4)
+    result = run(write(tmp_path / "clock_gates.txt", time, signals), "--vdd", VDD, "--duty")
+    assert result.returncode == 1
+    assert "at least 5 hand-overs" in result.stderr
 
 
 # phases of the block, read through its instance, with the rail bound

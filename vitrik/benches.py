@@ -11,8 +11,9 @@ TEMPLATES = Path(__file__).resolve().parents[1] / "templates" / "benches"
 # at 30 % duty), so five periods leave at least eight to judge
 CHOPPER_PERIODS = 5
 MEASURED_EDGES = 4
-# clk at 30 % duty shows that the divider keeps the phases even
-CLOCK_DUTY = {"clock": 0.5, "clock_uneven": 0.3}
+# the divider takes its timing from the rising edges of clk alone, so one run at 30 % duty gives both the gap
+# and the proof that the phases stay even
+CLOCK_DUTY = {"clock": 0.3}
 
 TONE_FREQUENCY = 1000.0
 TONE_AMPLITUDES = (1e-3, 4e-3)
