@@ -29,7 +29,8 @@ FIT_BAND = (50.0, 1e5)
 LOW_STEP = 40e-6
 LEAST_LOW_RECORD = 0.2
 LOW_RECORD = 0.2
-HIGH_RECORD = 0.01
+# 5 ms spread the high band by 0.30 dB (0.21 dB at 10 ms), within a fifth of the row's 2 dB
+HIGH_RECORD = 0.005
 # the follower and both common-mode loops settle within tens of microseconds
 SETTLE_STEPS = 50
 

@@ -312,9 +312,9 @@ def band_record(band, amplitude, seed):
     return time, amplitude * generator.standard_normal(time.size), output
 
 
-# 46 bins of 20 Hz from 100 Hz to 1 kHz give 312 degrees of freedom (0.348 dB), and 126 bins of 400 Hz from
-# 10 kHz to 60 kHz give 849 (0.211 dB)
-@pytest.mark.parametrize("index, bins, freedom, sigma", [(0, 46, 312.2, 0.3476), (1, 126, 848.8, 0.2108)])
+# 46 bins of 20 Hz from 100 Hz to 1 kHz give 312 degrees of freedom (0.348 dB), and 63 bins of 800 Hz from
+# 10 kHz to 60 kHz give 426 (0.297 dB)
+@pytest.mark.parametrize("index, bins, freedom, sigma", [(0, 46, 312.2, 0.3476), (1, 63, 426.2, 0.2975)])
 def test_spread_of_a_flat_band_by_hand(index, bins, freedom, sigma):
     module = bench()
     band = module.bands()[index]
@@ -328,7 +328,7 @@ def test_spread_of_a_flat_band_by_hand(index, bins, freedom, sigma):
 
 
 # one band 1.5 dB high and the other at its density, in both orders: the printed sigma is the worse band's
-@pytest.mark.parametrize("high_band, label, sigma", [(0, "100 Hz to 1 kHz", 0.3476), (1, "10 kHz to 60 kHz", 0.2108)])
+@pytest.mark.parametrize("high_band, label, sigma", [(0, "100 Hz to 1 kHz", 0.3476), (1, "10 kHz to 60 kHz", 0.2975)])
 def test_printed_sigma_is_the_worse_bands(high_band, label, sigma):
     module = bench()
     readings = []

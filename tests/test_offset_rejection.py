@@ -110,8 +110,8 @@ def test_decks():
     assert benches.ahead_source(CLOCK, 0.5, REJECTION_STOP) in rejection
     assert "vdd vdd 0 pwl(0 {vdd} 0.0003 {vdd} 0.0003001 {vdd+0.01})" in rejection
     assert "vcommon common 0 pwl(0 1.65 0.00045 1.65 0.0004501 1.66)" in rejection
-    assert ".option trtol=3 noopiter\n" in offset
-    assert ".option trtol=3 noopiter reltol=0.0001\n" in rejection
+    assert ".option trtol=5 noopiter\n" in offset
+    assert ".option trtol=3 noopiter\n" in rejection
     for deck in (offset, rejection):
         assert "xdut vdd vddl 0 input_p input_n output_p output_n clk ibias chopamp" in deck
         assert ".nodeset v(xdut.xclkgen.select1)=0 v(xdut.xclkgen.select2)={vddl}" in deck

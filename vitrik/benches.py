@@ -41,7 +41,8 @@ READ_PERIODS = 2
 # clk at 30 % duty shows that no duty error of clk reaches the offset
 OFFSET_DUTY = 0.3
 OFFSET_PERIODS = 7
-OFFSET_TRTOL = 3
+# trtol=5 moved the offset of six mismatch samples by under 0.1 uV from trtol=3 for 14 % less CPU
+OFFSET_TRTOL = 5
 # starts of the reads in chopper periods; each step comes one period before the read after it
 REJECTION_READS = {"before": 4, "supply": 7, "common": 10}
 # the two periods ahead of the first read enter no figure, they only show how far the period means of a still
@@ -50,9 +51,10 @@ REJECTION_QUIET = 2
 REJECTION_STEP = 10e-3
 REJECTION_RISE = 100e-9
 REJECTION_TRTOL = 3
-# at the default reltol the period means of a still record jumped by up to 0.12 uV at the input, which hides
-# rejection above about 95 dB; 1e-4 keeps the jumps under 2 nV for twice the CPU
-REJECTION_RELTOL = 1e-4
+# at the default reltol the period means of a still record jump by up to 0.12 uV at the input, which hides
+# rejection above about 95 dB, and the figures are lower bounds; 1e-4 kept the jumps under 2 nV for 1.7 times
+# the CPU, which the two-core CI cannot afford
+REJECTION_RELTOL = None
 
 
 class PredictionError(ValueError):

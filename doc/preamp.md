@@ -297,7 +297,7 @@ On the schematic with the 400 fF allowance at each X the input common-mode step 
 
 The rest of `noise_static` proves the trnoise source that the chopped bench will use. A second `.noise` run drives an AC current source between `xdut.xp` and `xdut.xn`, across RS, with the same 4kT/R elements, and reads the input-referred current density. `vitrik/trnoise.py` fits S(f) = Sw + K/f^a to it from 50 Hz to 100 kHz by least squares of the relative misfit, with Sw and K solved for each exponent a and a searched from 0.3 to 1.7. The kit's flicker has an exponent of 0.886 at every corner, where a pure 1/f part would miss the density by up to 19 % at single frequencies. The fit misses by 0.02 % rms.
 
-One trnoise current source across RS then carries the fit in two transients of the unchopped cell with no other noise source: 200 ms at NT = 40 us for 100 Hz to 1 kHz (5000 noise samples, the interpolation costing 0.05 dB at 1 kHz), and 10 ms at NT = 2 us, exactly as the chopped bench will set it, for 10 kHz to 60 kHz. trnoise draws a gaussian sample of rms NA every NT and joins the samples by straight lines, so its one-sided density is 2*NA^2*NT, and the white amplitude is NA = sqrt(Sw/(2*NT)). Its flicker part filters samples of rms NAMP by (1 - z^-1)^(-a/2), which gives K = 2*NAMP^2*NT^(1 - a)/(2*pi)^a, read from the ngspice source and held by a second simulation of the source alone into a resistor. The output record is resampled at NT/2 and its band power taken by Welch's method with seven Hann segments at half overlap, after a start of 50 NT. The band power of the `.noise` output density is the reference. `trnoise_err_db` is the worse band's absolute error (row `trnoise_check`, at most 2 dB), and `trnoise_err_sigma_db` its one-sigma spread, 10/ln(10)*sqrt(2/n) with n the degrees of freedom of the estimate.
+One trnoise current source across RS then carries the fit in two transients of the unchopped cell with no other noise source: 200 ms at NT = 40 us for 100 Hz to 1 kHz (5000 noise samples, the interpolation costing 0.05 dB at 1 kHz), and 5 ms at NT = 2 us, exactly as the chopped bench sets it, for 10 kHz to 60 kHz (10 ms until commit c2e3788; the CI run at commit 3056506 read a spread of 0.21 dB at tt, and 5 ms leaves about 0.30 dB, under a fifth of the 2 dB row). trnoise draws a gaussian sample of rms NA every NT and joins the samples by straight lines, so its one-sided density is 2*NA^2*NT, and the white amplitude is NA = sqrt(Sw/(2*NT)). Its flicker part filters samples of rms NAMP by (1 - z^-1)^(-a/2), which gives K = 2*NAMP^2*NT^(1 - a)/(2*pi)^a, read from the ngspice source and held by a second simulation of the source alone into a resistor. The output record is resampled at NT/2 and its band power taken by Welch's method with seven Hann segments at half overlap, after a start of 50 NT. The band power of the `.noise` output density is the reference. `trnoise_err_db` is the worse band's absolute error (row `trnoise_check`, at most 2 dB), and `trnoise_err_sigma_db` its one-sigma spread, 10/ln(10)*sqrt(2/n) with n the degrees of freedom of the estimate.
 
 | corner | white (A2/Hz) | flicker at 1 Hz (A2/Hz) | exponent | 100 Hz to 1 kHz (dB) | 10 kHz to 60 kHz (dB) | trnoise_err_db | sigma (dB) |
 | --- | --- | --- | --- | --- | --- | --- | --- |
