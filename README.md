@@ -2,7 +2,7 @@
 
 Vitrik sizes a chopper-stabilised preamplifier and its chopper clock driver from a specification file and carries them to layout on SKY130. The preamplifier side runs from 3.3 V on the thick-oxide devices nfet_g5v0d10v5 and pfet_g5v0d10v5 with res_xhigh_po resistors. The clock side runs from 1.8 V on nfet_01v8 and pfet_01v8 logic, and level shifters drive the 3.3 V transmission gates. The first specification point is `specs/sensor_3v3.yaml`, a sensor front end with 34 dB of gain and at most 2 uVrms of chopped input-referred noise from 100 Hz to 1 kHz.
 
-The clock driver and both modulators are built (`clkgen`, `levelshift`, `chopper_in` and `chopper_out`), and so are the device tables, the all-region fit and the noise extraction. The preamplifier `preamp`, a folded flipped voltage follower, is sized from them, drawn as an xschem schematic and laid out in 20,873 um2, within a target of 22,000 um2. Every cell is signed off on the project's own R and C extraction. The preamplifier's extracted netlist is held by the `devices` bench, `noise_static` (`.noise` against the sizer, and the trnoise source that the chopped bench will use against `.noise`), the `step` bench, which also reads the static gain, and the chopped `tone` bench in its short form of 2.25 ms, which runs it between the modulators clocked by the clock driver and fails any run in which a node leaves the rails. The top cell `chopamp` places the five cells with the slot of the ripple filter and routes between them in 54,490 um2 (`doc/chopamp.md`), and is signed off in DRC, LVS, extraction and LEF as a sixth cell. No bench runs on it yet. The chopped noise, offset and rejection benches are not built yet, and every row of the specification that waits for them stands in `signoff/pending`.
+The clock driver and both modulators are built (`clkgen`, `levelshift`, `chopper_in` and `chopper_out`), and so are the device tables, the all-region fit and the noise extraction. The preamplifier `preamp`, a folded flipped voltage follower, is sized from them, drawn as an xschem schematic and laid out in 20,873 um2, within a target of 22,000 um2. The top cell `chopamp` places the five cells with the slot of the ripple filter and routes between them in 54,490 um2 (`doc/chopamp.md`). Every cell is signed off on the project's own R and C extraction. The preamplifier's extracted netlist is held by the `devices` bench, `noise_static` (`.noise` against the sizer, and the trnoise source of the chopped bench against `.noise`) and the `step` bench, which also reads the static gain. The chopped benches run on the whole extracted block: `clock` (gap and duty error), `tone` (gain and distortion), `chop` (noise, supply current and NEF, with `.noise` of the block and a fitted trnoise source), `offset` (40 mismatch samples) and `rejection` (10 samples), each failing any run in which a node leaves the rails. `make characterise` runs the long form of `chop` and the spread of its CI form (`doc/characterisation.md`). The ripple stretch row misses until the ripple filter of later work is built, and it stands in `signoff/pending` with the views and studies not built yet.
 
 ## Set-up
 
@@ -16,17 +16,17 @@ Tests:
 
     python3 -m pip install numpy PyYAML Jinja2 klayout matplotlib pytest pytest-xdist && make size test
 
-`bash .ci/run` does both from a clean clone, installs what is missing and prints the wall and CPU time of each step. Run as `taskset -c 0,1 bash .ci/run` on a clean clone at commit 4de42a2 with an empty HOME and the shared folder beside it, it took 33.4 min on two cores and ended SIGNOFF OPEN, with every failed row on the pending list:
+`bash .ci/run` does both from a clean clone, installs what is missing and prints the wall and CPU time of each step. Run as `taskset -c 0,1 bash .ci/run` on a clean clone at commit a629be1 with an empty HOME and the shared folder beside it, it took 40.6 min on two cores and ended SIGNOFF PASS, with no failed row:
 
 | step | wall (s) | CPU (s) |
 | --- | --- | --- |
 | python packages | 2 | 2 |
-| `make all` | 197 | 249 |
-| `signoff run` | 1670 | 2934 |
-| `make size test` (675 passed, 2 expected failures) | 137 | 141 |
-| CI in all | 2006 | 3326 |
+| `make all` | 142 | 201 |
+| `signoff run` | 2154 | 4220 |
+| `make size test` (818 passed, 2 expected failures) | 140 | 139 |
+| CI in all | 2438 | |
 
-Inside `signoff run`, the spec benches took 1453 s and the three faults 216 s. That commit signs off every cell on the R and C extraction, which costs about 1.4 times the CPU of the capacitance-only netlists in the chopped and step benches (`doc/preamp.md`, Extraction); at commit 19bc8bf, with capacitance only, CI took 26.8 min. The top cell `chopamp` came after it and adds its DRC, LVS, extraction and LEF, and no bench.
+Inside `signoff run`, the spec benches took 1918 s and the three faults 235 s. `doc/chopamp.md` (Cost) gives each bench's core-minutes against the plan's cost table. A stretch row gates nothing, so the missed ripple row leaves the verdict at PASS while it stands in `signoff/pending` with the views and studies not built yet.
 
 ## Sign-off
 
@@ -48,7 +48,8 @@ The project signs off with `signoff`, a tool that the project needs and does not
 | `make layout` | each drawn cell placed and wired with klayout.db, and the top placed from the built cells and routed, then every built layout checked against rule capm.10 (`vitrik/layout/capm.py`), which neither the kit's deck nor Magic checks | `gds/CELL.gds` |
 | `make views` | LEF abstracts of the drawn cells | `lef/CELL.lef` |
 | `make extract` | R and C extraction of every cell by Magic, with `extresist` on every net but the supplies, reduced by the star-mesh transform where that adds no resistor; the netlists that signoff holds and simulates (`doc/preamp.md`, Extraction) | `rc/CELL.spice` |
-| `make test` | the project's own tests | |
+| `make test` | the project's own tests, one worker a core | |
+| `make characterise` | outside CI, about three core-hours: the chopped noise bench's CI form at every corner, its long form of 80 ms at tt and at the corner of the largest figure, and ten repeats of the CI form at each, with the report | `characterise/`, `doc/characterisation.md` |
 
 Every ngspice run has a run folder of its own and one thread (`OMP_NUM_THREADS=1`, and `set num_threads=1` in its `.spiceinit`, because this ngspice starts a second thread for bsim4 otherwise).
 
@@ -56,7 +57,8 @@ Every ngspice run has a run folder of its own and one thread (`OMP_NUM_THREADS=1
 
 | document | contents |
 | --- | --- |
-| `doc/chopamp.md` | the top cell, its ports, floorplan, routing, area and checks |
+| `doc/chopamp.md` | the top cell, its ports, floorplan, routing, area and checks, the benches on the block, its signed-off figures and their cost |
+| `doc/characterisation.md` | the long form and spread of the chopped noise bench, written by `make characterise` |
 | `doc/clock_driver.md` | the clock driver and modulators, their sizes and signed-off figures |
 | `doc/preamp.md` | the preamplifier, its bias and common-mode feedback, the sizer, its sizes and predictions, its layout and extraction, its extracted, chopped, step and transient-noise figures, and its fault |
 | `doc/device_models.md` | device tables, the all-region fit, thermal and flicker noise, and their misses |

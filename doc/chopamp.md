@@ -130,6 +130,64 @@ The flat estimate of the CI form agrees with the direct integral within 4 %. The
 
 The measured spread is 1.6 to 2.5 times the 0.58 dB that the bench prints. Twenty consecutive 4 ms pieces of the 80 ms record at tt, read the same way, spread by 1.23 dB, so the excess lies in the noise of one run and not between runs. A run without the trnoise source read 0.7 nV/rtHz against about 20 nV/rtHz with it, so the simulator's own error is not the cause, and each bin alone scatters as a chi-squared figure of two degrees of freedom should. The bins of one piece therefore move together, and the printed spread, which assumes independent bins, is too small. The cause is not found.
 
+## Signed-off figures
+
+`taskset -c 0,1 bash .ci/run` on a clean clone at commit a629be1 with an empty HOME ended SIGNOFF PASS: lock, LEF, DRC, PEX and LVS of the six cells, all 15 rows of the specification and the project's own rows, and the three faults. Every figure below comes from that run (`build/signoff/chopamp/spec/values.csv`), on the extracted netlists. The worst corner of each row is in bold, for a two-sided row the corner farthest from the middle of its window.
+
+| row | limit | unit | tt | ss_cold | ss_hot | ff_cold | ff_hot | sf_cold | sf_hot | fs_cold | fs_hot |
+| --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
+| noise | ≤ 2 | uVrms | 0.5713 | 0.7337 | 0.7392 | 0.5763 | 0.7265 | 0.5175 | **0.8609** | 0.5668 | 0.8085 |
+| supply_current | ≤ 30 | uA | 19.41 | 19.52 | 19.25 | 19.62 | **20.47** | 19.54 | 19.3 | 19.59 | 20.01 |
+| gain | ≥ 33, ≤ 35 | dB | 33.92 | 34.05 | 33.73 | 34.03 | **33.66** | 34.06 | 33.72 | 34.02 | 33.68 |
+| clock_gap | ≥ 2 | ns | 13.56 | 14.22 | 18.82 | **10.24** | 14.13 | 12.11 | 14.71 | 12.18 | 16.48 |
+| gmid_prediction | ≤ 10 | % | 7.401 | 7.349 | **8.701** | 7.658 | 8.411 | 7.13 | 8.514 | 7.172 | 8.594 |
+| gain_prediction | ≤ 2 | dB | 0.2566 | 0.2219 | 0.3254 | 0.2325 | 0.3221 | 0.2231 | 0.3196 | 0.2289 | **0.3296** |
+| noise_prediction | ≤ 2 | dB | 0.4809 | **0.632** | 0.5487 | 0.5038 | 0.499 | 0.5392 | 0.4919 | 0.5373 | 0.5399 |
+| trnoise_check | ≤ 2 | dB | 0.2823 | 0.1269 | **0.817** | 0.1872 | 0.132 | 0.6633 | 0.3896 | 0.5956 | 0.6494 |
+| nef (stretch) | ≤ 6 |  | 3.233 | **5.36** | 3.141 | 4.221 | 3.183 | 3.783 | 3.662 | 4.149 | 3.502 |
+| thd (stretch) | ≤ 1 | % | 0.00291 | 0.00196 | 0.00384 | 0.00283 | **0.00573** | 0.00152 | 0.00478 | 0.00145 | 0.00453 |
+| duty | ≤ 0.1 | % | 0.00025 | 0.00091 | 8e-05 | 0.00099 | 0.00036 | 0.00059 | **0.00149** | 0.00072 | 0.00022 |
+| overshoot | ≤ 10 | % | 1.38 | 1.15 | 1.479 | 1.283 | **1.676** | 1.185 | 1.565 | 1.213 | 1.535 |
+| static_gain | ≥ 33, ≤ 35 | dB | 34.2 | 34.26 | 34.15 | 34.23 | 34.11 | **34.27** | 34.15 | 34.23 | 34.11 |
+| settle | ≤ 5 | us | 3.502 | 3.68 | **4.429** | 2.876 | 4.111 | 3.28 | 4.207 | 3.264 | 4.207 |
+
+The rows with mismatch samples run at tt only, as the specification gives them, and are judged on the mean plus and minus three sigma:
+
+| row | limit | unit | samples at tt | mean − 3 sigma | mean + 3 sigma |
+| --- | --- | --- | --- | --- | --- |
+| offset | ≥ -50, ≤ 50 | uV | 40 | -3.528 | -2.613 |
+| area | ≤ 60000 | um2 | | 54490.2 | |
+| psrr (stretch) | ≥ 80 | dB | 10 | 84.95 | 121.2 |
+| cmrr (stretch) | ≥ 80 | dB | 10 | 83.98 | 116.3 |
+| ripple (stretch) | ≤ 50 | uV | 40 | -1083 | 3037 |
+
+The ripple stretch row misses by a factor of 60, since the chopped offset of the preamplifier is the ripple and the ripple filter is not built, and it stays in `signoff/pending` with its figure. The rejection figures are lower bounds at the default tolerances (see Offset and rejection). NEF reaches 5.36 at ss_cold, under the stretch row's 6 and above the sizer's own target of 4.0, because the block reads 0.8 to 1.9 dB above the sizer's folded noise prediction (see the long form above). The three faults were caught: `halved_degeneration` by `static_gain` from `step`, `weak_shifter_pulldown` by `clock_gap` on the block, and `swapped_worst_corner` by the sizer's own test.
+
+## Cost
+
+Measured from the file times of each run of the CI run above (two runs at a time on two cores), against the plan's cost table:
+
+| item | runs | chopped ms | plan at 38 s a chopped ms (core-min) | plan at 25 s (core-min) | measured (core-min) | s a chopped ms |
+| --- | --- | --- | --- | --- | --- | --- |
+| `tone`, 2.25 ms | 9 | 20 | 13 | 8.5 | 14.2 | 42 |
+| `chop`, operating point, `.noise`, 4.25 ms | 9 | 38 | 24 | 16 | 20.1 | 32 |
+| `offset`, 0.35 ms, a model load each | 40 | 14 | 12 | 9 | 12.0 | 51 |
+| `rejection`, 0.6 ms | 10 | 6 | 5 | 3.5 | 3.9 | 39 |
+| `noise_static` | 9 | | 9 | 9 | 7.9 | |
+| `clock`, 0.2625 ms on the block (one bench, the plan had two on the clock cells) | 9 | 2.4 | 3.5 | 3.5 | 3.1 | 78 |
+| `devices`, `step` | 18 | | 2 | 2 | 1.9 | |
+| benches before the faults, in all | | | 76.5 (with 8 of checks) | 59.5 (with 8 of checks) | 63.0 (`spec` took 1918 s on two cores) | |
+
+The costs a chopped millisecond include each run's model load and operating point, which weigh most in the short records of `offset` and `clock`. The lock, LEF, DRC, PEX and LVS took 60 s, and the faults 235 s after the rest.
+
+| CI step under `taskset -c 0,1` | wall (s) |
+| --- | --- |
+| python packages | 2 |
+| `make all` | 142 |
+| `signoff run` | 2154 |
+| `make size test` (818 passed, 2 expected failures) | 140 |
+| CI in all | 2438 (40.6 min) |
+
 ## Offset and rejection
 
 The `offset` and `rejection` benches run the whole extracted block (`build/rc/chopamp.spice`) chopped and without noise, from one template (`templates/benches/offset.spice.j2`). The inputs sit at the common mode of 1.65 V through the 1 kOhm source resistors, 1 uA flows into `ibias`, each output carries 2 pF, and `clk` runs at 40 kHz. As in the `tone` deck, a piecewise-linear source puts one time point 20 ns ahead of every `clk` edge, built for the deck's own duty cycle and stop time. Every read spans whole chopper periods of 50 us. The output is referred to the input by the sizer's predicted chopped gain at the corner (34.18 dB at tt), which both scripts print as `gain_used_db`.
@@ -222,6 +280,10 @@ The time a run is measured from the writing of the deck to that of the record, t
 
 ## Known limits
 
+- `vn_sigma_db`, the spread that `chop` prints, assumes independent bins and reads 0.58 dB where ten repeats measured 0.95 to 1.47 dB. The cause is not found.
+- The block's chopped noise reads 0.8 to 1.9 dB above the sizer's folded prediction, and NEF at ss_cold (5.36) lies above the sizer's target of 4.0. The sizer's noise model is not corrected here.
+- `noise_static` still finds its operating point by Sparse alone, which is how `chop` met a false point at ff_hot. A false point there would read as a large density error, not as a pass, but it is not checked against the rails.
+- The CI takes 40.6 min of its 45 on two cores, so a further bench on the block needs a cost cut first.
 - The block is 5,000 um2 above the plan's estimate, though under the limit.
 - Antenna rules are not run by the sign-off, and the long metal 1 clock columns (about 90 um at the left edge) and the metal 3 channel have not been checked for them.
 - The 1 um distance and the shields cover the top's own wiring. The clock and signal tracks inside `chopper_in` keep their drawn pitch of 0.8 um.
