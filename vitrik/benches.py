@@ -163,11 +163,11 @@ def render(spec, half_series):
     common["taps"] = held_taps(half_series, common["common_mode"])
     chopper_period = 2 * common["clock_period"]
     decks = {}
+    clock_stop = chopper_period * (CHOPPER_PERIODS + 0.25)
     for name, duty in CLOCK_DUTY.items():
         decks[name] = environment.get_template("clock.spice.j2").render(
-            common, name=name, duty=duty, step=1e-6, stop=chopper_period * (CHOPPER_PERIODS + 0.25),
-            edges=MEASURED_EDGES, trtol=CLOCK_TRTOL,
-            ahead=ahead_source(common["clock_period"], duty, chopper_period * (CHOPPER_PERIODS + 0.25)))
+            common, name=name, duty=duty, step=1e-6, stop=clock_stop, edges=MEASURED_EDGES, trtol=CLOCK_TRTOL,
+            ahead=ahead_source(common["clock_period"], duty, clock_stop))
     period = 1 / TONE_FREQUENCY
     windows = tone_windows()
     decks["tone"] = environment.get_template("tone.spice.j2").render(
