@@ -1,5 +1,7 @@
 * {{ name }}: non-overlap of the chopper phases at the switch gates of the block, clk duty cycle {{ duty }}
-.option trtol={{ trtol }}
+* the direct Newton start of the operating point can throw a resistor body of RL out of range, which ngspice
+* prints as an error before gmin stepping finds the point, so the run goes to gmin stepping at once
+.option trtol={{ trtol }} noopiter
 
 vdd vdd 0 {vdd}
 vddl vddl 0 {vddl}

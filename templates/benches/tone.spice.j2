@@ -1,5 +1,7 @@
 * tone: chopped block, {{ frequency }} Hz at {{ small * 1e3 }} mVpp then {{ large * 1e3 }} mVpp, one whole period each after settling
-.option trtol={{ trtol }}
+* the direct Newton start of the operating point can throw a resistor body of RL out of range, which ngspice
+* prints as an error before gmin stepping finds the point, so the run goes to gmin stepping at once
+.option trtol={{ trtol }} noopiter
 
 vdd vdd 0 {vdd}
 vddl vddl 0 {vddl}

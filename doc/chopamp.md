@@ -108,6 +108,7 @@ Every chopped bench instantiates `chopamp` as `xdut` and runs the block's flat R
 | point ahead of each `clk` edge | a piecewise-linear source with one corner 20 ns before every edge (`benches.ahead_source`) | a long step into an edge can throw the resistor bodies of RL onto a false solution; pulse sources whose corners fell on the clock's own breakpoints left 173 of 180 edges without a point ahead, and the tone run at fs_cold then left the rails at 2156.25 us |
 | `trtol` | 5 (`offset` and `rejection`: 3) | 5 held all nine corners within the rails over 8.25 ms of the tone deck and moved the gain by under 0.001 dB from 3 at fs_cold |
 | `.nodeset` | divider state, outputs, `amplified_p/n`, `cm` and every tap of RL at the common mode | the first guess of the operating point otherwise threw a resistor body of RL out of range (chop at tt) |
+| operating point | `tone`, `clock`, `offset` and `rejection` go to gmin stepping at once (`.option noopiter`) | the direct Newton start threw a resistor body of RL out of range, which ngspice prints as an error and signoff voids (the `weak_shifter_pulldown` copy at fs_cold in the CI run at df994cd) |
 | saved vectors | only those that the post script reads | the flat block has some 3,500 nodes |
 | rail bound | both outputs, `amplified_p/n`, X and `cm` within the rails by 0.3 V, over the whole record | a false solution fails the run |
 
