@@ -26,7 +26,7 @@ Tests:
 | `make size test` (818 passed, 2 expected failures) | 140 | 139 |
 | CI in all | 2438 | |
 
-Inside `signoff run`, the spec benches took 1918 s and the three faults 235 s. `doc/chopamp.md` (Cost) gives each bench's core-minutes against the plan's cost table. A stretch row gates nothing, so the missed ripple row leaves the verdict at PASS while it stands in `signoff/pending` with the views and studies not built yet.
+Inside `signoff run`, the spec benches took 1918 s and the three faults 235 s. A second run of the same benches at commit df994cd took 52.2 min, with each bench run 25 to 100 % slower on the same machine (rejection 46 s a run against 23 s), and ended SIGNOFF FAIL: the `weak_shifter_pulldown` copy's clock run at fs_cold was voided by an error in the direct Newton start of its operating point. Commit 690e0c4 sends the tone and clock decks to gmin stepping at once, which ran that deck clean; no CI run has been made since, and the margin under 45 minutes depends on the machine's speed. `doc/chopamp.md` (Cost) gives each bench's core-minutes against the plan's cost table. A stretch row gates nothing, so the missed ripple row leaves the verdict at PASS while it stands in `signoff/pending` with the views and studies not built yet.
 
 ## Sign-off
 
