@@ -10,13 +10,12 @@ import numpy as np
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from vitrik import benches, waveform  # noqa: E402
+from vitrik import benches, chopped, waveform  # noqa: E402
 
 DATA = "tone.txt"
 SIGNALS = ("source_p", "source_n", "output_p", "output_n")
-# nodes held within the rails: both outputs of each stage, the X nodes and the midpoint of RL
-BOUNDED = ("output_p", "output_n", "xdut.amplified_p", "xdut.amplified_n", "xdut.xpreamp.xp", "xdut.xpreamp.xn",
-           "xdut.xpreamp.cm")
+# nodes held within the rails, as in every chopped bench
+BOUNDED = chopped.BOUNDED
 # an output without an in-phase part above this reads as this, so the gain row fails instead of the run
 LEAST_GAIN_DB = -60.0
 
