@@ -11,7 +11,8 @@ export OMP_NUM_THREADS := 1
 
 .PHONY: all tables models size cells netlists benches devices layout views extract signoff characterise test clean
 
-all: tables models size cells netlists benches devices layout views extract
+# the benches start from the extracted block's operating point, so they come last
+all: tables models size cells netlists devices layout views extract benches
 
 tables: $(TABLES)
 

@@ -27,7 +27,7 @@ BOUNDED = ("outp", "outn", "xdut.amplified_p", "xdut.amplified_n", "xdut.xpreamp
            "xdut.xpreamp_cm")
 
 OPERATING_POINT = "chop_op.raw"
-PLAIN_NODE = re.compile(r"v\(([a-z0-9_.]+)\)", re.IGNORECASE)
+START_NAMES = {"output_p": "outp", "output_n": "outn", "input_p": "inp", "input_n": "inn"}
 PRINTED_NODE = re.compile(r"^v\(([a-z0-9_.]+)\)\s*=\s*(\S+)$", re.IGNORECASE)
 OPERATING_POINT_TOLERANCE = 1e-3
 
@@ -52,14 +52,14 @@ class BenchError(RuntimeError):
 
 def circuit(environment, values, clock, noise_run=False):
     instance = " ".join(NETS[port] for port in NETS)
-    common, vddl = values["common_mode"], environment["SIGNOFF_VDDL"]
+    common = values["common_mode"]
     return [
         f".include {environment['SIGNOFF_HEADER']}",
         # ngspice runs .noise only with its Sparse solver, while the sign-off header asks for KLU
         *([".option sparse"] if noise_run else []),
         f".include {environment['SIGNOFF_NETLIST']}",
         f"vdd vdd 0 dc {environment['SIGNOFF_VDD']}",
-        f"vddl vddl 0 dc {vddl}",
+        f"vddl vddl 0 dc {environment['SIGNOFF_VDDL']}",
         f"iref vdd ibias dc {values['reference_current']:g}",
         f"vcm common 0 dc {common:g}",
         "ep srcp common drive 0 0.5",
@@ -70,11 +70,15 @@ def circuit(environment, values, clock, noise_run=False):
         f"cloadn outn 0 {values['load_capacitance']:g}",
         *clock,
         f"xdut {instance} {CELL}",
-        # the resistor bodies of RL can throw the first guess of the operating point out of range
-        f".nodeset v(outp)={common:g} v(outn)={common:g} v(xdut.amplified_p)={common:g} v(xdut.amplified_n)={common:g}",
-        f".nodeset v(xdut.xpreamp_cm)={common:g} v(xdut.xclkgen_select1)=0 v(xdut.xclkgen_select2)={vddl}",
-        benches.held_taps(values["half_series"], common, separator="_"),
     ]
+
+
+def started(values, held=()):
+    """The block's operating point at tt as the chopped decks start, with this bench's names of its ports and
+    without the nodes that sources hold, and node damping, since a resistor body of RL thrown far out of range
+    is an error that voids the run."""
+    start = {node: value for node, value in values["start"].items() if node not in held}
+    return [".option nodedamping", benches.starting_nodeset(start, START_NAMES)]
 
 
 def held_clock(vdd):
@@ -97,6 +101,7 @@ def operating_point_deck(environment, values):
     return "\n".join([
         "* chop: operating point of the block with the clock held, by the sign-off header's solver",
         *circuit(environment, values, held_clock(vdd)),
+        *started(values, held=[f"xdut.{phase}" for phase in HELD_PHASES]),
         "vdrive drive 0 dc 0",
         f"iacross {first} {second} dc 0",
         ".control",
@@ -111,36 +116,11 @@ def operating_point_deck(environment, values):
     ])
 
 
-def read_operating_point(path):
-    """Node voltages of an ascii raw file of one operating point."""
-    path = Path(path)
-    try:
-        lines = path.read_text().splitlines()
-        count = int(next(line for line in lines if line.startswith("No. Variables:")).split(":")[1])
-        start, values = lines.index("Variables:"), lines.index("Values:")
-        names = [lines[start + 1 + index].split()[1] for index in range(count)]
-        numbers = [float(lines[values + 1].split()[1])] + [float(lines[values + 1 + index].split()[0])
-                                                          for index in range(1, count)]
-    except (OSError, StopIteration, ValueError, IndexError) as error:
-        raise BenchError(f"{path}: no operating point can be read ({error})") from None
-    voltages = {}
-    for name, value in zip(names, numbers):
-        match = PLAIN_NODE.fullmatch(name)
-        if match:
-            voltages[match.group(1)] = value
-    if not voltages or not all(math.isfinite(value) for value in voltages.values()):
-        raise BenchError(f"{path}: the operating point holds no finite node voltages")
-    return voltages
-
-
 def check_operating_point(voltages, vdd, margin=benches.RAIL_MARGIN):
-    missing = [node for node in BOUNDED if node not in voltages]
-    if missing:
-        raise BenchError(f"the operating point has no {', '.join(missing)}")
-    outside = [f"{node} at {voltages[node]:.4g} V" for node in BOUNDED
-               if not -margin <= voltages[node] <= vdd + margin]
-    if outside:
-        raise BenchError(f"the operating point with the clock held is false: {', '.join(outside)}")
+    try:
+        benches.point_within_rails(voltages, BOUNDED, vdd, margin)
+    except benches.StartError as error:
+        raise BenchError(f"the operating point with the clock held {error}") from None
 
 
 def noise_deck(environment, values, ports, found, points, voltages):
@@ -184,6 +164,7 @@ def transient_deck(environment, values, fit, stop):
         f".option trtol={benches.TONE_TRTOL}",
         *circuit(environment, values,
                  running_clock(environment["SIGNOFF_VDDL"], values["clock_period"], stop)),
+        *started(values),
         f"vdrive drive 0 dc 0 sin(0 {PILOT_AMPLITUDE:g} {PILOT_FREQUENCY:g})",
         f"itrnoise {first} {second} dc 0 {fit.source(trnoise.CHOP_STEP)}",
         ".control",
@@ -317,9 +298,11 @@ def run(arguments, environment):
     folder = Path(environment["SIGNOFF_DIR"])
     try:
         values = benches.values(spec.load(arguments.spec))
-        values["half_series"] = benches.rl_half_series(arguments.sized)
+        values["start"] = benches.read_start(arguments.start)
+    except benches.StartError as error:
+        raise BenchError(str(error)) from None
     except (OSError, spec.SpecError, ValueError, KeyError, TypeError) as error:
-        raise BenchError(f"{arguments.spec} or {arguments.sized}: {error}") from None
+        raise BenchError(f"{arguments.spec}: {error}") from None
     netlist = environment["SIGNOFF_NETLIST"]
     try:
         vdd, temp = float(environment["SIGNOFF_VDD"]), float(environment["SIGNOFF_TEMP"])
@@ -332,7 +315,7 @@ def run(arguments, environment):
         noise_static.spice_init(folder)
         (folder / "chop_op.spice").write_text(operating_point_deck(environment, values))
         noise_static.spice(folder, "chop_op", OPERATING_POINT, CELL)
-        voltages = read_operating_point(folder / OPERATING_POINT)
+        voltages = ngspice.read_operating_point(folder / OPERATING_POINT)
         check_operating_point(voltages, vdd)
         shapes, text = noise_deck(environment, values, ports, found, arguments.points, voltages)
         (folder / "chop_noise.spice").write_text(text)
@@ -372,7 +355,8 @@ def report(fit, reading, record):
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Chopped input-referred noise, supply current and NEF of the block.")
     parser.add_argument("--spec", default=str(ROOT / "specs" / "sensor_3v3.yaml"))
-    parser.add_argument("--sized", default=str(ROOT / "build" / "sized" / "sensor_3v3.json"))
+    parser.add_argument("--start", default=str(ROOT / "build" / "benches" / benches.START_FILE),
+                        help="the block's operating point at tt, which make benches writes")
     parser.add_argument("--points", type=int, default=20, help=".noise points per decade")
     parser.add_argument("--record", type=float, default=RECORD, help="record after settling, in seconds")
     parser.add_argument("--direct", action="store_true",

@@ -156,15 +156,25 @@ def test_decks_put_the_current_across_rs():
     environment = {"SIGNOFF_HEADER": "header.spice", "SIGNOFF_NETLIST": "cells.spice", "SIGNOFF_VDD": "3.3",
                    "SIGNOFF_VDDL": "1.8"}
     values = {"common_mode": 1.65, "reference_current": 1e-6, "source_resistance": 1e3, "load_capacitance": 2e-12,
-              "clock_period": 25e-6, "half_series": 13}
+              "clock_period": 25e-6, "start": START}
     fit = chop.trnoise.Fit(1e-22, 1e-18, 1.0, 50.0, 1e5, 0.01, 0.02, 100.0)
     text = chop.transient_deck(environment, values, fit, STOP)
     assert "itrnoise xdut.xpreamp_xp xdut.xpreamp_xn dc 0 trnoise(" in text
     assert "2e-06" in text.split("itrnoise")[1].splitlines()[0]
     assert "xdut vdd vddl 0 inp inn outp outn clk ibias chopamp" in text
     assert "vahead ahead 0 pwl( 0 0 6.23e-06 1 1.873e-05 0 3.123e-05 1" in text
-    assert "v(xdut.xpreamp_rlp_12)=1.65" in text and "v(xdut.xpreamp_rln_1)=1.65" in text
-    assert "rlp_13" not in text
+    assert ".option nodedamping\n.nodeset v(outp)=1.655 v(outn)=1.654 v(inp)=1.65 v(inn)=1.65 v(xdut.phi1)=1.8" in text
+
+
+def test_operating_point_deck_starts_without_the_held_phases():
+    environment = {"SIGNOFF_HEADER": "header.spice", "SIGNOFF_NETLIST": "cells.spice", "SIGNOFF_VDD": "3.3",
+                   "SIGNOFF_VDDL": "1.8"}
+    values = {"common_mode": 1.65, "reference_current": 1e-6, "source_resistance": 1e3, "load_capacitance": 2e-12,
+              "clock_period": 25e-6, "start": START}
+    text = chop.operating_point_deck(environment, values)
+    assert "vheld_phi1 xdut.phi1 0 dc 0" in text
+    assert ".nodeset v(outp)=1.655 v(outn)=1.654 v(inp)=1.65 v(inn)=1.65 v(xdut.xpreamp_cm)=1.655" in text
+    assert "v(xdut.phi1)" not in text and ".option nodedamping" in text
 
 
 def test_band_density_by_hand():
@@ -208,10 +218,12 @@ def raw(path, voltages):
 
 
 SANE = {node: 1.65 for node in chop.BOUNDED} | {"vdd": 3.3, "xdut.x0.x0.t1": 1.6}
+START = {"output_p": 1.655, "output_n": 1.654, "input_p": 1.65, "input_n": 1.65, "xdut.phi1": 1.8,
+         "xdut.xpreamp_cm": 1.655}
 
 
 def test_operating_point_is_read_and_held_to_the_rails(tmp_path):
-    voltages = chop.read_operating_point(raw(tmp_path / "op.raw", SANE))
+    voltages = chop.ngspice.read_operating_point(raw(tmp_path / "op.raw", SANE))
     assert voltages == pytest.approx(SANE)
     chop.check_operating_point(voltages, 3.3)
     for value, passes in ((3.59, True), (3.61, False), (-0.29, True), (-0.31, False), (-469.4, False)):
@@ -228,10 +240,13 @@ def test_operating_point_is_read_and_held_to_the_rails(tmp_path):
 def test_garbled_operating_point_fails(tmp_path):
     path = raw(tmp_path / "op.raw", SANE)
     path.write_text(path.read_text().replace("Values:", "Valeurs:"))
-    with pytest.raises(chop.BenchError, match="no operating point"):
-        chop.read_operating_point(path)
-    with pytest.raises(chop.BenchError, match="no operating point"):
-        chop.read_operating_point(tmp_path / "none.raw")
+    with pytest.raises(chop.ngspice.SimulationError, match="no operating point"):
+        chop.ngspice.read_operating_point(path)
+    with pytest.raises(chop.ngspice.SimulationError, match="no operating point"):
+        chop.ngspice.read_operating_point(tmp_path / "none.raw")
+    path.write_text(raw(tmp_path / "nan.raw", SANE).read_text().replace("1.650000000e+00", "nan"))
+    with pytest.raises(chop.ngspice.SimulationError, match="no finite node voltages"):
+        chop.ngspice.read_operating_point(path)
 
 
 def test_noise_run_must_find_the_checked_point():
@@ -248,7 +263,7 @@ def test_noise_deck_starts_every_node_from_the_checked_point():
     environment = {"SIGNOFF_HEADER": "header.spice", "SIGNOFF_NETLIST": "cells.spice", "SIGNOFF_VDD": "3.3",
                    "SIGNOFF_VDDL": "1.8"}
     values = {"common_mode": 1.65, "reference_current": 1e-6, "source_resistance": 1e3, "load_capacitance": 2e-12,
-              "clock_period": 25e-6, "half_series": 13}
+              "clock_period": 25e-6, "start": START}
     found = [{"name": "x0", "kind": "res_xhigh_po_1p41", "sizes": {"l": 9.83}, "nodes": ["a", "b", "vss"],
               "group": "resistor"}]
     _, text = chop.noise_deck(environment, values, list(chop.NETS), found, 20, SANE)

@@ -97,8 +97,11 @@ def run(module, capsys, path, *extra, prediction=None):
 
 # decks
 
+START = {"output_p": 1.655, "output_n": 1.654, "input_p": 1.65, "input_n": 1.65, "xdut.xclkgen_select1": 0.0,
+         "xdut.xclkgen_select2": 1.8}
+
 def test_decks():
-    decks = benches.render(spec.load(ROOT / "specs" / "sensor_3v3.yaml"), 13)
+    decks = benches.render(spec.load(ROOT / "specs" / "sensor_3v3.yaml"), START)
     offset, rejection = decks["offset"], decks["rejection"]
     assert offset.splitlines()[0].startswith("* offset: ")
     assert "vclk clk 0 pulse(0 {vddl} 6.25e-06 1n 1n 7.499" in offset
@@ -110,11 +113,11 @@ def test_decks():
     assert benches.ahead_source(CLOCK, 0.5, REJECTION_STOP) in rejection
     assert "vdd vdd 0 pwl(0 {vdd} 0.0003 {vdd} 0.0003001 {vdd+0.01})" in rejection
     assert "vcommon common 0 pwl(0 1.65 0.00045 1.65 0.0004501 1.66)" in rejection
-    assert ".option trtol=5 noopiter\n" in offset
-    assert ".option trtol=3 noopiter\n" in rejection
+    assert ".option trtol=5 nodedamping\n" in offset
+    assert ".option trtol=3 nodedamping\n" in rejection
     for deck in (offset, rejection):
         assert "xdut vdd vddl 0 input_p input_n output_p output_n clk ibias chopamp" in deck
-        assert ".nodeset v(xdut.xclkgen.select1)=0 v(xdut.xclkgen.select2)={vddl}" in deck
+        assert benches.starting_nodeset(START) + "\n" in deck
         assert "v(xdut.xpreamp.cm) v(vdd)" in deck
 
 

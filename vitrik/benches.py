@@ -1,9 +1,11 @@
 import json
 import math
+import re
 from pathlib import Path
 
 import jinja2
 
+from vitrik import corners, ngspice
 from vitrik.size import preamp
 
 TEMPLATES = Path(__file__).resolve().parents[1] / "templates" / "benches"
@@ -21,6 +23,9 @@ TONE_AMPLITUDES = (1e-3, 4e-3)
 TONE_SETTLE = 250e-6
 # a node of a chopped run beyond a rail by more than this holds a false solution
 RAIL_MARGIN = 0.3
+# nodes held within the rails: both outputs of each stage, the X nodes and the midpoint of RL
+BOUNDED = ("output_p", "output_n", "xdut.amplified_p", "xdut.amplified_n", "xdut.xpreamp.xp", "xdut.xpreamp.xn",
+           "xdut.xpreamp.cm")
 # a time point is forced this far ahead of every clk edge, so that no long step runs into an edge
 EDGE_LEAD = 20e-9
 # trtol=5 held every corner within the rails over 8.25 ms of the tone deck on the block and moved the gain by
@@ -55,6 +60,26 @@ REJECTION_TRTOL = 3
 # rejection above about 95 dB, and the figures are lower bounds; 1e-4 kept the jumps under 2 nV for 1.7 times
 # the CPU, which the two-core CI cannot afford
 REJECTION_RELTOL = None
+
+
+# The chopped decks start from the block's own operating point at tt, solved once after extraction with clk
+# low as at the start of every bench. From partial first guesses the direct Newton start failed in every run,
+# and gmin stepping then threw a resistor body of RL out of range in 7 of 507 operating points at tt, with and
+# without mismatch (negative beyond about 70 V across a body), which ngspice prints as an error that voids the
+# run. From the whole start no run printed it in 594, and 542 of them converged without stepping. Node
+# damping holds each Newton step of an operating point under 10 V where the start is far, at the cold corners.
+START_CORNER = "tt"
+START_FILE = "start.json"
+# gmin stepping threw a resistor body out of range in about one solve in 300 even with node damping, so a
+# failed start is solved once more by source stepping
+START_OPTIONS = ("klu nodedamping", "klu nodedamping noopiter gminsteps=0")
+START_NODES = {"output_p": "output_p", "output_n": "output_n", "input_p": "input_p", "input_n": "input_n"}
+# extraction splits a net into pieces named after it, net_t0 and net_n3
+PIECE = re.compile(r"(.+)_[tn]\d+")
+
+
+class StartError(ValueError):
+    pass
 
 
 class PredictionError(ValueError):
@@ -142,6 +167,108 @@ def held_taps(half_series, common_mode, width=100, separator="."):
     return wrapped(words, width)
 
 
+def flat(node):
+    """A bench's name of an inner net as the flat extracted block names it: xdut.xpreamp.cm is xdut.xpreamp_cm."""
+    head, _, rest = node.partition(".")
+    return f"{head}.{rest.replace('.', '_')}" if rest else node
+
+
+def point_within_rails(voltages, nodes, vdd, margin=RAIL_MARGIN):
+    missing = [node for node in nodes if node not in voltages]
+    if missing:
+        raise StartError(f"has no {', '.join(missing)}")
+    outside = [f"{node} at {voltages[node]:.4g} V" for node in nodes if not -margin <= voltages[node] <= vdd + margin]
+    if outside:
+        raise StartError(f"is false: {', '.join(outside)}")
+
+
+def schematic_nets(voltages):
+    """The bench nodes and the block's own nets of an operating point, without the pieces of wire that
+    extraction splits a net into and without the nodes inside kit devices."""
+    nets = {name: value for name, value in voltages.items() if name.startswith("xdut.") and name.count(".") == 1}
+    kept = {name: value for name, value in nets.items()
+            if not (PIECE.fullmatch(name) and PIECE.fullmatch(name).group(1) in nets)}
+    return {node: voltages[node] for node in START_NODES if node in voltages} | kept
+
+
+def finite_number(value):
+    return isinstance(value, (int, float)) and not isinstance(value, bool) and math.isfinite(value)
+
+
+def checked_start(start):
+    if not isinstance(start, dict):
+        raise StartError("the start is no table of node voltages")
+    missing = [node for node in START_NODES if node not in start]
+    if missing:
+        raise StartError(f"the start has no {', '.join(missing)}")
+    if not any(node.startswith("xdut.") for node in start):
+        raise StartError("the start holds no net of the block")
+    foreign = [node for node in start if node not in START_NODES and not node.startswith("xdut.")]
+    if foreign:
+        raise StartError(f"the start names {', '.join(map(str, foreign[:3]))}, which is no bench node or block net")
+    wrong = [node for node, value in start.items() if not finite_number(value)]
+    if wrong:
+        raise StartError(f"the start holds no finite voltage for {', '.join(wrong[:3])}")
+    return start
+
+
+def starting_nodeset(start, names=START_NODES, width=100):
+    """One .nodeset card of the start. It opens with a bench node, so that a block whose nets are renamed
+    leaves ngspice a card with a known node, which it takes with a warning for the rest (a card of unknown
+    nodes alone is a syntax error)."""
+    start = checked_start(start)
+    words = [".nodeset"] + [f"v({names[node]})={start[node]:.6g}" for node in START_NODES]
+    words += [f"v({node})={value:.6g}" for node, value in sorted(start.items()) if node not in START_NODES]
+    return wrapped(words, width)
+
+
+def read_start(path):
+    path = Path(path)
+    try:
+        start = json.loads(path.read_text())
+    except (OSError, ValueError) as error:
+        raise StartError(f"{path}: no start can be read ({error}); make benches writes it") from None
+    try:
+        return checked_start(start.get("voltages") if isinstance(start, dict) else None)
+    except StartError as error:
+        raise StartError(f"{path}: {error}") from None
+
+
+def start_corner(limits):
+    found = [corner for corner in corners.load(limits) if corner.name == START_CORNER]
+    if not found:
+        raise StartError(f"{limits}: no corner {START_CORNER} to solve the start at")
+    return found[0]
+
+
+def starting_point(spec, half_series, netlist, folder):
+    """The block's operating point at tt as every chopped bench starts, from the extracted netlist."""
+    netlist = Path(netlist)
+    if not netlist.is_file():
+        raise StartError(f"{netlist} is missing; make extract writes it")
+    corner = start_corner(spec.limits)
+    if "vddl" not in corner.params:
+        raise StartError(f"{spec.limits}: corner {corner.name} sets no vddl")
+    common = values(spec)
+    environment = jinja2.Environment(loader=jinja2.FileSystemLoader(TEMPLATES),
+                                     undefined=jinja2.StrictUndefined, keep_trailing_newline=True)
+    failures = []
+    for options in START_OPTIONS:
+        deck = environment.get_template("start.spice.j2").render(
+            common, header=ngspice.corner_header(corner), options=options, vdd=corner.vdd,
+            vddl=corner.params["vddl"], netlist=netlist.resolve(),
+            taps=held_taps(half_series, common["common_mode"], separator="_"))
+        try:
+            solved = ngspice.simulate(ngspice.Run("start", deck, Path(folder)))
+            voltages = ngspice.read_operating_point(solved / "start.raw")
+            point_within_rails(voltages, [flat(node) for node in BOUNDED], corner.vdd)
+        except (ngspice.SimulationError, StartError) as error:
+            failures.append(f"{options}: {error}")
+            continue
+        return schematic_nets(voltages)
+    raise StartError(f"no start of the block at {corner.name}: {'; '.join(failures)}")
+
+
 def rl_half_series(sized):
     return json.loads(Path(sized).read_text())["preamp"]["cell"]["rl_half_series"]
 
@@ -156,11 +283,11 @@ def values(spec):
     }
 
 
-def render(spec, half_series):
+def render(spec, start):
     environment = jinja2.Environment(loader=jinja2.FileSystemLoader(TEMPLATES),
                                      undefined=jinja2.StrictUndefined, keep_trailing_newline=True)
     common = values(spec)
-    common["taps"] = held_taps(half_series, common["common_mode"])
+    common["start"] = starting_nodeset(start)
     chopper_period = 2 * common["clock_period"]
     decks = {}
     clock_stop = chopper_period * (CHOPPER_PERIODS + 0.25)
@@ -191,11 +318,14 @@ def render(spec, half_series):
     return decks
 
 
-def write(spec, folder, half_series):
+def write(spec, folder, start):
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    paths = []
-    for name, text in render(spec, half_series).items():
+    path = folder / START_FILE
+    path.write_text(json.dumps({"generator": "vitrik benches", "corner": START_CORNER,
+                                "voltages": checked_start(start)}, indent=1) + "\n")
+    paths = [path]
+    for name, text in render(spec, start).items():
         path = folder / f"{name}.spice"
         path.write_text(text)
         paths.append(path)

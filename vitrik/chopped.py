@@ -8,9 +8,7 @@ import numpy as np
 from vitrik import benches, spec, waveform
 
 ROOT = Path(__file__).resolve().parents[1]
-# nodes held within the rails: both outputs of each stage, the X nodes and the midpoint of RL
-BOUNDED = ("output_p", "output_n", "xdut.amplified_p", "xdut.amplified_n", "xdut.xpreamp.xp", "xdut.xpreamp.xn",
-           "xdut.xpreamp.cm")
+BOUNDED = benches.BOUNDED
 # every clk period of the record must lie this close to the specified one
 CLOCK_TOLERANCE = 1e-4
 

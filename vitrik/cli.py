@@ -56,8 +56,10 @@ def command_cells(arguments):
 
 def command_benches(arguments):
     spec = specification.load(arguments.spec)
-    half_series = benches.rl_half_series(Path(arguments.build) / "sized" / f"{spec.point}.json")
-    for path in benches.write(spec, Path(arguments.build) / "benches", half_series):
+    build = Path(arguments.build)
+    half_series = benches.rl_half_series(sized_path(build, spec.point))
+    start = benches.starting_point(spec, half_series, build / "rc" / "chopamp.spice", build / "benches" / "start")
+    for path in benches.write(spec, build / "benches", start):
         print(path)
 
 
@@ -71,14 +73,14 @@ def main(argv=None):
     described = commands.add_parser("cells", help="describe the cells of a sized point")
     described.add_argument("spec")
     described.set_defaults(run=command_cells)
-    decks = commands.add_parser("benches", help="write the benches of a point")
+    decks = commands.add_parser("benches", help="write the benches of a point, after extraction")
     decks.add_argument("spec")
     decks.set_defaults(run=command_benches)
     arguments = parser.parse_args(argv)
     try:
         return arguments.run(arguments) or 0
     except (specification.SpecError, corners.CornerError, ngspice.SimulationError, preamp.SizingError,
-            OSError, json.JSONDecodeError, KeyError) as error:
+            benches.StartError, OSError, json.JSONDecodeError, KeyError) as error:
         print(f"vitrik: {error}", file=sys.stderr)
         return 1
 

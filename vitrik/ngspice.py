@@ -18,6 +18,9 @@ ERROR_PATTERNS = re.compile(
 )
 
 
+NODE_VOLTAGE = re.compile(r"v\(([a-z0-9_.]+)\)", re.IGNORECASE)
+
+
 class SimulationError(RuntimeError):
     pass
 
@@ -124,6 +127,28 @@ def read_table(path):
     if not np.all(np.isfinite(data)):
         raise SimulationError(f"{path}: nan or infinite value")
     return {name: data[:, column] for column, name in enumerate(names)}
+
+
+def read_operating_point(path):
+    """Node voltages of an ascii raw file of one operating point."""
+    path = Path(path)
+    try:
+        lines = path.read_text().splitlines()
+        count = int(next(line for line in lines if line.startswith("No. Variables:")).split(":")[1])
+        start, values = lines.index("Variables:"), lines.index("Values:")
+        names = [lines[start + 1 + index].split()[1] for index in range(count)]
+        numbers = [float(lines[values + 1].split()[1])] + [float(lines[values + 1 + index].split()[0])
+                                                          for index in range(1, count)]
+    except (OSError, StopIteration, ValueError, IndexError) as error:
+        raise SimulationError(f"{path}: no operating point can be read ({error})") from None
+    voltages = {}
+    for name, value in zip(names, numbers):
+        match = NODE_VOLTAGE.fullmatch(name)
+        if match:
+            voltages[match.group(1)] = value
+    if not voltages or not all(math.isfinite(value) for value in voltages.values()):
+        raise SimulationError(f"{path}: the operating point holds no finite node voltages")
+    return voltages
 
 
 def check_log(path):

@@ -1,7 +1,7 @@
 * {{ name }}: non-overlap of the chopper phases at the switch gates of the block, clk duty cycle {{ duty }}
-* the direct Newton start of the operating point can throw a resistor body of RL out of range, which ngspice
-* prints as an error before gmin stepping finds the point, so the run goes to gmin stepping at once
-.option trtol={{ trtol }} noopiter
+* the operating point starts from the block's own at tt, and node damping holds its Newton steps under 10 V,
+* since a resistor body of RL thrown far out of range is an error that voids the run
+.option trtol={{ trtol }} nodedamping
 
 vdd vdd 0 {vdd}
 vddl vddl 0 {vddl}
@@ -11,12 +11,8 @@ vclk clk 0 pulse(0 {vddl} {{ clock_period / 4 }} 1n 1n {{ clock_period * duty - 
 * resistor bodies of RL onto a false solution
 {{ ahead }}
 
-* the divider can rest between its two states at the operating point, so start it in one, and the
-* resistor bodies of RL can throw the first guess of the operating point out of range without the outputs held
-.nodeset v(xdut.xclkgen.select1)=0 v(xdut.xclkgen.select2)={vddl}
-.nodeset v(output_p)={{ common_mode }} v(output_n)={{ common_mode }} v(xdut.amplified_p)={{ common_mode }}
-.nodeset v(xdut.amplified_n)={{ common_mode }} v(xdut.xpreamp.cm)={{ common_mode }}
-{{ taps }}
+* the block's operating point at tt with clk low, the divider in one of its two states
+{{ start }}
 
 * inputs at the common mode through the source resistors
 vcommon common 0 {{ common_mode }}

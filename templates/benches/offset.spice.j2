@@ -1,8 +1,7 @@
 * {{ name }}: chopped block without noise, inputs at the common mode, clk duty cycle {{ duty }}{% if steps %}, a {{ '%g' % (steps.size * 1e3) }} mV step of vdd at {{ '%g' % (steps.supply * 1e6) }} us and of the input common mode at {{ '%g' % (steps.common * 1e6) }} us{% endif %}
-* with mismatch the operating point's direct Newton start failed in every sample, and in some it first threw
-* a resistor body of RL out of range, which ngspice prints as an error before gmin stepping finds the same
-* point, so the run goes to gmin stepping at once
-.option trtol={{ trtol }} noopiter{% if reltol %} reltol={{ reltol }}{% endif %}
+* the operating point starts from the block's own at tt, and node damping holds its Newton steps under 10 V,
+* since a resistor body of RL thrown far out of range is an error that voids the run
+.option trtol={{ trtol }} nodedamping{% if reltol %} reltol={{ reltol }}{% endif %}
 
 {% if steps -%}
 * each step rises over {{ '%g' % (steps.rise * 1e9) }} ns
@@ -17,12 +16,9 @@ vclk clk 0 pulse(0 {vddl} {{ clock_period / 4 }} 1n 1n {{ clock_period * duty - 
 * resistor bodies of RL onto a false solution
 {{ ahead }}
 
-* first guesses as in the tone bench; gmin stepping can still leave the divider between its states or in the
-* other one, and the clock settles it long before the first read
-.nodeset v(xdut.xclkgen.select1)=0 v(xdut.xclkgen.select2)={vddl}
-.nodeset v(output_p)={{ common_mode }} v(output_n)={{ common_mode }} v(xdut.amplified_p)={{ common_mode }}
-.nodeset v(xdut.amplified_n)={{ common_mode }} v(xdut.xpreamp.cm)={{ common_mode }}
-{{ taps }}
+* the block's operating point at tt with clk low; under mismatch gmin stepping can still leave the divider
+* between its states or in the other one, and the clock settles it long before the first read
+{{ start }}
 
 * inputs at the common mode through the source resistors
 {% if steps -%}

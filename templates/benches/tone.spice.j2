@@ -1,7 +1,7 @@
 * tone: chopped block, {{ frequency }} Hz at {{ small * 1e3 }} mVpp then {{ large * 1e3 }} mVpp, one whole period each after settling
-* the direct Newton start of the operating point can throw a resistor body of RL out of range, which ngspice
-* prints as an error before gmin stepping finds the point, so the run goes to gmin stepping at once
-.option trtol={{ trtol }} noopiter
+* the operating point starts from the block's own at tt, and node damping holds its Newton steps under 10 V,
+* since a resistor body of RL thrown far out of range is an error that voids the run
+.option trtol={{ trtol }} nodedamping
 
 vdd vdd 0 {vdd}
 vddl vddl 0 {vddl}
@@ -10,12 +10,8 @@ vclk clk 0 pulse(0 {vddl} {{ clock_period / 4 }} 1n 1n {{ clock_period / 2 - 1e-
 * one time point ahead of every clk edge, since a long step into an edge could throw the
 * resistor bodies of RL onto a false solution
 {{ ahead }}
-* the divider can rest between its two states at the operating point, so start it in one, and the
-* resistor bodies of RL can throw the first guess of the operating point out of range without the outputs held
-.nodeset v(xdut.xclkgen.select1)=0 v(xdut.xclkgen.select2)={vddl}
-.nodeset v(output_p)={{ common_mode }} v(output_n)={{ common_mode }} v(xdut.amplified_p)={{ common_mode }}
-.nodeset v(xdut.amplified_n)={{ common_mode }} v(xdut.xpreamp.cm)={{ common_mode }}
-{{ taps }}
+* the block's operating point at tt with clk low, the divider in one of its two states
+{{ start }}
 
 * differential tone, each amplitude starting at its own period, the larger one added in phase
 vcommon common 0 {{ common_mode }}

@@ -107,8 +107,8 @@ Every chopped bench instantiates `chopamp` as `xdut` and runs the block's flat R
 | --- | --- | --- |
 | point ahead of each `clk` edge | a piecewise-linear source with one corner 20 ns before every edge (`benches.ahead_source`) | a long step into an edge can throw the resistor bodies of RL onto a false solution; pulse sources whose corners fell on the clock's own breakpoints left 173 of 180 edges without a point ahead, and the tone run at fs_cold then left the rails at 2156.25 us |
 | `trtol` | 5 (`offset` and `rejection`: 3) | 5 held all nine corners within the rails over 8.25 ms of the tone deck and moved the gain by under 0.001 dB from 3 at fs_cold |
-| `.nodeset` | divider state, outputs, `amplified_p/n`, `cm` and every tap of RL at the common mode | the first guess of the operating point otherwise threw a resistor body of RL out of range (chop at tt) |
-| operating point | `tone`, `clock`, `offset` and `rejection` go to gmin stepping at once (`.option noopiter`) | the direct Newton start threw a resistor body of RL out of range, which ngspice prints as an error and signoff voids (the `weak_shifter_pulldown` copy at fs_cold in the CI run at df994cd) |
+| `.nodeset` | every net of the block at its operating point at tt with `clk` low (`build/benches/start.json`, 227 nets, solved by `make benches` after extraction); the card opens with the bench's outputs and inputs | from partial first guesses the direct Newton start failed and gmin stepping threw a resistor body of RL out of range (see Soundness of the runs) |
+| operating point | direct Newton from that start, `.option nodedamping` | damping holds each Newton step under 10 V where the start is far, so that no body of RL is thrown out of range |
 | saved vectors | only those that the post script reads | the flat block has some 3,500 nodes |
 | rail bound | both outputs, `amplified_p/n`, X and `cm` within the rails by 0.3 V, over the whole record | a false solution fails the run |
 
@@ -252,7 +252,18 @@ In the second draw the largest error took 1.36 of its 2 nV of resolution (sample
 
 Every run fails when `outp`, `outn`, `amplified_p`, `amplified_n`, either X or `cm` leaves the rails by more than 0.3 V, as in `tone`. The upper rail is the largest recorded `vdd`, 3.31 V after the supply step. The record's own `clk` must keep each period within 1e-4 of 25 us and rise as often as due within each read, so that a read spans whole chopper periods of the clock that ran. A read that is not a whole number of periods, a record that ends before the last read does, a missing, repeated, garbled or non-finite column and a missing or non-numeric prediction fail the run.
 
-With mismatch the direct Newton start of the operating point failed in all 40 samples of the offset bench. In 15 of them it first drove a resistor body of RL out of range (`Error: 2.92483e+241, 2 out of range for ^` at sample 3), ngspice printed that error and then found the operating point by gmin stepping, and signoff voided those runs. Both decks therefore go to gmin stepping at once (`.option noopiter`). Hand runs of `.op` with it printed no error in those 15 samples, and in the three compared (samples 3, 4 and 9) gave the outputs, `cm` and the divider's nodes of the voided runs to every printed digit. Gmin stepping does not keep out the error in every case. The reference run of sample 20003 (`reltol=1e-5`) printed the same overflow during true gmin stepping and then completed, and such a run of the bench would be voided and leave its row unmeasured, never met. Gmin stepping does not keep the `.nodeset` of the divider, so in several samples the divider starts between its states (about 0.9 V on both select nodes) or in the other one. The clock settles it within the first periods, four chopper periods ahead of the first read, and the figures of those samples lie among the others.
+With mismatch the direct Newton start of the operating point failed in all 40 samples of the offset bench. In 15 of them it first drove a resistor body of RL out of range (`Error: 2.92483e+241, 2 out of range for ^` at sample 3), ngspice printed that error and then found the operating point by gmin stepping, and signoff voided those runs. The decks then went to gmin stepping at once (`.option noopiter`), but gmin stepping too throws a body out of range now and then: the CI run on record for commit 9f72b57 voided `offset` at tt sample 16 and the `weak_shifter_pulldown` copy's `clock` run at fs_cold (`Error: 1.28996e+181, 2 out of range for ^` in `b.xdut.x110.x0.brbody`, during dynamic gmin stepping). The kit's body of res_xhigh_po has the resistance `rbody*(1 - bp2 + bp2*sqrt(1 + (bq2*|v|*Efac)^2))` with `bp2 = -0.1228`, which falls to zero and turns negative beyond about 68 V across a body of 9.83 um, so one wide Newton step can run away.
+
+Hand runs of the operating point alone, taken from the CI decks of commit df994cd with signoff's start-up file (`ngbehavior=hsa`), counted the runs that printed the error:
+
+| start | runs | error printed | found without stepping |
+| --- | --- | --- | --- |
+| partial first guesses, `noopiter` (the decks of 9f72b57) | 507 | 7 | none tried |
+| the same with `nodedamping` | 507 | 1 (in true gmin stepping) | none tried |
+| partial first guesses, source stepping (`noopiter gminsteps=0`) | 207 | 13 | none tried |
+| every net of the block from the tt operating point, `nodedamping` | 594 | 0 | 542 |
+
+The runs were 120 and then 300 more mismatch samples at tt (seeds 1 to 420), the nine corners of the `clock`, `tone` and `weak_shifter_pulldown` clock decks, and 20 mismatch samples at each of fs_cold, ss_cold and sf_hot, which CI does not run; the last row covers the first 207 and 387 more. The runs that still needed gmin stepping from the whole start were the cold corners (sf_cold, the fault copy's ss_cold, and most mismatch samples at ss_cold). Every chopped deck, and `chop`'s operating point and transient, therefore start from that operating point with node damping. `make benches` solves it once with the same first guesses as before and, if that solve fails or leaves the rails, once more by source stepping. A net that a block lacks, as a renamed wire in a fault's copy might, draws a warning from ngspice and is passed over, since the card opens with a bench node. Gmin stepping does not keep the `.nodeset` of the divider, so in several samples the divider still starts between its states (about 0.9 V on both select nodes) or in the other one. The clock settles it within the first periods, four chopper periods ahead of the first read, and the figures of those samples lie among the others.
 
 ### Figures
 
@@ -290,7 +301,7 @@ The time a run is measured from the writing of the deck to that of the record, t
 - The 1 um distance and the shields cover the top's own wiring. The clock and signal tracks inside `chopper_in` keep their drawn pitch of 0.8 um.
 - The top has no substrate ring of its own. Each cell keeps its own ring tied to `vss`.
 - The rejection figures are lower bounds, shown to hold against a tighter setting on 20 samples at tt, not proved for every record. The least resolution of 2 nV was set at `reltol=1e-4`; at the default tolerances each record's own resolution (31 nV and more) rules. The three-sigma statistic over bounds is not itself a bound on the statistic of the true figures.
-- With mismatch the operating point is found by gmin stepping, which overflowed a resistor body of RL once in 20 reference runs. A bench run that meets it is voided and its row reads as not measured.
+- At the cold corners the operating point still needs gmin stepping from the start of tt. No run of 594 threw a body out of range with node damping, but that is a count, not a proof, and a run that meets it is voided and its row reads as not measured.
 - Only `vdd` is stepped. `vddl` and the 1 uA into `ibias` are held.
 - The rejection deck runs at the default `reltol` to fit the two-core CI, so its figures are lower bounds near 100 dB where `reltol=1e-4` resolved 113 to 130 dB.
 - The input-referred figures use the predicted chopped gain, which lies 0.26 dB above the gain that `tone` measured at tt, so `vos_uv` and `ripple_uv` read 3 % low and the rejection figures 0.26 dB high.
