@@ -114,7 +114,7 @@ def test_decks():
     assert "vdd vdd 0 pwl(0 {vdd} 0.0003 {vdd} 0.0003001 {vdd+0.01})" in rejection
     assert "vcommon common 0 pwl(0 1.65 0.00045 1.65 0.0004501 1.66)" in rejection
     assert ".option trtol=5 nodedamping\n" in offset
-    assert ".option trtol=3 nodedamping\n" in rejection
+    assert ".option trtol=3 nodedamping reltol=0.0003\n" in rejection
     for deck in (offset, rejection):
         assert "xdut vdd vddl 0 input_p input_n output_p output_n clk ibias chopamp" in deck
         assert benches.starting_nodeset(START) + "\n" in deck

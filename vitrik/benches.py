@@ -56,10 +56,11 @@ REJECTION_QUIET = 2
 REJECTION_STEP = 10e-3
 REJECTION_RISE = 100e-9
 REJECTION_TRTOL = 3
-# at the default reltol the period means of a still record jump by up to 0.12 uV at the input, which hides
-# rejection above about 95 dB, and the figures are lower bounds; 1e-4 kept the jumps under 2 nV for 1.7 times
-# the CPU, which the two-core CI cannot afford
-REJECTION_RELTOL = None
+# at the default reltol the period means of a still record jump by up to 0.12 uV at the input, so the figures
+# were bounds of 88 to 103 dB whose three sigma over ten samples fell below 80 dB on one machine and above it on
+# another; 3e-4 lifted the bounds of three samples to 110 to 121 dB for 1.1 times the CPU, where 1e-4 resolved
+# 115 to 129 dB for 1.8 times
+REJECTION_RELTOL = 3e-4
 
 
 # The chopped decks start from the block's own operating point at tt, solved once after extraction with clk

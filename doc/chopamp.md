@@ -214,7 +214,15 @@ The mean of one chopper period in a still record does not stay constant. Now and
 | `trtol=1`, `reltol=1e-4` | 0.06 | 2.2 | -15.4 | 111 |
 | `trtol=1`, `reltol=1e-5`, `vntol=1e-8`, `abstol=1e-14` (reference) | 0.03 | 1.6 | -14.8 | 209 |
 
-The CPU times come from runs three at a time on a loaded machine and compare only with each other. The first row's CPU is that of the same deck without the steps. With the default tolerances the ten samples of `signoff sim signoff/chopamp.toml rejection --corner tt --samples 10 -j 3` at commit 185824e showed jumps of up to 119 nV (sample 8), the figures were bounds of 90 to 105 dB, and the three-sigma figures of 83.0 and 80.8 dB sat within 3 dB of the rows, though the changes themselves lie near 2 and 15 nV. Until commit c2e3788 the rejection deck ran at `reltol=1e-4`, where the jumps of sample 8 fell to 1.1 nV, for about twice the CPU, and the table below and the figures under Figures come from that setting. The two-core CI could not afford it (its rejection runs took 49 s each against 29 s at the default), so the deck now runs at the default `reltol`. Four mismatch samples at tt at the default (`signoff sim` of that deck, `--samples 4`) read resolutions of 31 to 121 nV and bounds of 96 to 103 dB for `psrr_db` and 98 to 105 dB for `cmrr_db`, where `reltol=1e-4` gave 121 to 126 and 113 to 115 dB. The printed figures are therefore lower bounds some 20 dB under the rejection that the tighter setting resolves. The offset bench runs at `trtol=5` since commit c2e3788, which moved the offset of six samples by under 0.1 uV from `trtol=3`, 500 times below its limit.
+The CPU times come from runs three at a time on a loaded machine and compare only with each other. The first row's CPU is that of the same deck without the steps. With the default tolerances the ten samples of `signoff sim signoff/chopamp.toml rejection --corner tt --samples 10 -j 3` at commit 185824e showed jumps of up to 119 nV (sample 8), the figures were bounds of 90 to 105 dB, and the three-sigma figures of 83.0 and 80.8 dB sat within 3 dB of the rows, though the changes themselves lie near 2 and 15 nV. Until commit c2e3788 the rejection deck ran at `reltol=1e-4`, where the jumps of sample 8 fell to 1.1 nV, for about twice the CPU, and the table below and the figures under Figures come from that setting. The two-core CI could not afford it (its rejection runs took 49 s each against 29 s at the default), so the deck then ran at the default `reltol`. Four mismatch samples at tt at the default (`signoff sim` of that deck, `--samples 4`) read resolutions of 31 to 121 nV and bounds of 96 to 103 dB for `psrr_db` and 98 to 105 dB for `cmrr_db`, where `reltol=1e-4` gave 121 to 126 and 113 to 115 dB. Those bounds spread so widely that their three-sigma figure over ten samples depends on the machine: the CI run at a629be1 here gave 84.9 and 84.0 dB, the CI run on record for commit 9f72b57 78.9 and 79.7 dB, below the rows. The deck therefore now runs at `reltol=3e-4`. Hand runs of the rejection deck that `make benches` wrote at commit b69927b, with `reltol` set by hand, for samples 1 to 3 at tt (with the header of signoff's CI decks, on otherwise idle cores, read by `benches/rejection.py`) gave:
+
+| `reltol` | `psrr_db` | `cmrr_db` | CPU a run (s) |
+| --- | --- | --- | --- |
+| default | 88.3 to 102.5 | 91.4 to 103.0 | 24.8 to 35.6 |
+| 3e-4 | 111.4 to 120.9 | 109.9 to 114.8 | 30.7 to 33.7 |
+| 1e-4 | 127.2 to 129.4 | 115.1 to 115.5 | 49.8 to 52.5 |
+
+The printed figures stay lower bounds where the script says so, now some 10 dB under the rejection that `reltol=1e-4` resolves instead of 20 to 30 dB. The offset bench runs at `trtol=5` since commit c2e3788, which moved the offset of six samples by under 0.1 uV from `trtol=3`, 500 times below its limit.
 
 The script takes the resolution of a record as twice the largest spread of the single period means within a still stretch, and at least 2 nV. The still stretches are the first read together with the two periods ahead of it (100 to 300 us) and each of the two later reads. A change is the difference of two means, each of which can be off by one jump, hence twice the spread. At `reltol=1e-4` the change also read up to 0.45 nV off the reference in samples whose records barely wandered, and 2 nV keeps four times that. Adding the resolution makes each figure a lower bound, and where the change lies within the resolution the script prints that the figure is a bound only. The reference setting was run by hand on the decks of all ten samples of the sign-off run below, and every printed figure lies under the reference's figure:
 
@@ -300,10 +308,10 @@ The time a run is measured from the writing of the deck to that of the record, t
 - Antenna rules are not run by the sign-off, and the long metal 1 clock columns (about 90 um at the left edge) and the metal 3 channel have not been checked for them.
 - The 1 um distance and the shields cover the top's own wiring. The clock and signal tracks inside `chopper_in` keep their drawn pitch of 0.8 um.
 - The top has no substrate ring of its own. Each cell keeps its own ring tied to `vss`.
-- The rejection figures are lower bounds, shown to hold against a tighter setting on 20 samples at tt, not proved for every record. The least resolution of 2 nV was set at `reltol=1e-4`; at the default tolerances each record's own resolution (31 nV and more) rules. The three-sigma statistic over bounds is not itself a bound on the statistic of the true figures.
+- The rejection figures are lower bounds, shown to hold against a tighter setting on 20 samples at tt, not proved for every record. The least resolution of 2 nV was set at `reltol=1e-4`; at `reltol=3e-4` each record's own resolution rules where it is larger. The three-sigma statistic over bounds is not itself a bound on the statistic of the true figures.
 - At the cold corners the operating point still needs gmin stepping from the start of tt. No run of 594 threw a body out of range with node damping, but that is a count, not a proof, and a run that meets it is voided and its row reads as not measured.
 - Only `vdd` is stepped. `vddl` and the 1 uA into `ibias` are held.
-- The rejection deck runs at the default `reltol` to fit the two-core CI, so its figures are lower bounds near 100 dB where `reltol=1e-4` resolved 113 to 130 dB.
+- The rejection deck runs at `reltol=3e-4` to fit the two-core CI, so its figures are lower bounds of 110 to 121 dB where `reltol=1e-4` resolved 115 to 129 dB.
 - The input-referred figures use the predicted chopped gain, which lies 0.26 dB above the gain that `tone` measured at tt, so `vos_uv` and `ripple_uv` read 3 % low and the rejection figures 0.26 dB high.
 - The offset and rejection benches run at tt only, as their rows ask.
 - The ripple row is missed by a factor of 60 until the ripple filter is built.
