@@ -30,6 +30,9 @@ OPERATING_POINT = "chop_op.raw"
 START_NAMES = {"output_p": "outp", "output_n": "outn", "input_p": "inp", "input_n": "inn"}
 PRINTED_NODE = re.compile(r"^v\(([a-z0-9_.]+)\)\s*=\s*(\S+)$", re.IGNORECASE)
 OPERATING_POINT_TOLERANCE = 1e-3
+# both solves converge far inside that tolerance: at the default reltol the direct start from tt stopped
+# 1.2 mV short of the point at ss_hot (X at 2.4188 V, where reltol=1e-5 and the .noise run found 2.4176 V)
+OPERATING_POINT_RELTOL = 1e-5
 
 # the clock held for .noise: every NMOS switch off and the PMOS of phase 1 on, so each input gate conducts
 # through its PMOS alone, since the kit gives a fully-on nfet_g5v0d10v5 negative thermal noise
@@ -102,6 +105,7 @@ def operating_point_deck(environment, values):
         "* chop: operating point of the block with the clock held, by the sign-off header's solver",
         *circuit(environment, values, held_clock(vdd)),
         *started(values, held=[f"xdut.{phase}" for phase in HELD_PHASES]),
+        f".option reltol={OPERATING_POINT_RELTOL:g}",
         "vdrive drive 0 dc 0",
         f"iacross {first} {second} dc 0",
         ".control",
@@ -133,6 +137,7 @@ def noise_deck(environment, values, ports, found, points, voltages):
         "* chop: .noise of the block with the clock held, current across RS as the input",
         *circuit(environment, values, held_clock(vdd), noise_run=True),
         start,
+        f".option reltol={OPERATING_POINT_RELTOL:g}",
         "vdrive drive 0 dc 0",
         f"iacross {first} {second} dc 0 ac 1",
         *noise_static.noise_lines(probes, elements, printed + control, "iacross", points,

@@ -174,7 +174,7 @@ def test_operating_point_deck_starts_without_the_held_phases():
     text = chop.operating_point_deck(environment, values)
     assert "vheld_phi1 xdut.phi1 0 dc 0" in text
     assert ".nodeset v(outp)=1.655 v(outn)=1.654 v(inp)=1.65 v(inn)=1.65 v(xdut.xpreamp_cm)=1.655" in text
-    assert "v(xdut.phi1)" not in text and ".option nodedamping" in text
+    assert "v(xdut.phi1)" not in text and ".option nodedamping" in text and ".option reltol=1e-05" in text
 
 
 def test_band_density_by_hand():
@@ -267,5 +267,5 @@ def test_noise_deck_starts_every_node_from_the_checked_point():
     found = [{"name": "x0", "kind": "res_xhigh_po_1p41", "sizes": {"l": 9.83}, "nodes": ["a", "b", "vss"],
               "group": "resistor"}]
     _, text = chop.noise_deck(environment, values, list(chop.NETS), found, 20, SANE)
-    assert "v(xdut.x0.x0.t1)=1.6" in text and ".option sparse" in text
+    assert "v(xdut.x0.x0.t1)=1.6" in text and ".option sparse" in text and ".option reltol=1e-05" in text
     assert text.index("print v(outp)") > text.index("\nop\n")

@@ -65,10 +65,10 @@ REJECTION_RELTOL = 3e-4
 
 # The chopped decks start from the block's own operating point at tt, solved once after extraction with clk
 # low as at the start of every bench. From partial first guesses the direct Newton start failed in every run,
-# and gmin stepping then threw a resistor body of RL out of range in 7 of 507 operating points at tt, with and
-# without mismatch (negative beyond about 70 V across a body), which ngspice prints as an error that voids the
-# run. From the whole start no run printed it in 594, and 542 of them converged without stepping. Node
-# damping holds each Newton step of an operating point under 10 V where the start is far, at the cold corners.
+# and gmin stepping then threw a resistor body of RL out of range (its resistance turns negative beyond about
+# 70 V across it) in 7 of 507 hand-run operating points of the CI decks, which ngspice prints as an error that
+# voids the run. From the whole start none of 594 printed it, and 542 converged without stepping. Node damping
+# holds each Newton step of an operating point under 10 V where the start is far, at the cold corners.
 START_CORNER = "tt"
 START_FILE = "start.json"
 # gmin stepping threw a resistor body out of range in about one solve in 300 even with node damping, so a

@@ -271,7 +271,7 @@ Hand runs of the operating point alone, taken from the CI decks of commit df994c
 | partial first guesses, source stepping (`noopiter gminsteps=0`) | 207 | 13 | none tried |
 | every net of the block from the tt operating point, `nodedamping` | 594 | 0 | 542 |
 
-The runs were 120 and then 300 more mismatch samples at tt (seeds 1 to 420), the nine corners of the `clock`, `tone` and `weak_shifter_pulldown` clock decks, and 20 mismatch samples at each of fs_cold, ss_cold and sf_hot, which CI does not run; the last row covers the first 207 and 387 more. The runs that still needed gmin stepping from the whole start were the cold corners (sf_cold, the fault copy's ss_cold, and most mismatch samples at ss_cold). Every chopped deck, and `chop`'s operating point and transient, therefore start from that operating point with node damping. `make benches` solves it once with the same first guesses as before and, if that solve fails or leaves the rails, once more by source stepping. A net that a block lacks, as a renamed wire in a fault's copy might, draws a warning from ngspice and is passed over, since the card opens with a bench node. Gmin stepping does not keep the `.nodeset` of the divider, so in several samples the divider still starts between its states (about 0.9 V on both select nodes) or in the other one. The clock settles it within the first periods, four chopper periods ahead of the first read, and the figures of those samples lie among the others.
+The runs were 120 and then 300 more mismatch samples at tt (seeds 1 to 420), the nine corners of the `clock`, `tone` and `weak_shifter_pulldown` clock decks, and 20 mismatch samples at each of fs_cold, ss_cold and sf_hot, which CI does not run; the last row covers the first 207 and 387 more. The runs that still needed gmin stepping from the whole start were the cold corners (sf_cold, the fault copy's ss_cold, and most mismatch samples at ss_cold). Every chopped deck, and `chop`'s operating point and transient, therefore start from that operating point with node damping. `make benches` solves it once with the same first guesses as before and, if that solve fails or leaves the rails, once more by source stepping. A net that a block lacks, as a renamed wire in a fault's copy might, draws a warning from ngspice and is passed over, since the card opens with a bench node. `chop` solves its operating point with the clock held, and the `.noise` run after it, at `reltol=1e-5`, because its check holds the `.noise` run to that point within 1 mV, and from the start of tt the default tolerance stopped 1.2 mV short at ss_hot and 2 mV short at ff_hot (X at 2.4188 V where both solves at `reltol=1e-5` found 2.4176 V), which failed both runs in the CI run at commit cd35b04. Gmin stepping does not keep the `.nodeset` of the divider, so in several samples the divider still starts between its states (about 0.9 V on both select nodes) or in the other one. The clock settles it within the first periods, four chopper periods ahead of the first read, and the figures of those samples lie among the others.
 
 ### Figures
 
