@@ -16,17 +16,17 @@ Tests:
 
     python3 -m pip install numpy PyYAML Jinja2 klayout matplotlib pytest pytest-xdist && make size test
 
-`bash .ci/run` does both from a clean clone, installs what is missing and prints the wall and CPU time of each step. Run as `taskset -c 0,1 bash .ci/run` on a clean clone at commit a629be1 with an empty HOME and the shared folder beside it, it took 40.6 min on two cores and ended SIGNOFF PASS, with no failed row:
+`bash .ci/run` does both from a clean clone, installs what is missing and prints the wall and CPU time of each step. Run as `taskset -c 0,1 bash .ci/run` on a clean clone at commit aa81035 with an empty HOME and the shared folder beside it, it took 32.5 min on two cores and ended SIGNOFF PASS, with no failed row:
 
 | step | wall (s) | CPU (s) |
 | --- | --- | --- |
-| python packages | 2 | 2 |
-| `make all` | 142 | 201 |
-| `signoff run` | 2154 | 4220 |
-| `make size test` (818 passed, 2 expected failures) | 140 | 139 |
-| CI in all | 2438 | |
+| python packages | 1 | 1 |
+| `make all` | 101 | 149 |
+| `signoff run` | 1725 | 3420 |
+| `make size test` (843 passed, 2 expected failures) | 126 | 131 |
+| CI in all | 1953 | |
 
-Inside `signoff run`, the spec benches took 1918 s and the three faults 235 s. A second run of the same benches at commit df994cd took 52.2 min, with each bench run 25 to 100 % slower on the same machine (rejection 46 s a run against 23 s), and ended SIGNOFF FAIL: the `weak_shifter_pulldown` copy's clock run at fs_cold was voided by an error in the direct Newton start of its operating point. Commit 690e0c4 sends the tone and clock decks to gmin stepping at once, which ran that deck clean; no CI run has been made since, and the margin under 45 minutes depends on the machine's speed. `doc/chopamp.md` (Cost) gives each bench's core-minutes against the plan's cost table. A stretch row gates nothing, so the missed ripple row leaves the verdict at PASS while it stands in `signoff/pending` with the views and studies not built yet.
+Inside `signoff run`, the spec benches took 1502 s and the three faults 222 s. The machine's speed varies from day to day: the same benches took 40.6 min in all at commit a629be1 and 52.2 min at commit df994cd, each bench run there 25 to 100 % slower, so the margin under 45 minutes depends on it. The chopped decks start from the block's own operating point at tt, solved by `make benches` after extraction, because from partial first guesses gmin stepping now and then threw a resistor body of RL out of range, an error that voids the run (the CI run on record for commit 9f72b57 lost two offset samples (the first at tt sample 16) and the `weak_shifter_pulldown` copy's clock run at fs_cold to it; `doc/chopamp.md`, Soundness of the runs). `doc/chopamp.md` (Cost) gives each bench's core-minutes against the plan's cost table. A stretch row gates nothing, so the missed ripple row leaves the verdict at PASS while it stands in `signoff/pending` with the views and studies not built yet.
 
 ## Sign-off
 
@@ -43,7 +43,7 @@ The project signs off with `signoff`, a tool that the project needs and does not
 | `make size` | sizes the level shifter, the switches and the non-overlap delay from per-corner ngspice runs, then the preamplifier from the tables, the fit and the noise extraction, with its outline estimated from the layout's pitches and held to the area target | `sized/POINT.json` |
 | `make cells` | describes the cells from the sizes, for the schematics and for the layout | `cells/POINT.json`, `cells/POINT.layout.json` |
 | `make netlists` | xschem schematics and symbols from jinja2 templates, netlisted in batch with the kit's xschemrc; the top's schematic holds the other cells as symbols | `xschem/*.sch`, `xschem/*.sym`, `netlist/*.spice` |
-| `make benches` | the benches of the point | `benches/*.spice` |
+| `make benches` | the benches of the point, after extraction, with the block's operating point at tt that the chopped benches start from | `benches/*.spice`, `benches/start.json` |
 | `make devices` | every transistor, resistor and MIM variant of the drawn cells by Magic's generators from a Tcl script | `gds/devices/*.gds` |
 | `make layout` | each drawn cell placed and wired with klayout.db, and the top placed from the built cells and routed, then every built layout checked against rule capm.10 (`vitrik/layout/capm.py`), which neither the kit's deck nor Magic checks | `gds/CELL.gds` |
 | `make views` | LEF abstracts of the drawn cells | `lef/CELL.lef` |

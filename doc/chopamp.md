@@ -133,21 +133,21 @@ The measured spread is 1.6 to 2.5 times the 0.58 dB that the bench prints. Twent
 
 ## Signed-off figures
 
-`taskset -c 0,1 bash .ci/run` on a clean clone at commit a629be1 with an empty HOME ended SIGNOFF PASS: lock, LEF, DRC, PEX and LVS of the six cells, all 15 rows of the specification and the project's own rows, and the three faults. Every figure below comes from that run (`build/signoff/chopamp/spec/values.csv`), on the extracted netlists. The worst corner of each row is in bold, for a two-sided row the corner farthest from the middle of its window.
+`taskset -c 0,1 bash .ci/run` on a clean clone at commit aa81035 with an empty HOME ended SIGNOFF PASS in 32.5 min: lock, LEF, DRC, PEX and LVS of the six cells, all 15 rows of the specification and the project's own rows, and the three faults. Every figure below comes from that run (`build/signoff/chopamp/spec/values.csv`), on the extracted netlists. The worst corner of each row is in bold, for a two-sided row the corner farthest from the middle of its window.
 
 | row | limit | unit | tt | ss_cold | ss_hot | ff_cold | ff_hot | sf_cold | sf_hot | fs_cold | fs_hot |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
-| noise | ≤ 2 | uVrms | 0.5713 | 0.7337 | 0.7392 | 0.5763 | 0.7265 | 0.5175 | **0.8609** | 0.5668 | 0.8085 |
-| supply_current | ≤ 30 | uA | 19.41 | 19.52 | 19.25 | 19.62 | **20.47** | 19.54 | 19.3 | 19.59 | 20.01 |
+| noise | ≤ 2 | uVrms | 0.7232 | 0.4629 | 0.7019 | 0.5783 | **0.8795** | 0.6771 | 0.7613 | 0.6493 | 0.6764 |
+| supply_current | ≤ 30 | uA | 19.41 | 19.52 | 19.25 | 19.62 | **20.48** | 19.56 | 19.31 | 19.58 | 20.01 |
 | gain | ≥ 33, ≤ 35 | dB | 33.92 | 34.05 | 33.73 | 34.03 | **33.66** | 34.06 | 33.72 | 34.02 | 33.68 |
-| clock_gap | ≥ 2 | ns | 13.56 | 14.22 | 18.82 | **10.24** | 14.13 | 12.11 | 14.71 | 12.18 | 16.48 |
+| clock_gap | ≥ 2 | ns | 13.53 | 14.35 | 18.99 | **10.76** | 14.21 | 12.01 | 15.52 | 11.94 | 16.61 |
 | gmid_prediction | ≤ 10 | % | 7.401 | 7.349 | **8.701** | 7.658 | 8.411 | 7.13 | 8.514 | 7.172 | 8.594 |
-| gain_prediction | ≤ 2 | dB | 0.2566 | 0.2219 | 0.3254 | 0.2325 | 0.3221 | 0.2231 | 0.3196 | 0.2289 | **0.3296** |
+| gain_prediction | ≤ 2 | dB | 0.2568 | 0.2216 | 0.3253 | 0.2322 | 0.3223 | 0.223 | 0.3192 | 0.229 | **0.3298** |
 | noise_prediction | ≤ 2 | dB | 0.4809 | **0.632** | 0.5487 | 0.5038 | 0.499 | 0.5392 | 0.4919 | 0.5373 | 0.5399 |
-| trnoise_check | ≤ 2 | dB | 0.2823 | 0.1269 | **0.817** | 0.1872 | 0.132 | 0.6633 | 0.3896 | 0.5956 | 0.6494 |
-| nef (stretch) | ≤ 6 |  | 3.233 | **5.36** | 3.141 | 4.221 | 3.183 | 3.783 | 3.662 | 4.149 | 3.502 |
-| thd (stretch) | ≤ 1 | % | 0.00291 | 0.00196 | 0.00384 | 0.00283 | **0.00573** | 0.00152 | 0.00478 | 0.00145 | 0.00453 |
-| duty | ≤ 0.1 | % | 0.00025 | 0.00091 | 8e-05 | 0.00099 | 0.00036 | 0.00059 | **0.00149** | 0.00072 | 0.00022 |
+| trnoise_check | ≤ 2 | dB | 0.6184 | 0.4992 | 0.2363 | 0.4822 | 0.201 | **1.304** | 0.5952 | 0.5037 | 0.4173 |
+| nef (stretch) | ≤ 6 |  | 4.093 | 3.382 | 2.982 | 4.236 | 3.854 | **4.952** | 3.239 | 4.752 | 2.93 |
+| thd (stretch) | ≤ 1 | % | 0.00274 | 0.00178 | **0.00572** | 0.00297 | 0.00492 | 0.00183 | 0.00443 | 0.00177 | 0.0047 |
+| duty | ≤ 0.1 | % | 0.0005 | 0.00104 | 0.00062 | 0.00047 | 0.00025 | 0.00057 | 0.00066 | **0.00132** | 0.00029 |
 | overshoot | ≤ 10 | % | 1.38 | 1.15 | 1.479 | 1.283 | **1.676** | 1.185 | 1.565 | 1.213 | 1.535 |
 | static_gain | ≥ 33, ≤ 35 | dB | 34.2 | 34.26 | 34.15 | 34.23 | 34.11 | **34.27** | 34.15 | 34.23 | 34.11 |
 | settle | ≤ 5 | us | 3.502 | 3.68 | **4.429** | 2.876 | 4.111 | 3.28 | 4.207 | 3.264 | 4.207 |
@@ -156,38 +156,40 @@ The rows with mismatch samples run at tt only, as the specification gives them, 
 
 | row | limit | unit | samples at tt | mean − 3 sigma | mean + 3 sigma |
 | --- | --- | --- | --- | --- | --- |
-| offset | ≥ -50, ≤ 50 | uV | 40 | -3.528 | -2.613 |
+| offset | ≥ -50, ≤ 50 | uV | 40 | -3.57 | -2.635 |
 | area | ≤ 60000 | um2 | | 54490.2 | |
-| psrr (stretch) | ≥ 80 | dB | 10 | 84.95 | 121.2 |
-| cmrr (stretch) | ≥ 80 | dB | 10 | 83.98 | 116.3 |
+| psrr (stretch) | ≥ 80 | dB | 10 | 103.4 | 132.4 |
+| cmrr (stretch) | ≥ 80 | dB | 10 | 105.1 | 119.7 |
 | ripple (stretch) | ≤ 50 | uV | 40 | -1083 | 3037 |
 
-The ripple stretch row misses by a factor of 60, since the chopped offset of the preamplifier is the ripple and the ripple filter is not built, and it stays in `signoff/pending` with its figure. The rejection figures are lower bounds at the default tolerances (see Offset and rejection). NEF reaches 5.36 at ss_cold, under the stretch row's 6 and above the sizer's own target of 4.0, because the block reads 0.8 to 1.9 dB above the sizer's folded noise prediction (see the long form above). The three faults were caught: `halved_degeneration` by `static_gain` from `step`, `weak_shifter_pulldown` by `clock_gap` on the block, and `swapped_worst_corner` by the sizer's own test.
+
+
+The ripple stretch row misses by a factor of 60, since the chopped offset of the preamplifier is the ripple and the ripple filter is not built, and it stays in `signoff/pending` with its figure. The rejection figures are lower bounds at `reltol=3e-4` (see Offset and rejection). The noise figures are single draws whose spread is measured above: the largest, 0.88 uVrms at ff_hot, lies 7.1 dB under the limit, where the CI run at a629be1 had its largest at sf_hot (0.86 uVrms). NEF reaches 4.95 at sf_cold, under the stretch row's 6 and above the sizer's own target of 4.0 (5.36 at ss_cold at a629be1), because the block reads 0.8 to 1.9 dB above the sizer's folded noise prediction (see the long form above). The three faults were caught: `halved_degeneration` by `static_gain` from `step`, `weak_shifter_pulldown` by `clock_gap` on the block, and `swapped_worst_corner` by the sizer's own test.
 
 ## Cost
 
-Measured from the file times of each run of the CI run above (two runs at a time on two cores), against the plan's cost table:
+Measured from the file times of each run of the CI run above (two runs at a time on two cores), against the plan's cost table. The same benches ran 1.3 times as long at a629be1 and up to twice as long at df994cd on slower days of the same machine:
 
 | item | runs | chopped ms | plan at 38 s a chopped ms (core-min) | plan at 25 s (core-min) | measured (core-min) | s a chopped ms |
 | --- | --- | --- | --- | --- | --- | --- |
-| `tone`, 2.25 ms | 9 | 20 | 13 | 8.5 | 14.2 | 42 |
-| `chop`, operating point, `.noise`, 4.25 ms | 9 | 38 | 24 | 16 | 20.1 | 32 |
-| `offset`, 0.35 ms, a model load each | 40 | 14 | 12 | 9 | 12.0 | 51 |
-| `rejection`, 0.6 ms | 10 | 6 | 5 | 3.5 | 3.9 | 39 |
-| `noise_static` | 9 | | 9 | 9 | 7.9 | |
-| `clock`, 0.2625 ms on the block (one bench, the plan had two on the clock cells) | 9 | 2.4 | 3.5 | 3.5 | 3.1 | 78 |
-| `devices`, `step` | 18 | | 2 | 2 | 1.9 | |
-| benches before the faults, in all | | | 76.5 (with 8 of checks) | 59.5 (with 8 of checks) | 63.0 (`spec` took 1918 s on two cores) | |
+| `tone`, 2.25 ms | 9 | 20 | 13 | 8.5 | 8.6 | 25 |
+| `chop`, operating point, `.noise`, 4.25 ms | 9 | 38 | 24 | 16 | 16.1 | 25 |
+| `offset`, 0.35 ms, a model load each | 40 | 14 | 12 | 9 | 7.5 | 32 |
+| `rejection`, 0.6 ms at `reltol=3e-4` | 10 | 6 | 5 | 3.5 | 4.8 | 48 |
+| `noise_static` | 9 | | 9 | 9 | 8.1 | |
+| `clock`, 0.2625 ms on the block (one bench, the plan had two on the clock cells) | 9 | 2.4 | 3.5 | 3.5 | 2.3 | 59 |
+| `devices`, `step` | 18 | | 2 | 2 | 2.1 | |
+| benches before the faults, in all | | | 76.5 (with 8 of checks) | 59.5 (with 8 of checks) | 49.5 (`spec` took 1502 s on two cores) | |
 
-The costs a chopped millisecond include each run's model load and operating point, which weigh most in the short records of `offset` and `clock`. The lock, LEF, DRC, PEX and LVS took 60 s, and the faults 235 s after the rest.
+The costs a chopped millisecond include each run's model load and operating point, which weigh most in the short records of `offset` and `clock`. The lock, LEF, DRC, PEX and LVS took 39 s, and the faults 222 s after the rest.
 
 | CI step under `taskset -c 0,1` | wall (s) |
 | --- | --- |
-| python packages | 2 |
-| `make all` | 142 |
-| `signoff run` | 2154 |
-| `make size test` (818 passed, 2 expected failures) | 140 |
-| CI in all | 2438 (40.6 min) |
+| python packages | 1 |
+| `make all` | 101 |
+| `signoff run` | 1725 |
+| `make size test` (843 passed, 2 expected failures) | 126 |
+| CI in all | 1953 (32.5 min) |
 
 ## Offset and rejection
 
@@ -260,7 +262,7 @@ In the second draw the largest error took 1.36 of its 2 nV of resolution (sample
 
 Every run fails when `outp`, `outn`, `amplified_p`, `amplified_n`, either X or `cm` leaves the rails by more than 0.3 V, as in `tone`. The upper rail is the largest recorded `vdd`, 3.31 V after the supply step. The record's own `clk` must keep each period within 1e-4 of 25 us and rise as often as due within each read, so that a read spans whole chopper periods of the clock that ran. A read that is not a whole number of periods, a record that ends before the last read does, a missing, repeated, garbled or non-finite column and a missing or non-numeric prediction fail the run.
 
-With mismatch the direct Newton start of the operating point failed in all 40 samples of the offset bench. In 15 of them it first drove a resistor body of RL out of range (`Error: 2.92483e+241, 2 out of range for ^` at sample 3), ngspice printed that error and then found the operating point by gmin stepping, and signoff voided those runs. The decks then went to gmin stepping at once (`.option noopiter`), but gmin stepping too throws a body out of range now and then: the CI run on record for commit 9f72b57 voided `offset` at tt sample 16 and the `weak_shifter_pulldown` copy's `clock` run at fs_cold (`Error: 1.28996e+181, 2 out of range for ^` in `b.xdut.x110.x0.brbody`, during dynamic gmin stepping). The kit's body of res_xhigh_po has the resistance `rbody*(1 - bp2 + bp2*sqrt(1 + (bq2*|v|*Efac)^2))` with `bp2 = -0.1228`, which falls to zero and turns negative beyond about 68 V across a body of 9.83 um, so one wide Newton step can run away.
+With mismatch the direct Newton start of the operating point failed in all 40 samples of the offset bench. In 15 of them it first drove a resistor body of RL out of range (`Error: 2.92483e+241, 2 out of range for ^` at sample 3), ngspice printed that error and then found the operating point by gmin stepping, and signoff voided those runs. The decks then went to gmin stepping at once (`.option noopiter`), but gmin stepping too throws a body out of range now and then: the CI run on record for commit 9f72b57 voided two `offset` samples (the first at tt sample 16) and the `weak_shifter_pulldown` copy's `clock` run at fs_cold (`Error: 1.28996e+181, 2 out of range for ^` in `b.xdut.x110.x0.brbody`, during dynamic gmin stepping). The kit's body of res_xhigh_po has the resistance `rbody*(1 - bp2 + bp2*sqrt(1 + (bq2*|v|*Efac)^2))` with `bp2 = -0.1228`, which falls to zero and turns negative beyond about 68 V across a body of 9.83 um, so one wide Newton step can run away.
 
 Hand runs of the operating point alone, taken from the CI decks of commit df994cd with signoff's start-up file (`ngbehavior=hsa`), counted the runs that printed the error:
 
@@ -301,9 +303,9 @@ The time a run is measured from the writing of the deck to that of the record, t
 ## Known limits
 
 - `vn_sigma_db`, the spread that `chop` prints, assumes independent bins and reads 0.58 dB where ten repeats measured 0.95 to 1.47 dB. The cause is not found.
-- The block's chopped noise reads 0.8 to 1.9 dB above the sizer's folded prediction, and NEF at ss_cold (5.36) lies above the sizer's target of 4.0. The sizer's noise model is not corrected here.
+- The block's chopped noise reads 0.8 to 1.9 dB above the sizer's folded prediction, and NEF (4.95 at sf_cold at aa81035, 5.36 at ss_cold at a629be1) lies above the sizer's target of 4.0. The sizer's noise model is not corrected here.
 - `noise_static` still finds its operating point by Sparse alone, which is how `chop` met a false point at ff_hot. A false point there would read as a large density error, not as a pass, but it is not checked against the rails.
-- The CI takes 40.6 min of its 45 on two cores, so a further bench on the block needs a cost cut first.
+- The CI took 32.5 min on two cores at aa81035, 40.6 min at a629be1 and 52.2 min at df994cd with the same benches on a slower day of the same machine, so its margin under 45 minutes depends on the machine's speed, and a further bench on the block needs a cost cut first.
 - The block is 5,000 um2 above the plan's estimate, though under the limit.
 - Antenna rules are not run by the sign-off, and the long metal 1 clock columns (about 90 um at the left edge) and the metal 3 channel have not been checked for them.
 - The 1 um distance and the shields cover the top's own wiring. The clock and signal tracks inside `chopper_in` keep their drawn pitch of 0.8 um.
