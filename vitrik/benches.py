@@ -187,8 +187,8 @@ def schematic_nets(voltages):
     """The bench nodes and the block's own nets of an operating point, without the pieces of wire that
     extraction splits a net into and without the nodes inside kit devices."""
     nets = {name: value for name, value in voltages.items() if name.startswith("xdut.") and name.count(".") == 1}
-    kept = {name: value for name, value in nets.items()
-            if not (PIECE.fullmatch(name) and PIECE.fullmatch(name).group(1) in nets)}
+    pieces = {name for name in nets if (match := PIECE.fullmatch(name)) and match.group(1) in nets}
+    kept = {name: value for name, value in nets.items() if name not in pieces}
     return {node: voltages[node] for node in START_NODES if node in voltages} | kept
 
 
@@ -235,6 +235,11 @@ def read_start(path):
         raise StartError(f"{path}: {error}") from None
 
 
+def templates():
+    return jinja2.Environment(loader=jinja2.FileSystemLoader(TEMPLATES), undefined=jinja2.StrictUndefined,
+                              keep_trailing_newline=True)
+
+
 def start_corner(limits):
     found = [corner for corner in corners.load(limits) if corner.name == START_CORNER]
     if not found:
@@ -251,8 +256,7 @@ def starting_point(spec, half_series, netlist, folder):
     if "vddl" not in corner.params:
         raise StartError(f"{spec.limits}: corner {corner.name} sets no vddl")
     common = values(spec)
-    environment = jinja2.Environment(loader=jinja2.FileSystemLoader(TEMPLATES),
-                                     undefined=jinja2.StrictUndefined, keep_trailing_newline=True)
+    environment = templates()
     failures = []
     for options in START_OPTIONS:
         deck = environment.get_template("start.spice.j2").render(
@@ -285,8 +289,7 @@ def values(spec):
 
 
 def render(spec, start):
-    environment = jinja2.Environment(loader=jinja2.FileSystemLoader(TEMPLATES),
-                                     undefined=jinja2.StrictUndefined, keep_trailing_newline=True)
+    environment = templates()
     common = values(spec)
     common["start"] = starting_nodeset(start)
     chopper_period = 2 * common["clock_period"]
