@@ -23,11 +23,12 @@ ENVIRONMENT = ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_CORN
                "SIGNOFF_TEMP", "SIGNOFF_VDDL")
 # the flat extracted block names xpreamp/xp as xpreamp_xp
 X_NODES = ("xpreamp_xp", "xpreamp_xn")
-BOUNDED = ("outp", "outn", "xdut.amplified_p", "xdut.amplified_n", "xdut.xpreamp_xp", "xdut.xpreamp_xn",
-           "xdut.xpreamp_cm")
+# this bench's names of the bench nodes
+START_NAMES = {"output_p": "outp", "output_n": "outn", "input_p": "inp", "input_n": "inn"}
+# the rail-bound nodes of every chopped bench, as this bench and the flat block name them
+BOUNDED = tuple(START_NAMES.get(node, benches.flat(node)) for node in benches.BOUNDED)
 
 OPERATING_POINT = "chop_op.raw"
-START_NAMES = {"output_p": "outp", "output_n": "outn", "input_p": "inp", "input_n": "inn"}
 PRINTED_NODE = re.compile(r"^v\(([a-z0-9_.]+)\)\s*=\s*(\S+)$", re.IGNORECASE)
 OPERATING_POINT_TOLERANCE = 1e-3
 # both solves converge far inside that tolerance: at the default reltol the direct start from tt stopped
